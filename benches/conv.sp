@@ -1,0 +1,69 @@
+hurdle-mixer conversion gain, 433 674 915 MHz RF, LO 10 MHz below
+.include $ROOT/spice/hurdle_mixer.spice
+
+.param frf=433e6 flo={frf-10e6} tlo={1/flo} tedge=100p
+.param vrf=6.3246m
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref 0 ibias 10u
+
+* enabled and precharged at the operating point, precharge released at 20 ns
+ven en 0 {dvdd}
+vpre pre 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
+
+* rf source, -40 dBm available into 50 ohm
+vrf rf_src 0 sin(0 {vrf} {frf})
+rrf rf_src rf_in 50
+
+* lo from 50 ohm, 100 ps edges
+vlop lop_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlon lon_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlop lop_src lo_p 50
+rlon lon_src lo_n 50
+
+xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+
+* if load
+rload if_p if_n 10k
+cload if_p if_n 2p
+
+.control
+set num_threads=1
+save v(if_p) v(if_n) v(xdut.vcm) i(vdd)
++ @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xbleed.xmbcg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbleed.xmbcg.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xbleed.xmbcs.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbleed.xmbcs.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+foreach f 433 674 915
+  alterparam frf={$f}e6
+  reset
+  let tmax = 1/(20*{$f}e6)
+  tran $&tmax 1u 0 $&tmax
+  let ifd = v(if_p) - v(if_n)
+  let ifcm = (v(if_p) + v(if_n))/2
+  let vcm = v(xdut.vcm)
+  wrdata conv_{$f}.txt ifd ifcm vcm
+  let steps = length(time)
+  echo "steps_$f = $&steps"
+  rusage time
+end
+
+* power and headroom from the 915 MHz run
+meas tran idd avg i(vdd) from=0.6u to=1u
+meas tran vsupply avg v(vdd) from=0.6u to=1u
+let power_mw = -idd*vsupply*1e3
+print power_mw
+* the kit's pmos reports vds and vdsat with the sign of an nmos, so both take abs()
+let m_cg = abs(@m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vdsat])
+let m_cs = abs(@m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vdsat])
+let m_bcg = abs(@m.xdut.xbleed.xmbcg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbleed.xmbcg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_bcs = abs(@m.xdut.xbleed.xmbcs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbleed.xmbcs.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran margin_cg_v min m_cg from=0.6u to=1u
+meas tran margin_cs_v min m_cs from=0.6u to=1u
+meas tran margin_bleed_cg_v min m_bcg from=0.6u to=1u
+meas tran margin_bleed_cs_v min m_bcs from=0.6u to=1u
+.endc
+.end

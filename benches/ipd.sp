@@ -1,0 +1,49 @@
+hurdle-mixer power-down supply current with rf and lo running
+
+.param tlo={1/423e6} tedge=100p
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref 0 ibias 10u
+ven en 0 0
+vpre pre 0 0
+
+vrf rf_src 0 sin(0 6.3246m 433e6)
+rrf rf_src rf_in 50
+vlop lop_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlon lon_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlop lop_src lo_p 50
+rlon lon_src lo_n 50
+
+* the top level wired here with one supply tap for each block
+vtap_core vdd vdd_core 0
+vtap_bleed vdd vdd_bleed 0
+vtap_tia vdd vdd_tia 0
+vtap_bias vdd vdd_bias 0
+xcore vdd_core vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs hm_core
+xbleed vdd_bleed cg_d cs_d vb_bleed hm_bleed
+xtia vdd_tia vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia
+xbias vdd_bias vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm hm_bias
+
+rload if_p if_n 10k
+cload if_p if_n 2p
+
+.control
+set num_threads=1
+tran 50p 200n 0 50p
+meas tran i_core avg i(vtap_core) from=100n to=200n
+meas tran i_bleed avg i(vtap_bleed) from=100n to=200n
+meas tran i_tia avg i(vtap_tia) from=100n to=200n
+meas tran i_bias avg i(vtap_bias) from=100n to=200n
+meas tran i_total avg i(vdd) from=100n to=200n
+let ipd_core_ua = 1e6*i_core
+let ipd_bleed_ua = 1e6*i_bleed
+let ipd_tia_ua = 1e6*i_tia
+let ipd_bias_ua = 1e6*i_bias
+let ipd_ua = -1e6*i_total
+print ipd_core_ua ipd_bleed_ua ipd_tia_ua ipd_bias_ua ipd_ua
+let steps = length(time)
+print steps
+rusage time
+.endc
+.end

@@ -1,0 +1,299 @@
+#!/usr/bin/env tclsh
+# Loop gain of hm_tia by Tian's double injection, differential and common mode.
+# Instances named XMO* and XCC* in hm_tia are the amplifier side of if_p and if_n;
+# every other terminal on those nets stays on the feedback side.
+
+namespace eval tian {
+    variable cell hm_tia
+    variable outputs {if_p if_n}
+    variable amplifier_prefixes {XMO XCC}
+}
+
+proc tian::joined_lines {text} {
+    set lines {}
+    foreach line [split [string map {\r ""} $text] \n] {
+        if {[string match +* [string trimleft $line]] && [llength $lines]} {
+            set last [lindex $lines end]
+            lset lines end "$last [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc tian::is_amplifier_side {name} {
+    variable amplifier_prefixes
+    foreach prefix $amplifier_prefixes {
+        if {[string match -nocase ${prefix}* $name]} { return 1 }
+    }
+    return 0
+}
+
+# Returns the netlist with the outputs of hm_tia split and the probe inserted.
+proc tian::split_netlist {text} {
+    variable cell
+    variable outputs
+
+    set result {}
+    set inside 0
+    set found 0
+    foreach net $outputs {
+        set moved($net) 0
+        set kept($net) 0
+    }
+
+    foreach line [joined_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            if {$found} { error "$cell is defined twice" }
+            set inside 1
+            set found 1
+            foreach net $outputs {
+                if {[lsearch -exact [lrange $words 2 end] $net] < 0} {
+                    error "$cell has no port $net"
+                }
+            }
+            lappend result $line
+            continue
+        }
+
+        if {$inside && $first eq ".ends"} {
+            foreach net $outputs {
+                if {$moved($net) == 0} { error "no amplifier-side device on $net" }
+                if {$kept($net) == 0} { error "no feedback-side device on $net" }
+            }
+            foreach net $outputs {
+                set side [string range $net 3 end]
+                lappend result "vtian_$side $net ${net}_amp dc 0 ac 0"
+                lappend result "itian_$side 0 ${net}_amp dc 0 ac 0"
+            }
+            lappend result $line
+            set inside 0
+            continue
+        }
+
+        if {$inside && [string match -nocase {[xrcmdvi]*} $first]} {
+            set amplifier [is_amplifier_side [lindex $words 0]]
+            set changed 0
+            for {set i 1} {$i < [llength $words]} {incr i} {
+                set word [lindex $words $i]
+                if {[string first = $word] >= 0} { break }
+                if {[lsearch -exact $outputs $word] < 0} { continue }
+                if {$amplifier} {
+                    lset words $i ${word}_amp
+                    incr moved($word)
+                    set changed 1
+                } else {
+                    incr kept($word)
+                }
+            }
+            if {$changed} {
+                set line [join $words " "]
+            }
+        }
+        lappend result $line
+    }
+
+    if {!$found} { error "no .subckt $cell in the netlist" }
+    if {$inside} { error "$cell has no .ends" }
+    return [join $result \n]\n
+}
+
+# Reads wrdata output with a header line: frequency and real, imaginary parts.
+proc tian::read_table {path} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $header]} { error "garbled row in $path: $line" }
+        foreach value $values {
+            if {![string is double -strict $value]} { error "garbled value in $path: $value" }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] < 2} { error "no data in $path" }
+    return [list $header $rows]
+}
+
+# First unity crossing of a loop gain given as {frequency re im} rows, with the
+# phase unwrapped from the lowest frequency. Returns {ugf_hz pm_deg}.
+proc tian::phase_margin {rows} {
+    set pi [expr {acos(-1)}]
+    set previous {}
+    set offset 0.0
+    foreach row $rows {
+        lassign $row frequency re im
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            lassign $previous f0 m0 p0
+            set phase [expr {$phase + $offset}]
+            while {$phase - $p0 > 180.0} { set phase [expr {$phase - 360.0}]; set offset [expr {$offset - 360.0}] }
+            while {$phase - $p0 < -180.0} { set phase [expr {$phase + 360.0}]; set offset [expr {$offset + 360.0}] }
+            if {$m0 >= 1.0 && $magnitude < 1.0} {
+                set x [expr {log($m0) / (log($m0) - log($magnitude))}]
+                set ugf [expr {exp(log($f0) + $x * (log($frequency) - log($f0)))}]
+                set crossing [expr {$p0 + $x * ($phase - $p0)}]
+                return [list $ugf [expr {180.0 + $crossing}]]
+            }
+        } elseif {$magnitude < 1.0} {
+            error "loop gain below unity at the lowest frequency"
+        } elseif {abs($phase) > 90.0} {
+            error "loop gain is not negative at the lowest frequency"
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    error "loop gain has no unity crossing"
+}
+
+proc tian::deck {header netlist top} {
+    set include_top ""
+    if {$top ne ""} { set include_top ".include $top" }
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top] {stability of hm_tia, tian probe
+.include @HEADER@
+.include @NETLIST@
+@TOP@
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpre pre 0 0
+vlo lo_source 0 {vdd}
+rlop lo_source lo_p 50
+rlon lo_n 0 50
+rrf rf_in 0 50
+iibias 0 ibias 10u
+rload if_p if_n 10k
+cload if_p if_n 2p
+xmix vdd 0 rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let cm_error = (v(if_p) + v(if_n))/2 - v(xmix.vcm)
+print cm_error
+
+* differential voltage injection
+alter @v.xmix.xtia.vtian_p[acmag] = 1
+alter @v.xmix.xtia.vtian_n[acmag] = -1
+ac dec 40 10k 10g
+let tv = -(v(xmix.xtia.if_p_amp) - v(xmix.xtia.if_n_amp)) / (v(if_p) - v(if_n))
+set dm_voltage = $curplot
+
+* differential current injection
+alter @v.xmix.xtia.vtian_p[acmag] = 0
+alter @v.xmix.xtia.vtian_n[acmag] = 0
+alter @i.xmix.xtia.itian_p[acmag] = 1
+alter @i.xmix.xtia.itian_n[acmag] = -1
+ac dec 40 10k 10g
+let feedback = (-i(v.xmix.xtia.vtian_p) + i(v.xmix.xtia.vtian_n)) / 2
+let ti = (1 - feedback) / feedback
+set dm_current = $curplot
+
+* common-mode voltage injection
+alter @i.xmix.xtia.itian_p[acmag] = 0
+alter @i.xmix.xtia.itian_n[acmag] = 0
+alter @v.xmix.xtia.vtian_p[acmag] = 1
+alter @v.xmix.xtia.vtian_n[acmag] = 1
+ac dec 40 10k 10g
+let tv = -(v(xmix.xtia.if_p_amp) + v(xmix.xtia.if_n_amp)) / (v(if_p) + v(if_n))
+set cm_voltage = $curplot
+
+* common-mode current injection
+alter @v.xmix.xtia.vtian_p[acmag] = 0
+alter @v.xmix.xtia.vtian_n[acmag] = 0
+alter @i.xmix.xtia.itian_p[acmag] = 1
+alter @i.xmix.xtia.itian_n[acmag] = 1
+ac dec 40 10k 10g
+let feedback = (-i(v.xmix.xtia.vtian_p) - i(v.xmix.xtia.vtian_n)) / 2
+let ti = (1 - feedback) / feedback
+set cm_current = $curplot
+
+let dm = ({$dm_voltage}.tv * {$dm_current}.ti - 1) / ({$dm_voltage}.tv + {$dm_current}.ti + 2)
+let cm = ({$cm_voltage}.tv * {$cm_current}.ti - 1) / ({$cm_voltage}.tv + {$cm_current}.ti + 2)
+let dm_re = real(dm)
+let dm_im = imag(dm)
+let cm_re = real(cm)
+let cm_im = imag(cm)
+wrdata tian_dm.txt dm_re dm_im
+wrdata tian_cm.txt cm_re cm_im
+.endc
+.end
+}]
+}
+
+proc tian::run {} {
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
+    }
+    set root [pwd]
+    set directory [file normalize $env(SIGNOFF_DIR)]
+    set header [file normalize $env(SIGNOFF_HEADER)]
+
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    set netlist [file join $directory tian_netlist.spice]
+    set handle [open $netlist w]
+    puts -nonewline $handle [split_netlist $text]
+    close $handle
+
+    # the top level comes from the project unless the netlist already holds it
+    set top ""
+    if {![regexp -nocase -line {^\s*\.subckt\s+hurdle_mixer\s} $text]} {
+        set top [file join $root spice hurdle_mixer.spice]
+        if {![file exists $top]} { error "missing $top" }
+    }
+
+    set handle [open [file join $directory tian.sp] w]
+    puts -nonewline $handle [deck $header $netlist $top]
+    close $handle
+    set init [file join $directory .spiceinit]
+    if {![file exists $init]} {
+        set handle [open $init w]
+        puts $handle "set ngbehavior=hsa\nset num_threads=1"
+        close $handle
+    }
+
+    foreach name {tian_dm.txt tian_cm.txt} {
+        file delete -force [file join $directory $name]
+    }
+    cd $directory
+    set status [catch {exec ngspice -b tian.sp >& tian.log} message]
+    set handle [open tian.log]
+    set log [read $handle]
+    close $handle
+    if {$status} { error "ngspice failed: $message" }
+    if {[regexp -line -nocase {^\s*error\M.*$} $log line]} { error "ngspice: $line" }
+
+    if {![regexp -line {^cm_error\s*=\s*(\S+)} $log -> cm_error]} { error "no operating point" }
+    if {abs($cm_error) > 0.05} {
+        error [format "output common mode %.0f mV from vcm, the amplifier is not at its operating point" [expr {$cm_error * 1e3}]]
+    }
+
+    foreach mode {dm cm} {
+        lassign [read_table tian_$mode.txt] names rows
+        lassign [phase_margin $rows] ugf pm
+        set figures($mode) [list $pm $ugf]
+    }
+    foreach mode {dm cm} {
+        lassign $figures($mode) pm ugf
+        puts [format "pm_%s_deg = %.2f" $mode $pm]
+        puts [format "ugf_%s_mhz = %.2f" $mode [expr {$ugf / 1e6}]]
+    }
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {tian::run} message]} {
+        puts stderr "tian: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,63 @@
+.subckt hm_bias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm
+
+* enable inverter
+XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference and pmos mirror
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnp pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* drain target and vcm divider
+XMdiv dtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ l=0.15 leaks 1.4 uA at ff and 85 C
+XRd1 dtop tgt vss sky130_fd_pr__res_high_po_1p41 l=25.83
+XRd2 tgt vcm vss sky130_fd_pr__res_high_po_1p41 l=14.58
+XRd3 vcm vss vss sky130_fd_pr__res_high_po_1p41 l=16.2   $ 2.9 kohm thevenin at vcm
+
+* cs gate bias, one cs finger held at the drain target
+XMpcs csr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XMrcs csr vb_cs vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRcsr csr tgt vss sky130_fd_pr__res_high_po_0p69 l=9.5   $ caps the gain at csr for loop stability, carries no current when settled
+XCcsb vb_cs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ dominant pole of the cs servo
+
+* cs servo
+XMt2 cs_t ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMi3 cs_d1 csr cs_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMi4 vb_cs tgt cs_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMl3 cs_d1 cs_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMl4 vb_cs cs_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* cg gate bias, one finger of the cg device over 16 x rb
+XMpcg vb_cg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ wide for a small vdsat, vb_cg sits 0.37 V below vdd at slow
+XMrcg vb_cg vb_cg rcg_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRrb rcg_s vss vss sky130_fd_pr__res_high_po_1p41 l=24.5
+
+* bleed replica, one cs finger with 24 x its load and bleed
+XMrs rd vb_cs vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRrl vdd rd vss sky130_fd_pr__res_high_po_0p69 l=30.12
+XRrdeg vdd rb_s vdd sky130_fd_pr__res_high_po_0p69 l=27.22
+XMrb rd vb_bleed rb_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* bleed servo
+XMtail ota_t ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMtailb ota_b ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+XMtsw ota_t pre ota_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five times the tail while pre is high
+XMin1 ota_d rd ota_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMin2 vb_bleed tgt ota_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ weak inversion leaves the tail room at a 0.9 V input
+XMld1 ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMld2 vb_bleed ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* tia bias sink
+XMtia ib_tia ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* power-down clamps
+XMoffref ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffcs vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffcg vb_cg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffbl vb_bleed en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMofftia ib_tia en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoffvcm vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends hm_bias

@@ -1,0 +1,87 @@
+.subckt hm_tia vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre
+
+* junction areas: ad = as = 0.29 w, pd = ps = 2 (w + 0.29 nf)
+
+* bias
+XMB ib_tia ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ unit for 20 uA
+XMT tail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100 ad=116 as=116 pd=858 ps=858              $ 2 mA tail
+
+* input pair
+XMIP gn bb_p tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.75 nf=120 ad=174 as=174 pd=1270 ps=1270          $ lvt with well at source keeps the tail saturated at ss and cold
+XMIN gp bb_n tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.75 nf=120 ad=174 as=174 pd=1270 ps=1270          $ l=0.75 lifts vsg so the pair stays saturated at ff and hot
+
+* first stage loads
+XMLP gp cmid vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4                  $ wide for low vgs under the pair drains
+XMLN gn cmid vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+XRCP gp cmid vss sky130_fd_pr__res_high_po_0p35 l=21                   $ 22 kohm sets the first stage cm
+XRCN gn cmid vss sky130_fd_pr__res_high_po_0p35 l=21
+
+* output stage
+XMOP if_p gp vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5          $ 0.7 of the load, so 0.65 mA
+XMON if_n gn vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5
+XMOPL if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100 ad=116 as=116 pd=858 ps=858           $ 2 mA
+XMONL if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100 ad=116 as=116 pd=858 ps=858
+XMOPS if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5        $ 14x the cmfb diode, up to 2.6 mA with the pair cut off
+XMONS if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5
+
+* miller compensation
+XRZP gp zp vss sky130_fd_pr__res_high_po_5p73 l=12                     $ 750 ohm, zero placed on the output pole
+XRZN gn zn vss sky130_fd_pr__res_high_po_5p73 l=12
+XCCP1 zp if_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20                    $ 1.6 pf each side
+XCCP2 zp if_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCCN1 zn if_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCCN2 zn if_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* common-mode feedback
+* The sinks alone can pull the outputs down, so a cut-off input pair cannot latch the outputs at vdd.
+XRSP if_p sense vss sky130_fd_pr__res_high_po_0p35 l=21                $ 22 kohm
+XRSN if_n sense vss sky130_fd_pr__res_high_po_0p35 l=21
+XCSP if_p sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16                  $ lead zero in the cm loop
+XCSN if_n sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8      $ 200 uA
+XMC1 cdump sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.75 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6 $ wide for gain, cm error under 15 mv
+XMC2 cdrv vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.75 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+XMCD1 cdump cdump vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* feedback network
+XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=3.13                 $ 1.0 kohm
+XRFN bb_n if_n vss sky130_fd_pr__res_high_po_1p41 l=3.13
+XCFP1 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27                  $ 2.9 pf with the pair, if pole near 55 mhz
+XCFP2 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCFN1 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCFN2 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* input capacitors
+XCD bb_p bb_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30                    $ 1.8 pf, with the pair cgs bb is about 8 pf a side
+XCMP bb_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1 pf takes the cm part of the rf current
+XCMN bb_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* precharge to vcm
+XMPP bb_p pre vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPN bb_n pre vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down clamps
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMKI ib_tia en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirrors off even if ib_tia is left floating
+XMKT tail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKU ctail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKGP gp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKGN gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKC cmid enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKD cdrv enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKE cdump enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKBP bb_p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKBN bb_n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP if_p enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKN if_n enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire load estimates
+Cwbbp bb_p vss 30f
+Cwbbn bb_n vss 30f
+Cwifp if_p vss 30f
+Cwifn if_n vss 30f
+
+.ends hm_tia
+

@@ -1,0 +1,201 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set argv0 tests
+source [file join $root scripts conv_post.tcl]
+source [file join $root scripts wake_post.tcl]
+source [file join $root scripts noise_post.tcl]
+set cases [file join $root tests cases]
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] post-test-[pid]]
+file mkdir $scratch_root
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}}}
+
+# synthetic run folders
+
+proc scratch {} {
+    set folder [file join $::scratch_root run[incr ::scratch_count]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# wrdata layout: a time column before every vector
+proc write_wrdata {path stop step functions} {
+    set channel [open $path w]
+    for {set k 0} {$k * $step <= $stop * (1 + 1e-12)} {incr k} {
+        set t [expr {$k * $step}]
+        set fields {}
+        foreach function $functions {
+            lappend fields $t [apply [list t $function] $t]
+        }
+        puts $channel [join $fields " "]
+    }
+    close $channel
+}
+
+proc tone {amplitude {cm 0.5}} {
+    return "expr {$cm + $amplitude * sin(2.0 * acos(-1.0) * 10e6 * \$t + 0.3)}"
+}
+
+proc conv_folder {amplitudes {cm 0.5}} {
+    set folder [scratch]
+    foreach frequency {433 674 915} amplitude $amplitudes {
+        write_wrdata [file join $folder conv_$frequency.txt] 1e-6 1e-9 \
+            [list [tone $amplitude 0] [list expr $cm] {expr 0.5}]
+    }
+    return $folder
+}
+
+proc figure {figures name} {
+    dict get $figures $name
+}
+
+# conv
+
+test conv-gain-1 {gain of a known tone against the 3.1623 mV available amplitude} -body {
+    figure [conv::figures [conv_folder {0.1 0.1 0.1}]] gain_433_db
+} -match near -result {30.0 0.01}
+
+test conv-worst-1 {lowest gain and spread, lowest at 433 MHz} -body {
+    set figures [conv::figures [conv_folder {0.05 0.1 0.2}]]
+    list [format %.2f [figure $figures gain_min_db]] [format %.2f [figure $figures gain_flat_db]]
+} -result {23.98 12.04}
+
+test conv-worst-2 {lowest gain and spread, lowest at 915 MHz} -body {
+    set figures [conv::figures [conv_folder {0.2 0.1 0.05}]]
+    list [format %.2f [figure $figures gain_min_db]] [format %.2f [figure $figures gain_flat_db]]
+} -result {23.98 12.04}
+
+test conv-cm-1 {an IF common mode 60 mV above vcm gives no figure} -body {
+    conv::figures [conv_folder {0.1 0.1 0.1} 0.56]
+} -returnCodes error -match glob -result {*common mode is 60 mV from vcm*}
+
+test conv-cm-2 {40 mV below vcm still gives figures} -body {
+    figure [conv::figures [conv_folder {0.1 0.1 0.1} 0.46]] gain_915_db
+} -match near -result {30.0 0.01}
+
+test conv-missing-1 {a missing run fails} -body {
+    set folder [conv_folder {0.1 0.1 0.1}]
+    file delete [file join $folder conv_674.txt]
+    conv::figures $folder
+} -returnCodes error -match glob -result {*no such file*}
+
+# wake
+
+# The request rises at 100 ns and the IF grows to its full 0.1 V by 700 ns.
+proc wake_folder {ready_edge {growth_end 0.7e-6} {reference 0.1}} {
+    set folder [scratch]
+    set growth "expr {min(1.0, max(0.0, (\$t - 0.2e-6) / ($growth_end - 0.2e-6)))}"
+    write_wrdata [file join $folder wake_if.txt] 2.5e-6 0.5e-9 [list \
+        "expr {0.1 * \[apply {t {$growth}} \$t\] * sin(2.0 * acos(-1.0) * 10e6 * \$t)}" \
+        {expr 0.5} {expr 0.5} \
+        "expr {$reference * sin(2.0 * acos(-1.0) * 10e6 * \$t)}" {expr 0.5} {expr 0.5}]
+    if {$ready_edge eq "rise"} {
+        set ready {expr {$t < 1.05e-6 ? 0.0 : 1.8}}
+    } else {
+        set ready {expr {$t < 1.05e-6 ? 1.8 : 0.0}}
+    }
+    write_wrdata [file join $folder wake_logic.txt] 2.5e-6 0.5e-9 [list \
+        {expr {$t < 0.1e-6 ? 0.0 : 1.8}} {expr 0.0} {expr 0.0} $ready]
+    return $folder
+}
+
+test wake-ready-1 {ready 950 ns after the request sets the wake-up time} -body {
+    figure [wake::figures [wake_folder rise] 1.8] wake_us
+} -match near -result {0.95 0.002}
+
+test wake-gain-1 {the IF still growing after ready sets the wake-up time} -body {
+    figure [wake::figures [wake_folder rise 1.5e-6] 1.8] wake_us
+} -match near -result {1.3 0.1}
+
+test wake-gain-2 {final gain of the sequenced instance} -body {
+    figure [wake::figures [wake_folder rise] 1.8] if_gain_db
+} -match near -result {29.999 0.01}
+
+test wake-edge-1 {a ready that only falls is no wake-up} -body {
+    wake::figures [wake_folder fall] 1.8
+} -returnCodes error -match glob -result {*never crosses*}
+
+test wake-reference-1 {a final gain 1 dB off the powered-up instance fails} -body {
+    wake::figures [wake_folder rise 0.7e-6 0.1122] 1.8
+} -returnCodes error -match glob -result {*not settled*}
+
+test wake-missing-1 {a missing logic trace fails} -body {
+    set folder [wake_folder rise]
+    file delete [file join $folder wake_logic.txt]
+    wake::figures $folder 1.8
+} -returnCodes error -match glob -result {*no such file*}
+
+# noise
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Front end with a source and one device; TIA with R_F and one amplifier
+# device. Densities are in V/rtHz, the transimpedances in ohm.
+proc noise_folder {source device {feedback 3e-9} {amplifier 1e-9} {z_bb 10.0} {z_if 1000.0}} {
+    set folder [scratch]
+    foreach name {noise_rf_915.txt noise_rf_915_nulled.txt noise_rf_433.txt} {
+        write_lines [file join $folder $name] [list \
+            "frequency = 9.15e+08" \
+            "inoise_spectrum = 1e-9" \
+            "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8 = $device" \
+            "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8.id = [expr {0.9 * $device}]" \
+            "onoise_rrf = $source" \
+            "onoise_rrf_thermal = $source" \
+            "onoise_spectrum = [expr {hypot($source, $device)}]"]
+    }
+    write_lines [file join $folder noise_if_10.txt] [list \
+        "frequency = 1e+07" \
+        "onoise_r.xdut.xtia.xrfp.x0.rbody = $feedback" \
+        "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = $amplifier" \
+        "onoise_spectrum = [expr {hypot($feedback, $amplifier)}]"]
+    foreach name {z_bb_915.txt z_bb_433.txt} {
+        write_lines [file join $folder $name] [list "mag(z_bb) = $z_bb"]
+    }
+    write_lines [file join $folder z_if_10.txt] [list "mag(z_if) = $z_if"]
+    return $folder
+}
+
+# F_rf = 2, S_src = 1e-18/100, S_tia = 1e-17/1e6, so F = 2 + 1e-23/(0.8106 * 1e-20)
+test noise-formula-1 {front-end factor and TIA share add as the estimate says} -body {
+    figure [noise::figures [noise_folder 1e-9 1e-9 3e-9 1e-9]] f_minus_1
+} -match near -result {1.001234 1e-5}
+
+test noise-share-1 {the feedback resistor's share of F - 1} -body {
+    figure [noise::figures [noise_folder 1e-9 1e-9 3e-9 1e-9]] f1_tia_feedback
+} -match near -result {0.0011103 1e-6}
+
+test noise-share-2 {the cs channel share is its power over the source's} -body {
+    figure [noise::figures [noise_folder 1e-9 2e-9]] f1_cs_channel
+} -match near -result {4.0 1e-9}
+
+test noise-sum-1 {parts that do not add up to the total fail} -body {
+    set folder [noise_folder 1e-9 1e-9]
+    write_lines [file join $folder noise_if_10.txt] [list \
+        "onoise_r.xdut.xtia.xrfp.x0.rbody = 3e-9" "onoise_spectrum = 6e-9"]
+    noise::figures $folder
+} -returnCodes error -match glob -result {*add up*}
+
+test noise-garbled-1 {a line that is no 'name = value' fails} -body {
+    set folder [noise_folder 1e-9 1e-9]
+    file copy -force [file join $::cases garbled.txt] [file join $folder z_if_10.txt]
+    noise::figures $folder
+} -returnCodes error -match glob -result {*not a 'name = value' line*}
+
+test noise-missing-1 {a missing run fails} -body {
+    set folder [noise_folder 1e-9 1e-9]
+    file delete [file join $folder noise_rf_915_nulled.txt]
+    noise::figures $folder
+} -returnCodes error -match glob -result {*no such file*}
+
+cleanupTests
+file delete -force $scratch_root

@@ -1,0 +1,127 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts tian.tcl]
+
+proc case {name} {
+    set handle [open [file join $::root tests cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc line_of {text name} {
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $name} { return $line }
+    }
+    return ""
+}
+
+# loop gain A0 / ((1 + jf/p1)(1 + jf/p2)) as rows of frequency, re, im
+proc two_pole {a0 p1 p2} {
+    set rows {}
+    for {set k 0} {$k <= 240} {incr k} {
+        set f [expr {1e3 * pow(10, $k / 40.0)}]
+        set re1 1.0; set im1 [expr {$f / $p1}]
+        set re2 1.0; set im2 [expr {$f / $p2}]
+        set dre [expr {$re1 * $re2 - $im1 * $im2}]
+        set dim [expr {$re1 * $im2 + $im1 * $re2}]
+        set d [expr {$dre * $dre + $dim * $dim}]
+        lappend rows [list $f [expr {$a0 * $dre / $d}] [expr {-$a0 * $dim / $d}]]
+    }
+    return $rows
+}
+
+proc two_pole_margin {a0 p1 p2} {
+    set low 1.0
+    set high 1e12
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set m [expr {$a0 / hypot(1, $f / $p1) / hypot(1, $f / $p2)}]
+        if {$m > 1} { set low $f } else { set high $f }
+    }
+    set pi [expr {acos(-1)}]
+    return [list $f [expr {180.0 - (atan($f / $p1) + atan($f / $p2)) * 180.0 / $pi}]]
+}
+
+test split-amplifier-side {XMO and XCC terminals move to the amplifier net} -body {
+    set text [tian::split_netlist [case tian_split.spice]]
+    list [line_of $text XMOP] [lrange [line_of $text XMON] 0 4] [line_of $text XCCN]
+} -result [list \
+    "XMOP if_p_amp gp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2" \
+    "XMON if_n_amp gn vss vss" \
+    "XCCN zn if_n_amp sky130_fd_pr__cap_mim_m3_1 w=10 l=10"]
+
+test split-feedback-side {R_F, sense, wire load and the port stay on if_p} -body {
+    set text [tian::split_netlist [case tian_split.spice]]
+    list [line_of $text XRFP] [line_of $text XRSP] [line_of $text Cwifp] \
+        [lrange [line_of $text .subckt] 0 6]
+} -result [list \
+    "XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=3" \
+    "XRSP if_p sense vss sky130_fd_pr__res_high_po_0p35 l=20" \
+    "Cwifp if_p vss 30f" \
+    ".subckt hm_tia vdd vss bb_p bb_n if_p"]
+
+test split-probe {both probes sit before .ends of hm_tia only} -body {
+    set text [tian::split_netlist [case tian_split.spice]]
+    set lines [split $text \n]
+    set ends [lsearch -regexp $lines {^\.ends hm_tia}]
+    list [lrange $lines [expr {$ends - 4}] [expr {$ends - 1}]] [line_of $text XMOX]
+} -result [list [list \
+    "vtian_p if_p if_p_amp dc 0 ac 0" \
+    "itian_p 0 if_p_amp dc 0 ac 0" \
+    "vtian_n if_n if_n_amp dc 0 ac 0" \
+    "itian_n 0 if_n_amp dc 0 ac 0"] \
+    "XMOX if_p if_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1"]
+
+test split-missing-net {an output with no amplifier-side device fails} -body {
+    tian::split_netlist [case tian_missing.spice]
+} -returnCodes error -result "no amplifier-side device on if_n"
+
+test split-garbled {a cell without .ends fails} -body {
+    tian::split_netlist [case tian_garbled.spice]
+} -returnCodes error -result "hm_tia has no .ends"
+
+test split-no-cell {a netlist without hm_tia fails} -body {
+    tian::split_netlist [string map {hm_tia hm_else} [case tian_split.spice]]
+} -returnCodes error -result "no .subckt hm_tia in the netlist"
+
+test margin-two-pole {phase margin of a two-pole loop} -body {
+    lassign [two_pole_margin 1e4 1e4 1e8] ugf pm
+    lassign [tian::phase_margin [two_pole 1e4 1e4 1e8]] measured_ugf measured_pm
+    list [expr {abs($measured_pm - $pm) < 0.2}] [expr {abs($measured_ugf / $ugf - 1) < 0.01}] \
+        [format %.1f $pm]
+} -result {1 1 51.8}
+
+test margin-second-pole-order {a lower second pole gives a smaller margin} -body {
+    set wide [lindex [tian::phase_margin [two_pole 1e4 1e4 3e8]] 1]
+    set narrow [lindex [tian::phase_margin [two_pole 1e4 1e4 3e7]] 1]
+    list [expr {$wide > 70}] [expr {$narrow < 35}]
+} -result {1 1}
+
+test margin-no-crossing {a loop that never falls below unity fails} -body {
+    tian::phase_margin [lrange [two_pole 1e4 1e4 1e8] 0 100]
+} -returnCodes error -result "loop gain has no unity crossing"
+
+test margin-low-start {a loop below unity at the start fails} -body {
+    tian::phase_margin [two_pole 0.5 1e4 1e8]
+} -returnCodes error -result "loop gain below unity at the lowest frequency"
+
+test margin-positive-feedback {a loop with the wrong sign fails} -body {
+    tian::phase_margin [two_pole -1e4 1e4 1e8]
+} -returnCodes error -result "loop gain is not negative at the lowest frequency"
+
+test table-garbled {a short or non-numeric row fails} -body {
+    tian::read_table [file join $root tests cases tian_garbled_table.txt]
+} -returnCodes error -match glob -result "garbled row in *"
+
+test run-without-environment {the command fails without its environment} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved { unset ::env($name) }
+    set status [catch {exec tclsh [file join $root scripts tian.tcl] 2>@1} output]
+    foreach {name value} $saved { set ::env($name) $value }
+    list $status [string match "*SIGNOFF_NETLIST is not set*" $output]
+} -result {1 1}
+
+cleanupTests
