@@ -30,12 +30,13 @@ cload if_p if_n 2p
 
 .control
 set num_threads=1
+* averages over 42 whole lo periods
 tran 50p 200n 0 50p
-meas tran i_core avg i(vtap_core) from=100n to=200n
-meas tran i_bleed avg i(vtap_bleed) from=100n to=200n
-meas tran i_tia avg i(vtap_tia) from=100n to=200n
-meas tran i_bias avg i(vtap_bias) from=100n to=200n
-meas tran i_total avg i(vdd) from=100n to=200n
+meas tran i_core avg i(vtap_core) from=100n to=199.29n
+meas tran i_bleed avg i(vtap_bleed) from=100n to=199.29n
+meas tran i_tia avg i(vtap_tia) from=100n to=199.29n
+meas tran i_bias avg i(vtap_bias) from=100n to=199.29n
+meas tran i_total avg i(vdd) from=100n to=199.29n
 let ipd_core_ua = 1e6*i_core
 let ipd_bleed_ua = 1e6*i_bleed
 let ipd_tia_ua = 1e6*i_tia

@@ -39,7 +39,9 @@ Serious cases
      - A mirror gate grounded in power-down leaves its device's leakage to be copied 300 times by
        the TIA's mirror, about 3 uA at the fast corner.
      - Every bias line is shorted to its off rail, hm_tia clamps its own gates, and no
-       nfet_01v8_lvt device lies in a path from vdd to vss.
+       nfet_01v8_lvt device lies in a path from vdd to vss. The pfet_01v8_lvt devices (TIA input
+       and CMFB pairs, bleed sources, bleed replica and servo loads) each have a
+       standard-threshold device in series that is off in power-down.
      - Bench ipd at the fast corner with a supply tap for each block, row ipd.
    * - R4
      - A drain voltage set by the difference of two mirrored currents moves with the R_L spread,

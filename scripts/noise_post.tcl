@@ -14,7 +14,6 @@ namespace eval noise {
         r_l xdut.xcore.xrl
         bleed xdut.xbleed.
         bias xdut.xbias.
-        tia_at_rf xdut.xtia.
     }
     variable tia_path xdut.xtia.
     variable feedback_paths {xdut.xtia.xrfp. xdut.xtia.xrfn.}
@@ -112,10 +111,14 @@ proc noise::magnitude {path} {
     return $value
 }
 
-# The front end's noise factor and its source part, both of i_p - i_n.
+# The front end's noise factor and its source part, both of i_p - i_n. The
+# TIA's own noise at the rf frequency is left out, because the running quad
+# moves it away from the IF; its IF noise is S_tia.
 proc noise::front_end {path transimpedance} {
     variable source_name
+    variable tia_path
     lassign [spectrum $path] total powers
+    set total [expr {$total - [sum_matching $powers [list $tia_path]]}]
     if {![dict exists $powers $source_name]} {
         error "$path: no $source_name"
     }
@@ -164,6 +167,7 @@ proc noise::figures {directory} {
             }
             set tia_scale [expr {1.0 / (8.0 / acos(-1) ** 2 * $s_source)}]
             lappend shares f1_other [expr {$f_rf - 1.0 - $counted}]
+            lappend shares tia_at_rf_left_out [expr {[sum_matching $powers [list $::noise::tia_path]] / $source}]
             lappend shares f1_tia_feedback [expr {$s_feedback * $tia_scale}]
             lappend shares f1_tia_amplifier [expr {$s_amplifier * $tia_scale}]
             lappend shares f_minus_1 [expr {[hm::f_dsb $f_rf $s_tia $s_source] - 1.0}]

@@ -33,8 +33,10 @@ XMpcg vb_cg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 
 XMrcg vb_cg vb_cg rcg_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRrb rcg_s vss vss sky130_fd_pr__res_high_po_1p41 l=24.5
 
-* bleed replica, one cs finger with 24 x its load and bleed
-XMrs rd vb_cs vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* bleed replica, 24 x the cs load and bleed
+XMpx snk pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ copies the xmpcs current, a one-finger cs replica here put its mismatch on vb_bleed
+XMnd snk snk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMsnk rd snk vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64   $ 4 x xmnd, long for matching
 XRrl vdd rd vss sky130_fd_pr__res_high_po_0p69 l=30.12
 XRrdeg vdd rb_s vdd sky130_fd_pr__res_high_po_0p69 l=27.22
 XMrb rd vb_bleed rb_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -178,6 +178,17 @@ test noise-share-2 {the cs channel share is its power over the source's} -body {
     figure [noise::figures [noise_folder 1e-9 2e-9]] f1_cs_channel
 } -match near -result {4.0 1e-9}
 
+test noise-tia-1 {the TIA's own noise at the rf frequency is left out of F_rf} -body {
+    set folder [noise_folder 1e-9 1e-9 3e-9 1e-9]
+    write_lines [file join $folder noise_rf_915.txt] [list \
+        "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8 = 1e-9" \
+        "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = 2e-9" \
+        "onoise_rrf = 1e-9" \
+        "onoise_spectrum = [expr {sqrt(6.0) * 1e-9}]"]
+    set figures [noise::figures $folder]
+    list [format %.6f [figure $figures f_minus_1]] [format %.3f [figure $figures tia_at_rf_left_out]]
+} -result {1.001234 4.000}
+
 test noise-sum-1 {parts that do not add up to the total fail} -body {
     set folder [noise_folder 1e-9 1e-9]
     write_lines [file join $folder noise_if_10.txt] [list \
