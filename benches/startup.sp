@@ -75,5 +75,8 @@ wrdata startup_gnd.txt v_cm
 tran 0.5n 1.2u
 let v_cm = (v(if_p_step) + v(if_n_step)) / 2
 wrdata startup_step.txt v_cm
+let steps = length(time)
+print steps
+rusage time
 .endc
 .end

@@ -34,6 +34,21 @@ CS servo phase margin of 31 deg at the slow corner with the precharge boost
 Quad at w = 48 um was 23 ohm on at the slow corner
    The current share reaching the TIA fell to about 0.85 at the fast corner. Fix: w = 96 um, 12 ohm.
 
+Bleed headroom fell below zero under mismatch
+   In mismatch samples at tt both drains moved by about 0.2 V together, and the CG bleed margin
+   reached -0.004 V. The bleed replica sank its current through a one-finger CS device
+   (w = 7 um, l = 0.15 um), whose 6 % to 9 % current error the heavily degenerated replica bleed
+   turned into 0.14 V rms on vb_bleed. Fix: the replica is sunk by a long-channel mirror copy of
+   the CS replica's current, which cut the vb_bleed spread to 52 mV rms and keeps every margin
+   above 0.27 V over 30 samples. Rows on the four margins now hold it at every corner and in the
+   mismatch samples.
+
+Bias lines still moving when precharge ends
+   At the end of precharge vb_bleed is 18 mV to 50 mV from its final value and settles within
+   60 ns after pre falls. The precharge switches of hm_tia load vcm, which shares its divider with
+   the drain target. This was left as it is, because the gain is within 0.5 dB of final before
+   precharge ends at every corner.
+
 IF amplifier
 ------------
 
@@ -46,8 +61,29 @@ Input pair in triode at the fast corner
    sink current. Fix: the pair is 160 um wide and the ratio is 14.
 
 Common-mode phase margin of 46 deg
-   Widening the CMFB pair moved its crossover. Fix: 0.52 pF across each sense resistor and the
-   Miller zero resistor raised to 750 ohm, which also lifted the DM crossover to 150 MHz.
+   Widening the CMFB pair moved its crossover. Fix: 0.52 pF across each sense resistor, which holds
+   the common-mode margin above 58 deg.
+
+Amplifier noise five times its budget
+   The amplifier's share of F - 1 was 0.63 at tt and 0.90 at the fast corner against 0.13. Half of
+   the TIA's 10 MHz output noise came from the first-stage NMOS loads (a third of it flicker), and
+   more from the CMFB diode and the midpoint resistors. Fix: a 1.2 kohm resistor beside each load
+   carries most of the first-stage current, the loads carry 0.4 mA, the input pair is 1600 um wide,
+   and the CMFB mirror ratio to the output sinks is 9.3. The share is now 0.32 at tt and 0.40 at
+   the fast corner, still above its budget, and the estimate at the fast corner is 6.5 dB.
+
+Gain fell 0.5 dB to 0.9 dB with a mostly resistive first-stage load
+   With 0.15 mA left in the load transistor the first-stage gain fell from 17 to about 7, so the
+   loop gain at 10 MHz and the TIA's input impedance suffered. Fix: 0.4 mA in the load transistor
+   and a stronger output stage (2.3 mA sources).
+
+Outputs latched at 1.27 V (tt) and 1.51 V (slow)
+   CMFB diodes at L = 1 um against output sinks at L = 0.5 um differ by about 40 mV in threshold,
+   which broke the mirror ratio. Fix: the diodes have the sinks' length.
+
+DM phase margin of 47.9 deg at the slow corner
+   A longer input pair and larger first-stage and output devices moved the non-dominant poles.
+   Fix: the pair is back at L = 0.75 um and the Miller zero resistor is 500 ohm (58.9 deg).
 
 Benches and measurements
 ------------------------

@@ -7,26 +7,28 @@ XMB ib_tia ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16
 XMT tail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100 ad=116 as=116 pd=858 ps=858              $ 2 mA tail
 
 * input pair
-XMIP gn bb_p tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.75 nf=120 ad=174 as=174 pd=1270 ps=1270          $ lvt with well at source keeps the tail saturated at ss and cold
-XMIN gp bb_n tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.75 nf=120 ad=174 as=174 pd=1270 ps=1270          $ l=0.75 lifts vsg so the pair stays saturated at ff and hot
+XMIP gn bb_p tail tail sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.75 nf=320 ad=464 as=464 pd=3385.6 ps=3385.6          $ wide for gm, so the loads and the cmfb add less input noise
+XMIN gp bb_n tail tail sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.75 nf=320 ad=464 as=464 pd=3385.6 ps=3385.6          $ lvt with well at source keeps the tail saturated at ss, l=0.75 keeps the pair saturated at ff
 
 * first stage loads
-XMLP gp cmid vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4                  $ wide for low vgs under the pair drains
-XMLN gn cmid vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4
-XRCP gp cmid vss sky130_fd_pr__res_high_po_0p35 l=21                   $ 22 kohm sets the first stage cm
-XRCN gn cmid vss sky130_fd_pr__res_high_po_0p35 l=21
+XMLP gp cmid vss vss sky130_fd_pr__nfet_01v8 w=230 l=0.5 nf=46 ad=66.7 as=66.7 pd=486.68 ps=486.68          $ 0.4 mA, xrlp takes the rest to keep the load gm low
+XMLN gn cmid vss vss sky130_fd_pr__nfet_01v8 w=230 l=0.5 nf=46 ad=66.7 as=66.7 pd=486.68 ps=486.68
+XRLP gp vss vss sky130_fd_pr__res_high_po_5p73 l=20.5          $ 1.2 kohm carries 0.55 mA with far less noise than a transistor load
+XRLN gn vss vss sky130_fd_pr__res_high_po_5p73 l=20.5
+XRCP gp cmid vss sky130_fd_pr__res_high_po_0p35 l=10.5          $ 11 kohm, its noise reaches the load gates
+XRCN gn cmid vss sky130_fd_pr__res_high_po_0p35 l=10.5
 
 * output stage
-XMOP if_p gp vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5          $ 0.7 of the load, so 0.65 mA
-XMON if_n gn vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5
-XMOPL if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100 ad=116 as=116 pd=858 ps=858           $ 2 mA
-XMONL if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100 ad=116 as=116 pd=858 ps=858
-XMOPS if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5        $ 14x the cmfb diode, up to 2.6 mA with the pair cut off
+XMOP if_p gp vss vss sky130_fd_pr__nfet_01v8 w=476 l=0.5 nf=68 ad=138.04 as=138.04 pd=991.44 ps=991.44          $ 2x the load, so 0.85 mA
+XMON if_n gn vss vss sky130_fd_pr__nfet_01v8 w=476 l=0.5 nf=68 ad=138.04 as=138.04 pd=991.44 ps=991.44
+XMOPL if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=460 l=0.5 nf=100 ad=133.4 as=133.4 pd=978 ps=978          $ 2.3 mA
+XMONL if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=460 l=0.5 nf=100 ad=133.4 as=133.4 pd=978 ps=978
+XMOPS if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5          $ 9.3x the cmfb diode, up to 2.8 mA with the pair cut off
 XMONS if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5
 
 * miller compensation
-XRZP gp zp vss sky130_fd_pr__res_high_po_5p73 l=12                     $ 750 ohm, zero placed on the output pole
-XRZN gn zn vss sky130_fd_pr__res_high_po_5p73 l=12
+XRZP gp zp vss sky130_fd_pr__res_high_po_5p73 l=8          $ 500 ohm, zero placed for phase margin at ss
+XRZN gn zn vss sky130_fd_pr__res_high_po_5p73 l=8
 XCCP1 zp if_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20                    $ 1.6 pf each side
 XCCP2 zp if_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCCN1 zn if_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -38,11 +40,11 @@ XRSP if_p sense vss sky130_fd_pr__res_high_po_0p35 l=21                $ 22 kohm
 XRSN if_n sense vss sky130_fd_pr__res_high_po_0p35 l=21
 XCSP if_p sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16                  $ lead zero in the cm loop
 XCSN if_n sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8      $ 200 uA
-XMC1 cdump sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.75 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6 $ wide for gain, cm error under 15 mv
-XMC2 cdrv vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.75 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
-XMCD1 cdump cdump vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=15 ad=17.4 as=17.4 pd=128.7 ps=128.7          $ 300 uA
+XMC1 cdump sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12          $ wide for cm loop gain
+XMC2 cdrv vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12
+XMCD1 cdump cdump vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 
 * feedback network
 XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=3.13                 $ 1.0 kohm
@@ -53,7 +55,7 @@ XCFN1 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCFN2 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * input capacitors
-XCD bb_p bb_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30                    $ 1.8 pf, with the pair cgs bb is about 8 pf a side
+XCD bb_p bb_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30                    $ 1.8 pf, with the pair cgs bb is about 10 pf a side
 XCMP bb_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1 pf takes the cm part of the rf current
 XCMN bb_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
