@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# Loop gain of hm_tia by Tian's double injection, differential and common mode.
-# Instances named XMO* and XCC* in hm_tia are the amplifier side of if_p and if_n;
-# every other terminal on those nets stays on the feedback side.
 
+# The probe splits if_p and if_n of hm_tia by instance name. XMO* and XCC*
+# are the amplifier side, and every other terminal on those nets stays on the
+# feedback side, so a renamed output device moves the break.
 namespace eval tian {
     variable cell hm_tia
     variable outputs {if_p if_n}
