@@ -102,6 +102,11 @@ Noise estimate counted the TIA's own 915 MHz noise as front-end noise
    frequency at the TIA output and never reaches the IF, while the TIA's IF noise is already S_tia.
    Fix: F_rf counts every device but hm_tia's, and the bench prints the part left out.
 
+Noise summaries of later runs read from the first
+   The noise bench runs .noise four times, and each run adds a summary plot with a higher number, so
+   selecting the summary by its first name printed the 915 MHz figures into the 10 MHz file. Fix:
+   every plot is destroyed after its summary is written, so each run's summary is noise1.
+
 d_cosim library built with no name
    ngspice vlnggen names its library after the first .v argument and, given only .sv sources,
    wrote a file called .so. Fix: the Makefile builds in its own folder and renames the library.

@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] hmmeasure.tcl]
 
 # The probe splits if_p and if_n of hm_tia by instance name. XMO* and XCC*
 # are the amplifier side, and every other terminal on those nets stays on the
@@ -102,23 +103,21 @@ proc tian::split_netlist {text} {
     return [join $result \n]\n
 }
 
-# Reads wrdata output with a header line: frequency and real, imaginary parts.
-proc tian::read_table {path} {
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $header]} { error "garbled row in $path: $line" }
-        foreach value $values {
-            if {![string is double -strict $value]} { error "garbled value in $path: $value" }
-        }
-        lappend rows $values
+# Rows of {frequency re im} from the wrdata file of one loop gain.
+proc tian::read_loop_gain {path} {
+    set columns [hm::read_columns $path]
+    if {[llength $columns] != 3} {
+        error "$path: [llength $columns] columns where frequency, real and imaginary parts were expected"
     }
-    if {[llength $rows] < 2} { error "no data in $path" }
-    return [list $header $rows]
+    lassign $columns frequencies reals imaginaries
+    if {[llength $frequencies] < 2} {
+        error "$path: fewer than two frequencies"
+    }
+    set rows {}
+    foreach frequency $frequencies re $reals im $imaginaries {
+        lappend rows [list $frequency $re $im]
+    }
+    return $rows
 }
 
 # First unity crossing of a loop gain given as {frequency re im} rows, with the
@@ -175,7 +174,6 @@ xmix vdd 0 rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
 .control
 set num_threads=1
 set wr_singlescale
-set wr_vecnames
 op
 let cm_error = (v(if_p) + v(if_n))/2 - v(xmix.vcm)
 print cm_error
@@ -280,8 +278,7 @@ proc tian::run {} {
     }
 
     foreach mode {dm cm} {
-        lassign [read_table tian_$mode.txt] names rows
-        lassign [phase_margin $rows] ugf pm
+        lassign [phase_margin [read_loop_gain tian_$mode.txt]] ugf pm
         set figures($mode) [list $pm $ugf]
     }
     foreach mode {dm cm} {

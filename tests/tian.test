@@ -113,8 +113,16 @@ test margin-positive-feedback {a loop with the wrong sign fails} -body {
 } -returnCodes error -result "loop gain is not negative at the lowest frequency"
 
 test table-garbled {a short or non-numeric row fails} -body {
-    tian::read_table [file join $root tests cases tian_garbled_table.txt]
-} -returnCodes error -match glob -result "garbled row in *"
+    tian::read_loop_gain [file join $root tests cases tian_garbled_table.txt]
+} -returnCodes error -match glob -result "*fields where 3 were expected"
+
+test table-columns {a table without the imaginary part fails} -body {
+    tian::read_loop_gain [file join $root tests cases tian_two_columns.txt]
+} -returnCodes error -match glob -result "*2 columns where*"
+
+test table-missing {a missing table fails} -body {
+    tian::read_loop_gain [file join $root tests cases tian_absent.txt]
+} -returnCodes error -match glob -result "*no such file"
 
 test run-without-environment {the command fails without its environment} -body {
     set saved [array get ::env SIGNOFF_*]
