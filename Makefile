@@ -1,15 +1,22 @@
 NGSPICE ?= ngspice
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+PYTHON_EXE ?= python3
 
 BUILD = build
 RTL   = rtl/hm_seq_cosim.sv rtl/hm_seq.sv
 COSIM = $(BUILD)/hm_seq_cosim.so
 CONFIG = signoff/hurdle_mixer.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all unit sim test clean
+LAYOUT = $(BUILD)/layout/hm_core.gds
+LAYOUT_SOURCES = $(wildcard layout/*.tcl)
 
-all: $(COSIM)
+.PHONY: all unit sim layout layout-png crossings test clean
+
+all: $(COSIM) $(LAYOUT)
 
 # d_cosim library
 # vlnggen names its library after the first *.v argument and, given only
@@ -20,15 +27,32 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/hm_seq_cosim && $(NGSPICE) vlnggen -- --top-module hm_seq_cosim $(addprefix ../../,$(RTL))
 	mv $(BUILD)/hm_seq_cosim/.so $@
 
+# hm_core drawn in batch magic
+layout: $(LAYOUT)
+
+$(LAYOUT): $(LAYOUT_SOURCES)
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hm_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "error: magic wrote no $@"; exit 1; }
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/hm_core_layout.png
+
 unit:
 	$(TCLSH) tests/all.tcl
 
 # whole mixer at the typical corner
-sim: $(COSIM)
+sim: $(COSIM) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) conv wake --corner tt
 
-test: $(COSIM) unit
-	$(SIGNOFF) run $(CONFIG)
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: $(COSIM) $(LAYOUT)
+	$(TCLSH) scripts/crossings.tcl
+
+test: $(COSIM) $(LAYOUT) unit
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

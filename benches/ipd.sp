@@ -1,6 +1,8 @@
-hurdle-mixer power-down supply current with rf and lo running
+hurdle-mixer power-down supply current, lo parked high, parked low and running
 
 .param tlo={1/423e6} tedge=100p
+* lo mode: 0 parked low, 1 parked high, 2 running
+.param lomode=2
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -10,8 +12,8 @@ vpre pre 0 0
 
 vrf rf_src 0 sin(0 6.3246m 433e6)
 rrf rf_src rf_in 50
-vlop lop_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlon lon_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlop lop_src 0 pulse({lomode==1 ? vdd : 0} {lomode==0 ? 0 : vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlon lon_src 0 pulse({lomode==1 ? 0 : vdd} {lomode==0 ? vdd : 0} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlop lop_src lo_p 50
 rlon lon_src lo_n 50
 
@@ -30,21 +32,44 @@ cload if_p if_n 2p
 
 .control
 set num_threads=1
-* averages over 42 whole lo periods
-tran 50p 200n 0 50p
-meas tran i_core avg i(vtap_core) from=100n to=199.29n
-meas tran i_bleed avg i(vtap_bleed) from=100n to=199.29n
-meas tran i_tia avg i(vtap_tia) from=100n to=199.29n
-meas tran i_bias avg i(vtap_bias) from=100n to=199.29n
-meas tran i_total avg i(vdd) from=100n to=199.29n
-let ipd_core_ua = 1e6*i_core
-let ipd_bleed_ua = 1e6*i_bleed
-let ipd_tia_ua = 1e6*i_tia
-let ipd_bias_ua = 1e6*i_bias
-let ipd_ua = -1e6*i_total
-print ipd_core_ua ipd_bleed_ua ipd_tia_ua ipd_bias_ua ipd_ua
-let steps = length(time)
-print steps
+set worst = -1e9
+set worst_mode = none
+
+* the running lo pumps gate charge back into vdd, so the parked states count too
+foreach mode 0 1 2
+  alterparam lomode=$mode
+  reset
+  * averages over 42 whole lo periods
+  tran 50p 200n 0 50p
+  meas tran i_core avg i(vtap_core) from=100n to=199.29n
+  meas tran i_bleed avg i(vtap_bleed) from=100n to=199.29n
+  meas tran i_tia avg i(vtap_tia) from=100n to=199.29n
+  meas tran i_bias avg i(vtap_bias) from=100n to=199.29n
+  meas tran i_total avg i(vdd) from=100n to=199.29n
+  let drawn = -1e6*i_total
+  echo "ipd_mode_$mode = $&drawn"
+  if drawn > $worst
+    set worst = "$&drawn"
+    set worst_mode = $mode
+    let share = 1e6*i_core
+    set core = "$&share"
+    let share = 1e6*i_bleed
+    set bleed = "$&share"
+    let share = 1e6*i_tia
+    set tia = "$&share"
+    let share = 1e6*i_bias
+    set bias = "$&share"
+  end
+  let steps = length(time)
+  echo "steps_mode_$mode = $&steps"
+end
+
+echo "worst lo mode $worst_mode (0 parked low, 1 parked high, 2 running)"
+echo "ipd_core_ua = $core"
+echo "ipd_bleed_ua = $bleed"
+echo "ipd_tia_ua = $tia"
+echo "ipd_bias_ua = $bias"
+echo "ipd_ua = $worst"
 rusage time
 .endc
 .end

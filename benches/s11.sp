@@ -25,25 +25,21 @@ cload if_p if_n 2p
 
 .control
 set num_threads=1
-set worst = -1000
+* one line a lo state: state, if common-mode error in mV, highest s11 in dB
+shell rm -f s11_states.txt
 
 foreach state 1 0
   alterparam lostate=$state
   reset
   op
-  let cm_error_mv = 1e3*abs((v(if_p) + v(if_n))/2 - v(xdut.vcm))
-  if cm_error_mv > 50
-    echo "error: the IF common mode is $&cm_error_mv mV from vcm in lo state $state"
-  end
+  let cm_error_mv = 1e3*((v(if_p) + v(if_n))/2 - v(xdut.vcm))
+  set cm_error = "$&cm_error_mv"
   ac lin 61 400e6 1e9
   let s11 = db(2*v(rf_in) - 1)
   meas ac s11_state_max max s11
-  if s11_state_max > $worst
-    set worst = "$&s11_state_max"
-  end
+  echo "$state $cm_error $&s11_state_max" >> s11_states.txt
 end
 
-echo "s11_max_db = $worst"
 rusage time
 .endc
 .end

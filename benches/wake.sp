@@ -52,12 +52,8 @@ save v(if_p) v(if_n) v(if_p_ref) v(if_n_ref) v(en_req) v(en) v(pre) v(ready) v(x
 op
 let en_at_op = v(en)
 let pre_at_op = v(pre)
-if en_at_op > 0.01
-  echo "error: en is $&en_at_op V at the operating point, so the bridges start enabled"
-end
-if pre_at_op > 0.01
-  echo "error: pre is $&pre_at_op V at the operating point"
-end
+echo "$&en_at_op $&pre_at_op" > wake_op.txt
+
 * maximum step a twentieth of the rf period
 tran 115p 2.5u 0 115p
 let ifd = v(if_p) - v(if_n)

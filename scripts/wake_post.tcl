@@ -5,6 +5,24 @@ namespace eval wake {
     # the reference instance is enabled from its operating point and settled by then
     variable reference_window {1.5e-6 2.5e-6}
     variable final_periods 4
+    # en and pre at the operating point, before the sequencer acts
+    variable idle_limit 0.01
+}
+
+# Bridges that start high would wake the macro before the request, so the run
+# gives no figure at all.
+proc wake::check_idle {path} {
+    variable idle_limit
+    set columns [hm::read_columns $path]
+    if {[llength $columns] != 2 || [llength [lindex $columns 0]] != 1} {
+        error "$path: one row of en and pre expected"
+    }
+    foreach name {en pre} column $columns {
+        set level [lindex $column 0]
+        if {abs($level) > $idle_limit} {
+            error [format "wake: %s is %.3g V at the operating point, so no figure is given" $name $level]
+        }
+    }
 }
 
 proc wake::figures {directory logic_high} {
@@ -18,6 +36,8 @@ proc wake::figures {directory logic_high} {
     set threshold [expr {$logic_high / 2.0}]
     set request_time [hm::crossing $request $threshold rise]
     set ready_time [hm::crossing $ready $threshold rise]
+
+    check_idle [file join $directory wake_op.txt]
 
     lassign $reference_window from to
     post::check_common_mode $reference_common $reference_vcm $from $to "wake, powered-up instance"

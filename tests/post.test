@@ -88,8 +88,11 @@ test conv-missing-1 {a missing run fails} -body {
 # wake
 
 # The request rises at 100 ns and the IF grows to its full 0.1 V by 700 ns.
-proc wake_folder {ready_edge {growth_end 0.7e-6} {reference 0.1}} {
+proc wake_folder {ready_edge {growth_end 0.7e-6} {reference 0.1} {idle {0 0}}} {
     set folder [scratch]
+    set channel [open [file join $folder wake_op.txt] w]
+    puts $channel $idle
+    close $channel
     set growth "expr {min(1.0, max(0.0, (\$t - 0.2e-6) / ($growth_end - 0.2e-6)))}"
     write_wrdata [file join $folder wake_if.txt] 2.5e-6 0.5e-9 [list \
         "expr {0.1 * \[apply {t {$growth}} \$t\] * sin(2.0 * acos(-1.0) * 10e6 * \$t)}" \
@@ -124,6 +127,10 @@ test wake-edge-1 {a ready that only falls is no wake-up} -body {
 test wake-reference-1 {a final gain 1 dB off the powered-up instance fails} -body {
     wake::figures [wake_folder rise 0.7e-6 0.1122] 1.8
 } -returnCodes error -match glob -result {*not settled*}
+
+test wake-idle-5 {bridges that start high withhold every wake figure} -body {
+    wake::figures [wake_folder rise 0.7e-6 0.1 {1.8 1.8}] 1.8
+} -returnCodes error -match glob -result {wake: en is 1.8 V at the operating point*}
 
 test wake-missing-1 {a missing logic trace fails} -body {
     set folder [wake_folder rise]

@@ -1,0 +1,69 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set argv0 tests
+source [file join $root scripts s11_post.tcl]
+source [file join $root scripts wake_post.tcl]
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] guards-test-[pid]]
+file mkdir $scratch_root
+
+proc folder_with {name text} {
+    set folder [file join $::scratch_root run[incr ::scratch_count]]
+    file mkdir $folder
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+# s11
+
+test s11-worst-1 {the higher s11 of the two lo states, listed first} -body {
+    s11::figures [folder_with s11_states.txt "1 12.0 -11.5\n0 -8.0 -14.2\n"]
+} -result {s11_max_db -11.5}
+
+test s11-worst-2 {the higher s11 of the two lo states, listed second} -body {
+    s11::figures [folder_with s11_states.txt "1 12.0 -14.2\n0 -8.0 -11.5\n"]
+} -result {s11_max_db -11.5}
+
+test s11-guard-1 {an IF common mode 60 mV above vcm gives no figure} -body {
+    s11::figures [folder_with s11_states.txt "1 60.0 -14.2\n0 10.0 -14.0\n"]
+} -returnCodes error -match glob -result {*60 mV from vcm, so no figure*}
+
+test s11-guard-2 {an IF common mode 55 mV below vcm in the second state gives no figure} -body {
+    s11::figures [folder_with s11_states.txt "1 5.0 -14.2\n0 -55.0 -14.0\n"]
+} -returnCodes error -match glob -result {*lo state 0*-55 mV from vcm*}
+
+test s11-states-1 {one lo state missing fails} -body {
+    s11::figures [folder_with s11_states.txt "1 5.0 -14.2\n"]
+} -returnCodes error -match glob -result {*lo states 1 where 1, 0 were expected}
+
+test s11-garbled-1 {a garbled line fails} -body {
+    s11::figures [folder_with s11_states.txt "1 5.0 -14.2\n0 &cm_error_mv -14.0\n"]
+} -returnCodes error -match glob -result {*is not a number}
+
+test s11-missing-1 {a missing file fails} -body {
+    s11::figures [file join $scratch_root nowhere]
+} -returnCodes error -match glob -result {*no such file}
+
+# wake idle guard
+
+test wake-idle-1 {en and pre low at the operating point pass} -body {
+    wake::check_idle [file join [folder_with wake_op.txt "0.0 1e-4\n"] wake_op.txt]
+} -result {}
+
+test wake-idle-2 {en high at the operating point gives no figure} -body {
+    wake::check_idle [file join [folder_with wake_op.txt "1.8 0.0\n"] wake_op.txt]
+} -returnCodes error -match glob -result {wake: en is 1.8 V at the operating point*}
+
+test wake-idle-3 {pre high at the operating point gives no figure} -body {
+    wake::check_idle [file join [folder_with wake_op.txt "0.0 0.9\n"] wake_op.txt]
+} -returnCodes error -match glob -result {wake: pre is 0.9 V at the operating point*}
+
+test wake-idle-4 {a missing operating-point file fails} -body {
+    wake::check_idle [file join $scratch_root nowhere wake_op.txt]
+} -returnCodes error -match glob -result {*no such file}
+
+file delete -force $scratch_root
+cleanupTests
