@@ -24,8 +24,8 @@ Serious cases
      - hm_tia has en and pre. During pre its inputs are held at vcm, in power-down every node is
        clamped, and the CM loop has pull-down authority that does not rely on the input pair.
      - Bench startup (starts at vdd and at 0, and a 0.3 V CM step), bench wake, and the IF
-       common-mode check in conv, s11, noise and wake, which withholds every figure when the IF
-       common mode is more than 50 mV from vcm.
+       common-mode guard of conv, s11, noise, stability and wake, which withholds every figure when
+       the IF common mode is more than 50 mV from vcm (N2).
    * - R2
      - A latched amplifier sits at its own final value from the start, so a settling time judged
        against the end of its own run reads 0. A gain 3 dB low at 550 ns, recovering with a 0.6 us
@@ -48,7 +48,8 @@ Serious cases
        the supply and mirror mismatch together, and lands near 0.8 V at the slow corner.
      - The drop across R_L is held by a replica at the same drain voltage, so the bleed current
        follows the device current.
-     - conv prints the four headroom margins at every corner and in the mismatch samples.
+     - The headroom bench prints the four margins at every corner and in the mismatch samples, and
+       the crossing sweep records them.
    * - R5
      - R_F = 470 ohm alone adds 0.36 to F - 1, and exact cancellation with R_B present needs
        g_m,CS = 1/R_s + 1/R_B, so the budget did not add up at the fast corner.
@@ -82,6 +83,77 @@ Serious cases
      - The TIA devices' noise is taken at v(if_p, if_n) and divided by the 10 MHz transimpedance
        from a differential current at bb to that output.
      - noise, and its contributions printed at every corner.
+
+   * - N2
+     - The IF common-mode guard of s11 and noise printed "error" and still printed every figure, and
+       wake did the same when en or pre was not low at its operating point, so a latched amplifier
+       would have been judged as a working one.
+     - Each guard lives in the bench's measurement script, which exits with no figure when it trips,
+       so the rows fail.
+     - Unit tests in which each guard trips (s11 in either LO state, en or pre high at the wake
+       operating point, the noise bench's IF common mode), rows s11, wakeup and nf_dsb.
+   * - N3
+     - With the LO running, gate charge pumped through the quad returns into vdd, and ipd read
+       0.0002 uA at the fast corner where the parked LO gives 0.02 uA. A figure near zero would also
+       hide a real leak of the same size.
+     - ipd runs three power-down transients (LO parked low, parked high and running) and reports the
+       largest current drawn from vdd, with each block's share in that state. The row no longer needs
+       an as-printed exemption.
+     - Row ipd, with the three states printed as ipd_mode_0, ipd_mode_1 and ipd_mode_2.
+   * - N4
+     - Benches reached hm_core's devices by instance name, which the extracted core renumbers, so
+       every extracted run of noise and conv would have failed and the noise groups read zero.
+     - noise is a command bench that writes the nulled netlist by net names and groups contributions
+       by the nets of each device. The headroom margins moved to a bench that reads hm_core's
+       schematic, because a C-only extraction leaves the DC point unchanged. The layout labels
+       cg_s, cs_g, q_cg and q_cs.
+     - Rows conv_gain, gain_flatness, s11, nf_dsb and power on the extracted core, the headroom rows,
+       and the unit tests of the netlist reader.
+   * - N5
+     - make test had no layout prerequisite and ran one configuration, so CI would never have built
+       or judged the layout.
+     - make test depends on the layout and runs signoff on every configuration in signoff/.
+     - .ci/run on a clean clone.
+   * - N6
+     - A sequencer bench with no corners would have run the model on constants.
+     - The sequencer bench lists the four blocks as cells and makes its own block runs at tt.
+     - Rows sequencer_bench and sequencer_reset and the logic fault, which are not built yet and
+       stand in signoff/pending.
+   * - N7
+     - The crossing sweep missed fast and hot at low supply.
+     - The sweep runs ss at -40 C and 1.9 V, ss at 85 C and 1.7 V, ff at 85 C and 1.7 V, and the
+       passives against the transistors, from a configuration outside signoff/.
+     - make crossings, recorded in doc/crossings.rst.
+   * - N8
+     - The model bench's CPU budget left out two transients.
+     - The budget is restated at 9 CPU minutes a corner on schematics, and a fault that moves the
+       model aims at a shorter bench.
+     - The model bench, not built yet.
+   * - N9
+     - An IIP3 fit at -24 dBm per tone reads the IF amplifier's clipping, and at -30 dBm the slow
+       corner's two products differed by 12 dB.
+     - Two levels 6 dB apart with reltol 1e-4, and the fit fails unless the products grow by
+       18 +/- 3 dB and agree within 3 dB.
+     - The model bench and its fit tests, not built yet.
+   * - N10
+     - The CS servo and the bleed servo in hm_bias are feedback amplifiers with no stability run. A
+       5 % step of ibias after precharge overshot vb_cs by 16 % to 18 % at every corner.
+     - The stability bench breaks both loops with a Tian probe that only it inserts, the bleed
+       servo with pre low and with pre high.
+     - Rows bias_servo_cs_phase_margin and bias_servo_bleed_phase_margin.
+   * - N11
+     - At the slow corner vb_bleed sat at 0.415 V over an OTA tail node at 0.18 V, and 0.34 V after
+       a 5 % rise of ibias, leaving the servo's output-side input device little V_DS.
+     - The headroom bench prints margin_servo_v, the lower V_DS - V_DSsat of that input device and
+       the tail, held at 0.1 V or more.
+     - Project rows on margin_servo_v at every corner and in the mismatch samples, and the crossing
+       sweep.
+   * - N12
+     - Layout capacitance of 1 pF on the input node and 0.3 pF on each q node left S11 at -11.6 dB
+       and the NF estimate at 6.68 dB at the fast corner.
+     - The layout keeps the input node within 0.7 pF and each q node within 0.2 pF, as extracted.
+     - The node capacitances printed from the extracted netlist, and rows s11 and nf_dsb on the
+       extracted core.
 
 Minor cases
 -----------
@@ -130,3 +202,22 @@ Minor cases
    * - The model's wake-up delay must follow the sequencer's precharge.
      - t_wake is taken with the 400 ns precharge.
      - The model bench, not built yet.
+   * - The nulled estimate with the coupling capacitor set to 1 aF left R_G's noise unshunted at the
+       CS gate and read 14.1 dB.
+     - The nulled netlist returns the coupling capacitor's input side to vss, so the CS gate sits at
+       AC ground with R_G still shunted. The figure is called the CS path nulled, because the null
+       also removes about 7 dB of signal current.
+     - nf_dsb_915_nulled_db.
+   * - CG on one side and CS on the other cannot put both centroids on the axis.
+     - The finger groups are interleaved A B B A about the axis.
+     - LVS of hm_core, and the layout plot.
+   * - Equal resistor units give only whole-number ratios.
+     - The load unit and ratio were chosen first and the schematic was rewritten to match, with
+       shorted dummies that LVS drops.
+     - LVS of hm_core.
+   * - Magic's generators take the width of one finger while the schematic gave the total.
+     - The netlist is written to match the drawing.
+     - LVS of hm_core.
+   * - matplotlib is not installed.
+     - Plots use Debian's gnuplot-nox, and the layout plot KLayout's Python module.
+     - make layout-png.

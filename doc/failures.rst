@@ -77,6 +77,16 @@ Gain fell 0.5 dB to 0.9 dB with a mostly resistive first-stage load
    loop gain at 10 MHz and the TIA's input impedance suffered. Fix: 0.4 mA in the load transistor
    and a stronger output stage (2.3 mA sources).
 
+No room for layout in the NF estimate at the fast corner
+   The schematic with wire estimates read 6.49 dB at the fast corner, where the layout must still
+   add its capacitance under a 7 dB limit. A first stage carrying 1.5 times its current (3 mA tail,
+   loads scaled to match) moved the estimate by only 0.014 dB, because the amplifier's share is set
+   by the first-stage loads, the CMFB diode and the midpoint resistors rather than by the input
+   pair. Fix: R_F raised from 1.0 kohm to 1.25 kohm with C_F reduced to 2.3 pF, which keeps the IF
+   pole, lowers the R_F and amplifier shares of F - 1 from 0.22 and 0.40 to 0.17 and 0.33, and reads
+   6.38 dB at the fast corner with 1.9 dB more gain. The DM phase margin at the fast corner rose
+   from 55.9 deg to 56.8 deg.
+
 Outputs latched at 1.27 V (tt) and 1.51 V (slow)
    CMFB diodes at L = 1 um against output sinks at L = 0.5 um differ by about 40 mV in threshold,
    which broke the mirror ratio. Fix: the diodes have the sinks' length.

@@ -47,12 +47,12 @@ XMCD1 cdump cdump vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 
 XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 
 * feedback network
-XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=3.13                 $ 1.0 kohm
-XRFN bb_n if_n vss sky130_fd_pr__res_high_po_1p41 l=3.13
-XCFP1 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27                  $ 2.9 pf with the pair, if pole near 55 mhz
-XCFP2 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCFN1 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCFN2 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=4.23                 $ 1.25 kohm, its noise share falls as 1/r_f
+XRFN bb_n if_n vss sky130_fd_pr__res_high_po_1p41 l=4.23
+XCFP1 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=24 l=24                  $ 2.3 pf with the pair, if pole near 55 mhz
+XCFP2 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCFN1 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCFN2 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * input capacitors
 XCD bb_p bb_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30                    $ 1.8 pf, with the pair cgs bb is about 10 pf a side
