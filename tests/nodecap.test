@@ -1,0 +1,64 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set argv0 tests
+source [file join $root scripts nodecap.tcl]
+set cases [file join $root tests cases]
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}}}
+
+proc case_text {} {
+    set channel [open [file join $::cases nodecap_core.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc figure {name {text ""}} {
+    if {$text eq ""} {
+        set text [case_text]
+    }
+    dict get [nodecap::figures $text] $name
+}
+
+test nodecap-input-1 {input node sums rf_in and cg_s to ground, not across C_in or to cs_g} -body {
+    figure cap_input_ff
+} -match near -result {310 0.01}
+
+test nodecap-q-1 {q_cg counts ground, bb_p and lo_n but not its own coupling array} -body {
+    figure cap_q_cg_ff
+} -match near -result {125 0.01}
+
+test nodecap-q-2 {q_cs, written with vss second} -body {
+    figure cap_q_cs_ff
+} -match near -result {130 0.01}
+
+test nodecap-order-1 {a capacitor written the other way round counts the same} -body {
+    figure cap_q_cg_ff [string map {"Cw4 vss q_cg 100f" "Cw4 q_cg vss 100f"} [case_text]]
+} -match near -result {125 0.01}
+
+test nodecap-cell-1 {wiring of other cells is left out} -body {
+    figure cap_lo_p_ff
+} -match near -result {10 0.01}
+
+test nodecap-schematic-1 {a netlist with no wiring capacitance fails} -body {
+    nodecap::figures [regsub -all -line {^Cw.*$} [case_text] ""]
+} -returnCodes error -match glob -result {*not extracted}
+
+test nodecap-label-1 {a lost label fails} -body {
+    nodecap::figures [string map {q_cs q_cs_lost} [case_text]]
+} -returnCodes error -match glob -result {*no net q_cs, so its label is lost}
+
+test nodecap-garbled-1 {a garbled value fails} -body {
+    nodecap::figures [string map {"Cw8 lo_p vss 10f" "Cw8 lo_p vss ten"} [case_text]]
+} -returnCodes error -match glob -result {not a number*}
+
+test nodecap-missing-1 {a netlist without hm_core fails} -body {
+    nodecap::figures [regsub {\.subckt hm_core} [case_text] ".subckt other"]
+} -returnCodes error -match glob -result {no .subckt hm_core*}
+
+cleanupTests
