@@ -22,19 +22,22 @@ XRb cg_s vss vss sky130_fd_pr__res_high_po_5p73 l=5.25   $ 370 ohm
 
 * junction areas: ad = as = 0.29 w, pd = ps = 2 (w + 0.29 nf)
 
-* common gate
-XMcg cg_d vb_cg cg_s vss sky130_fd_pr__nfet_01v8 w=96 l=0.18 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28   $ gm + gmb near 17 mS sets the 50 ohm match
+* common gate, two halves on the outside of the group
+XMcga cg_d vb_cg cg_s vss sky130_fd_pr__nfet_01v8 w=48 l=0.18 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64   $ gm + gmb near 17 mS for both halves sets the 50 ohm match
+XMcgb cg_d vb_cg cg_s vss sky130_fd_pr__nfet_01v8 w=48 l=0.18 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 XCgate1 vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCgate2 vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* common source
-XCcs cs_g cg_s sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ one instance, the noise bench alters it
+* common source, two halves on the axis
+XCcs cs_g cg_s sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ one unit between cs_g and cg_s, the noise bench finds it by its nets
 XRg vb_cs cs_g vss sky130_fd_pr__res_high_po_0p69 l=9.5   $ 5 kohm, counts in the input match
-XMcs cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.15 nf=24 ad=48.72 as=48.72 pd=349.92 ps=349.92   $ gm = 1/rs + 1/rb after the xccs divider
+XMcsa cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96   $ gm = 1/rs + 1/rb for both halves after the xccs divider
+XMcsb cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96
 
-* loads
-XRlcg vdd cg_d vss sky130_fd_pr__res_high_po_2p85 l=8.68   $ cs load scaled by the current ratio
-XRlcs vdd cs_d vss sky130_fd_pr__res_high_po_2p85 l=4.13
+* loads from equal units, two in series for cg and one for cs
+XRlcg1 vdd rlcg vss sky130_fd_pr__res_high_po_2p85 l=4.13
+XRlcg2 rlcg cg_d vss sky130_fd_pr__res_high_po_2p85 l=4.13
+XRlcs vdd cs_d vss sky130_fd_pr__res_high_po_2p85 l=4.13   $ the bleed replica in hm_bias copies this unit
 
 * output coupling, bottom plates on the quad side
 XCqcg1 cg_d q_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -52,22 +55,14 @@ XCqcs5 cs_d q_cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCqcs6 cs_d q_cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCqcs7 cs_d q_cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* passive quad
-XMqa q_cg lo_p bb_p vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28   $ about 12 ohm on at 1.1 V drive, 90 fF of gate
-XMqb q_cg lo_n bb_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-XMqc q_cs lo_p bb_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-XMqd q_cs lo_n bb_p vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-
-* wire load estimates
-Cwrf rf_in vss 330f   $ includes the c_in bottom plates
-Cwsrc cg_s vss 60f
-Cwcgd cg_d vss 40f
-Cwcsd cs_d vss 40f
-Cwqcg q_cg vss 130f
-Cwqcs q_cs vss 130f
-Cwbbp bb_p vss 30f
-Cwbbn bb_n vss 30f
-Cwlop lo_p vss 40f
-Cwlon lo_n vss 40f
+* passive quad, each switch in two halves placed a b c d d c b a
+XMqa1 q_cg lo_p bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64   $ about 12 ohm on per switch at 1.1 V drive
+XMqa2 q_cg lo_p bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqb1 q_cg lo_n bb_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqb2 q_cg lo_n bb_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqc1 q_cs lo_p bb_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqc2 q_cs lo_p bb_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqd1 q_cs lo_n bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqd2 q_cs lo_n bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
 .ends hm_core
