@@ -1,6 +1,13 @@
 hurdle-mixer input match, quad frozen in each lo state
 .include $ROOT/spice/hurdle_mixer.spice
 
+* signoff replaces the blocks that are cells of its configuration, so hm_core.toml
+* takes the extracted core and these schematics for the rest
+.include $ROOT/spice/hm_core.spice
+.include $ROOT/spice/hm_bleed.spice
+.include $ROOT/spice/hm_tia.spice
+.include $ROOT/spice/hm_bias.spice
+
 .param lostate=1
 
 vdd vdd 0 {vdd}
