@@ -2,7 +2,7 @@ hurdle-mixer conversion gain, 433 674 915 MHz RF, LO 10 MHz below
 .include $ROOT/spice/hurdle_mixer.spice
 
 .param frf=433e6 flo={frf-10e6} tlo={1/flo} tedge=100p
-.param vrf=6.3246m held=1
+.param vrf=6.3246m
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ iref 0 ibias 10u
 
 * enabled and precharged at the operating point, precharge released at 20 ns
 ven en 0 {dvdd}
-vpre pre 0 pwl(0 {dvdd*held} 20n {dvdd*held} 20.1n 0)
+vpre pre 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
 
 * rf source, -40 dBm available into 50 ohm
 vrf rf_src 0 sin(0 {vrf} {frf})
@@ -52,15 +52,5 @@ meas tran idd avg i(vdd) from=0.6u to=1u
 meas tran vsupply avg v(vdd) from=0.6u to=1u
 let power_mw = -idd*vsupply*1e3
 print power_mw
-
-* headroom at the enabled operating point, precharge released
-alterparam held=0
-reset
-op
-let margin_cg_v = abs(@m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_cs_v = abs(@m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_bleed_cg_v = abs(@m.xdut.xbleed.xmbcg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbleed.xmbcg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_bleed_cs_v = abs(@m.xdut.xbleed.xmbcs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbleed.xmbcs.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print margin_cg_v margin_cs_v margin_bleed_cg_v margin_bleed_cs_v
 .endc
 .end

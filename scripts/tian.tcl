@@ -8,6 +8,13 @@ namespace eval tian {
     variable cell hm_tia
     variable outputs {if_p if_n}
     variable amplifier_prefixes {XMO XCC}
+
+    # Each servo of hm_bias is broken at its OTA's output, with the OTA's
+    # devices on one side and every load of the bias line on the other, so
+    # the path through the core and the TIA's precharge switches into vcm
+    # and tgt is measured with the one through the replica.
+    variable bias_cell hm_bias
+    variable servo_lines {cs vb_cs bleed vb_bleed}
 }
 
 proc tian::joined_lines {text} {
@@ -103,6 +110,70 @@ proc tian::split_netlist {text} {
     return [join $result \n]\n
 }
 
+# Returns the netlist with every mosfet of $cell that has a diffusion terminal
+# on $net moved to ${net}_amp, and a probe vtian_$name and itian_$name
+# between the two. Gates, other devices and the port stay on $net.
+proc tian::split_line {text cell name net} {
+    set result {}
+    set inside 0
+    set found 0
+    set moved 0
+    set kept 0
+    foreach line [joined_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            if {$found} { error "$cell is defined twice" }
+            set inside 1
+            set found 1
+            if {[lsearch -exact [lrange $words 2 end] $net] >= 0} {
+                incr kept
+            }
+            lappend result $line
+            continue
+        }
+
+        if {$inside && $first eq ".ends"} {
+            if {$moved == 0} { error "no mosfet of $cell drives $net" }
+            if {$kept == 0} { error "nothing of $cell loads $net" }
+            lappend result "vtian_$name $net ${net}_amp dc 0 ac 0"
+            lappend result "itian_$name 0 ${net}_amp dc 0 ac 0"
+            lappend result $line
+            set inside 0
+            continue
+        }
+
+        if {$inside && [string match -nocase {[xrcmdvi]*} $first]} {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} { break }
+                lappend nodes $word
+            }
+            set is_mos [expr {[string match m* $first] || [string match -nocase *fet* [lindex $nodes end]]}]
+            set changed 0
+            for {set i 1} {$i <= [llength $nodes]} {incr i} {
+                if {[lindex $words $i] ne $net} { continue }
+                if {$is_mos && $i in {1 3}} {
+                    lset words $i ${net}_amp
+                    set changed 1
+                } else {
+                    incr kept
+                }
+            }
+            if {$changed} {
+                set line [join $words " "]
+                incr moved
+            }
+        }
+        lappend result $line
+    }
+
+    if {!$found} { error "no .subckt $cell in the netlist" }
+    if {$inside} { error "$cell has no .ends" }
+    return [join $result \n]\n
+}
+
 # Rows of {frequency re im} from the wrdata file of one loop gain.
 proc tian::read_loop_gain {path} {
     set columns [hm::read_columns $path]
@@ -161,7 +232,7 @@ proc tian::deck {header netlist top} {
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vpre pre 0 0
+vpre pre 0 dc 0
 vlo lo_source 0 {vdd}
 rlop lo_source lo_p 50
 rlon lo_n 0 50
@@ -177,6 +248,8 @@ set wr_singlescale
 op
 let cm_error = (v(if_p) + v(if_n))/2 - v(xmix.vcm)
 print cm_error
+let supply = v(vdd)
+set pre_high = $&supply
 
 * differential voltage injection
 alter @v.xmix.xtia.vtian_p[acmag] = 1
@@ -222,6 +295,43 @@ let cm_re = real(cm)
 let cm_im = imag(cm)
 wrdata tian_dm.txt dm_re dm_im
 wrdata tian_cm.txt cm_re cm_im
+alter @i.xmix.xtia.itian_p[acmag] = 0
+alter @i.xmix.xtia.itian_n[acmag] = 0
+
+* cs servo
+alter @v.xmix.xbias.vtian_cs[acmag] = 1
+ac dec 40 1 10g
+let tv = -v(xmix.xbias.vb_cs_amp) / v(xmix.vb_cs)
+set cs_voltage = $curplot
+alter @v.xmix.xbias.vtian_cs[acmag] = 0
+alter @i.xmix.xbias.itian_cs[acmag] = 1
+ac dec 40 1 10g
+let ti = (1 + i(v.xmix.xbias.vtian_cs)) / -i(v.xmix.xbias.vtian_cs)
+set cs_current = $curplot
+alter @i.xmix.xbias.itian_cs[acmag] = 0
+let loop = ({$cs_voltage}.tv * {$cs_current}.ti - 1) / ({$cs_voltage}.tv + {$cs_current}.ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata tian_cs_servo.txt loop_re loop_im
+
+* bleed servo with pre low, then high with its tail boosted
+foreach level low high
+  alter @v.xmix.xbias.vtian_bleed[acmag] = 1
+  ac dec 40 1 10g
+  let tv = -v(xmix.xbias.vb_bleed_amp) / v(xmix.vb_bleed)
+  set bleed_voltage = $curplot
+  alter @v.xmix.xbias.vtian_bleed[acmag] = 0
+  alter @i.xmix.xbias.itian_bleed[acmag] = 1
+  ac dec 40 1 10g
+  let ti = (1 + i(v.xmix.xbias.vtian_bleed)) / -i(v.xmix.xbias.vtian_bleed)
+  set bleed_current = $curplot
+  alter @i.xmix.xbias.itian_bleed[acmag] = 0
+  let loop = ({$bleed_voltage}.tv * {$bleed_current}.ti - 1) / ({$bleed_voltage}.tv + {$bleed_current}.ti + 2)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata tian_bleed_{$level}.txt loop_re loop_im
+  alter vpre dc = $pre_high
+end
 .endc
 .end
 }]
@@ -239,9 +349,13 @@ proc tian::run {} {
     set handle [open $env(SIGNOFF_NETLIST)]
     set text [read $handle]
     close $handle
+    set split [split_netlist $text]
+    foreach {name net} $::tian::servo_lines {
+        set split [split_line $split $::tian::bias_cell $name $net]
+    }
     set netlist [file join $directory tian_netlist.spice]
     set handle [open $netlist w]
-    puts -nonewline $handle [split_netlist $text]
+    puts -nonewline $handle $split
     close $handle
 
     # the top level comes from the project unless the netlist already holds it
@@ -261,7 +375,7 @@ proc tian::run {} {
         close $handle
     }
 
-    foreach name {tian_dm.txt tian_cm.txt} {
+    foreach name {tian_dm.txt tian_cm.txt tian_cs_servo.txt tian_bleed_low.txt tian_bleed_high.txt} {
         file delete -force [file join $directory $name]
     }
     cd $directory
@@ -277,15 +391,35 @@ proc tian::run {} {
         error [format "output common mode %.0f mV from vcm, the amplifier is not at its operating point" [expr {$cm_error * 1e3}]]
     }
 
-    foreach mode {dm cm} {
+    foreach mode {dm cm cs_servo bleed_low bleed_high} {
         lassign [phase_margin [read_loop_gain tian_$mode.txt]] ugf pm
         set figures($mode) [list $pm $ugf]
     }
-    foreach mode {dm cm} {
-        lassign $figures($mode) pm ugf
-        puts [format "pm_%s_deg = %.2f" $mode $pm]
-        puts [format "ugf_%s_mhz = %.2f" $mode [expr {$ugf / 1e6}]]
+    foreach line [report [array get figures]] {
+        puts $line
     }
+}
+
+# Figure lines from {mode {pm ugf}}; the bleed servo's margin is the lower of
+# its two pre levels.
+proc tian::report {figures} {
+    set lines {}
+    foreach mode {dm cm} {
+        lassign [dict get $figures $mode] pm ugf
+        lappend lines [format "pm_%s_deg = %.2f" $mode $pm]
+        lappend lines [format "ugf_%s_mhz = %.2f" $mode [expr {$ugf / 1e6}]]
+    }
+    lassign [dict get $figures cs_servo] pm ugf
+    lappend lines [format "pm_cs_servo_deg = %.2f" $pm]
+    lappend lines [format "ugf_cs_servo_khz = %.1f" [expr {$ugf / 1e3}]]
+    lassign [dict get $figures bleed_low] pm_low ugf_low
+    lassign [dict get $figures bleed_high] pm_high ugf_high
+    lappend lines [format "pm_bleed_servo_deg = %.2f" [expr {min($pm_low, $pm_high)}]]
+    lappend lines [format "pm_bleed_servo_pre_low_deg = %.2f" $pm_low]
+    lappend lines [format "pm_bleed_servo_pre_high_deg = %.2f" $pm_high]
+    lappend lines [format "ugf_bleed_servo_pre_low_khz = %.1f" [expr {$ugf_low / 1e3}]]
+    lappend lines [format "ugf_bleed_servo_pre_high_khz = %.1f" [expr {$ugf_high / 1e3}]]
+    return $lines
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

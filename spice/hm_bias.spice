@@ -15,6 +15,10 @@ XRd1 dtop tgt vss sky130_fd_pr__res_high_po_1p41 l=25.83
 XRd2 tgt vcm vss sky130_fd_pr__res_high_po_1p41 l=14.58
 XRd3 vcm vss vss sky130_fd_pr__res_high_po_1p41 l=16.2   $ 2.9 kohm thevenin at vcm
 
+* servo tail bias
+XMptb tbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMntb tbias tbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16   $ w/l 8 times xmref at the same current, so the tails keep 0.1 V at slow
+
 * cs gate bias, one cs finger held at the drain target
 XMpcs csr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XMrcs csr vb_cs vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -22,7 +26,7 @@ XRcsr csr tgt vss sky130_fd_pr__res_high_po_0p69 l=9.5   $ caps the gain at csr 
 XCcsb vb_cs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ dominant pole of the cs servo
 
 * cs servo
-XMt2 cs_t ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMt2 cs_t tbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMi3 cs_d1 csr cs_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMi4 vb_cs tgt cs_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMl3 cs_d1 cs_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -42,8 +46,8 @@ XRrdeg vdd rb_s vdd sky130_fd_pr__res_high_po_0p69 l=27.22
 XMrb rd vb_bleed rb_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bleed servo
-XMtail ota_t ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMtailb ota_b ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+XMtail ota_t tbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMtailb ota_b tbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 XMtsw ota_t pre ota_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five times the tail while pre is high
 XMin1 ota_d rd ota_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMin2 vb_bleed tgt ota_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ weak inversion leaves the tail room at a 0.9 V input
@@ -56,6 +60,7 @@ XMtia ib_tia ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 
 * power-down clamps
 XMoffref ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMofftb tbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffcs vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffcg vb_cg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffbl vb_bleed en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,7 +5,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set argv0 tests
 source [file join $root scripts conv_post.tcl]
 source [file join $root scripts wake_post.tcl]
-source [file join $root scripts noise_post.tcl]
 set cases [file join $root tests cases]
 set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] post-test-[pid]]
 file mkdir $scratch_root
@@ -136,83 +135,6 @@ test wake-missing-1 {a missing logic trace fails} -body {
     set folder [wake_folder rise]
     file delete [file join $folder wake_logic.txt]
     wake::figures $folder 1.8
-} -returnCodes error -match glob -result {*no such file*}
-
-# noise
-
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# Front end with a source and one device; TIA with R_F and one amplifier
-# device. Densities are in V/rtHz, the transimpedances in ohm.
-proc noise_folder {source device {feedback 3e-9} {amplifier 1e-9} {z_bb 10.0} {z_if 1000.0}} {
-    set folder [scratch]
-    foreach name {noise_rf_915.txt noise_rf_915_nulled.txt noise_rf_433.txt} {
-        write_lines [file join $folder $name] [list \
-            "frequency = 9.15e+08" \
-            "inoise_spectrum = 1e-9" \
-            "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8 = $device" \
-            "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8.id = [expr {0.9 * $device}]" \
-            "onoise_rrf = $source" \
-            "onoise_rrf_thermal = $source" \
-            "onoise_spectrum = [expr {hypot($source, $device)}]"]
-    }
-    write_lines [file join $folder noise_if_10.txt] [list \
-        "frequency = 1e+07" \
-        "onoise_r.xdut.xtia.xrfp.x0.rbody = $feedback" \
-        "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = $amplifier" \
-        "onoise_spectrum = [expr {hypot($feedback, $amplifier)}]"]
-    foreach name {z_bb_915.txt z_bb_433.txt} {
-        write_lines [file join $folder $name] [list "mag(z_bb) = $z_bb"]
-    }
-    write_lines [file join $folder z_if_10.txt] [list "mag(z_if) = $z_if"]
-    return $folder
-}
-
-# F_rf = 2, S_src = 1e-18/100, S_tia = 1e-17/1e6, so F = 2 + 1e-23/(0.8106 * 1e-20)
-test noise-formula-1 {front-end factor and TIA share add as the estimate says} -body {
-    figure [noise::figures [noise_folder 1e-9 1e-9 3e-9 1e-9]] f_minus_1
-} -match near -result {1.001234 1e-5}
-
-test noise-share-1 {the feedback resistor's share of F - 1} -body {
-    figure [noise::figures [noise_folder 1e-9 1e-9 3e-9 1e-9]] f1_tia_feedback
-} -match near -result {0.0011103 1e-6}
-
-test noise-share-2 {the cs channel share is its power over the source's} -body {
-    figure [noise::figures [noise_folder 1e-9 2e-9]] f1_cs_channel
-} -match near -result {4.0 1e-9}
-
-test noise-tia-1 {the TIA's own noise at the rf frequency is left out of F_rf} -body {
-    set folder [noise_folder 1e-9 1e-9 3e-9 1e-9]
-    write_lines [file join $folder noise_rf_915.txt] [list \
-        "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8 = 1e-9" \
-        "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = 2e-9" \
-        "onoise_rrf = 1e-9" \
-        "onoise_spectrum = [expr {sqrt(6.0) * 1e-9}]"]
-    set figures [noise::figures $folder]
-    list [format %.6f [figure $figures f_minus_1]] [format %.3f [figure $figures tia_at_rf_left_out]]
-} -result {1.001234 4.000}
-
-test noise-sum-1 {parts that do not add up to the total fail} -body {
-    set folder [noise_folder 1e-9 1e-9]
-    write_lines [file join $folder noise_if_10.txt] [list \
-        "onoise_r.xdut.xtia.xrfp.x0.rbody = 3e-9" "onoise_spectrum = 6e-9"]
-    noise::figures $folder
-} -returnCodes error -match glob -result {*add up*}
-
-test noise-garbled-1 {a line that is no 'name = value' fails} -body {
-    set folder [noise_folder 1e-9 1e-9]
-    file copy -force [file join $::cases garbled.txt] [file join $folder z_if_10.txt]
-    noise::figures $folder
-} -returnCodes error -match glob -result {*not a 'name = value' line*}
-
-test noise-missing-1 {a missing run fails} -body {
-    set folder [noise_folder 1e-9 1e-9]
-    file delete [file join $folder noise_rf_915_nulled.txt]
-    noise::figures $folder
 } -returnCodes error -match glob -result {*no such file*}
 
 cleanupTests

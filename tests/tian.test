@@ -132,4 +132,51 @@ test run-without-environment {the command fails without its environment} -body {
     list $status [string match "*SIGNOFF_NETLIST is not set*" $output]
 } -result {1 1}
 
+test servo-split-amplifier {the OTA's devices on vb_cs move to the amplifier side} -body {
+    set text [tian::split_line [case tian_bias.spice] hm_bias cs vb_cs]
+    list [lrange [line_of $text XMi4] 0 3] [lrange [line_of $text XMl4] 0 3] [lrange [line_of $text XMoffcs] 0 3]
+} -result {{XMi4 vb_cs_amp tgt cs_t} {XMl4 vb_cs_amp cs_d1 vdd} {XMoffcs vb_cs_amp en_b vss}}
+
+test servo-split-loads {the replica gate, the capacitor and the port stay on vb_cs} -body {
+    set text [tian::split_line [case tian_bias.spice] hm_bias cs vb_cs]
+    list [lrange [line_of $text XMrcs] 0 3] [lrange [line_of $text XCcsb] 0 2] \
+        [lindex [line_of $text .subckt] 8]
+} -result {{XMrcs csr vb_cs vss} {XCcsb vb_cs vss} vb_cs}
+
+test servo-split-probe {the probe sits before .ends, voltage from the loads to the amplifier side} -body {
+    set lines [split [tian::split_line [case tian_bias.spice] hm_bias cs vb_cs] \n]
+    set ends [lsearch -regexp $lines {^\.ends hm_bias}]
+    lrange $lines [expr {$ends - 2}] [expr {$ends - 1}]
+} -result {{vtian_cs vb_cs vb_cs_amp dc 0 ac 0} {itian_cs 0 vb_cs_amp dc 0 ac 0}}
+
+test servo-split-no-driver {a line that no mosfet drives fails} -body {
+    tian::split_line [case tian_bias.spice] hm_bias bleed vb_bleed
+} -returnCodes error -result "no mosfet of hm_bias drives vb_bleed"
+
+test servo-split-no-cell {a netlist without hm_bias fails} -body {
+    tian::split_line [case tian_split.spice] hm_bias cs vb_cs
+} -returnCodes error -result "no .subckt hm_bias in the netlist"
+
+proc servo_figures {low high} {
+    dict create dm {60.0 1.3e8} cm {58.0 5e7} cs_servo {80.0 4.4e7} \
+        bleed_low [list $low 8.2e6] bleed_high [list $high 1.7e7]
+}
+
+test servo-report-lower-1 {the bleed servo reads the lower margin, pre high lower} -body {
+    lsearch -inline [tian::report [servo_figures 83.2 47.5]] pm_bleed_servo_deg*
+} -result {pm_bleed_servo_deg = 47.50}
+
+test servo-report-lower-2 {the bleed servo reads the lower margin, pre low lower} -body {
+    lsearch -inline [tian::report [servo_figures 47.5 83.2]] pm_bleed_servo_deg*
+} -result {pm_bleed_servo_deg = 47.50}
+
+test servo-report-cs {the cs servo margin and crossover} -body {
+    set lines [tian::report [servo_figures 83.2 81.9]]
+    list [lsearch -inline $lines pm_cs_servo_deg*] [lsearch -inline $lines ugf_cs_servo_khz*]
+} -result {{pm_cs_servo_deg = 80.00} {ugf_cs_servo_khz = 44000.0}}
+
+test servo-report-missing {a loop that was not measured fails} -body {
+    tian::report [dict remove [servo_figures 83.2 81.9] bleed_high]
+} -returnCodes error -match glob -result {*bleed_high*}
+
 cleanupTests

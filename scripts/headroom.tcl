@@ -1,0 +1,236 @@
+#!/usr/bin/env tclsh
+set script_directory [file dirname [file normalize [info script]]]
+source [file join $script_directory benchpost.tcl]
+source [file join $script_directory netlist.tcl]
+
+# hm_core comes from its schematic: a C-only extraction leaves the operating
+# point unchanged, and the extracted devices are renumbered.
+namespace eval headroom {
+    variable top hurdle_mixer
+    variable core_schematic spice/hm_core.spice
+    variable named {
+        bleed_cg {hm_bleed xbleed xmbcg}
+        bleed_cs {hm_bleed xbleed xmbcs}
+        servo {hm_bias xbias {xmin2 xmtail}}
+    }
+}
+
+proc headroom::read_file {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc headroom::model_of {cell_dict name} {
+    foreach device [dict get $cell_dict devices] {
+        lassign $device device_name kind nodes model
+        if {$device_name eq $name} {
+            if {$kind ne "mos"} {
+                error "$name is no mosfet"
+            }
+            return $model
+        }
+    }
+    error "no device $name"
+}
+
+# {figure path model} triples, every half of a split device included
+proc headroom::devices {core_text cells_text} {
+    variable top
+    variable named
+    set core [netlist::cell [netlist::cells $core_text] hm_core]
+    set cells [netlist::cells $cells_text]
+    set blocks [netlist::instances $cells $top]
+    set instance_of {}
+    dict for {instance cell} $blocks {
+        dict set instance_of $cell $instance
+    }
+    if {![dict exists $instance_of hm_core]} {
+        error "$top has no hm_core"
+    }
+
+    set result {}
+    set core_path xdut.[dict get $instance_of hm_core]
+    foreach {figure gate diffusion} {cg vb_cg {cg_d cg_s} cs cs_g {cs_d vss}} {
+        set names [netlist::mosfets $core $gate $diffusion *nfet*]
+        if {![llength $names]} {
+            error "hm_core has no nfet with gate $gate between [join $diffusion { and }]"
+        }
+        foreach name $names {
+            lappend result $figure $core_path.$name [model_of $core $name]
+        }
+    }
+
+    dict for {figure spec} $named {
+        lassign $spec cell instance names
+        if {![dict exists $instance_of $cell]} {
+            error "$top has no $cell"
+        }
+        set block [netlist::cell $cells $cell]
+        foreach name $names {
+            lappend result $figure xdut.[dict get $instance_of $cell].$name [model_of $block $name]
+        }
+    }
+    return $result
+}
+
+proc headroom::figures {path devices} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set values {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![hm::is_finite $value]} {
+            error "$path:$number: not a 'name = value' line: $line"
+        }
+        dict set values [string tolower $name] $value
+    }
+
+    foreach name {if_cm vcm} {
+        if {![dict exists $values $name]} {
+            error "$path: no $name"
+        }
+    }
+    set offset [expr {[dict get $values if_cm] - [dict get $values vcm]}]
+    if {abs($offset) > $post::cm_limit} {
+        error [format "%s: IF common mode is %.0f mV from vcm, so no figure is given" $path [expr {$offset * 1e3}]]
+    }
+
+    set margins {}
+    set index 0
+    foreach {figure path_name model} $devices {
+        incr index
+        set name margin_$index
+        if {![dict exists $values $name]} {
+            error "$path: no $name for $path_name"
+        }
+        dict lappend margins $figure [dict get $values $name]
+    }
+    set result {}
+    foreach figure {cg cs bleed_cg bleed_cs servo} {
+        if {![dict exists $margins $figure]} {
+            error "no device for margin_${figure}_v"
+        }
+        lappend result margin_${figure}_v [tcl::mathfunc::min {*}[dict get $margins $figure]]
+    }
+    return $result
+}
+
+proc headroom::deck {header core netlist top devices} {
+    set include_top [expr {$top eq "" ? "" : ".include $top"}]
+    set lets {}
+    set names {}
+    set index 0
+    foreach {figure path model} $devices {
+        incr index
+        set device @m.$path.m$model
+        lappend lets "let margin_$index = abs($device\[vds\]) - abs($device\[vdsat\])"
+        lappend names margin_$index
+    }
+    return [string map [list @HEADER@ $header @CORE@ $core @NETLIST@ $netlist @TOP@ $include_top \
+        @LETS@ [join $lets \n] @NAMES@ $names] {headroom of hurdle-mixer at the enabled operating point, hm_core from its schematic
+.include @HEADER@
+.include @CORE@
+.include @NETLIST@
+@TOP@
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref 0 ibias 10u
+ven en 0 {dvdd}
+vpre pre 0 0
+
+rrf rf_in 0 50
+vlop lop_src 0 {vdd}
+rlop lop_src lo_p 50
+rlon lo_n 0 50
+
+xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+
+rload if_p if_n 10k
+cload if_p if_n 2p
+
+.control
+set num_threads=1
+op
+let if_cm = (v(if_p) + v(if_n))/2
+let vcm = v(xdut.vcm)
+@LETS@
+print if_cm vcm @NAMES@ > headroom_op.txt
+rusage time
+.endc
+.end
+}]
+}
+
+proc headroom::run {} {
+    variable top
+    variable core_schematic
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set root [pwd]
+    set directory [file normalize $env(SIGNOFF_DIR)]
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+    set core [file join $root $core_schematic]
+    set text [read_file $netlist]
+    if {[regexp -nocase -line {^\s*\.subckt\s+hm_core\s} $text]} {
+        error "$env(SIGNOFF_NETLIST) holds hm_core, which this bench takes from $core_schematic only"
+    }
+    set core_text [read_file $core]
+
+    set top_file ""
+    set cells_text "$core_text\n$text"
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$top\\s" $text]} {
+        set top_file [file join $root spice $top.spice]
+        append cells_text \n [read_file $top_file]
+    }
+
+    set devices [devices $core_text $cells_text]
+    set channel [open [file join $directory headroom.sp] w]
+    puts -nonewline $channel [deck $header $core $netlist $top_file $devices]
+    close $channel
+    set init [file join $directory .spiceinit]
+    if {![file exists $init]} {
+        set channel [open $init w]
+        puts $channel "set ngbehavior=hsa\nset num_threads=1"
+        close $channel
+    }
+
+    cd $directory
+    file delete -force headroom_op.txt
+    set status [catch {exec ngspice -b headroom.sp >& headroom.log} message]
+    set log [read_file headroom.log]
+    if {$status} {
+        error "ngspice failed: $message"
+    }
+    if {[regexp -line -nocase {^\s*error\M.*$} $log line]} {
+        error "ngspice: $line"
+    }
+
+    puts "netlist: hm_core from its schematic ($core_schematic), the other blocks as supplied"
+    foreach {figure path model} $devices {
+        puts "device of margin_${figure}_v: $path"
+    }
+    post::print [figures headroom_op.txt $devices]
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {headroom::run} message]} {
+        puts stderr "headroom: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,547 @@
+#!/usr/bin/env tclsh
+set script_directory [file dirname [file normalize [info script]]]
+source [file join $script_directory benchpost.tcl]
+source [file join $script_directory netlist.tcl]
+
+namespace eval noise {
+    variable top hurdle_mixer
+    variable dut xdut
+    # source resistor of the deck, at 290 K
+    variable source_device rrf
+    variable front_groups {cs_channel cg quad r_b r_g r_l bleed bias}
+}
+
+# reading ngspice's print files
+
+proc noise::read_summary {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set entries {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![hm::is_finite $value]} {
+            error "$path:$number: not a 'name = value' line: $line"
+        }
+        dict set entries [string tolower $name] $value
+    }
+    if {[dict size $entries] == 0} {
+        error "$path: no data"
+    }
+    return $entries
+}
+
+# A name that extends another by '.' or '_' is one of its parts (id, rd,
+# thermal, 1overf), so it is left out.
+proc noise::device_powers {entries} {
+    set names {}
+    dict for {name value} $entries {
+        if {[string match onoise?* $name] && $name ne "onoise_spectrum"} {
+            dict set names $name 1
+        }
+    }
+    set powers {}
+    foreach name [dict keys $names] {
+        set part 0
+        foreach index [regexp -all -indices -inline {[._]} $name] {
+            set prefix [string range $name 0 [lindex $index 0]-1]
+            if {$prefix ne "onoise" && [dict exists $names $prefix]} {
+                set part 1
+                break
+            }
+        }
+        if {$part} {
+            continue
+        }
+        # onoise.m.xdut.xcore.xmcs.msky130... and onoise_r.xdut.xcore.xrb.x0.rbody
+        # carry the element letter first; a top-level element has no path
+        set device [string range $name 7 end]
+        if {$device eq ""} {
+            error "noise entry '$name' names no device"
+        }
+        if {[string first . $device] >= 0} {
+            set device [join [lrange [split $device .] 1 end] .]
+        }
+        set power [expr {[dict get $entries $name] ** 2}]
+        if {[dict exists $powers $device]} {
+            set power [expr {$power + [dict get $powers $device]}]
+        }
+        dict set powers $device $power
+    }
+    return $powers
+}
+
+proc noise::spectrum {path} {
+    set entries [read_summary $path]
+    if {![dict exists $entries onoise_spectrum]} {
+        error "$path: no onoise_spectrum"
+    }
+    set total [expr {[dict get $entries onoise_spectrum] ** 2}]
+    set powers [device_powers $entries]
+
+    # the parts must add up to the total, or the file was not read right
+    set sum 0.0
+    dict for {name power} $powers {
+        set sum [expr {$sum + $power}]
+    }
+    if {$total <= 0 || abs($sum - $total) > 0.01 * $total} {
+        error "$path: the devices add up to $sum V^2/Hz against a total of $total"
+    }
+    return [list $total $powers]
+}
+
+proc noise::magnitude {path} {
+    set entries [read_summary $path]
+    if {[dict size $entries] != 1} {
+        error "$path: one value expected"
+    }
+    set value [lindex [dict values $entries] 0]
+    if {$value <= 0} {
+        error "$path: transimpedance $value is not positive"
+    }
+    return $value
+}
+
+# an IF common mode far from vcm is a latched or dead amplifier
+proc noise::check_common_mode {path} {
+    set entries [read_summary $path]
+    foreach name {if_cm vcm} {
+        if {![dict exists $entries $name]} {
+            error "$path: no $name"
+        }
+    }
+    set offset [expr {[dict get $entries if_cm] - [dict get $entries vcm]}]
+    if {abs($offset) > $post::cm_limit} {
+        error [format "%s: IF common mode is %.0f mV from vcm, so no figure is given" $path [expr {$offset * 1e3}]]
+    }
+    return $offset
+}
+
+# grouping by nets
+
+# hm_core's devices are grouped by the nets they sit on, the other blocks as
+# a whole
+proc noise::device_groups {text} {
+    variable top
+    variable dut
+    set cells [netlist::cells $text]
+    set blocks [netlist::instances $cells $top]
+
+    set groups {}
+    set feedback {}
+    set found_core 0
+    dict for {instance cell} $blocks {
+        set prefix $dut.$instance
+        switch -- $cell {
+            hm_bleed { dict set groups $prefix bleed }
+            hm_bias { dict set groups $prefix bias }
+            hm_tia {
+                dict set groups $prefix tia
+                set tia [netlist::cell $cells hm_tia]
+                dict for {name ends} [netlist::resistor_ends $tia] {
+                    if {$ends in {{bb_p if_p} {bb_n if_n}}} {
+                        lappend feedback $prefix.$name
+                    }
+                }
+                if {![llength $feedback]} {
+                    error "hm_tia has no resistor between bb_p and if_p or bb_n and if_n"
+                }
+            }
+            hm_core {
+                set found_core 1
+                set core [netlist::cell $cells hm_core]
+                foreach {group members} [core_groups $core] {
+                    foreach name $members {
+                        dict set groups $prefix.$name $group
+                    }
+                }
+                foreach device [dict get $core devices] {
+                    set name [lindex $device 0]
+                    if {![dict exists $groups $prefix.$name]} {
+                        dict set groups $prefix.$name core_other
+                    }
+                }
+            }
+            default { error "$top has an instance $instance of $cell, which the noise groups do not know" }
+        }
+    }
+    if {!$found_core} {
+        error "$top has no hm_core"
+    }
+    return [list $groups $feedback]
+}
+
+proc noise::core_groups {core} {
+    set result {}
+    dict set result cs_channel [netlist::mosfets $core cs_g {cs_d}]
+    dict set result cg [netlist::mosfets $core vb_cg {cg_d}]
+    set quad {}
+    foreach net {q_cg q_cs} {
+        foreach name [netlist::mosfets $core lo_p $net *nfet_01v8_lvt*] { lappend quad $name }
+        foreach name [netlist::mosfets $core lo_n $net *nfet_01v8_lvt*] { lappend quad $name }
+    }
+    dict set result quad [lsort -unique $quad]
+
+    set r_b {}
+    set r_g {}
+    set r_l {}
+    dict for {name ends} [netlist::resistor_ends $core] {
+        switch -- $ends {
+            {cg_s vss} { lappend r_b $name }
+            {cs_g vb_cs} { lappend r_g $name }
+            {cg_d vdd} - {cs_d vdd} { lappend r_l $name }
+        }
+    }
+    dict set result r_b $r_b
+    dict set result r_g $r_g
+    dict set result r_l $r_l
+
+    dict for {group members} $result {
+        if {![llength $members]} {
+            error "hm_core has no device of the $group group"
+        }
+    }
+    return $result
+}
+
+proc noise::group_of {groups path} {
+    variable source_device
+    if {$path eq $source_device} {
+        return source
+    }
+    set parts [split $path .]
+    for {set count [llength $parts]} {$count > 0} {incr count -1} {
+        set prefix [join [lrange $parts 0 $count-1] .]
+        if {[dict exists $groups $prefix]} {
+            return [dict get $groups $prefix]
+        }
+    }
+    if {[llength $parts] > 1} {
+        error "noise device $path lies in no block of the netlist"
+    }
+    return other
+}
+
+proc noise::group_powers {groups powers} {
+    set sums {}
+    dict for {path power} $powers {
+        set group [group_of $groups $path]
+        dict set sums $group [expr {[power_of $sums $group] + $power}]
+    }
+    return $sums
+}
+
+proc noise::power_of {sums group} {
+    return [expr {[dict exists $sums $group] ? [dict get $sums $group] : 0.0}]
+}
+
+proc noise::paths_power {powers paths} {
+    set sum 0.0
+    dict for {path power} $powers {
+        foreach prefix $paths {
+            if {$path eq $prefix || [string first $prefix. $path] == 0} {
+                set sum [expr {$sum + $power}]
+                break
+            }
+        }
+    }
+    return $sum
+}
+
+# figures
+
+# The front end's noise factor and its source part, both of i_p - i_n. The
+# TIA's own noise at the rf frequency is left out, because the running quad
+# moves it away from the IF; its IF noise is S_tia.
+proc noise::front_end {path transimpedance groups} {
+    lassign [spectrum $path] total powers
+    set sums [group_powers $groups $powers]
+    set source [power_of $sums source]
+    if {$source <= 0} {
+        error "$path: the source makes no noise"
+    }
+    set total [expr {$total - [power_of $sums tia]}]
+    return [list [expr {$total / $source}] [expr {$source / $transimpedance ** 2}] $source $sums]
+}
+
+# S_tia counts the TIA's own devices only, sensed at the IF output.
+proc noise::tia {path transimpedance groups feedback} {
+    lassign [spectrum $path] total powers
+    set all [power_of [group_powers $groups $powers] tia]
+    if {$all <= 0} {
+        error "$path: no noise from hm_tia"
+    }
+    set from_feedback [paths_power $powers $feedback]
+    set scale [expr {1.0 / $transimpedance ** 2}]
+    return [list [expr {$all * $scale}] [expr {$from_feedback * $scale}] [expr {($all - $from_feedback) * $scale}]]
+}
+
+proc noise::figures {directory text} {
+    variable front_groups
+    lassign [device_groups $text] groups feedback
+    set path [list file join $directory]
+
+    check_common_mode [{*}$path noise_op.txt]
+    check_common_mode [{*}$path noise_op_nulled.txt]
+
+    set z_if [magnitude [{*}$path z_if_10.txt]]
+    lassign [tia [{*}$path noise_if_10.txt] $z_if $groups $feedback] s_tia s_feedback s_amplifier
+
+    set figures {}
+    set shares {}
+    foreach frequency {915 433} {
+        set z_bb [magnitude [{*}$path z_bb_$frequency.txt]]
+        lassign [front_end [{*}$path noise_rf_$frequency.txt] $z_bb $groups] f_rf s_source source sums
+        lappend figures nf_dsb_${frequency}_db [hm::nf_dsb_db $f_rf $s_tia $s_source]
+        if {$frequency != 915} {
+            continue
+        }
+
+        # contributions to F - 1 at 915 MHz
+        set counted 0.0
+        foreach group $front_groups {
+            set share [expr {[power_of $sums $group] / $source}]
+            set counted [expr {$counted + $share}]
+            lappend shares f1_$group $share
+        }
+        set tia_scale [expr {1.0 / (8.0 / acos(-1) ** 2 * $s_source)}]
+        lappend shares f1_other [expr {$f_rf - 1.0 - $counted}]
+        lappend shares tia_at_rf_left_out [expr {[power_of $sums tia] / $source}]
+        lappend shares f1_tia_feedback [expr {$s_feedback * $tia_scale}]
+        lappend shares f1_tia_amplifier [expr {$s_amplifier * $tia_scale}]
+        lappend shares i_tia_pa_rthz [expr {sqrt($s_tia) * 1e12}]
+        lappend shares f_minus_1 [expr {[hm::f_dsb $f_rf $s_tia $s_source] - 1.0}]
+
+        # the same estimate with the cs gate at ac ground
+        set z_nulled [magnitude [{*}$path z_bb_915_nulled.txt]]
+        lassign [front_end [{*}$path noise_rf_915_nulled.txt] $z_nulled $groups] f_nulled s_nulled
+        lappend figures nf_dsb_915_nulled_db [hm::nf_dsb_db $f_nulled $s_tia $s_nulled]
+    }
+    return [concat $figures $shares]
+}
+
+# netlists and decks
+
+# hm_core with every capacitor between cs_g and cg_s returned to vss, so the CS
+# gate sits at ac ground and R_G stays shunted by the coupling capacitor.
+proc noise::nulled_netlist {text} {
+    set result {}
+    set inside 0
+    set moved 0
+    set found 0
+    foreach raw [netlist::joined $text] {
+        set line [netlist::clean $raw]
+        if {$line eq ""} {
+            lappend result $raw
+            continue
+        }
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq "hm_core"} {
+            if {"vss" ni [lrange $words 2 end]} {
+                error "hm_core has no port vss"
+            }
+            set inside 1
+            set found 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] ne "."} {
+            lassign [netlist::device [string tolower $line]] name kind nodes model
+            if {$kind eq "capacitor" && [lsort [lrange $nodes 0 1]] eq {cg_s cs_g}} {
+                set index [expr {[lindex $nodes 0] eq "cg_s" ? 1 : 2}]
+                set raw [join [lreplace [regexp -all -inline {\S+} $line] $index $index vss] " "]
+                if {[string first cap_mim $model] >= 0} {
+                    incr moved
+                }
+            }
+        }
+        lappend result $raw
+    }
+    if {!$found} {
+        error "no .subckt hm_core in the netlist"
+    }
+    if {$inside} {
+        error "hm_core has no .ends"
+    }
+    if {!$moved} {
+        error "hm_core has no mim capacitor between cs_g and cg_s"
+    }
+    return [join $result \n]\n
+}
+
+proc noise::deck {header netlist top nulled} {
+    set include_top [expr {$top eq "" ? "" : ".include $top"}]
+    if {$nulled} {
+        set title "noise estimate of hurdle-mixer with the cs gate at ac ground, quad frozen with lo_p high"
+        set runs {
+* front end at 915 MHz, sensed as v(bb_p, bb_n)
+noise v(xdut.bb_p, xdut.bb_n) vrf lin 1 915e6 915e6 1
+setplot noise1
+print all > noise_rf_915_nulled.txt
+destroy all
+
+* transimpedance from i_p - i_n at bb, 2 A of it for 1 A of test current
+alter vrf ac=0
+alter itest ac=1
+ac lin 1 915e6 915e6
+let z_bb = v(xdut.bb_p, xdut.bb_n)/2
+print mag(z_bb) > z_bb_915_nulled.txt
+}
+        set op noise_op_nulled.txt
+    } else {
+        set title "noise estimate of hurdle-mixer, quad frozen with lo_p high"
+        set runs {
+* front end at 915 and 433 MHz, sensed as v(bb_p, bb_n)
+noise v(xdut.bb_p, xdut.bb_n) vrf lin 1 915e6 915e6 1
+setplot noise1
+print all > noise_rf_915.txt
+destroy all
+noise v(xdut.bb_p, xdut.bb_n) vrf lin 1 433e6 433e6 1
+setplot noise1
+print all > noise_rf_433.txt
+destroy all
+
+* tia devices at 10 MHz, sensed at the output
+noise v(if_p, if_n) vrf lin 1 10e6 10e6 1
+setplot noise1
+print all > noise_if_10.txt
+destroy all
+
+* transimpedance from i_p - i_n at bb, 2 A of it for 1 A of test current
+alter vrf ac=0
+alter itest ac=1
+ac lin 1 915e6 915e6
+let z_bb = v(xdut.bb_p, xdut.bb_n)/2
+print mag(z_bb) > z_bb_915.txt
+ac lin 1 433e6 433e6
+let z_bb = v(xdut.bb_p, xdut.bb_n)/2
+print mag(z_bb) > z_bb_433.txt
+ac lin 1 10e6 10e6
+let z_if = v(if_p, if_n)/2
+print mag(z_if) > z_if_10.txt
+}
+        set op noise_op.txt
+    }
+    return [string map [list @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top \
+        @OP@ $op @RUNS@ $runs] {@TITLE@
+.include @HEADER@
+.include @NETLIST@
+@TOP@
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref 0 ibias 10u
+ven en 0 {dvdd}
+vpre pre 0 0
+
+* source resistor at 290 K at every corner, as the noise figure is defined
+vrf rf_src 0 dc 0 ac 1
+rrf rf_src rf_in 50 temp=16.85
+
+vlop lop_src 0 {vdd}
+vlon lon_src 0 0
+rlop lop_src lo_p 50
+rlon lon_src lo_n 50
+
+xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+
+rload if_p if_n 10k
+cload if_p if_n 2p
+
+* differential test current into bb, off except in the transimpedance runs
+itest xdut.bb_n xdut.bb_p dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let if_cm = (v(if_p) + v(if_n))/2
+let vcm = v(xdut.vcm)
+print if_cm vcm > @OP@
+@RUNS@
+rusage time
+.endc
+.end
+}]
+}
+
+proc noise::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc noise::read_file {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc noise::simulate {directory deck log} {
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set text [read_file [file join $directory $log]]
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
+        error "ngspice on $deck: $line"
+    }
+}
+
+proc noise::run {} {
+    variable top
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set root [pwd]
+    set directory [file normalize $env(SIGNOFF_DIR)]
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set text [read_file $env(SIGNOFF_NETLIST)]
+
+    # the top level comes from the project unless the netlist already holds it
+    set top_file ""
+    set netlist_text $text
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$top\\s" $text]} {
+        set top_file [file join $root spice $top.spice]
+        append netlist_text \n [read_file $top_file]
+    }
+
+    set plain [file normalize $env(SIGNOFF_NETLIST)]
+    set nulled [file join $directory noise_nulled.spice]
+    write_file $nulled [nulled_netlist $text]
+    write_file [file join $directory noise.sp] [deck $header $plain $top_file 0]
+    write_file [file join $directory noise_nulled.sp] [deck $header $nulled $top_file 1]
+    set init [file join $directory .spiceinit]
+    if {![file exists $init]} {
+        write_file $init "set ngbehavior=hsa\nset num_threads=1\n"
+    }
+
+    cd $directory
+    foreach name [glob -nocomplain noise_rf_*.txt noise_if_*.txt z_*.txt noise_op*.txt] {
+        file delete -force $name
+    }
+    simulate $directory noise.sp noise.log
+    simulate $directory noise_nulled.sp noise_nulled.log
+    post::print [figures $directory $netlist_text]
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {noise::run} message]} {
+        puts stderr "noise: $message"
+        exit 1
+    }
+}

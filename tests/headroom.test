@@ -1,0 +1,100 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts headroom.tcl]
+set cases [file join $root tests cases]
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] headroom-test-[pid]]
+file mkdir $scratch_root
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set core [read_case headroom_core.spice]
+set cells [read_case headroom_cells.spice]
+set devices [headroom::devices $core "$core\n$cells"]
+
+# an operating point as the deck prints it, margins in the order of $devices
+proc op_file {margins {cm 0.5}} {
+    set path [file join $::scratch_root op[incr ::op_count].txt]
+    set channel [open $path w]
+    puts $channel "if_cm = $cm"
+    puts $channel "vcm = 5.000000e-01"
+    set index 0
+    foreach margin $margins {
+        puts $channel "margin_[incr index] = $margin"
+    }
+    close $channel
+    return $path
+}
+
+test headroom-devices-1 {both halves of CG and CS are found by their nets} -body {
+    set found {}
+    foreach {figure path model} $devices {
+        lappend found $figure $path
+    }
+    set found
+} -result {cg xdut.xcore.xmcga cg xdut.xcore.xmcgb cs xdut.xcore.xmcsa cs xdut.xcore.xmcsb bleed_cg xdut.xbleed.xmbcg bleed_cs xdut.xbleed.xmbcs servo xdut.xbias.xmin2 servo xdut.xbias.xmtail}
+
+test headroom-devices-2 {the deck reads each device's own model} -body {
+    set deck [headroom::deck header.spice core.spice cells.spice "" $devices]
+    list [regexp -line {^let margin_1 = abs\(@m\.xdut\.xcore\.xmcga\.msky130_fd_pr__nfet_01v8\[vds\]\) - abs\(@m\.xdut\.xcore\.xmcga\.msky130_fd_pr__nfet_01v8\[vdsat\]\)$} $deck] \
+        [regexp -line {^let margin_5 = abs\(@m\.xdut\.xbleed\.xmbcg\.msky130_fd_pr__pfet_01v8_lvt\[vds\]\)} $deck]
+} -result {1 1}
+
+test headroom-devices-3 {a core whose CS gate net is unlabelled fails} -body {
+    set renamed [string map {cs_g n17} $core]
+    headroom::devices $renamed "$renamed\n$cells"
+} -returnCodes error -result {hm_core has no nfet with gate cs_g between cs_d and vss}
+
+test headroom-devices-4 {a missing servo device fails} -body {
+    set renamed [string map {XMtail XMtl} $cells]
+    headroom::devices $core "$core\n$renamed"
+} -returnCodes error -result {no device xmtail}
+
+test headroom-lower-1 {the lower half of CG sets its margin, first half low} -body {
+    dict get [headroom::figures [op_file {0.30 0.41 0.8 0.8 0.4 0.4 0.2 0.3}] $devices] margin_cg_v
+} -result 0.30
+
+test headroom-lower-2 {the lower half of CG sets its margin, second half low} -body {
+    dict get [headroom::figures [op_file {0.41 0.30 0.8 0.8 0.4 0.4 0.2 0.3}] $devices] margin_cg_v
+} -result 0.30
+
+test headroom-lower-3 {the servo margin is the lower of its input device and tail, either way} -body {
+    list [dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.12 0.2}] $devices] margin_servo_v] \
+        [dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.12}] $devices] margin_servo_v]
+} -result {0.12 0.12}
+
+test headroom-figures-1 {each figure from its own devices} -body {
+    headroom::figures [op_file {0.41 0.42 0.86 0.87 0.43 0.39 0.52 0.2}] $devices
+} -result {margin_cg_v 0.41 margin_cs_v 0.86 margin_bleed_cg_v 0.43 margin_bleed_cs_v 0.39 margin_servo_v 0.2}
+
+test headroom-cm-1 {an IF common mode 60 mV below vcm gives no figure} -body {
+    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3} 0.44] $devices
+} -returnCodes error -match glob -result {*common mode is -60 mV from vcm*}
+
+test headroom-missing-1 {a margin the deck did not print fails} -body {
+    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2}] $devices
+} -returnCodes error -match glob -result {*no margin_8 for xdut.xbias.xmtail}
+
+test headroom-garbled-1 {a garbled line fails} -body {
+    headroom::figures [file join $cases garbled.txt] $devices
+} -returnCodes error -match glob -result {*not a 'name = value' line*}
+
+test headroom-run-1 {a supplied netlist that holds hm_core is refused} -body {
+    set folder [file join $scratch_root run]
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [file join $cases headroom_cells.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $cases headroom_core.spice]
+    set status [catch {exec [info nameofexecutable] [file join $root scripts headroom.tcl] 2>@1} output]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} { unset ::env($name) }
+    list $status [string match "*holds hm_core*" $output]
+} -result {1 1}
+
+cleanupTests
+file delete -force $scratch_root

@@ -1,0 +1,279 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts noise.tcl]
+set cases [file join $root tests cases]
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] noise-test-[pid]]
+file mkdir $scratch_root
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}}}
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set cells [read_case noise_cells.spice]
+
+proc scratch {} {
+    set folder [file join $::scratch_root run[incr ::scratch_count]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# synthetic run folders
+
+# Densities in V/rtHz of the devices of noise_cells.spice, named as ngspice's
+# summary names them. The CS halves make 2.0 of F - 1, the three load units
+# 0.75 and the shorted dummy 0.01; the TIA's 2 nV/rtHz at the rf frequency
+# must be left out.
+proc front_lines {source} {
+    set lines [list \
+        "frequency = 9.15e+08" \
+        "inoise_spectrum = 1e-9" \
+        "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8 = $source" \
+        "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8.id = [expr {0.9 * $source}]" \
+        "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8 = $source" \
+        "onoise_r.xdut.xcore.x8.x0.rbody = [expr {0.5 * $source}]" \
+        "onoise_r.xdut.xcore.x8.x0.rbody_thermal = [expr {0.5 * $source}]" \
+        "onoise_r.xdut.xcore.x9.x0.rbody = [expr {0.5 * $source}]" \
+        "onoise_r.xdut.xcore.x10.x0.rbody = [expr {0.5 * $source}]" \
+        "onoise_r.xdut.xcore.x11.x0.rbody = [expr {0.1 * $source}]" \
+        "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = [expr {2.0 * $source}]" \
+        "onoise_rrf = $source" \
+        "onoise_rrf_thermal = $source"]
+    set total [expr {$source * sqrt(1 + 2 + 0.75 + 0.01 + 4)}]
+    lappend lines "onoise_spectrum = $total"
+    return $lines
+}
+
+proc noise_folder {{cm 0.5} {cm_nulled 0.5}} {
+    set folder [scratch]
+    foreach name {noise_rf_915.txt noise_rf_915_nulled.txt noise_rf_433.txt} {
+        write_lines [file join $folder $name] [front_lines 1e-9]
+    }
+    write_lines [file join $folder noise_if_10.txt] [list \
+        "frequency = 1e+07" \
+        "onoise_r.xdut.xtia.xrfp.x0.rbody = 3e-9" \
+        "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = 1e-9" \
+        "onoise_spectrum = [expr {hypot(3e-9, 1e-9)}]"]
+    foreach name {z_bb_915.txt z_bb_915_nulled.txt z_bb_433.txt} {
+        write_lines [file join $folder $name] [list "mag(z_bb) = 10.0"]
+    }
+    write_lines [file join $folder z_if_10.txt] [list "mag(z_if) = 1000.0"]
+    write_lines [file join $folder noise_op.txt] [list "if_cm = $cm" "vcm = 0.5"]
+    write_lines [file join $folder noise_op_nulled.txt] [list "if_cm = $cm_nulled" "vcm = 0.5"]
+    return $folder
+}
+
+proc figure {figures name} {
+    dict get $figures $name
+}
+
+# grouping by nets
+
+test noise-groups-1 {split CS and CG halves are found by their nets, either way round} -body {
+    lassign [noise::device_groups $cells] groups
+    list [dict get $groups xdut.xcore.x2] [dict get $groups xdut.xcore.x3] \
+        [dict get $groups xdut.xcore.x0] [dict get $groups xdut.xcore.x1]
+} -result {cs_channel cs_channel cg cg}
+
+test noise-groups-2 {load units in series count as R_L, a shorted dummy does not} -body {
+    lassign [noise::device_groups $cells] groups
+    list [dict get $groups xdut.xcore.x8] [dict get $groups xdut.xcore.x9] \
+        [dict get $groups xdut.xcore.x10] [dict get $groups xdut.xcore.x11]
+} -result {r_l r_l r_l core_other}
+
+test noise-groups-3 {R_B, R_G, the quad and the other blocks} -body {
+    lassign [noise::device_groups $cells] groups feedback
+    list [dict get $groups xdut.xcore.x7] [dict get $groups xdut.xcore.x6] \
+        [dict get $groups xdut.xcore.x13] [dict get $groups xdut.xbleed] \
+        [dict get $groups xdut.xbias] $feedback
+} -result {r_b r_g quad bleed bias {xdut.xtia.xrfp xdut.xtia.xrfn}}
+
+test noise-groups-missing-1 {a core without an R_G fails} -body {
+    noise::device_groups [string map {"X6 vb_cs cs_g" "X6 vb_cs cs_x"} $cells]
+} -returnCodes error -result {hm_core has no device of the r_g group}
+
+test noise-groups-missing-2 {a summary device that the netlist lacks fails} -body {
+    lassign [noise::device_groups $cells] groups
+    noise::group_of $groups xdut.xcore.x99.msky130_fd_pr__nfet_01v8
+} -returnCodes error -match glob -result {*lies in no block*}
+
+# figures
+
+# F_rf = 3.76, S_src = 1e-18/100, S_tia = 1e-17/1e6, so F = 3.76 + 1e-23/(0.8106 * 1e-20)
+test noise-formula-1 {front-end factor and TIA share add as the estimate says} -body {
+    figure [noise::figures [noise_folder] $cells] f_minus_1
+} -match near -result {2.7612337 1e-6}
+
+test noise-share-1 {both CS halves make the CS channel share} -body {
+    figure [noise::figures [noise_folder] $cells] f1_cs_channel
+} -match near -result {2.0 1e-9}
+
+test noise-share-2 {the load units add up, the dummy is left to other} -body {
+    set figures [noise::figures [noise_folder] $cells]
+    list [format %.4f [figure $figures f1_r_l]] [format %.4f [figure $figures f1_other]] \
+        [format %.4f [figure $figures f1_cg]]
+} -result {0.7500 0.0100 0.0000}
+
+test noise-share-3 {R_F found by its nets, and the TIA's rf noise left out} -body {
+    set figures [noise::figures [noise_folder] $cells]
+    list [format %.7f [figure $figures f1_tia_feedback]] [format %.3f [figure $figures tia_at_rf_left_out]] \
+        [format %.4f [figure $figures i_tia_pa_rthz]]
+} -result {0.0011103 4.000 3.1623}
+
+# Only the source is noisy at the rf frequency and only both R_F at the IF.
+# The source current into the TIA is 4kT eta^2 / R_s, each R_F adds 4kT / R_F,
+# so F - 1 = pi^2 R_s / (4 eta^2 R_F), 0.363 for eta = 0.85 and R_F = 470 ohm.
+test noise-feedback-only-1 {R_F alone at 470 ohm gives F - 1 = 0.36} -body {
+    set folder [noise_folder]
+    set four_kt [expr {4 * 1.380649e-23 * 290}]
+    set z_bb 10.0
+    set z_if 1000.0
+    set source [expr {sqrt($four_kt * 0.85 ** 2 / 50.0) * $z_bb}]
+    set feedback [expr {sqrt($four_kt / 470.0) * $z_if}]
+    foreach name {noise_rf_915.txt noise_rf_915_nulled.txt noise_rf_433.txt} {
+        write_lines [file join $folder $name] [list "onoise_rrf = $source" "onoise_spectrum = $source"]
+    }
+    write_lines [file join $folder noise_if_10.txt] [list \
+        "onoise_r.xdut.xtia.xrfp.x0.rbody = $feedback" \
+        "onoise_r.xdut.xtia.xrfn.x0.rbody = $feedback" \
+        "onoise_spectrum = [expr {$feedback * sqrt(2.0)}]"]
+    figure [noise::figures $folder $cells] f_minus_1
+} -match near -result {0.3633 0.001}
+
+test noise-nf-1 {the figure in dB} -body {
+    figure [noise::figures [noise_folder] $cells] nf_dsb_915_db
+} -match near -result {5.75335 1e-4}
+
+test noise-sum-1 {parts that do not add up to the total fail} -body {
+    set folder [noise_folder]
+    write_lines [file join $folder noise_if_10.txt] [list \
+        "onoise_r.xdut.xtia.xrfp.x0.rbody = 3e-9" "onoise_spectrum = 6e-9"]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*add up*}
+
+test noise-garbled-1 {a line that is no 'name = value' fails} -body {
+    set folder [noise_folder]
+    file copy -force [file join $::cases garbled.txt] [file join $folder z_if_10.txt]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*not a 'name = value' line*}
+
+test noise-missing-1 {a missing run fails} -body {
+    set folder [noise_folder]
+    file delete [file join $folder noise_rf_915_nulled.txt]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*no such file*}
+
+# common-mode guard
+
+test noise-cm-1 {an IF common mode 60 mV above vcm gives no figure} -body {
+    noise::figures [noise_folder 0.56] $cells
+} -returnCodes error -match glob -result {*common mode is 60 mV from vcm*}
+
+test noise-cm-2 {the nulled run is guarded too, 60 mV below} -body {
+    noise::figures [noise_folder 0.5 0.44] $cells
+} -returnCodes error -match glob -result {*common mode is -60 mV from vcm*}
+
+test noise-cm-3 {40 mV off still gives figures} -body {
+    figure [noise::figures [noise_folder 0.46 0.54] $cells] nf_dsb_915_db
+} -match near -result {5.75335 1e-4}
+
+test noise-cm-4 {a missing vcm fails} -body {
+    set folder [noise_folder]
+    write_lines [file join $folder noise_op.txt] [list "if_cm = 0.5"]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*no vcm}
+
+# nulled netlist
+
+test noise-null-1 {every mim between cs_g and cg_s is returned to vss, nothing else moves} -body {
+    set text [noise::nulled_netlist $cells]
+    set lines [split $text \n]
+    list [lsearch -inline -regexp $lines {^X4 }] [lsearch -inline -regexp $lines {^X5 }] \
+        [lsearch -inline -regexp $lines {^C1 }] [lsearch -inline -regexp $lines {^X19 }] \
+        [lsearch -inline -regexp $lines {^X6 }]
+} -result [list \
+    "X4 cs_g vss sky130_fd_pr__cap_mim_m3_1 w=15 l=30" \
+    "X5 cs_g vss sky130_fd_pr__cap_mim_m3_1 w=15 l=30" \
+    "C1 cs_g vss 2.1f" \
+    "X19 cg_s rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30" \
+    "X6 vb_cs cs_g vss sky130_fd_pr__res_high_po_0p69 l=9.5"]
+
+test noise-null-2 {a mim with its top plate on cg_s is returned to vss as well} -body {
+    set text [noise::nulled_netlist [string map {"X4 cs_g cg_s" "X4 cg_s cs_g"} $cells]]
+    lsearch -inline -regexp [split $text \n] {^X4 }
+} -result "X4 vss cs_g sky130_fd_pr__cap_mim_m3_1 w=15 l=30"
+
+test noise-null-3 {a core without that mim fails} -body {
+    noise::nulled_netlist [string map {"cs_g cg_s sky130" "cs_g cg_x sky130"} $cells]
+} -returnCodes error -result {hm_core has no mim capacitor between cs_g and cg_s}
+
+test noise-null-4 {a netlist without hm_core fails} -body {
+    noise::nulled_netlist [string map {"subckt hm_core" "subckt hm_else"} $cells]
+} -returnCodes error -result {no .subckt hm_core in the netlist}
+
+# the command, with a stand-in for ngspice that writes a finished run
+
+proc fake_ngspice {folder outputs} {
+    set bin [file join $folder bin]
+    file mkdir $bin
+    set path [file join $bin ngspice]
+    write_lines $path [list "#!/bin/sh" "cp '$outputs'/*.txt ." "echo 'Note: done'"]
+    file attributes $path -permissions 0755
+    return $bin
+}
+
+proc run_command {outputs} {
+    set folder [scratch]
+    set bin [fake_ngspice $folder $outputs]
+    set run [file join $folder run]
+    file mkdir $run
+    write_lines [file join $folder header.spice] [list "* header"]
+    set path $::env(PATH)
+    set ::env(PATH) "$bin:$path"
+    set ::env(SIGNOFF_DIR) $run
+    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $::cases noise_cells.spice]
+    set status [catch {exec [info nameofexecutable] [file join $::root scripts noise.tcl] 2>@1} output]
+    set ::env(PATH) $path
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        unset ::env($name)
+    }
+    return [list $status $output]
+}
+
+test noise-command-1 {the command prints the figures of a good run} -body {
+    lassign [run_command [noise_folder]] status output
+    list $status [regexp -line {^nf_dsb_915_db = 5.75} $output] [regexp -line {^nf_dsb_915_nulled_db = } $output]
+} -result {0 1 1}
+
+test noise-command-2 {with the IF common mode 60 mV off, the command fails and prints no figure} -body {
+    lassign [run_command [noise_folder 0.56]] status output
+    list $status [regexp -line {=} $output] [string match "*common mode is 60 mV from vcm*" $output]
+} -result {1 0 1}
+
+test noise-command-3 {the command fails without its environment} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved { unset ::env($name) }
+    set status [catch {exec [info nameofexecutable] [file join $root scripts noise.tcl] 2>@1} output]
+    foreach {name value} $saved { set ::env($name) $value }
+    list $status [string match "*SIGNOFF_NETLIST is not set*" $output]
+} -result {1 1}
+
+cleanupTests
+file delete -force $scratch_root
