@@ -43,6 +43,12 @@ Bleed headroom fell below zero under mismatch
    above 0.27 V over 30 samples. Rows on the four margins now hold it at every corner and in the
    mismatch samples.
 
+Bleed and CS servo tails near triode at every corner
+   Both OTA tails were mirrored from the ibias diode (W/L 2 at 10 uA), so their V_DSsat was 0.15 V
+   to 0.2 V against 0.18 V to 0.36 V across them, and the bleed servo's tail margin was 0.035 V at
+   the slow corner. Fix: both tails take a separate bias, tbias, from a diode with 8 times the W/L
+   at the same current. The servo margin is now 0.124 V at the slow corner.
+
 Bias lines still moving when precharge ends
    At the end of precharge vb_bleed is 18 mV to 50 mV from its final value and settles within
    60 ns after pre falls. The precharge switches of hm_tia load vcm, which shares its divider with
@@ -120,3 +126,59 @@ Noise summaries of later runs read from the first
 d_cosim library built with no name
    ngspice vlnggen names its library after the first .v argument and, given only .sv sources,
    wrote a file called .so. Fix: the Makefile builds in its own folder and renames the library.
+
+Layout of hm_core
+-----------------
+
+Batch gencell placed nothing
+   Magic reported "Box tool must be present" in batch mode. Fix: a cell is loaded and a box set
+   before gencell_makecell, and devices are placed with getcell.
+
+Orientation 0 broke getcell
+   Passing an explicit orientation of 0 gave "Can't place a cell on an exact copy of itself". Fix:
+   no orientation is passed for unrotated devices.
+
+Resistors read as res_generic_po
+   The GDS written in the same Magic session that generated the resistors lacked the RPM layer
+   (86/20), so LVS read every res_high_po as res_generic_po. Fix: after writeall, every cell is
+   deleted, hm_core is read back from disk, and only then is the GDS written.
+
+Generator strips too narrow for via1
+   The generators' 0.23 um source and drain strips gave 576 via.5a errors where via1 was dropped on
+   them, because via1 needs 0.26 um of metal1 with 0.03 um of overlap at its ends. Fix: each via
+   gets a 0.26 um metal1 pad, 0.03 um longer than the via at each end.
+
+Wide-metal spacing of the transconductor bars
+   The source and drain bars of the CG and CS halves broke met2.3b and met3.3d. Fix: gaps of 0.3 um
+   on metal2 and 0.4 um on metal3 between bars.
+
+Latch-up tap distance in the transconductor
+   The CG and CS halves carry no guard rings of their own, to keep them close about the axis, and
+   Magic flagged LU.2. Fix: one tap ring around the whole group.
+
+Uneven LO loading in the quad
+   The first extraction gave lo_p 35.9 fF and lo_n 33.1 fF, because the lo_p row lay beside the
+   bb_n row and gate jumpers ran beside the next half's source strip. Fix: the LO rows run between
+   the bb rows and every second half is mirrored, which gives 37.1 fF and 36.8 fF.
+
+Benches and measurements, with the core drawn
+---------------------------------------------
+
+Bleed servo phase margin of 419.7 deg with pre high
+   The loop was first broken at the replica's gate, which leaves a second path closed through the
+   bleed devices, the coupling capacitors, the TIA's precharge switches and vcm into the drain
+   target. Fix: the loop is broken at the OTA's output, where both paths pass. It reads 82 deg at
+   tt.
+
+Pre-high servo run simulated pre low
+   ngspice's ``if $level eq high`` did not compare the strings, and a vector from the operating
+   point plot was not visible from an ac plot. Fix: the supply is kept as a variable after the
+   operating point, and vpre is altered at the end of each pass.
+
+Stale test cell of the quad
+   A second run of the quad's test script read the first run's cell from its folder, so every
+   device was placed twice. Fix: the folder is emptied before each run, as make layout does.
+
+Parallel runs of one bench collided
+   Two ``signoff sim`` runs of one bench at different corners share one output folder. Fix: one call
+   names all corners, or each run gets its own ``--out`` folder.
