@@ -46,3 +46,70 @@ proc post::run {script body} {
         exit 1
     }
 }
+
+# command benches
+
+proc post::read_file {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc post::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The run folder, header and cells that signoff hands a command bench.
+proc post::command_inputs {} {
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    return [dict create \
+        directory [file normalize $env(SIGNOFF_DIR)] \
+        header [file normalize $env(SIGNOFF_HEADER)] \
+        netlist [file normalize $env(SIGNOFF_NETLIST)]]
+}
+
+# The project's top level, or "" when the cells already hold it.
+proc post::top_level {text root {top hurdle_mixer}} {
+    if {[regexp -nocase -line "^\\s*\\.subckt\\s+$top\\s" $text]} {
+        return ""
+    }
+    set path [file join $root spice $top.spice]
+    if {![file isfile $path]} {
+        error "missing $path"
+    }
+    return $path
+}
+
+proc post::spiceinit {directory} {
+    set path [file join $directory .spiceinit]
+    if {![file exists $path]} {
+        write_file $path "set ngbehavior=hsa\nset num_threads=1\n"
+    }
+}
+
+# Runs one deck in the current folder and returns its log. Any error line
+# voids the run, as it does for signoff's own decks.
+proc post::ngspice {deck log} {
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set text [read_file $log]
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
+        error "ngspice on $deck: $line"
+    }
+    return $text
+}

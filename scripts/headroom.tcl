@@ -15,16 +15,6 @@ namespace eval headroom {
     }
 }
 
-proc headroom::read_file {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc headroom::model_of {cell_dict name} {
     foreach device [dict get $cell_dict devices] {
         lassign $device device_name kind nodes model
@@ -84,7 +74,7 @@ proc headroom::figures {path devices} {
     }
     set values {}
     set number 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [post::read_file $path] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -175,51 +165,30 @@ rusage time
 proc headroom::run {} {
     variable top
     variable core_schematic
-    global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    set inputs [post::command_inputs]
+    set directory [dict get $inputs directory]
+    set netlist [dict get $inputs netlist]
     set root [pwd]
-    set directory [file normalize $env(SIGNOFF_DIR)]
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
     set core [file join $root $core_schematic]
-    set text [read_file $netlist]
+    set text [post::read_file $netlist]
     if {[regexp -nocase -line {^\s*\.subckt\s+hm_core\s} $text]} {
-        error "$env(SIGNOFF_NETLIST) holds hm_core, which this bench takes from $core_schematic only"
+        error "$netlist holds hm_core, which this bench takes from $core_schematic only"
     }
-    set core_text [read_file $core]
+    set core_text [post::read_file $core]
 
-    set top_file ""
+    set top_file [post::top_level $text $root $top]
     set cells_text "$core_text\n$text"
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$top\\s" $text]} {
-        set top_file [file join $root spice $top.spice]
-        append cells_text \n [read_file $top_file]
+    if {$top_file ne ""} {
+        append cells_text \n [post::read_file $top_file]
     }
 
     set devices [devices $core_text $cells_text]
-    set channel [open [file join $directory headroom.sp] w]
-    puts -nonewline $channel [deck $header $core $netlist $top_file $devices]
-    close $channel
-    set init [file join $directory .spiceinit]
-    if {![file exists $init]} {
-        set channel [open $init w]
-        puts $channel "set ngbehavior=hsa\nset num_threads=1"
-        close $channel
-    }
+    post::write_file [file join $directory headroom.sp] [deck [dict get $inputs header] $core $netlist $top_file $devices]
+    post::spiceinit $directory
 
     cd $directory
     file delete -force headroom_op.txt
-    set status [catch {exec ngspice -b headroom.sp >& headroom.log} message]
-    set log [read_file headroom.log]
-    if {$status} {
-        error "ngspice failed: $message"
-    }
-    if {[regexp -line -nocase {^\s*error\M.*$} $log line]} {
-        error "ngspice: $line"
-    }
+    post::ngspice headroom.sp headroom.log
 
     puts "netlist: hm_core from its schematic ($core_schematic), the other blocks as supplied"
     foreach {figure path model} $devices {

@@ -472,70 +472,31 @@ rusage time
 }]
 }
 
-proc noise::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc noise::read_file {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc noise::simulate {directory deck log} {
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    set text [read_file [file join $directory $log]]
-    if {$status} {
-        error "ngspice failed on $deck: $message"
-    }
-    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
-        error "ngspice on $deck: $line"
-    }
-}
-
 proc noise::run {} {
     variable top
-    global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set root [pwd]
-    set directory [file normalize $env(SIGNOFF_DIR)]
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set text [read_file $env(SIGNOFF_NETLIST)]
+    set inputs [post::command_inputs]
+    set directory [dict get $inputs directory]
+    set plain [dict get $inputs netlist]
+    set text [post::read_file $plain]
 
-    # the top level comes from the project unless the netlist already holds it
-    set top_file ""
+    set top_file [post::top_level $text [pwd] $top]
     set netlist_text $text
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$top\\s" $text]} {
-        set top_file [file join $root spice $top.spice]
-        append netlist_text \n [read_file $top_file]
+    if {$top_file ne ""} {
+        append netlist_text \n [post::read_file $top_file]
     }
 
-    set plain [file normalize $env(SIGNOFF_NETLIST)]
     set nulled [file join $directory noise_nulled.spice]
-    write_file $nulled [nulled_netlist $text]
-    write_file [file join $directory noise.sp] [deck $header $plain $top_file 0]
-    write_file [file join $directory noise_nulled.sp] [deck $header $nulled $top_file 1]
-    set init [file join $directory .spiceinit]
-    if {![file exists $init]} {
-        write_file $init "set ngbehavior=hsa\nset num_threads=1\n"
-    }
+    post::write_file $nulled [nulled_netlist $text]
+    post::write_file [file join $directory noise.sp] [deck [dict get $inputs header] $plain $top_file 0]
+    post::write_file [file join $directory noise_nulled.sp] [deck [dict get $inputs header] $nulled $top_file 1]
+    post::spiceinit $directory
 
     cd $directory
     foreach name [glob -nocomplain noise_rf_*.txt noise_if_*.txt z_*.txt noise_op*.txt] {
         file delete -force $name
     }
-    simulate $directory noise.sp noise.log
-    simulate $directory noise_nulled.sp noise_nulled.log
+    post::ngspice noise.sp noise.log
+    post::ngspice noise_nulled.sp noise_nulled.log
     post::print [figures $directory $netlist_text]
 }
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] hmmeasure.tcl]
+set script_directory [file dirname [file normalize [info script]]]
+source [file join $script_directory benchpost.tcl]
+source [file join $script_directory netlist.tcl]
 
 # The probe splits if_p and if_n of hm_tia by instance name. XMO* and XCC*
 # are the amplifier side, and every other terminal on those nets stays on the
@@ -15,19 +17,6 @@ namespace eval tian {
     # and tgt is measured with the one through the replica.
     variable bias_cell hm_bias
     variable servo_lines {cs vb_cs bleed vb_bleed}
-}
-
-proc tian::joined_lines {text} {
-    set lines {}
-    foreach line [split [string map {\r ""} $text] \n] {
-        if {[string match +* [string trimleft $line]] && [llength $lines]} {
-            set last [lindex $lines end]
-            lset lines end "$last [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
 }
 
 proc tian::is_amplifier_side {name} {
@@ -51,7 +40,7 @@ proc tian::split_netlist {text} {
         set kept($net) 0
     }
 
-    foreach line [joined_lines $text] {
+    foreach line [netlist::joined $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
 
@@ -119,7 +108,7 @@ proc tian::split_line {text cell name net} {
     set found 0
     set moved 0
     set kept 0
-    foreach line [joined_lines $text] {
+    foreach line [netlist::joined $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
 
@@ -338,53 +327,25 @@ end
 }
 
 proc tian::run {} {
-    global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
-    }
-    set root [pwd]
-    set directory [file normalize $env(SIGNOFF_DIR)]
-    set header [file normalize $env(SIGNOFF_HEADER)]
-
-    set handle [open $env(SIGNOFF_NETLIST)]
-    set text [read $handle]
-    close $handle
+    set inputs [post::command_inputs]
+    set directory [dict get $inputs directory]
+    set text [post::read_file [dict get $inputs netlist]]
     set split [split_netlist $text]
     foreach {name net} $::tian::servo_lines {
         set split [split_line $split $::tian::bias_cell $name $net]
     }
     set netlist [file join $directory tian_netlist.spice]
-    set handle [open $netlist w]
-    puts -nonewline $handle $split
-    close $handle
+    post::write_file $netlist $split
 
-    # the top level comes from the project unless the netlist already holds it
-    set top ""
-    if {![regexp -nocase -line {^\s*\.subckt\s+hurdle_mixer\s} $text]} {
-        set top [file join $root spice hurdle_mixer.spice]
-        if {![file exists $top]} { error "missing $top" }
-    }
-
-    set handle [open [file join $directory tian.sp] w]
-    puts -nonewline $handle [deck $header $netlist $top]
-    close $handle
-    set init [file join $directory .spiceinit]
-    if {![file exists $init]} {
-        set handle [open $init w]
-        puts $handle "set ngbehavior=hsa\nset num_threads=1"
-        close $handle
-    }
+    set top [post::top_level $text [pwd]]
+    post::write_file [file join $directory tian.sp] [deck [dict get $inputs header] $netlist $top]
+    post::spiceinit $directory
 
     foreach name {tian_dm.txt tian_cm.txt tian_cs_servo.txt tian_bleed_low.txt tian_bleed_high.txt} {
         file delete -force [file join $directory $name]
     }
     cd $directory
-    set status [catch {exec ngspice -b tian.sp >& tian.log} message]
-    set handle [open tian.log]
-    set log [read $handle]
-    close $handle
-    if {$status} { error "ngspice failed: $message" }
-    if {[regexp -line -nocase {^\s*error\M.*$} $log line]} { error "ngspice: $line" }
+    set log [post::ngspice tian.sp tian.log]
 
     if {![regexp -line {^cm_error\s*=\s*(\S+)} $log -> cm_error]} { error "no operating point" }
     if {abs($cm_error) > 0.05} {
