@@ -27,6 +27,21 @@ proc post::check_common_mode {cm_trace vcm_trace from to what} {
     return $offset
 }
 
+# The same guard for an operating point printed as if_cm and vcm.
+proc post::check_operating_point {entries what} {
+    variable cm_limit
+    foreach name {if_cm vcm} {
+        if {![dict exists $entries $name]} {
+            error "$what: no $name"
+        }
+    }
+    set offset [expr {[dict get $entries if_cm] - [dict get $entries vcm]}]
+    if {abs($offset) > $cm_limit} {
+        error [format "%s: IF common mode is %.0f mV from vcm, so no figure is given" $what [expr {$offset * 1e3}]]
+    }
+    return $offset
+}
+
 proc post::directory {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
@@ -50,15 +65,7 @@ proc post::run {script body} {
 # command benches
 
 proc post::read_file {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    return [hm::read_text $path]
 }
 
 proc post::write_file {path text} {

@@ -69,31 +69,9 @@ proc headroom::devices {core_text cells_text} {
 }
 
 proc headroom::figures {path devices} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set values {}
-    set number 0
-    foreach line [split [post::read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![hm::is_finite $value]} {
-            error "$path:$number: not a 'name = value' line: $line"
-        }
-        dict set values [string tolower $name] $value
-    }
+    set values [hm::read_assignments $path]
 
-    foreach name {if_cm vcm} {
-        if {![dict exists $values $name]} {
-            error "$path: no $name"
-        }
-    }
-    set offset [expr {[dict get $values if_cm] - [dict get $values vcm]}]
-    if {abs($offset) > $post::cm_limit} {
-        error [format "%s: IF common mode is %.0f mV from vcm, so no figure is given" $path [expr {$offset * 1e3}]]
-    }
+    post::check_operating_point $values $path
 
     set margins {}
     set index 0

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide hmmeasure 1.0
 
 namespace eval hm {
-    namespace export number read_columns read_traces read_trace read_value \
+    namespace export number read_text read_columns read_assignments read_traces read_trace read_value \
         crossing resample tone_amplitude period_amplitudes gain_db wake_us \
         settle_us worst f_dsb nf_dsb_db
 }
@@ -25,18 +25,22 @@ proc hm::is_finite {field} {
     expr {[string is double -strict $field] && ![regexp -nocase {nan|inf} $field]}
 }
 
-# wrdata files
+# files
 
-proc hm::read_columns {path} {
+proc hm::read_text {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
     set channel [open $path r]
     try {
-        set text [read $channel]
+        return [read $channel]
     } finally {
         close $channel
     }
+}
+
+proc hm::read_columns {path} {
+    set text [read_text $path]
 
     set width 0
     set line_number 0
@@ -66,6 +70,29 @@ proc hm::read_columns {path} {
         error "$path: no data"
     }
     return $columns
+}
+
+# lines 'name = value', as ngspice's print writes them, into a dict keyed by
+# the lower-case name
+proc hm::read_assignments {path} {
+    set text [read_text $path]
+
+    set entries {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![is_finite $value]} {
+            error "$path:$number: not a 'name = value' line: $line"
+        }
+        dict set entries [string tolower $name] $value
+    }
+    if {[dict size $entries] == 0} {
+        error "$path: no data"
+    }
+    return $entries
 }
 
 # wrdata writes a time column before every vector, so a file of n vectors

@@ -13,32 +13,6 @@ namespace eval noise {
 
 # reading ngspice's print files
 
-proc noise::read_summary {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set entries {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![hm::is_finite $value]} {
-            error "$path:$number: not a 'name = value' line: $line"
-        }
-        dict set entries [string tolower $name] $value
-    }
-    if {[dict size $entries] == 0} {
-        error "$path: no data"
-    }
-    return $entries
-}
-
 # A name that extends another by '.' or '_' is one of its parts (id, rd,
 # thermal, 1overf), so it is left out.
 proc noise::device_powers {entries} {
@@ -80,7 +54,7 @@ proc noise::device_powers {entries} {
 }
 
 proc noise::spectrum {path} {
-    set entries [read_summary $path]
+    set entries [hm::read_assignments $path]
     if {![dict exists $entries onoise_spectrum]} {
         error "$path: no onoise_spectrum"
     }
@@ -99,7 +73,7 @@ proc noise::spectrum {path} {
 }
 
 proc noise::magnitude {path} {
-    set entries [read_summary $path]
+    set entries [hm::read_assignments $path]
     if {[dict size $entries] != 1} {
         error "$path: one value expected"
     }
@@ -112,17 +86,7 @@ proc noise::magnitude {path} {
 
 # an IF common mode far from vcm is a latched or dead amplifier
 proc noise::check_common_mode {path} {
-    set entries [read_summary $path]
-    foreach name {if_cm vcm} {
-        if {![dict exists $entries $name]} {
-            error "$path: no $name"
-        }
-    }
-    set offset [expr {[dict get $entries if_cm] - [dict get $entries vcm]}]
-    if {abs($offset) > $post::cm_limit} {
-        error [format "%s: IF common mode is %.0f mV from vcm, so no figure is given" $path [expr {$offset * 1e3}]]
-    }
-    return $offset
+    return [post::check_operating_point [hm::read_assignments $path] $path]
 }
 
 # grouping by nets

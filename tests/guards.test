@@ -8,6 +8,11 @@ source [file join $root scripts wake_post.tcl]
 set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] guards-test-[pid]]
 file mkdir $scratch_root
 
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}}}
+
 proc folder_with {name text} {
     set folder [file join $::scratch_root run[incr ::scratch_count]]
     file mkdir $folder
@@ -64,6 +69,24 @@ test wake-idle-3 {pre high at the operating point gives no figure} -body {
 test wake-idle-4 {a missing operating-point file fails} -body {
     wake::check_idle [file join $scratch_root nowhere wake_op.txt]
 } -returnCodes error -match glob -result {*no such file}
+
+# operating-point guard of the command benches
+
+test op-guard-1 {an IF common mode 30 mV above vcm passes and returns the offset} -body {
+    post::check_operating_point {if_cm 0.53 vcm 0.50} headroom
+} -match near -result {0.03 1e-9}
+
+test op-guard-2 {60 mV above vcm gives no figure} -body {
+    post::check_operating_point {if_cm 0.56 vcm 0.50} headroom
+} -returnCodes error -match glob -result {headroom: IF common mode is 60 mV from vcm, so no figure is given}
+
+test op-guard-3 {60 mV below vcm gives no figure} -body {
+    post::check_operating_point {if_cm 0.44 vcm 0.50} noise
+} -returnCodes error -match glob -result {noise: IF common mode is -60 mV from vcm*}
+
+test op-guard-4 {a missing vcm fails} -body {
+    post::check_operating_point {if_cm 0.50} noise
+} -returnCodes error -result {noise: no vcm}
 
 file delete -force $scratch_root
 cleanupTests

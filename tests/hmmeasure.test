@@ -312,4 +312,35 @@ test noise-1.5 {no source noise} -body {
     hm::f_dsb 1.5 1e-24 0
 } -returnCodes error -match glob -result {noise densities must be positive*}
 
+# name = value files
+
+proc assignment_file {text} {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] assignments-[pid]-[incr ::assignment_count].txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test assign-1.1 {names are read in lower case with their values} -body {
+    set entries [hm::read_assignments [assignment_file "IF_CM = 0.52\n\nvcm = 5.0e-01\n"]]
+    list [dict get $entries if_cm] [dict get $entries vcm]
+} -result {0.52 5.0e-01}
+
+test assign-1.2 {a line without a value fails} -body {
+    hm::read_assignments [assignment_file "if_cm = 0.52\nvcm =\n"]
+} -returnCodes error -match glob -result {*:2: not a 'name = value' line*}
+
+test assign-1.3 {a nan fails} -body {
+    hm::read_assignments [assignment_file "if_cm = nan\n"]
+} -returnCodes error -match glob -result {*:1: not a 'name = value' line*}
+
+test assign-1.4 {an empty file fails} -body {
+    hm::read_assignments [assignment_file ""]
+} -returnCodes error -match glob -result {*: no data}
+
+test assign-1.5 {a missing file fails} -body {
+    hm::read_assignments /nonexistent/assignments.txt
+} -returnCodes error -match glob -result {*no such file}
+
 cleanupTests
