@@ -42,8 +42,8 @@ XMpx snk pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41
 XMnd snk snk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMsnk rd snk vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64   $ 4 x xmnd, long for matching
 XRrl vdd rd vss sky130_fd_pr__res_high_po_0p69 l=30.12
-XRrdeg vdd rb_s vdd sky130_fd_pr__res_high_po_0p69 l=27.22
-XMrb rd vb_bleed rb_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRrdeg vdd rb_s vdd sky130_fd_pr__res_high_po_0p69 l=18.72
+XMrb rd vb_bleed rb_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bleed servo
 XMtail ota_t tbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
