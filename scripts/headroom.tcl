@@ -11,7 +11,7 @@ namespace eval headroom {
     variable named {
         bleed_cg {hm_bleed xbleed xmbcg}
         bleed_cs {hm_bleed xbleed xmbcs}
-        servo {hm_bias xbias {xmin2 xmtail}}
+        servo {hm_bias xbias {xmin2 xmtail xmld2}}
     }
 }
 

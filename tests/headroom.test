@@ -38,7 +38,7 @@ test headroom-devices-1 {both halves of CG and CS are found by their nets} -body
         lappend found $figure $path
     }
     set found
-} -result {cg xdut.xcore.xmcga cg xdut.xcore.xmcgb cs xdut.xcore.xmcsa cs xdut.xcore.xmcsb bleed_cg xdut.xbleed.xmbcg bleed_cs xdut.xbleed.xmbcs servo xdut.xbias.xmin2 servo xdut.xbias.xmtail}
+} -result {cg xdut.xcore.xmcga cg xdut.xcore.xmcgb cs xdut.xcore.xmcsa cs xdut.xcore.xmcsb bleed_cg xdut.xbleed.xmbcg bleed_cs xdut.xbleed.xmbcs servo xdut.xbias.xmin2 servo xdut.xbias.xmtail servo xdut.xbias.xmld2}
 
 test headroom-devices-2 {the deck reads each device's own model} -body {
     set deck [headroom::deck header.spice core.spice cells.spice "" $devices]
@@ -57,29 +57,30 @@ test headroom-devices-4 {a missing servo device fails} -body {
 } -returnCodes error -result {no device xmtail}
 
 test headroom-lower-1 {the lower half of CG sets its margin, first half low} -body {
-    dict get [headroom::figures [op_file {0.30 0.41 0.8 0.8 0.4 0.4 0.2 0.3}] $devices] margin_cg_v
+    dict get [headroom::figures [op_file {0.30 0.41 0.8 0.8 0.4 0.4 0.2 0.3 0.3}] $devices] margin_cg_v
 } -result 0.30
 
 test headroom-lower-2 {the lower half of CG sets its margin, second half low} -body {
-    dict get [headroom::figures [op_file {0.41 0.30 0.8 0.8 0.4 0.4 0.2 0.3}] $devices] margin_cg_v
+    dict get [headroom::figures [op_file {0.41 0.30 0.8 0.8 0.4 0.4 0.2 0.3 0.3}] $devices] margin_cg_v
 } -result 0.30
 
-test headroom-lower-3 {the servo margin is the lower of its input device and tail, either way} -body {
-    list [dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.12 0.2}] $devices] margin_servo_v] \
-        [dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.12}] $devices] margin_servo_v]
-} -result {0.12 0.12}
+test headroom-lower-3 {the servo margin is the lowest of its input device, tail and load, in each place} -body {
+    list [dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.12 0.2 0.3}] $devices] margin_servo_v] \
+        [dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.12 0.3}] $devices] margin_servo_v] \
+        [dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.3 0.2 0.12}] $devices] margin_servo_v]
+} -result {0.12 0.12 0.12}
 
 test headroom-figures-1 {each figure from its own devices} -body {
-    headroom::figures [op_file {0.41 0.42 0.86 0.87 0.43 0.39 0.52 0.2}] $devices
+    headroom::figures [op_file {0.41 0.42 0.86 0.87 0.43 0.39 0.52 0.2 0.3}] $devices
 } -result {margin_cg_v 0.41 margin_cs_v 0.86 margin_bleed_cg_v 0.43 margin_bleed_cs_v 0.39 margin_servo_v 0.2}
 
 test headroom-cm-1 {an IF common mode 60 mV below vcm gives no figure} -body {
-    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3} 0.44] $devices
+    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3 0.3} 0.44] $devices
 } -returnCodes error -match glob -result {*common mode is -60 mV from vcm*}
 
 test headroom-missing-1 {a margin the deck did not print fails} -body {
-    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2}] $devices
-} -returnCodes error -match glob -result {*no margin_8 for xdut.xbias.xmtail}
+    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3}] $devices
+} -returnCodes error -match glob -result {*no margin_9 for xdut.xbias.xmld2}
 
 test headroom-garbled-1 {a garbled line fails} -body {
     headroom::figures [file join $cases garbled.txt] $devices

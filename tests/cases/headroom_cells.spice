@@ -11,6 +11,7 @@ XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=3.13
 .subckt hm_bias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm
 XMtail ota_t tbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
 XMin2 vb_bleed tgt ota_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
+XMld2 vb_bleed ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2
 .ends hm_bias
 
 .subckt hurdle_mixer vdd vss rf_in lo_p lo_n if_p if_n ibias en pre
