@@ -49,6 +49,25 @@ Bleed and CS servo tails near triode at every corner
    the slow corner. Fix: both tails take a separate bias, tbias, from a diode with 8 times the W/L
    at the same current. The servo margin is now 0.124 V at the slow corner.
 
+CS bleed headroom of 0.094 V at ss, 85 C and 1.7 V
+   The crossing sweep found XMbcs carrying 0.75 mA there against 0.58 mA at ss, -40 C and 1.9 V.
+   I_CS is fixed by ibias and the drain target is a fraction of vdd, so the bleed carries what R_L
+   does not: the lower supply took 0.11 mA from R_L, and the 5 % rise of R_L from -40 C to 85 C took
+   another 0.07 mA. The degeneration drop rose from 0.35 V to 0.49 V and V_SDsat from 0.14 V to
+   0.25 V. The drains could not move, because the CG device had 0.06 V to spare there and both
+   servo tails need the target's level at -40 C. A wider bleed device bought little (0.04 V at 1.5
+   times) and added 15 % to its noise. Fix: the bleed devices and their replica are at
+   l = 0.4 um with 0.7 of their old degeneration, which reads 0.27 V there. Rows at the slow corner
+   with 85 C and 1.7 V hold it, and the servo margin now includes the output-side load XMld2, which
+   l = 0.4 um leaves 0.15 V at the fast corner.
+
+Bleed degeneration bypassed at 915 MHz
+   At l = 0.5 um the bleed's channel noise was 0.9 of its resistor's at 915 MHz against 0.39 at
+   433 MHz, because the source-node capacitance shunts the resistor at RF. At l = 0.35 um vb_bleed
+   came within 0.33 V of vdd at the fast corner and left the servo's output load 0.11 V, so
+   l = 0.4 um was kept. The bleed term is 0.146 of F - 1 at tt, as before, and 0.155 against 0.165
+   at the fast corner.
+
 Bias lines still moving when precharge ends
    At the end of precharge vb_bleed is 18 mV to 50 mV from its final value and settles within
    60 ns after pre falls. The precharge switches of hm_tia load vcm, which shares its divider with
@@ -178,6 +197,11 @@ Pre-high servo run simulated pre low
 Stale test cell of the quad
    A second run of the quad's test script read the first run's cell from its folder, so every
    device was placed twice. Fix: the folder is emptied before each run, as make layout does.
+
+Mismatch samples moved with another block
+   Adding devices to hm_tia moved the seeded draws given to hm_bleed and hm_bias, so the same five
+   samples of an unchanged bleed read 0.322 V and then 0.252 V. Mismatch results of one block are
+   therefore compared only with the other blocks' netlists held fixed.
 
 Parallel runs of one bench collided
    Two ``signoff sim`` runs of one bench at different corners share one output folder. Fix: one call
