@@ -112,6 +112,40 @@ No room for layout in the NF estimate at the fast corner
    6.38 dB at the fast corner with 1.9 dB more gain. The DM phase margin at the fast corner rose
    from 55.9 deg to 56.8 deg.
 
+IF output common mode 57 mV above vcm at ss with R and C low
+   The sinks carry the source current less the output-device current, and the output devices copy
+   the load transistors, which take only what the 1.2 kohm resistors leave of each tail half. At ss,
+   -40 C and low R the resistors took 0.69 mA, the load transistors fell from 0.39 mA to 0.21 mA, and
+   the sinks had to carry 1.71 mA against the 1.22 mA that a balanced CMFB pair sets. With about
+   9 mS of CMFB transconductance that was 57 mV, and the error ran from -24 mV to +57 mV over the
+   corners and crossings. Fix: a replica at 0.4 of one first-stage half drives a copy of the load
+   current out of the CMFB tail, so the sink reference follows the output devices, and the tail is
+   540 uA. The error is -4 mV to +9 mV at the corners and crossings and -3 mV to +8 mV over 20
+   mismatch samples at tt, for 1.1 mW.
+
+DM phase margin of 49.5 deg at ss with R and C low
+   The common-mode guard had withheld the figure at that crossing. The output devices there carry
+   0.46 mA against 0.83 mA at tt, so the second pole sits low while the input pair's gm is high. A
+   larger output-device ratio gained only 0.3 deg, because the crossover moved with it. Fix: Miller
+   capacitors of 1.9 pF and a 620 ohm zero resistor, which give 56.0 deg there and at least 62 deg
+   elsewhere.
+
+Load copy into the sink diode raised the fast-corner estimate to 6.52 dB
+   Common-mode noise at cdrv reaches the IF through the unequal source impedances at bb_p and bb_n
+   of the frozen quad. A tenth-scale replica mirrored about 20 times onto the sinks took the
+   amplifier's share of F - 1 from 0.39 to 0.55. Fix: the copy is drawn from the CMFB tail, so half
+   its noise reaches cdrv, and the replica runs at 0.4 scale. The share is 0.44 and the estimate
+   6.42 dB at the fast corner.
+
+Load copy gated from cmid cut the CM margin to 38 deg
+   The Miller capacitors couple the output common mode into gp and gn, so a copy taken from cmid
+   answered against the sinks inside the CM loop. Fix: the copy is gated from the static replica.
+
+Filtered CMFB bias held the outputs near vdd after enable
+   A 200 kohm and 3.6 pF filter on the CMFB tail and copy gates, bypassed while pre was high, had
+   to be slewed from vdd by the 20 uA on ib_tia, so the tail stayed off for about 1 us and start-up
+   never settled. The filter was dropped.
+
 Outputs latched at 1.27 V (tt) and 1.51 V (slow)
    CMFB diodes at L = 1 um against output sinks at L = 0.5 um differ by about 40 mV in threshold,
    which broke the mirror ratio. Fix: the diodes have the sinks' length.

@@ -27,24 +27,34 @@ XMOPS if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.
 XMONS if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5
 
 * miller compensation
-XRZP gp zp vss sky130_fd_pr__res_high_po_5p73 l=8          $ 500 ohm, zero placed for phase margin at ss
-XRZN gn zn vss sky130_fd_pr__res_high_po_5p73 l=8
-XCCP1 zp if_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20                    $ 1.6 pf each side
-XCCP2 zp if_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCCN1 zn if_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCCN2 zn if_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZP gp zp vss sky130_fd_pr__res_high_po_5p73 l=10          $ 620 ohm, zero placed for phase margin at ss with r and c low
+XRZN gn zn vss sky130_fd_pr__res_high_po_5p73 l=10
+XCCP1 zp if_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1.9 pf each side
+XCCP2 zp if_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCN1 zn if_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCN2 zn if_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * common-mode feedback
 * The sinks alone can pull the outputs down, so a cut-off input pair cannot latch the outputs at vdd.
+* The sinks carry the source current less the xmop current, and xmop copies the load transistor, whose
+* share of the first-stage current moves with r and v_t. xmcl draws that share, copied from a replica,
+* out of the cmfb tail, so the sink reference follows xmop and the pair only trims what is left.
 XRSP if_p sense vss sky130_fd_pr__res_high_po_0p35 l=21                $ 22 kohm
 XRSN if_n sense vss sky130_fd_pr__res_high_po_0p35 l=21
 XCSP if_p sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16                  $ lead zero in the cm loop
 XCSN if_n sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=15 ad=17.4 as=17.4 pd=128.7 ps=128.7          $ 300 uA
+XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66          $ 540 uA, about 300 uA of it left for the pair
 XMC1 cdump sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12          $ wide for cm loop gain
 XMC2 cdrv vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12
 XMCD1 cdump cdump vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+XMCL ctail replica vss vss sky130_fd_pr__nfet_01v8 w=105 l=0.5 nf=21 ad=30.45 as=30.45 pd=222.18 ps=222.18          $ 0.46x one load, half of it taken from cdrv, so the sinks give way as xmop takes more
+
+* first-stage load replica
+* A replica at 0.4 of one first-stage half costs 0.4 mA, but a smaller one adds its noise to the sinks.
+XMRT replica ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6
+XMRL replica replica vss vss sky130_fd_pr__nfet_01v8 w=92 l=0.5 nf=20 ad=26.68 as=26.68 pd=195.6 ps=195.6
+XRRL replica vss vss sky130_fd_pr__res_high_po_1p41 l=12.2          $ 3.1 kohm, 2.5x xrlp over every corner
 
 * feedback network
 XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=4.23                 $ 1.25 kohm, its noise share falls as 1/r_f
