@@ -171,7 +171,13 @@ proc crossings::document {corners summaries started finished {options {}}} {
     lappend lines "The mismatch rows are left out."
     if {"--schematic" in $options} {
         lappend lines "This run was made with ``tclsh scripts/crossings.tcl --schematic``, which takes every block from its schematic."
+    } else {
+        lappend lines "hm_core is extracted from its layout in every bench but headroom, which reads its schematic,"
+        lappend lines "and the other blocks are schematics. signoff calls every verdict \"on the schematic\", because"
+        lappend lines "not every block of the configuration is drawn."
     }
+    lappend lines "The headroom rows at 85 C and 1.7 V are judged at each crossing's process and passives with"
+    lappend lines "that temperature and supply, as their \`\`at\`\` key says."
     lappend lines ""
 
     lappend lines "Corners" "-------" ""

@@ -30,23 +30,25 @@ over process, supply, temperature and mismatch.
 
 ## Key parameters
 
-Schematic transistors with estimated wire loads, from the signoff run described under Results.
-Minimum and maximum are over the slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C) corners and
-the typical one (tt, 1.8 V, 27 C).
+hm_core (transconductor, loads, coupling capacitors and quad) extracted from its layout, the other
+three blocks as schematics with estimated wire loads, from the signoff run described under Results.
+Minimum and maximum are over the slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C) corners and the
+typical one (tt, 1.8 V, 27 C).
 
 | parameter | min | typical | max | unit |
 |---|---|---|---|---|
 | supply vdd | 1.7 | 1.8 | 1.9 | V |
 | RF input | 400 | | 1000 | MHz |
 | IF | | 10 | | MHz |
-| conversion gain, 433 to 915 MHz | 24.7 | 26.5 | 28.2 | dB |
-| gain flatness, 433 to 915 MHz | | 0.05 | 0.06 | dB |
-| S11, 400 MHz to 1 GHz | | -14.5 | -13.9 | dB |
-| DSB noise-figure estimate at 915 MHz | 5.0 | 5.8 | 6.5 | dB |
+| conversion gain, 433 to 915 MHz | 26.6 | 28.4 | 30.0 | dB |
+| gain flatness, 433 to 915 MHz | | 0.11 | 0.11 | dB |
+| S11, 400 MHz to 1 GHz | | -14.8 | -14.2 | dB |
+| DSB noise-figure estimate at 915 MHz | 4.9 | 5.7 | 6.4 | dB |
 | wake-up from en_req | | 0.95 | 0.95 | us |
-| active power, LO running | 16.5 | 18.1 | 19.6 | mW |
+| active power, LO running | 17.4 | 19.2 | 20.8 | mW |
 | power-down current | | | 0.02 | uA |
 | bias reference ibias | | 10 | | uA |
+| hm_core area | | 457 x 204 | | um |
 
 ## Signal interface
 
@@ -75,46 +77,93 @@ most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs with
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hurdle_mixer.toml` on 2026-12-23, on the
-schematic netlists of the four blocks with estimated wire loads (no layout is drawn yet). The
-sequencer acts through d_cosim with Verilator in the wake bench. The noise figure is a `.noise`
-estimate, double-sideband, with the quad frozen with lo_p high, and is labelled as such.
+Every figure below comes from `make test` on 2026-12-23, which ran `signoff run
+signoff/hm_core.toml` (SIGNOFF PASS) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF OPEN, with
+only the rows of signoff/pending open). In the mixer's configuration hm_core is extracted from
+build/layout/hm_core.gds with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics with
+estimated wire loads. The headroom bench reads hm_core's schematic instead, because a C-only
+extraction leaves the operating point unchanged and renumbers the devices. The sequencer acts
+through d_cosim with Verilator in the wake bench. The noise figure is a `.noise` estimate,
+double-sideband, with the quad frozen with lo_p high, and is labelled as such.
 
-| row | limit | tt | worst | where | source |
+| row | limit | tt | worst | where | hm_core |
 |---|---|---|---|---|---|
-| function_typical, function (wake.if_gain_db) | >= 14 dB | 26.58 | 24.76 | fast | schematic |
-| conv_gain (conv.gain_min_db) | >= 14 dB | 26.54 | 24.73 | fast | schematic |
-| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.055 | 0.061 | slow | schematic |
-| s11 (s11.s11_max_db) | <= -10 dB | -14.49 | -13.92 | fast | schematic |
-| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.77 | 6.49 | fast | schematic |
-| wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | schematic |
-| ipd (ipd.ipd_ua) | <= 5 uA | | 0.0002 | fast | schematic |
-| power (conv.power_mw) | <= 25 mW | 18.06 | | tt | schematic |
-| conv_gain_mismatch, 5 samples | >= 14 dB | | 26.35 | tt | schematic |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.81 | tt | schematic |
-| tia_phase_margin_dm | >= 50 deg | 59.8 | 55.9 | fast | schematic |
-| tia_phase_margin_cm | >= 45 deg | 58.1 | 58.1 | tt | schematic |
-| tia_startup (startup.settle_us) | <= 0.75 us | 0.403 | 0.405 | slow | schematic |
-| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.77 | | tt | schematic, missed |
+| function_typical, function (wake.if_gain_db) | >= 14 dB | 28.50 | 26.64 | fast | extracted |
+| conv_gain (conv.gain_min_db) | >= 14 dB | 28.42 | 26.58 | fast | extracted |
+| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.114 | 0.114 | tt | extracted |
+| s11 (s11.s11_max_db) | <= -10 dB | -14.80 | -14.24 | fast | extracted |
+| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.70 | 6.42 | fast | extracted |
+| wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | extracted |
+| ipd (ipd.ipd_ua) | <= 5 uA | | 0.019 | fast | extracted |
+| power (conv.power_mw) | <= 25 mW | 19.19 | | tt | extracted |
+| conv_gain_mismatch, 5 samples | >= 14 dB | | 28.05 | tt | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.74 | tt | extracted |
+| tia_phase_margin_dm | >= 50 deg | 69.9 | 62.9 | fast | extracted |
+| tia_phase_margin_cm | >= 45 deg | 62.6 | 62.6 | tt | extracted |
+| bias_servo_cs_phase_margin | >= 45 deg | 86.3 | 78.2 | slow | extracted |
+| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 79.4 | 74.8 | slow | extracted |
+| tia_startup (startup.settle_us) | <= 0.75 us | 0.310 | 0.403 | slow | extracted |
+| core_s11, hm_core.toml | <= -10 dB | -14.80 | -14.24 | fast | extracted |
+| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.70 | | tt | extracted, missed |
 | iip3, iip3_stretch, model_agreement | | | | | model not built |
 | sequencer rows | | | | | not built |
 
-The project also holds the V_DS - V_DSsat margins of the CG and CS devices and V_SD - V_SDsat of
-both bleed devices at 0.15 V or more at every corner and in the mismatch samples. The lowest is
-0.28 V (CS-side bleed, slow corner).
+The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
+samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks.
 
-The power-down current is tens of nA per block. With the LO running, the quad's gate charge pumps a
-similar current back into vdd, so the total reads close to zero. Each block's share is printed by
-the ipd bench.
+| margin | limit | tt | worst | where |
+|---|---|---|---|---|
+| CG, V_DS - V_DSsat | >= 0.15 V | 0.351 | 0.216 | ss, 85 C, 1.7 V |
+| CS, V_DS - V_DSsat | >= 0.15 V | 0.865 | 0.804 | slow |
+| CG-side bleed, V_SD - V_SDsat | >= 0.15 V | 0.601 | 0.334 | ss, 85 C, 1.7 V |
+| CS-side bleed, V_SD - V_SDsat | >= 0.15 V | 0.505 | 0.266 | ss, 85 C, 1.7 V |
+| bleed servo, lowest of input device, tail and load | >= 0.1 V | 0.201 | 0.126 | slow |
 
-At 915 MHz the estimate's F - 1 at tt is 2.78. The CS channel gives 1.81, R_B 0.13, R_L 0.13, the
-bleed sources 0.14, R_G 0.06, the CG residue 0.02, the quad 0.02, R_F 0.14 and the amplifier 0.32.
-The frozen quad shows the TIA a higher source impedance than the running one, so the amplifier
-term is optimistic. The estimate with the CS gate coupling nulled (nf_dsb_915_nulled_db, 14.1 dB
-at tt) is dominated by R_G, whose noise reaches the CS gate unattenuated once the coupling is
-gone, so it overstates what the cancellation removes.
+hm_core.toml also judges the layout: zero DRC errors in Magic's full rules and the kit's KLayout
+deck, an LVS match, and the wiring and bottom-plate capacitance that nodecap reads from the
+extracted netlist. The couplings in parallel with C_in, Ccs and the output coupling arrays load
+nothing and are left out.
 
-Rows and parts that are not built or not met stand in `signoff/pending`, which every run prints.
+| node | budget | extracted |
+|---|---|---|
+| rf_in with cg_s | 700 fF | 350 fF |
+| q_cg | 200 fF | 160 fF |
+| q_cs | 200 fF | 159 fF |
+| lo_p, lo_n | | 37 fF each |
+
+The power-down current is tens of nA per block, most of it in hm_bias. The ipd bench takes the
+largest of three power-down transients, with the LO parked low, parked high and running. With the
+LO running, the quad's gate charge pumps current back into vdd and the total reads -0.07 uA, so the
+parked states set the figure.
+
+At 915 MHz the estimate's F - 1 at tt is 2.72. The CS channel gives 1.78, R_B 0.13, R_L 0.12, the
+bleed sources 0.15, R_G 0.05, the CG residue 0.02, the quad 0.02, R_F 0.12 and the amplifier 0.33.
+At the fast corner F - 1 is 3.39 (CS channel 2.11, amplifier 0.44). The frozen quad shows the TIA a
+higher source impedance than the running one, so the amplifier term is optimistic. With the CS path
+nulled (the CS gate held at AC ground with R_G still shunted, nf_dsb_915_nulled_db) the estimate is
+11.9 dB at tt. The null also removes about 7 dB of the signal current, so that figure is the CS path
+nulled, not the cancellation alone. The estimate at 433 MHz, which no row limits, reads 6.18 dB at
+tt and 6.91 dB at the fast corner.
+
+Each block's shortest bench was also run at the crossings of the corners by `make crossings`,
+recorded in doc/crossings.rst. Rows and parts that are not built or not met stand in
+`signoff/pending`, which every run prints.
+
+## Layout
+
+hm_core is drawn by layout/hm_core.tcl in batch Magic from the kit's device generators, placed and
+wired by explicit coordinates and mirrored about a vertical axis. The C_in array lies at the bottom
+with its bottom plates on rf_in. The CG and CS halves sit on the axis in the order A B B A, under
+the load array (dummy, R_Lcg unit, R_Lcs, R_Lcg unit, dummy). The two output coupling arrays run in
+one mirrored row above, and the quad (layout/hm_quad.tcl) sits on the axis at the top, its eight
+halves in the order A B C D D C B A, with bb_p, bb_n, lo_p and lo_n leaving at the top edge towards
+hm_tia. A vss ring surrounds the core, and vss is the only net that taps the substrate. Every port
+is labelled on metal in the top cell, as are cg_s, cs_g, q_cg and q_cs, which the benches probe.
+Some ports (vb_cs, vb_cg, vdd, vss, cg_d and cs_d) are labelled inside the core, not at its edge.
+
+![hm_core layout](doc/hm_core_layout.png)
+
+The plot is written by `make layout-png` from build/layout/hm_core.gds.
 
 ## Use
 
@@ -126,26 +175,34 @@ The project needs these tools on PATH, as this machine has them:
 | ngspice 45 with XSPICE | benches, d_cosim and `ngspice vlnggen` |
 | Verilator | the d_cosim library of hm_seq |
 | tclsh 8.6 with tcllib | measurement scripts, the Tian probe and the unit tests |
+| Magic, netgen, KLayout | the layout of hm_core, its DRC, LVS and extraction |
+| $PYTHON_EXE with the klayout module | the layout plot |
 | SKY130 PDK | sky130A under $PDK_ROOT |
 
 | command | what it does |
 |---|---|
-| `make` | builds build/hm_seq_cosim.so from rtl/ with `ngspice vlnggen` |
+| `make` | builds build/hm_seq_cosim.so from rtl/ with `ngspice vlnggen`, and the layout |
+| `make layout` | draws hm_core in batch Magic into build/layout/hm_core.gds |
+| `make layout-png` | renders doc/hm_core_layout.png from the layout |
 | `make sim` | runs conv and wake at the typical corner and prints their figures |
 | `make unit` | runs the unit tests of the measurement scripts |
-| `make test` | the unit tests, then `signoff run signoff/hurdle_mixer.toml` |
+| `make crossings` | runs each block's shortest bench at the crossings of the corners and writes doc/crossings.rst, outside CI |
+| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Debian packages that it uses and calls `make test`. A whole signoff run takes
-about 2 minutes on 8 cores (16 CPU minutes).
+`.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores `make test`
+took 4 minutes of wall time (25 CPU minutes). A corner of conv takes about 2 CPU minutes, one of
+wake about 3.2, and the other benches under half a minute each.
 
 ## Files
 
 | path | contents |
 |---|---|
-| spice/ | hm_core, hm_bleed, hm_tia, hm_bias and the top level hurdle_mixer |
+| spice/ | hm_core (written to match its layout), hm_bleed, hm_tia, hm_bias and the top level hurdle_mixer |
+| layout/ | the Magic Tcl layout of hm_core and its quad, and the plot script |
 | rtl/ | hm_seq and its d_cosim wrapper |
-| benches/ | ngspice decks: conv, s11, noise, wake, ipd, startup |
-| scripts/ | Tcl measurements run after the decks, and the Tian probe of the stability bench |
-| tests/ | tcltest unit tests, inputs in tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table and design failures |
+| benches/ | ngspice decks: conv, s11, wake, ipd, startup |
+| scripts/ | Tcl measurements run after the decks, and the command benches noise, headroom, stability (Tian probe) and nodecap |
+| tests/ | tcltest unit tests, inputs in tests/cases/, the planted layout fault in tests/faults/ |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| crossings/ | the configuration of the crossing corners, which CI does not run |
+| doc/ | design review table, design failures, the crossing record and the layout plot |
