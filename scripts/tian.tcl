@@ -321,6 +321,7 @@ foreach level low high
   wrdata tian_bleed_{$level}.txt loop_re loop_im
   alter vpre dc = $pre_high
 end
+rusage time
 .endc
 .end
 }]
