@@ -189,8 +189,8 @@ The project needs these tools on PATH, as this machine has them:
 | `make crossings` | runs each block's shortest bench at the crossings of the corners and writes doc/crossings.rst, outside CI |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores `make test`
-took 4 minutes of wall time (25 CPU minutes). A corner of conv takes about 2 CPU minutes, one of
+`.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores `.ci/run` on a clean
+clone took 4.5 minutes of wall time (28 CPU minutes), layout and unit tests included. A corner of conv takes about 2 CPU minutes, one of
 wake about 3.2, and the other benches under half a minute each.
 
 ## Files
