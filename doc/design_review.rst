@@ -144,8 +144,8 @@ Serious cases
    * - N11
      - At the slow corner vb_bleed sat at 0.415 V over an OTA tail node at 0.18 V, and 0.34 V after
        a 5 % rise of ibias, leaving the servo's output-side input device little V_DS.
-     - The headroom bench prints margin_servo_v, the lower V_DS - V_DSsat of that input device and
-       the tail, held at 0.1 V or more.
+     - The headroom bench prints margin_servo_v, the lowest V_DS - V_DSsat of that input device,
+       the tail and the output-side load, held at 0.1 V or more. The tails take their own bias.
      - Project rows on margin_servo_v at every corner and in the mismatch samples, and the crossing
        sweep.
    * - N12
