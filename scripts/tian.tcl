@@ -27,17 +27,18 @@ proc tian::is_amplifier_side {name} {
     return 0
 }
 
-# Returns the netlist with the outputs of hm_tia split and the probe inserted.
-proc tian::split_netlist {text} {
-    variable cell
-    variable outputs
-
+# Copies $text with the devices of $cell split off the nets in $nets: each
+# terminal on such a net for which the command prefix $rule answers 1 moves to
+# NET_amp, and a probe pair goes between NET and NET_amp under the name that
+# $probes gives for it. Returns the netlist and, for each net, the counts of
+# terminals moved and kept.
+proc tian::split_cell {text cell nets probes rule} {
     set result {}
     set inside 0
     set found 0
-    foreach net $outputs {
-        set moved($net) 0
-        set kept($net) 0
+    foreach net $nets {
+        dict set moved $net 0
+        dict set kept $net 0
     }
 
     foreach line [netlist::joined $text] {
@@ -48,86 +49,16 @@ proc tian::split_netlist {text} {
             if {$found} { error "$cell is defined twice" }
             set inside 1
             set found 1
-            foreach net $outputs {
-                if {[lsearch -exact [lrange $words 2 end] $net] < 0} {
-                    error "$cell has no port $net"
-                }
-            }
+            set ports [lrange $words 2 end]
             lappend result $line
             continue
         }
 
         if {$inside && $first eq ".ends"} {
-            foreach net $outputs {
-                if {$moved($net) == 0} { error "no amplifier-side device on $net" }
-                if {$kept($net) == 0} { error "no feedback-side device on $net" }
+            foreach net $nets name $probes {
+                lappend result "vtian_$name $net ${net}_amp dc 0 ac 0"
+                lappend result "itian_$name 0 ${net}_amp dc 0 ac 0"
             }
-            foreach net $outputs {
-                set side [string range $net 3 end]
-                lappend result "vtian_$side $net ${net}_amp dc 0 ac 0"
-                lappend result "itian_$side 0 ${net}_amp dc 0 ac 0"
-            }
-            lappend result $line
-            set inside 0
-            continue
-        }
-
-        if {$inside && [string match -nocase {[xrcmdvi]*} $first]} {
-            set amplifier [is_amplifier_side [lindex $words 0]]
-            set changed 0
-            for {set i 1} {$i < [llength $words]} {incr i} {
-                set word [lindex $words $i]
-                if {[string first = $word] >= 0} { break }
-                if {[lsearch -exact $outputs $word] < 0} { continue }
-                if {$amplifier} {
-                    lset words $i ${word}_amp
-                    incr moved($word)
-                    set changed 1
-                } else {
-                    incr kept($word)
-                }
-            }
-            if {$changed} {
-                set line [join $words " "]
-            }
-        }
-        lappend result $line
-    }
-
-    if {!$found} { error "no .subckt $cell in the netlist" }
-    if {$inside} { error "$cell has no .ends" }
-    return [join $result \n]\n
-}
-
-# Returns the netlist with every mosfet of $cell that has a diffusion terminal
-# on $net moved to ${net}_amp, and a probe vtian_$name and itian_$name
-# between the two. Gates, other devices and the port stay on $net.
-proc tian::split_line {text cell name net} {
-    set result {}
-    set inside 0
-    set found 0
-    set moved 0
-    set kept 0
-    foreach line [netlist::joined $text] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            if {$found} { error "$cell is defined twice" }
-            set inside 1
-            set found 1
-            if {[lsearch -exact [lrange $words 2 end] $net] >= 0} {
-                incr kept
-            }
-            lappend result $line
-            continue
-        }
-
-        if {$inside && $first eq ".ends"} {
-            if {$moved == 0} { error "no mosfet of $cell drives $net" }
-            if {$kept == 0} { error "nothing of $cell loads $net" }
-            lappend result "vtian_$name $net ${net}_amp dc 0 ac 0"
-            lappend result "itian_$name 0 ${net}_amp dc 0 ac 0"
             lappend result $line
             set inside 0
             continue
@@ -139,20 +70,20 @@ proc tian::split_line {text cell name net} {
                 if {[string first = $word] >= 0} { break }
                 lappend nodes $word
             }
-            set is_mos [expr {[string match m* $first] || [string match -nocase *fet* [lindex $nodes end]]}]
             set changed 0
             for {set i 1} {$i <= [llength $nodes]} {incr i} {
-                if {[lindex $words $i] ne $net} { continue }
-                if {$is_mos && $i in {1 3}} {
-                    lset words $i ${net}_amp
+                set word [lindex $words $i]
+                if {$word ni $nets} { continue }
+                if {[{*}$rule $words $nodes $i]} {
+                    lset words $i ${word}_amp
+                    dict incr moved $word
                     set changed 1
                 } else {
-                    incr kept
+                    dict incr kept $word
                 }
             }
             if {$changed} {
                 set line [join $words " "]
-                incr moved
             }
         }
         lappend result $line
@@ -160,7 +91,41 @@ proc tian::split_line {text cell name net} {
 
     if {!$found} { error "no .subckt $cell in the netlist" }
     if {$inside} { error "$cell has no .ends" }
-    return [join $result \n]\n
+    return [list [join $result \n]\n $ports $moved $kept]
+}
+
+proc tian::split_netlist {text} {
+    variable cell
+    variable outputs
+    set probes {}
+    foreach net $outputs {
+        lappend probes [string range $net 3 end]
+    }
+    lassign [split_cell $text $cell $outputs $probes {apply {{words nodes index} {
+        tian::is_amplifier_side [lindex $words 0]
+    }}}] result ports moved kept
+    foreach net $outputs {
+        if {$net ni $ports} { error "$cell has no port $net" }
+    }
+    foreach net $outputs {
+        if {[dict get $moved $net] == 0} { error "no amplifier-side device on $net" }
+        if {[dict get $kept $net] == 0} { error "no feedback-side device on $net" }
+    }
+    return $result
+}
+
+# Returns the netlist with every mosfet of $cell that has a diffusion terminal
+# on $net moved to ${net}_amp, and a probe vtian_$name and itian_$name
+# between the two. Gates, other devices and the port stay on $net.
+proc tian::split_line {text cell name net} {
+    lassign [split_cell $text $cell [list $net] [list $name] {apply {{words nodes index} {
+        set first [string tolower [lindex $words 0]]
+        set is_mos [expr {[string match m* $first] || [string match -nocase *fet* [lindex $nodes end]]}]
+        expr {$is_mos && $index in {1 3}}
+    }}}] result ports moved kept
+    if {[dict get $moved $net] == 0} { error "no mosfet of $cell drives $net" }
+    if {[dict get $kept $net] + ($net in $ports) == 0} { error "nothing of $cell loads $net" }
+    return $result
 }
 
 # Rows of {frequency re im} from the wrdata file of one loop gain.
@@ -211,10 +176,38 @@ proc tian::phase_margin {rows} {
     error "loop gain has no unity crossing"
 }
 
+# Control lines of one single-ended servo loop, broken at its bias line by
+# the probe pair vtian_NAME and itian_NAME in hm_bias.
+proc tian::servo_lines {name net output indent} {
+    set probe xmix.xbias.vtian_$name
+    set lines [list \
+        "alter @v.$probe\[acmag\] = 1" \
+        "ac dec 40 1 10g" \
+        "let tv = -v(xmix.xbias.${net}_amp) / v(xmix.$net)" \
+        "set ${name}_voltage = \$curplot" \
+        "alter @v.$probe\[acmag\] = 0" \
+        "alter @i.xmix.xbias.itian_$name\[acmag\] = 1" \
+        "ac dec 40 1 10g" \
+        "let ti = (1 + i(v.$probe)) / -i(v.$probe)" \
+        "set ${name}_current = \$curplot" \
+        "alter @i.xmix.xbias.itian_$name\[acmag\] = 0" \
+        "let loop = (\{\$${name}_voltage\}.tv * \{\$${name}_current\}.ti - 1) / (\{\$${name}_voltage\}.tv + \{\$${name}_current\}.ti + 2)" \
+        "let loop_re = real(loop)" \
+        "let loop_im = imag(loop)" \
+        "wrdata $output loop_re loop_im"]
+    set result {}
+    foreach line $lines {
+        lappend result $indent$line
+    }
+    return [join $result \n]
+}
+
 proc tian::deck {header netlist top} {
     set include_top ""
     if {$top ne ""} { set include_top ".include $top" }
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top] {stability of hm_tia, tian probe
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top \
+        @CS_SERVO@ [servo_lines cs vb_cs tian_cs_servo.txt ""] \
+        @BLEED_SERVO@ [servo_lines bleed vb_bleed "tian_bleed_{\$level}.txt" "  "]] {stability of hm_tia, tian probe
 .include @HEADER@
 .include @NETLIST@
 @TOP@
@@ -288,37 +281,11 @@ alter @i.xmix.xtia.itian_p[acmag] = 0
 alter @i.xmix.xtia.itian_n[acmag] = 0
 
 * cs servo
-alter @v.xmix.xbias.vtian_cs[acmag] = 1
-ac dec 40 1 10g
-let tv = -v(xmix.xbias.vb_cs_amp) / v(xmix.vb_cs)
-set cs_voltage = $curplot
-alter @v.xmix.xbias.vtian_cs[acmag] = 0
-alter @i.xmix.xbias.itian_cs[acmag] = 1
-ac dec 40 1 10g
-let ti = (1 + i(v.xmix.xbias.vtian_cs)) / -i(v.xmix.xbias.vtian_cs)
-set cs_current = $curplot
-alter @i.xmix.xbias.itian_cs[acmag] = 0
-let loop = ({$cs_voltage}.tv * {$cs_current}.ti - 1) / ({$cs_voltage}.tv + {$cs_current}.ti + 2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata tian_cs_servo.txt loop_re loop_im
+@CS_SERVO@
 
 * bleed servo with pre low, then high with its tail boosted
 foreach level low high
-  alter @v.xmix.xbias.vtian_bleed[acmag] = 1
-  ac dec 40 1 10g
-  let tv = -v(xmix.xbias.vb_bleed_amp) / v(xmix.vb_bleed)
-  set bleed_voltage = $curplot
-  alter @v.xmix.xbias.vtian_bleed[acmag] = 0
-  alter @i.xmix.xbias.itian_bleed[acmag] = 1
-  ac dec 40 1 10g
-  let ti = (1 + i(v.xmix.xbias.vtian_bleed)) / -i(v.xmix.xbias.vtian_bleed)
-  set bleed_current = $curplot
-  alter @i.xmix.xbias.itian_bleed[acmag] = 0
-  let loop = ({$bleed_voltage}.tv * {$bleed_current}.ti - 1) / ({$bleed_voltage}.tv + {$bleed_current}.ti + 2)
-  let loop_re = real(loop)
-  let loop_im = imag(loop)
-  wrdata tian_bleed_{$level}.txt loop_re loop_im
+@BLEED_SERVO@
   alter vpre dc = $pre_high
 end
 rusage time
