@@ -237,6 +237,11 @@ Mismatch samples moved with another block
    samples of an unchanged bleed read 0.322 V and then 0.252 V. Mismatch results of one block are
    therefore compared only with the other blocks' netlists held fixed.
 
+s11 guard read a vector that an ac run had hidden
+   The first s11 deck that wrote its common-mode error for the measurement script read it after the
+   ac run, when the operating point's plot was no longer current, and ngspice voided the run. Fix:
+   the error is kept as a variable right after the operating point.
+
 Parallel runs of one bench collided
    Two ``signoff sim`` runs of one bench at different corners share one output folder. Fix: one call
    names all corners, or each run gets its own ``--out`` folder.
