@@ -14,7 +14,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = $(BUILD)/layout/hm_core.gds
 LAYOUT_SOURCES = $(wildcard layout/*.tcl)
 
-.PHONY: all unit sim layout layout-png crossings test clean
+.PHONY: all unit sim layout layout-png crossings test clean plots datasheet flow
 
 all: $(COSIM) $(LAYOUT)
 
@@ -56,3 +56,17 @@ test: $(COSIM) $(LAYOUT) unit
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet plots from the benches' own runs, hm_core extracted
+plots: $(COSIM) $(LAYOUT)
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+	$(TCLSH) scripts/plots.tcl
+
+# tables of characteristics from the last signoff run and schematic runs of conv, s11 and noise
+datasheet:
+	$(TCLSH) scripts/datasheet.tcl
+
+# OpenROAD flow of hm_seq, timed at its slow and fast corners
+flow:
+	mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(BUILD)/flow $(TCLSH) scripts/flow.tcl

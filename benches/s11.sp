@@ -44,6 +44,7 @@ foreach state 1 0
   ac lin 61 400e6 1e9
   let s11 = db(2*v(rf_in) - 1)
   meas ac s11_state_max max s11
+  wrdata s11_lo_{$state}.txt s11
   echo "$state $cm_error $&s11_state_max" >> s11_states.txt
 end
 

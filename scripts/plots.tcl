@@ -1,0 +1,354 @@
+#!/usr/bin/env tclsh
+set script_directory [file dirname [file normalize [info script]]]
+source [file join $script_directory benchpost.tcl]
+source [file join $script_directory conv_post.tcl]
+
+namespace eval plots {
+    variable config signoff/hurdle_mixer.toml
+    variable benches {conv s11 noise wake}
+    variable corners {tt slow fast}
+    variable out build/plots
+    variable jobs 2
+    variable gnuplot_scripts doc/plots
+    variable images doc
+    variable size {640 400}
+    variable maker "written by make plots"
+
+    # contributions to F - 1 as the noise bench prints them, front end first
+    variable noise_parts {
+        f1_cs_channel    "CS channel"
+        f1_cg            "CG residual"
+        f1_quad          "quad"
+        f1_r_b           "R_B"
+        f1_r_g           "R_G"
+        f1_r_l           "R_L"
+        f1_bleed         "bleed"
+        f1_bias          "bias"
+        f1_other         "other front end"
+        f1_tia_feedback  "TIA R_F"
+        f1_tia_amplifier "TIA amplifier"
+    }
+}
+
+# runs
+
+proc plots::run_folder {bench corner} {
+    variable out
+    return [file join $out ${bench}_$corner]
+}
+
+proc plots::bench_folder {bench corner} {
+    return [file join [run_folder $bench $corner] spec $bench $corner]
+}
+
+proc plots::simulate {bench corner} {
+    variable config
+    variable jobs
+    set folder [run_folder $bench $corner]
+    set log $folder.log
+    file mkdir [file dirname $folder]
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $folder -j $jobs]
+    puts [join $command " "]
+    set status [catch {exec {*}$command >& $log} message]
+    set text [hm::read_text $log]
+    puts -nonewline $text
+    if {$status} {
+        error "$bench at $corner: signoff sim failed: $message"
+    }
+    if {![regexp -line "^$bench $corner: " $text]} {
+        error "$bench at $corner: signoff sim printed no figures (see $log)"
+    }
+}
+
+proc plots::simulate_all {} {
+    variable benches
+    variable corners
+    foreach bench $benches {
+        foreach corner $corners {
+            simulate $bench $corner
+        }
+    }
+}
+
+# The labels say "hm_core extracted", so a run that simulated its schematic
+# is refused rather than drawn under that label.
+proc plots::check_extracted {bench corner} {
+    set netlists [file join [run_folder $bench $corner] netlists]
+    if {![file isfile [file join $netlists hm_core.spice]]} {
+        error "$bench at $corner: no extracted hm_core in $netlists"
+    }
+    if {[file exists [file join $netlists hm_core.schematic.spice]]} {
+        error "$bench at $corner: hm_core was simulated from its schematic"
+    }
+}
+
+proc plots::data_file {bench corner name} {
+    set path [file join [bench_folder $bench $corner] $name]
+    if {![file isfile $path]} {
+        error "$bench at $corner: missing $path"
+    }
+    return $path
+}
+
+# data for gnuplot
+
+proc plots::write_table {path header rows} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# $header"
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return $path
+}
+
+proc plots::gain_rows {} {
+    variable corners
+    set columns {}
+    foreach corner $corners {
+        check_extracted conv $corner
+        foreach frequency $conv::rf_frequencies {
+            data_file conv $corner conv_$frequency.txt
+        }
+        lappend columns [conv::figures [bench_folder conv $corner]]
+    }
+    set rows {}
+    foreach frequency $conv::rf_frequencies {
+        set row [list $frequency]
+        foreach figures $columns {
+            lappend row [format %.4f [dict get $figures gain_${frequency}_db]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc plots::same_sweep {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {abs($a - $b) > 1e-6 * abs($a)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The worse of the two frozen lo states at each frequency, checked against
+# the highest value that the bench itself measured.
+proc plots::s11_curve {corner} {
+    check_extracted s11 $corner
+    set curves {}
+    foreach state {1 0} {
+        set path [data_file s11 $corner s11_lo_$state.txt]
+        set columns [hm::read_columns $path]
+        if {[llength $columns] != 2} {
+            error "$path: [llength $columns] columns where frequency and s11 were expected"
+        }
+        lappend curves $columns
+    }
+    lassign $curves high low
+    if {![same_sweep [lindex $high 0] [lindex $low 0]]} {
+        error "s11 at $corner: the two lo states were swept at different frequencies"
+    }
+    set worst {}
+    foreach value_high [lindex $high 1] value_low [lindex $low 1] {
+        lappend worst [expr {max($value_high, $value_low)}]
+    }
+
+    set measured [lindex [hm::read_columns [data_file s11 $corner s11_states.txt]] 2]
+    set highest [tcl::mathfunc::max {*}$worst]
+    if {abs($highest - [tcl::mathfunc::max {*}$measured]) > 0.01} {
+        error "s11 at $corner: the curves peak at $highest dB, the bench measured [tcl::mathfunc::max {*}$measured] dB"
+    }
+    return [list [lindex $high 0] $worst]
+}
+
+proc plots::s11_rows {} {
+    variable corners
+    set curves {}
+    foreach corner $corners {
+        lappend curves [s11_curve $corner]
+    }
+    set frequencies [lindex $curves 0 0]
+    foreach curve [lrange $curves 1 end] {
+        if {![same_sweep [lindex $curve 0] $frequencies]} {
+            error "s11: the corners were swept at different frequencies"
+        }
+    }
+    set rows {}
+    set index 0
+    foreach frequency $frequencies {
+        set row [list [format %.1f [expr {$frequency / 1e6}]]]
+        foreach curve $curves {
+            lappend row [format %.4f [lindex $curve 1 $index]]
+        }
+        lappend rows $row
+        incr index
+    }
+    return $rows
+}
+
+# The parts must add up to the printed F - 1, or the log was not read right.
+proc plots::noise_shares {corner} {
+    variable noise_parts
+    check_extracted noise $corner
+    set path [data_file noise $corner command.log]
+    set figures [hm::read_assignments $path]
+    set shares {}
+    set sum 0.0
+    foreach {name label} $noise_parts {
+        if {![dict exists $figures $name]} {
+            error "$path: no $name"
+        }
+        set share [dict get $figures $name]
+        lappend shares $share
+        set sum [expr {$sum + $share}]
+    }
+    foreach name {f_minus_1 nf_dsb_915_db} {
+        if {![dict exists $figures $name]} {
+            error "$path: no $name"
+        }
+    }
+    set total [dict get $figures f_minus_1]
+    if {abs($sum - $total) > 1e-3 * abs($total)} {
+        error "$path: the contributions add up to $sum, the bench printed F - 1 = $total"
+    }
+    return [list $shares $total [dict get $figures nf_dsb_915_db]]
+}
+
+proc plots::noise_rows {} {
+    variable corners
+    variable noise_parts
+    set columns {}
+    set totals {}
+    foreach corner $corners {
+        lassign [noise_shares $corner] shares total nf
+        lappend columns $shares
+        lappend totals $corner [format "%s, F - 1 = %.2f, NF %.2f dB" $corner $total $nf]
+    }
+    set rows {}
+    set index 0
+    foreach {name label} $noise_parts {
+        set row [list "\"$label\""]
+        foreach shares $columns {
+            lappend row [format %.5f [lindex $shares $index]]
+        }
+        lappend rows $row
+        incr index
+    }
+    return [list $rows $totals]
+}
+
+proc plots::wake_marks {corner} {
+    check_extracted wake $corner
+    set logic [hm::read_traces [data_file wake $corner wake_logic.txt]]
+    data_file wake $corner wake_if.txt
+    set request [lindex $logic 0]
+    set high [tcl::mathfunc::max {*}[lindex $request 1]]
+    set request_time [hm::crossing $request [expr {$high / 2.0}] rise]
+    set ready_time [hm::crossing [lindex $logic 3] [expr {$high / 2.0}] rise]
+    set figures [hm::read_assignments [data_file wake $corner post.log]]
+    if {![dict exists $figures wake_us]} {
+        error "wake at $corner: post.log has no wake_us"
+    }
+    return [list $request_time $ready_time [dict get $figures wake_us]]
+}
+
+# drawing
+
+proc plots::gnuplot {name variables} {
+    variable gnuplot_scripts
+    variable size
+    set script [file join $gnuplot_scripts $name.gp]
+    if {![file isfile $script]} {
+        error "missing $script"
+    }
+    if {[catch {exec gnuplot -e "set term" 2>@1} terminals] || ![regexp {pngcairo|png} $terminals]} {
+        error "gnuplot is missing or has no png terminal"
+    }
+    set terminal [expr {[regexp {\mpngcairo\M} $terminals] ? "pngcairo" : "png"}]
+    lappend variables terminal $terminal width [lindex $size 0] height [lindex $size 1]
+    set settings {}
+    foreach {key value} $variables {
+        lappend settings "$key='[string map {' ''} $value]'"
+    }
+    exec gnuplot -e [join $settings "; "] $script 2>@1
+}
+
+proc plots::image {name} {
+    variable images
+    set path [file join $images $name.png]
+    file delete -force $path
+    return $path
+}
+
+proc plots::check_image {path} {
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "gnuplot wrote no $path"
+    }
+}
+
+proc plots::draw {} {
+    variable out
+    variable corners
+    variable maker
+    set data [file join $out data]
+    set corner_list [join $corners ", "]
+
+    set path [image gain]
+    gnuplot gain [list \
+        data [write_table [file join $data gain.dat] "rf_mhz gain_db at $corner_list" [gain_rows]] \
+        output $path \
+        title "conversion gain, 10 MHz IF into 10 kohm and 2 pF" \
+        run "bench conv at $corner_list, hm_core extracted, $maker"]
+    check_image $path
+
+    set path [image s11]
+    gnuplot s11 [list \
+        data [write_table [file join $data s11.dat] "frequency_mhz s11_db at $corner_list" [s11_rows]] \
+        output $path \
+        title "S11 against 50 ohm, worse of the two frozen LO states" \
+        run "bench s11 at $corner_list, hm_core extracted, $maker"]
+    check_image $path
+
+    lassign [noise_rows] rows totals
+    set path [image noise]
+    gnuplot noise [list \
+        data [write_table [file join $data noise.dat] "contribution f1 at $corner_list" $rows] \
+        output $path \
+        title "contributions to F - 1 at 915 MHz, DSB .noise estimate with the quad frozen (lo_p high)" \
+        run "bench noise at $corner_list, hm_core extracted, $maker" \
+        key_tt [dict get $totals tt] key_slow [dict get $totals slow] key_fast [dict get $totals fast]]
+    check_image $path
+
+    lassign [wake_marks tt] request ready wake
+    set path [image wakeup]
+    gnuplot wakeup [list \
+        if_data [data_file wake tt wake_if.txt] \
+        logic_data [data_file wake tt wake_logic.txt] \
+        output $path \
+        title [format "wake-up, 433 MHz RF, 423 MHz LO, wake_us = %.3f us" $wake] \
+        run "bench wake at tt, hm_core extracted, $maker" \
+        request [format %.6g [expr {$request * 1e6}]] \
+        ready [format %.6g [expr {$ready * 1e6}]]]
+    check_image $path
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    set steps [expr {[llength $argv] ? $argv : {run draw}}]
+    if {[catch {
+        foreach step $steps {
+            switch -- $step {
+                run { plots::simulate_all }
+                draw { plots::draw }
+                default { error "unknown step \"$step\", expected run or draw" }
+            }
+        }
+    } message]} {
+        puts stderr "plots: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,11 @@
+include = "tests/cases/datasheet_core_limits.toml"
+
+[[bench]]
+name = "s11"
+deck = "benches/s11.sp"
+
+[[bench]]
+name = "nodecap"
+command = "tclsh scripts/nodecap.tcl"
+cell = "hm_core"
+no_corners = "one extracted netlist"

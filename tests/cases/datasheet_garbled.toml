@@ -1,0 +1,2 @@
+kind = "models"
+name = 

@@ -1,0 +1,3 @@
+[[spec]]
+name = "a"
+about = "unterminated
