@@ -1,0 +1,102 @@
+`timescale 1ps / 1fs
+
+module hm_mixer_rnm #(
+  parameter real GM_ETA  = 17.0e-3,  // A/V, current into each quad side per volt at rf_in
+  parameter real A3      = 0.0,      // 1/V^2, signed, referred to rf_in
+  parameter real R_F     = 1.25e3,   // ohm, TIA transimpedance to the differential output
+  parameter real F_POLE  = 55.0e6,   // Hz, TIA's first-order IF pole
+  parameter real EN_RTHZ = 0.0,      // V/rtHz at rf_in, one-sided, added noise only
+  parameter real T_WAKE  = 600.0e-9, // s, en high to full gain
+  parameter real V_CLIP  = 0.0,      // V, differential output swing, 0 for none
+  parameter real T_STEP  = 5.0e-12,  // s
+  parameter int  SEED    = 1
+) (
+  input  real  rf,
+  input  logic lo_p,
+  input  logic lo_n,
+  input  logic en,
+  output real  if_diff
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real PS = 1.0e-12;
+
+  // per-step constants
+  localparam real ALPHA = 1.0 - $exp(-2.0 * PI * F_POLE * T_STEP);
+  localparam real SIGMA = EN_RTHZ * $sqrt(1.0 / (2.0 * T_STEP));
+
+  real    v, i, i_lo, y;
+  real    en_time;
+  real    lo_sign, lo_area, lo_time;
+  integer seed = SEED;
+
+  // uniform draw in (0, 1) from the seeded 32-bit generator
+  function real uniform();
+    return ($itor($random(seed)) + 2147483648.5) / 4294967296.0;
+  endfunction
+
+  // Box-Muller, one gaussian draw per step
+  function real gaussian();
+    real u1, u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+  endfunction
+
+  function real lo_state();
+    return (lo_p && !lo_n) ? 1.0 : (lo_n && !lo_p) ? -1.0 : 0.0;
+  endfunction
+
+  // area under the lo sign since the last step
+  function void lo_integrate();
+    lo_area = lo_area + lo_sign * ($realtime * PS - lo_time);
+    lo_time = $realtime * PS;
+  endfunction
+
+  function automatic real clip(input real x);
+    if (V_CLIP <= 0.0) return x;
+    if (x > V_CLIP) return V_CLIP;
+    if (x < -V_CLIP) return -V_CLIP;
+    return x;
+  endfunction
+
+  initial begin
+    y = 0.0;
+    if_diff = 0.0;
+    en_time = 0.0;
+    lo_sign = lo_state();
+    lo_area = 0.0;
+    lo_time = 0.0;
+  end
+
+  always @(posedge en) en_time = $realtime * PS;
+
+  // An lo edge that falls between steps would otherwise move to the next
+  // step, and that timing error mixes the tones into spurs at the IM3
+  // frequencies some 65 dB below them. The sign is averaged over each step.
+  always @(lo_p or lo_n) begin
+    lo_integrate();
+    lo_sign = lo_state();
+  end
+
+  always #(T_STEP / PS) begin
+    // transconductor, cubic referred to the input
+    v = rf + SIGMA * gaussian();
+    i = GM_ETA * (v + A3 * v * v * v);
+
+    // quad, commutated by the sign of the lo
+    lo_integrate();
+    i_lo = i * lo_area / T_STEP;
+    lo_area = 0.0;
+
+    // TIA, 2 R_F i through one pole; held at zero until t_wake after en
+    if (en === 1'b1 && $realtime * PS - en_time >= T_WAKE) begin
+      y = y + ALPHA * (2.0 * R_F * i_lo - y);
+      if_diff = clip(y);
+    end else begin
+      y = 0.0;
+      if_diff = 0.0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,188 @@
+#!/usr/bin/env tclsh
+set script_directory [file dirname [file normalize [info script]]]
+source [file join $script_directory twotone.tcl]
+
+namespace eval model {
+    variable root [file dirname $::script_directory]
+    variable sources {model/hm_mixer_rnm.sv model/hm_mixer_tone_tb.sv}
+    variable testbench hm_mixer_tone_tb
+    variable enable_time 10e-9
+    variable settle_time 100e-9
+    variable window 1e-6
+    variable seed 1
+}
+
+# cpu time
+
+# CPU seconds of the children that this process has waited for, which counts
+# iverilog's own compiler passes and every ngspice run.
+proc model::children_seconds {} {
+    set text [hm::read_text /proc/[pid]/stat]
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    if {[llength $fields] < 15} {
+        error "/proc/[pid]/stat: [llength $fields] fields after the command name"
+    }
+    lassign [lrange $fields 13 14] user system
+    return [expr {($user + $system) / double([clock_ticks])}]
+}
+
+proc model::clock_ticks {} {
+    variable ticks
+    if {![info exists ticks]} {
+        set ticks [exec getconf CLK_TCK]
+        if {![string is integer -strict $ticks] || $ticks <= 0} {
+            error "getconf CLK_TCK gave \"$ticks\""
+        }
+    }
+    return $ticks
+}
+
+# model runs
+
+# Compiles the tone testbench with the parameters as -P overrides and runs it
+# in the folder. Returns {trace cpu_s}.
+proc model::simulate {directory name parameters} {
+    variable root
+    variable sources
+    variable testbench
+    set overrides {}
+    dict for {key value} $parameters {
+        if {![string is double -strict $value]} {
+            error "model parameter $key = \"$value\" is not a number"
+        }
+        lappend overrides [format "-P%s.%s=%.10g" $testbench $key $value]
+    }
+    set files {}
+    foreach source $sources {
+        lappend files [file join $root $source]
+    }
+
+    set here [pwd]
+    set before [children_seconds]
+    cd $directory
+    try {
+        file delete -force $name.vvp $name.txt
+        if {[catch {exec iverilog -g2012 -o $name.vvp -s $testbench {*}$overrides {*}$files >& $name.compile.log}]} {
+            error "iverilog failed on $name: [lindex [split [post::read_file $name.compile.log] \n] 0]"
+        }
+        if {[catch {exec vvp -n $name.vvp +out=$name.txt >& $name.log} message]} {
+            error "vvp failed on $name: $message"
+        }
+        set log [post::read_file $name.log]
+        if {[regexp -line -nocase {^.*\merror\M.*$} $log line]} {
+            error "$name: $line"
+        }
+        set columns [hm::read_columns $name.txt]
+    } finally {
+        cd $here
+    }
+    if {[llength $columns] != 2} {
+        error "$name.txt: [llength $columns] columns where time and if_diff were expected"
+    }
+    return [list $columns [expr {[children_seconds] - $before}]]
+}
+
+proc model::parameters {measured a3 noise} {
+    variable seed
+    set result {}
+    foreach name {GM_ETA R_F F_POLE T_WAKE} {
+        dict set result $name [dict get $measured $name]
+    }
+    dict set result EN_RTHZ [expr {$noise ? [dict get $measured EN_RTHZ] : 0.0}]
+    dict set result A3 $a3
+    dict set result SEED $seed
+    return $result
+}
+
+# The tones are cosines of the given pin amplitudes, and the IF window is the
+# last microsecond, which starts settle_time after the model wakes.
+proc model::tones {directory name parameters frequencies amplitudes} {
+    variable enable_time
+    variable settle_time
+    variable window
+    set stop [expr {$enable_time + [dict get $parameters T_WAKE] + $settle_time + $window}]
+    dict set parameters T_EN $enable_time
+    dict set parameters T_STOP $stop
+    foreach index {1 2} frequency $frequencies amplitude $amplitudes {
+        dict set parameters F_$index $frequency
+        dict set parameters V_$index $amplitude
+    }
+    lassign [simulate $directory $name $parameters] trace seconds
+    return [list $trace [expr {$stop - $window}] $stop $seconds]
+}
+
+# The model's gain at 915 MHz and -40 dBm, with its noise on.
+proc model::gain {directory measured a3} {
+    set pin [expr {[dict get $measured pin_factor] * $post::rf_available}]
+    lassign [tones $directory model_gain [parameters $measured $a3 1] \
+        [list $::blocks::rf_frequency 0] [list $pin 0]] trace from to seconds
+    set amplitude [hm::tone_amplitude $trace $post::if_frequency $from $to]
+    return [list [hm::gain_db $amplitude $post::rf_available] $seconds]
+}
+
+# The model's IIP3 from its own two-tone at the fitted level. Its noise is
+# off there, because at -36 dBm the products sit near the noise in a 1 MHz bin.
+proc model::iip3 {directory measured a3 dbm} {
+    set pin [expr {[dict get $measured pin_factor] * [blocks::emf $dbm] / 2.0}]
+    lassign [tones $directory model_twotone [parameters $measured $a3 0] \
+        $::twotone::tones [list $pin $pin]] trace from to seconds
+    lassign [twotone::ratios [twotone::products $trace $from $to]] lower upper
+    return [list [twotone::iip3 $dbm [expr {($lower + $upper) / 2.0}]] $seconds]
+}
+
+# bench
+
+proc model::run {} {
+    set start [children_seconds]
+    set inputs [post::command_inputs]
+    set directory [dict get $inputs directory]
+
+    set measured [blocks::parameters $inputs $directory]
+    set fit [twotone::transistors $inputs $directory [dict get $measured pin_factor]]
+    set a3 [dict get $fit a3]
+    lassign [gain $directory $measured $a3] gain_db gain_seconds
+    lassign [iip3 $directory $measured $a3 [dict get $fit fit_dbm]] iip3_dbm iip3_seconds
+
+    set transistor_gain [dict get $measured gain_db]
+    set difference [expr {$gain_db - $transistor_gain}]
+    set cpu [dict get $measured cpu_s]
+    dict set cpu twotone [dict get $fit cpu_s]
+    dict set cpu model [expr {$gain_seconds + $iip3_seconds}]
+
+    set figures [list \
+        iip3_dbm $iip3_dbm \
+        gain_db $gain_db \
+        gain_error_db [expr {abs($difference)}] \
+        gain_difference_db $difference \
+        transistor_gain_db $transistor_gain \
+        a3 $a3 \
+        transistor_iip3_dbm [dict get $fit iip3_dbm] \
+        fit_level_dbm [dict get $fit fit_dbm] \
+        im3_growth_db [dict get $fit im3_growth_db] \
+        im3_spread_low_db [dict get $fit im3_spread_low_db] \
+        im3_spread_high_db [dict get $fit im3_spread_high_db] \
+        gm_eta_ms [expr {1e3 * [dict get $measured GM_ETA]}] \
+        r_f_ohm [dict get $measured R_F] \
+        f_pole_mhz [expr {1e-6 * [dict get $measured F_POLE]}] \
+        en_nv_rthz [expr {1e9 * [dict get $measured EN_RTHZ]}] \
+        t_wake_ns [expr {1e9 * [dict get $measured T_WAKE]}] \
+        pin_factor [dict get $measured pin_factor] \
+        nf_dsb_915_db [expr {10.0 * log10([dict get $measured f_dsb])}] \
+        cpu_s [tcl::mathop::+ {*}[dict values $cpu]]]
+    dict for {name seconds} $cpu {
+        lappend figures cpu_${name}_s $seconds
+    }
+    lappend figures cpu_children_s [expr {[children_seconds] - $start}]
+    dict for {name count} [dict get $measured steps] {
+        lappend figures steps_$name $count
+    }
+    lappend figures steps_twotone [dict get $fit steps]
+    post::print $figures
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {model::run} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

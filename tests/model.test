@@ -1,0 +1,91 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model-test-[pid]]
+file mkdir $scratch
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}}}
+
+set pi [expr {acos(-1.0)}]
+set measured [dict create GM_ETA 10e-3 R_F 1000.0 F_POLE 50e6 EN_RTHZ 0.0 T_WAKE 200e-9 pin_factor 1.0]
+
+# 3 mV at 915 MHz, 0.5 us of IF after the wake
+set model::window 0.5e-6
+lassign [model::tones $scratch tone [model::parameters $measured 0.0 0] {915e6 0} {3e-3 0}] \
+    tone_trace tone_from tone_to tone_seconds
+
+proc samples_between {trace from to} {
+    set result {}
+    foreach time [lindex $trace 0] value [lindex $trace 1] {
+        if {$time >= $from && $time < $to} {
+            lappend result $value
+        }
+    }
+    return $result
+}
+
+# gain
+
+# (4/pi) GM_ETA R_F v / sqrt(1 + (10/50)^2) = 37.45 mV
+test model-gain-1 {the IF amplitude of a known tone} -body {
+    hm::tone_amplitude $tone_trace 10e6 $tone_from $tone_to
+} -match near -result {0.037454 0.0004}
+
+test model-gain-2 {gain_db of the same tone, referred to -40 dBm available} -body {
+    lassign [model::gain $scratch $measured 0.0] gain
+    set gain
+} -match near -result {21.93 0.05}
+
+# wake
+
+test model-hold-1 {the output is held at zero until T_WAKE after en} -body {
+    set held [samples_between $tone_trace 0 [expr {$model::enable_time + 200e-9 - 1e-12}]]
+    list [expr {[llength $held] > 1000}] [tcl::mathfunc::max {*}[lmap value $held {expr {abs($value)}}]]
+} -result {1 0.0}
+
+test model-hold-2 {the output is released within 30 ns of the wake time} -body {
+    set start [expr {$model::enable_time + 200e-9}]
+    set released [samples_between $tone_trace $start [expr {$start + 30e-9}]]
+    expr {[tcl::mathfunc::max {*}[lmap value $released {expr {abs($value)}}]] > 0.015}
+} -result 1
+
+# cubic
+
+# |a3| = 12 gives an IIP3 of 4 / (3 |a3|) V^2 of pin amplitude, 0.457 dBm
+# available at a pin factor of 1; the model's products must carry the sign.
+test model-cubic-1 {a compressive cubic keeps its sign and IIP3} -body {
+    set model::window 1e-6
+    lassign [model::tones $scratch cubic [model::parameters $measured -12.0 0] {915e6 916e6} {5e-3 5e-3}] \
+        trace from to
+    set products [twotone::products $trace $from $to]
+    lassign [twotone::ratios $products] lower upper
+    expr {[twotone::sign $products model] * [twotone::iip3 -36.0 [expr {($lower + $upper) / 2.0}]]}
+} -cleanup {
+    set model::window 0.5e-6
+} -match near -result {-0.48 0.15}
+
+# failures
+
+test model-fail-1 {a parameter that is not a number fails} -body {
+    model::simulate $scratch bad [dict create GM_ETA ten]
+} -returnCodes error -result {model parameter GM_ETA = "ten" is not a number}
+
+test model-fail-2 {a testbench that does not compile fails} -body {
+    set saved $model::sources
+    set model::sources [list {*}$saved tests/cases/missing.sv]
+    model::simulate $scratch bad [dict create GM_ETA 1e-3]
+} -cleanup {
+    set model::sources $saved
+} -returnCodes error -match glob -result {iverilog failed on bad: *}
+
+test model-cpu-1 {the model run's cpu time is counted} -body {
+    expr {$tone_seconds > 0.2 && $tone_seconds < 30}
+} -result 1
+
+file delete -force $scratch
+cleanupTests
