@@ -69,7 +69,9 @@ Serious cases
        the CS device nor the TIA's nonlinearity.
      - The model's a3 is signed and fitted from a two-tone transient of the transistor mixer, and
        the TIA's input impedance is budgeted at 46 ohm or less at 11 MHz.
-     - The model bench, which is not built yet and is listed in signoff/pending.
+     - The model bench prints a3 and iip3_dbm at every corner (rows iip3 and iip3_stretch), the
+       unit tests fit a known cubic of each sign, and ``make twotone`` records the transistor
+       two-tone sweep from -42 to -24 dBm in doc/twotone.rst.
    * - R8
      - The CPU budget was understated, and a global 10 ps step would make conv and wake five times
        longer. Rows with samples run at the typical corner only.
@@ -117,8 +119,8 @@ Serious cases
    * - N6
      - A sequencer bench with no corners would have run the model on constants.
      - The sequencer bench lists the four blocks as cells and makes its own block runs at tt.
-     - Rows sequencer_bench and sequencer_reset and the logic fault, which are not built yet and
-       stand in signoff/pending.
+     - Rows sequencer_bench and sequencer_reset, and the planted early-precharge fault, which the
+       sequencer bench catches.
    * - N7
      - The crossing sweep missed fast and hot at low supply.
      - The sweep runs ss at -40 C and 1.9 V, ss at 85 C and 1.7 V, ff at 85 C and 1.7 V, and the
@@ -128,13 +130,15 @@ Serious cases
      - The model bench's CPU budget left out two transients.
      - The budget is restated at 9 CPU minutes a corner on schematics, and a fault that moves the
        model aims at a shorter bench.
-     - The model bench, not built yet.
+     - The model bench prints its CPU time, 295 to 320 s a corner with the core extracted. The
+       model-moving fault (R_F typed short) aims at the noise bench.
    * - N9
      - An IIP3 fit at -24 dBm per tone reads the IF amplifier's clipping, and at -30 dBm the slow
        corner's two products differed by 12 dB.
      - Two levels 6 dB apart with reltol 1e-4, and the fit fails unless the products grow by
        18 +/- 3 dB and agree within 3 dB.
-     - The model bench and its fit tests, not built yet.
+     - The model bench's gate at every corner, and the fit's unit tests (a cubic of each sign, a
+       30 dB growth and products 6 dB apart, which must fail).
    * - N10
      - The CS servo and the bleed servo in hm_bias are feedback amplifiers with no stability run. A
        5 % step of ibias after precharge overshot vb_cs by 16 % to 18 % at every corner.
@@ -194,14 +198,15 @@ Minor cases
        analog blocks.
      - Outputs from flip-flops, asynchronous rst_n, ready gated with the synchronised request, and
        en_req applied just after a clock edge in the bench.
-     - wake; the sequencer bench is not built yet.
+     - wake, and the sequencer bench, which starts en_req just after and just before a clock
+       edge and drops it during precharge.
    * - The frozen quad shows the TIA a higher source impedance than the running one, so the
        amplifier's noise share is optimistic.
      - Stated beside the figure.
-     - The datasheet, not written yet.
+     - The noise section of the datasheet.
    * - The model's wake-up delay must follow the sequencer's precharge.
      - t_wake is taken with the 400 ns precharge.
-     - The model bench, not built yet.
+     - The block runs of the model bench and of the sequencer bench.
    * - The nulled estimate with the coupling capacitor set to 1 aF left R_G's noise unshunted at the
        CS gate and read 14.1 dB.
      - The nulled netlist returns the coupling capacitor's input side to vss, so the CS gate sits at

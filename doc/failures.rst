@@ -245,3 +245,24 @@ s11 guard read a vector that an ac run had hidden
 Parallel runs of one bench collided
    Two ``signoff sim`` runs of one bench at different corners share one output folder. Fix: one call
    names all corners, or each run gets its own ``--out`` folder.
+
+Model and sequencer
+-------------------
+
+Model's LO edges moved to the next step
+   The model first read the LO once a step on its 5 ps grid, so an edge that fell between steps
+   moved to the next one. That timing error mixed the tones into spurs at the IM3 frequencies
+   about 65 dB below them, and a known a3 of 3 read an IIP3 of -3.5 dBm instead of +6.4 dBm. Fix:
+   the LO sign is averaged over each step, which puts the floor near -114 dBc.
+
+TIA pole from the magnitude at 10 MHz
+   The TIA's transimpedance peaks slightly, so |z_if| at 10 MHz read 1237 ohm against 1235 ohm at
+   100 kHz and no single pole could match it. Fix: the IF pole is taken from the phase at 10 MHz.
+
+Two-tone gate tripped on numerical spurs
+   With the maximum step at a twentieth of the RF period, reltol 1e-4 left spurs near -100 dB in
+   every 1 MHz bin, within about 8 dB of the products at -36 dBm per tone, and the lower product
+   grew by 21.2 dB for a 6 dB step at tt. The gate failed the run as it should. Fix: the two-tone
+   run alone takes a fortieth of the RF period, for about 20 % more steps. The levels -33 and
+   -27 dBm were tried and dropped, because the products grew by 21 to 23 dB and the IM5 products
+   rose.

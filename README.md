@@ -174,9 +174,12 @@ The project needs these tools on PATH, as this machine has them:
 | signoff | the project's sign-off: `signoff run` judges every row at every corner. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE | benches, d_cosim and `ngspice vlnggen` |
 | Verilator | the d_cosim library of hm_seq |
+| Icarus Verilog | the real-number model, the sequencer's testbench and its reset test |
+| OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD and Yosys | the flow of hm_seq on sky130hd |
 | tclsh 8.6 with tcllib | measurement scripts, the Tian probe and the unit tests |
 | Magic, netgen, KLayout | the layout of hm_core, its DRC, LVS and extraction |
 | $PYTHON_EXE with the klayout module | the layout plot |
+| gnuplot (Debian's gnuplot-nox, installed by `make plots`) | the datasheet's curves |
 | SKY130 PDK | sky130A under $PDK_ROOT |
 
 | command | what it does |
@@ -187,6 +190,10 @@ The project needs these tools on PATH, as this machine has them:
 | `make sim` | runs conv and wake at the typical corner and prints their figures |
 | `make unit` | runs the unit tests of the measurement scripts |
 | `make crossings` | runs each block's shortest bench at the crossings of the corners and writes doc/crossings.rst, outside CI |
+| `make twotone` | runs the transistor two-tone sweep from -42 to -24 dBm per tone at three corners and writes doc/twotone.rst, outside CI |
+| `make flow` | runs the OpenROAD flow of hm_seq in build/flow and prints its slack and routing violations |
+| `make plots` | runs conv, s11, noise and wake at three corners and draws the datasheet's PNGs in doc/ |
+| `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores `.ci/run` on a clean
@@ -200,9 +207,12 @@ wake about 3.2, and the other benches under half a minute each.
 | spice/ | hm_core (written to match its layout), hm_bleed, hm_tia, hm_bias and the top level hurdle_mixer |
 | layout/ | the Magic Tcl layout of hm_core and its quad, and the plot script |
 | rtl/ | hm_seq and its d_cosim wrapper |
+| model/ | hm_mixer_rnm, the timed real-number model, and its tone testbench |
+| tb/ | the self-checking testbench of hm_seq around the model, and the reset test |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of hm_seq |
 | benches/ | ngspice decks: conv, s11, wake, ipd, startup |
-| scripts/ | Tcl measurements run after the decks, and the command benches noise, headroom, stability (Tian probe) and nodecap |
-| tests/ | tcltest unit tests, inputs in tests/cases/, the planted layout fault in tests/faults/ |
+| scripts/ | Tcl measurements run after the decks, the command benches noise, headroom, stability (Tian probe), nodecap, model, seq and flow, and the plot and datasheet generators |
+| tests/ | tcltest unit tests, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
-| doc/ | design review table, design failures, the crossing record and the layout plot |
+| doc/ | the datasheet with its plots and generated tables, design review table, design failures, the crossing and two-tone records, and the layout plot |
