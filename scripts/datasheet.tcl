@@ -24,6 +24,82 @@ namespace eval datasheet {
     }
     variable extracted_label "hm_core extracted, other blocks schematic"
     variable columns {Parameter Condition tt slow fast Limit Unit Source Run}
+
+    # tables of the benches' own figures, from the same signoff run
+    variable tables_folder doc
+    variable figure_columns {Figure "Bench figure" tt slow fast Unit Source}
+
+    # figure, name, unit and source, the source being one of transistors (the
+    # run's netlists), model, difference, setting or bench
+    variable noise_figures {
+        nf_dsb_915_db        "Noise figure at 915 MHz"                  dB transistors
+        nf_dsb_915_nulled_db "Noise figure at 915 MHz, CS path nulled"  dB transistors
+        nf_dsb_433_db        "Noise figure at 433 MHz"                  dB transistors
+    }
+    variable contribution_figures {
+        f1_cs_channel    "CS channel"      - transistors
+        f1_cg            "CG residue"      - transistors
+        f1_quad          "Quad"            - transistors
+        f1_r_b           "R_B"             - transistors
+        f1_r_g           "R_G"             - transistors
+        f1_r_l           "R_L"             - transistors
+        f1_bleed         "Bleed sources"   - transistors
+        f1_bias          "Bias"            - transistors
+        f1_other         "Other front end" - transistors
+        f1_tia_feedback  "R_F"             - transistors
+        f1_tia_amplifier "TIA amplifier"   - transistors
+    }
+    variable contribution_sum {f_minus_1 "Sum, F - 1" - transistors}
+    variable model_figures {
+        gm_eta_ms           "g_m eta, signal current into the quad per input volt" mS      transistors
+        r_f_ohm             "R_F, transimpedance below the IF pole"                ohm     transistors
+        f_pole_mhz          "IF pole"                                              MHz     transistors
+        en_nv_rthz          "Input-referred noise density at rf_in"                nV/rtHz transistors
+        t_wake_ns           "t_wake, en to output"                                 ns      transistors
+        a3                  "a3, input-referred cubic term"                        1/V^2   transistors
+        pin_factor          "rf_in amplitude per available volt"                   -       transistors
+        iip3_dbm            "IIP3, model"                                          dBm     model
+        transistor_iip3_dbm "IIP3, transistors"                                    dBm     transistors
+        gain_db             "Conversion gain at 915 MHz, model"                    dB      model
+        transistor_gain_db  "Conversion gain at 915 MHz, transistors"              dB      transistors
+        gain_difference_db  "Conversion gain, model less transistors"              dB      difference
+        cpu_s               "CPU time of the bench"                                s       bench
+    }
+    variable model_note [join {
+        "The model's parameters are measured on the transistors by block runs at the same corner, and a3 is fitted"
+        "from the transistors' two-tone."
+    } \n]
+    variable twotone_note [join {
+        "Two tones 1 MHz apart near 915 MHz drive the transistors and the model at two levels. The model runs with"
+        "the parameters of the same corner. Outputs are the differential IF in dBV of the peak, the two tones and"
+        "the two IM3 products each as the mean in dB of the pair."
+    } \n]
+    variable twotone_figures {
+        level_low_dbm            "Input level per tone, lower"            dBm setting
+        transistor_tone_low_dbv  "IF tone, lower level, transistors"      dBV transistors
+        model_tone_low_dbv       "IF tone, lower level, model"            dBV model
+        transistor_im3_low_dbv   "IM3 product, lower level, transistors"  dBV transistors
+        model_im3_low_dbv        "IM3 product, lower level, model"        dBV model
+        level_high_dbm           "Input level per tone, higher"           dBm setting
+        transistor_tone_high_dbv "IF tone, higher level, transistors"     dBV transistors
+        model_tone_high_dbv      "IF tone, higher level, model"           dBV model
+        transistor_im3_high_dbv  "IM3 product, higher level, transistors" dBV transistors
+        model_im3_high_dbv       "IM3 product, higher level, model"       dBV model
+    }
+
+    # bench, figure, name, corner, unit and source
+    variable sequencer_columns {Figure "Bench figure" Corner Value Unit Source}
+    variable sequencer_figures {
+        seq  failures            "Failures of the self-checking bench" tt              -  "model, with the hm_seq RTL"
+        seq  unknown_outputs     "Outputs unknown after reset"         tt              -  "hm_seq RTL in Icarus"
+        flow setup_slack_ns      "Setup slack, worse corner"           "slow and fast" ns "routed hm_seq"
+        flow hold_slack_ns       "Hold slack, worse corner"            "slow and fast" ns "routed hm_seq"
+        flow setup_slack_slow_ns "Setup slack"                         slow            ns "routed hm_seq"
+        flow hold_slack_slow_ns  "Hold slack"                          slow            ns "routed hm_seq"
+        flow setup_slack_fast_ns "Setup slack"                         fast            ns "routed hm_seq"
+        flow hold_slack_fast_ns  "Hold slack"                          fast            ns "routed hm_seq"
+        flow route_violations    "Violations after detailed routing"   -               -  "routed hm_seq"
+    }
 }
 
 # toml, the subset that the configurations use: tables, arrays of tables,
@@ -258,10 +334,16 @@ proc datasheet::hm_core_extracted {folder} {
 # the core's schematic itself.
 proc datasheet::figure_source {bench benches extracted} {
     variable bench_sources
-    variable extracted_label
     if {[dict exists $bench_sources $bench]} {
         return [dict get $bench_sources $bench]
     }
+    return [netlist_source $bench $benches $extracted]
+}
+
+# The netlists of a bench's transistors, for a bench whose figures are not all
+# from the model or the logic.
+proc datasheet::netlist_source {bench benches extracted} {
+    variable extracted_label
     if {!$extracted} {
         return schematic
     }
@@ -609,6 +691,160 @@ proc datasheet::document {} {
         [runs_table $runs]] \n]
 }
 
+# tables of the benches' own figures
+
+proc datasheet::mixer_run {} {
+    variable mixer
+    variable config
+    set date [run_date $mixer]
+    return [dict create folder $mixer date $date run "signoff run $config, $date" \
+        benches [bench_table [read_toml $config]] extracted [hm_core_extracted $mixer]]
+}
+
+proc datasheet::bench_log {run bench corner} {
+    return [file join [dict get $run folder] spec $bench $corner command.log]
+}
+
+# Every line of a bench's log is a figure, so any other line, a bench's error
+# message among them, fails here rather than leave its figures out unseen.
+proc datasheet::corner_figures {run bench} {
+    variable corners
+    set result {}
+    foreach corner $corners {
+        dict set result $corner [hm::read_assignments [bench_log $run $bench $corner]]
+    }
+    return $result
+}
+
+proc datasheet::figure_cell {figures name} {
+    if {![dict exists $figures $name]} {
+        return "not measured"
+    }
+    return [number [dict get $figures $name]]
+}
+
+proc datasheet::sources {run bench} {
+    set transistors [netlist_source $bench [dict get $run benches] [dict get $run extracted]]
+    return [dict create transistors $transistors model model difference "model and $transistors" \
+        setting "bench setting" bench "whole bench"]
+}
+
+proc datasheet::figure_lines {run bench rows figures} {
+    variable corners
+    set sources [sources $run $bench]
+    set lines {}
+    foreach {name label unit source} $rows {
+        set fields [list $label $bench.$name]
+        foreach corner $corners {
+            lappend fields [figure_cell [dict get $figures $corner] $name]
+        }
+        lappend fields $unit [dict get $sources $source]
+        lappend lines [csv_line $fields]
+    }
+    return $lines
+}
+
+# The contributions must add up to the printed F - 1, so that a term that the
+# bench adds cannot be missing from the table unseen.
+proc datasheet::check_contributions {path figures names} {
+    foreach name [list {*}$names f_minus_1] {
+        if {![dict exists $figures $name]} {
+            return
+        }
+    }
+    set sum 0.0
+    foreach name $names {
+        set sum [expr {$sum + [dict get $figures $name]}]
+    }
+    set total [dict get $figures f_minus_1]
+    if {abs($sum - $total) > 1e-3 * abs($total)} {
+        error "$path: the contributions add up to [format %.6g $sum], and f_minus_1 is $total"
+    }
+}
+
+proc datasheet::generated {run} {
+    return ".. Generated by make datasheet from the run in [dict get $run folder] ([dict get $run date]). Do not edit; run make datasheet again."
+}
+
+proc datasheet::table_text {run paragraphs tables} {
+    set parts [list [generated $run] "" "From [dict get $run run]." ""]
+    foreach paragraph $paragraphs {
+        lappend parts $paragraph ""
+    }
+    return [join [list {*}$parts {*}$tables] \n]
+}
+
+proc datasheet::noise_text {run} {
+    variable corners
+    variable figure_columns
+    variable noise_figures
+    variable contribution_figures
+    variable contribution_sum
+    set figures [corner_figures $run noise]
+    set names {}
+    foreach {name label unit source} $contribution_figures {
+        lappend names $name
+    }
+    foreach corner $corners {
+        check_contributions [bench_log $run noise $corner] [dict get $figures $corner] $names
+    }
+    set paragraphs [list [join {
+        "Both noise figures are double-sideband estimates from .noise with the quad frozen (lo_p high, lo_n low),"
+        "so LO harmonic folding is not included. For the CS path nulled, the CS gate is held at AC ground. This also"
+        "takes away the CS path's share of the signal current, about 7 dB, so the figure is not the cancellation alone."
+    } \n]]
+    return [table_text $run $paragraphs [list \
+        [table "DSB noise-figure estimate, .noise with the quad frozen" $figure_columns \
+            [figure_lines $run noise $noise_figures $figures]] \
+        [table "Contributions to F - 1 at 915 MHz, .noise with the quad frozen" $figure_columns \
+            [figure_lines $run noise [list {*}$contribution_figures {*}$contribution_sum] $figures]]]]
+}
+
+proc datasheet::corner_table_text {run bench rows title paragraph} {
+    variable figure_columns
+    return [table_text $run [list $paragraph] [list \
+        [table $title $figure_columns [figure_lines $run $bench $rows [corner_figures $run $bench]]]]]
+}
+
+# The logic's rows run at the first corner only, and the flow times hm_seq at
+# its own slow and fast Liberty corners.
+proc datasheet::sequencer_text {run} {
+    variable corners
+    variable sequencer_columns
+    variable sequencer_figures
+    set corner [lindex $corners 0]
+    set logs {}
+    set lines {}
+    foreach {bench name label at unit source} $sequencer_figures {
+        if {![dict exists $logs $bench]} {
+            dict set logs $bench [hm::read_assignments [bench_log $run $bench $corner]]
+        }
+        lappend lines [csv_line [list $label $bench.$name $at \
+            [figure_cell [dict get $logs $bench] $name] $unit $source]]
+    }
+    set paragraphs [list "The flow times the routed hm_seq at the sky130hd slow and fast corners with a 5 % derate."]
+    return [table_text $run $paragraphs [list \
+        [table "Wake-up sequencer, bench and flow" $sequencer_columns $lines]]]
+}
+
+proc datasheet::tables {} {
+    variable tables_folder
+    variable model_figures
+    variable twotone_figures
+    variable model_note
+    variable twotone_note
+    set run [mixer_run]
+    set result {}
+    foreach {name text} [list \
+            noise_table [noise_text $run] \
+            model_table [corner_table_text $run model $model_figures "Real-number model and its parameters" $model_note] \
+            twotone_table [corner_table_text $run model $twotone_figures "Two-tone response, transistors beside the model" $twotone_note] \
+            sequencer_table [sequencer_text $run]] {
+        dict set result [file join $tables_folder $name.rst] $text
+    }
+    return $result
+}
+
 # schematic runs
 
 proc datasheet::simulate {} {
@@ -630,12 +866,17 @@ proc datasheet::simulate {} {
     }
 }
 
+# Every text is made before any file is written, so a run that fails leaves
+# the last tables whole.
 proc datasheet::write {} {
     variable output
-    set text [document]
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
+    set texts [dict merge [dict create $output [document]] [tables]]
+    dict for {path text} $texts {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return [dict keys $texts]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

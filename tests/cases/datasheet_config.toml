@@ -24,6 +24,11 @@ name = "headroom"
 command = "tclsh scripts/headroom.tcl"
 cell = ["hm_bleed", "hm_tia", "hm_bias"]
 
+[[bench]]
+name = "model"
+command = "tclsh scripts/model.tcl"
+cell = ["hm_core", "hm_bleed", "hm_tia", "hm_bias"]
+
 # a row of the project's own
 [[spec]]
 name = "headroom_cs"
