@@ -14,7 +14,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = $(BUILD)/layout/hm_core.gds
 LAYOUT_SOURCES = $(wildcard layout/*.tcl)
 
-.PHONY: all unit sim layout layout-png crossings test clean plots datasheet flow
+.PHONY: all unit sim layout layout-png crossings test clean plots datasheet flow twotone
 
 all: $(COSIM) $(LAYOUT)
 
@@ -70,3 +70,7 @@ datasheet:
 flow:
 	mkdir -p $(BUILD)/flow
 	SIGNOFF_DIR=$(BUILD)/flow $(TCLSH) scripts/flow.tcl
+
+# transistor two-tone sweep at tt, slow and fast, recorded in doc/twotone.rst, outside CI
+twotone: $(LAYOUT)
+	$(TCLSH) scripts/sweep.tcl

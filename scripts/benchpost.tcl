@@ -55,6 +55,40 @@ proc post::print {figures} {
     }
 }
 
+# cpu time
+
+# CPU seconds of this process and of the children that it has waited for, or
+# of those children alone when whose is children. A child that is still
+# running counts nothing until it has been reaped.
+proc post::cpu_seconds {{whose all} {path /proc/self/stat}} {
+    if {$whose ni {all children}} {
+        error "cpu_seconds counts all or children, not \"$whose\""
+    }
+    set text [read_file $path]
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    if {[string first ")" $text] < 0 || [llength $fields] < 15} {
+        error "$path: [llength $fields] fields after the command name"
+    }
+    set counted [expr {$whose eq "all" ? [lrange $fields 11 14] : [lrange $fields 13 14]}]
+    foreach field $counted {
+        if {![string is integer -strict $field] || $field < 0} {
+            error "$path: \"$field\" is not a count of clock ticks"
+        }
+    }
+    return [expr {[tcl::mathop::+ {*}$counted] / double([clock_ticks])}]
+}
+
+proc post::clock_ticks {} {
+    variable ticks
+    if {![info exists ticks]} {
+        set ticks [exec getconf CLK_TCK]
+        if {![string is integer -strict $ticks] || $ticks <= 0} {
+            error "getconf CLK_TCK gave \"$ticks\""
+        }
+    }
+    return $ticks
+}
+
 proc post::run {script body} {
     if {[catch {uplevel #0 $body} message]} {
         puts stderr "$script: $message"

@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
 set script_directory [file dirname [file normalize [info script]]]
 source [file join $script_directory benchpost.tcl]
-source [file join $script_directory seq.tcl]
 
 namespace eval flow {
     variable root [file dirname $script_directory]
@@ -137,7 +136,7 @@ proc flow::run {} {
     }
     puts "route_violations = $violations"
     puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $start) / 1000.0}]]
-    puts [format "cpu_s = %.1f" [seq::cpu_seconds]]
+    puts [format "cpu_s = %.1f" [post::cpu_seconds]]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

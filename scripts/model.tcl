@@ -12,31 +12,6 @@ namespace eval model {
     variable seed 1
 }
 
-# cpu time
-
-# CPU seconds of the children that this process has waited for, which counts
-# iverilog's own compiler passes and every ngspice run.
-proc model::children_seconds {} {
-    set text [hm::read_text /proc/[pid]/stat]
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    if {[llength $fields] < 15} {
-        error "/proc/[pid]/stat: [llength $fields] fields after the command name"
-    }
-    lassign [lrange $fields 13 14] user system
-    return [expr {($user + $system) / double([clock_ticks])}]
-}
-
-proc model::clock_ticks {} {
-    variable ticks
-    if {![info exists ticks]} {
-        set ticks [exec getconf CLK_TCK]
-        if {![string is integer -strict $ticks] || $ticks <= 0} {
-            error "getconf CLK_TCK gave \"$ticks\""
-        }
-    }
-    return $ticks
-}
-
 # model runs
 
 # Compiles the tone testbench with the parameters as -P overrides and runs it
@@ -58,7 +33,7 @@ proc model::simulate {directory name parameters} {
     }
 
     set here [pwd]
-    set before [children_seconds]
+    set before [post::cpu_seconds children]
     cd $directory
     try {
         file delete -force $name.vvp $name.txt
@@ -79,7 +54,7 @@ proc model::simulate {directory name parameters} {
     if {[llength $columns] != 2} {
         error "$name.txt: [llength $columns] columns where time and if_diff were expected"
     }
-    return [list $columns [expr {[children_seconds] - $before}]]
+    return [list $columns [expr {[post::cpu_seconds children] - $before}]]
 }
 
 proc model::parameters {measured a3 noise} {
@@ -120,20 +95,20 @@ proc model::gain {directory measured a3} {
     return [list [hm::gain_db $amplitude $post::rf_available] $seconds]
 }
 
-# The model's IIP3 from its own two-tone at the fitted level. Its noise is
-# off there, because at -36 dBm the products sit near the noise in a 1 MHz bin.
-proc model::iip3 {directory measured a3 dbm} {
+# The model's own two-tone at one level, which returns {products cpu_s}. Its
+# noise is off, because at -36 dBm the products sit near the noise in a 1 MHz
+# bin.
+proc model::products {directory name measured a3 dbm} {
     set pin [expr {[dict get $measured pin_factor] * [blocks::emf $dbm] / 2.0}]
-    lassign [tones $directory model_twotone [parameters $measured $a3 0] \
+    lassign [tones $directory $name [parameters $measured $a3 0] \
         $::twotone::tones [list $pin $pin]] trace from to seconds
-    lassign [twotone::ratios [twotone::products $trace $from $to]] lower upper
-    return [list [twotone::iip3 $dbm [expr {($lower + $upper) / 2.0}]] $seconds]
+    return [list [twotone::products $trace $from $to] $seconds]
 }
 
 # bench
 
 proc model::run {} {
-    set start [children_seconds]
+    set start [post::cpu_seconds children]
     set inputs [post::command_inputs]
     set directory [dict get $inputs directory]
 
@@ -141,13 +116,16 @@ proc model::run {} {
     set fit [twotone::transistors $inputs $directory [dict get $measured pin_factor]]
     set a3 [dict get $fit a3]
     lassign [gain $directory $measured $a3] gain_db gain_seconds
-    lassign [iip3 $directory $measured $a3 [dict get $fit fit_dbm]] iip3_dbm iip3_seconds
+    lassign [dict get $fit levels] low_dbm high_dbm
+    lassign [products $directory model_twotone $measured $a3 $low_dbm] low_products low_seconds
+    lassign [products $directory model_twotone_high $measured $a3 $high_dbm] high_products high_seconds
+    set iip3_dbm [twotone::implied_iip3 $low_products $low_dbm]
 
     set transistor_gain [dict get $measured gain_db]
     set difference [expr {$gain_db - $transistor_gain}]
     set cpu [dict get $measured cpu_s]
     dict set cpu twotone [dict get $fit cpu_s]
-    dict set cpu model [expr {$gain_seconds + $iip3_seconds}]
+    dict set cpu model [expr {$gain_seconds + $low_seconds + $high_seconds}]
 
     set figures [list \
         iip3_dbm $iip3_dbm \
@@ -168,11 +146,21 @@ proc model::run {} {
         t_wake_ns [expr {1e9 * [dict get $measured T_WAKE]}] \
         pin_factor [dict get $measured pin_factor] \
         nf_dsb_915_db [expr {10.0 * log10([dict get $measured f_dsb])}] \
-        cpu_s [tcl::mathop::+ {*}[dict values $cpu]]]
+        level_low_dbm $low_dbm \
+        level_high_dbm $high_dbm]
+    set model_outputs [twotone::level_outputs $low_products $high_products]
+    foreach source {transistor model} outputs [list $fit $model_outputs] {
+        foreach level {low high} {
+            foreach kind {tone im3} {
+                lappend figures ${source}_${kind}_${level}_dbv [dict get $outputs ${kind}_${level}_dbv]
+            }
+        }
+    }
+    lappend figures cpu_s [tcl::mathop::+ {*}[dict values $cpu]]
     dict for {name seconds} $cpu {
         lappend figures cpu_${name}_s $seconds
     }
-    lappend figures cpu_children_s [expr {[children_seconds] - $start}]
+    lappend figures cpu_children_s [expr {[post::cpu_seconds children] - $start}]
     dict for {name count} [dict get $measured steps] {
         lappend figures steps_$name $count
     }

@@ -82,14 +82,6 @@ proc seq::reset_result {text} {
 
 # running
 
-# CPU seconds of this process and of every child it has waited for
-proc seq::cpu_seconds {} {
-    set stat [post::read_file /proc/self/stat]
-    set fields [split [string trim [string range $stat [string last ) $stat]+2 end]]]
-    set ticks [tcl::mathop::+ {*}[lrange $fields 11 14]]
-    return [expr {$ticks / double([exec getconf CLK_TCK])}]
-}
-
 proc seq::simulate {name top sources parameters} {
     if {[catch {exec iverilog -g2012 -s $top -o $name.vvp {*}$parameters {*}$sources >& $name.compile.log} message]} {
         error "iverilog failed on $top: $message\n[post::read_file $name.compile.log]"
@@ -125,7 +117,7 @@ proc seq::run {} {
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"
     puts [format "t_wake_ns = %.6g" [expr {[dict get $blocks T_WAKE] * 1e9}]]
-    puts [format "cpu_s = %.1f" [cpu_seconds]]
+    puts [format "cpu_s = %.1f" [post::cpu_seconds]]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

@@ -147,20 +147,37 @@ proc twotone::ratios {products} {
         [expr {[amplitude $products upper] / [amplitude $products tone_2]}]]
 }
 
+# The IIP3 that one level implies, from the mean of the two ratios.
+proc twotone::implied_iip3 {products dbm} {
+    lassign [ratios $products] lower upper
+    return [iip3 $dbm [expr {($lower + $upper) / 2.0}]]
+}
+
+proc twotone::spread {products} {
+    return [db [expr {[amplitude $products lower] / [amplitude $products upper]}]]
+}
+
+# The IF tones and products in dBV of the peak, each pair as its mean in dB.
+proc twotone::output_dbv {products} {
+    foreach name {tone_1 tone_2 lower upper} {
+        set $name [db [amplitude $products $name]]
+    }
+    return [list [expr {($tone_1 + $tone_2) / 2.0}] [expr {($lower + $upper) / 2.0}]]
+}
+
 # fit
 
-# a3 from the lower level, where the cubic is cleanest, after checking that the
-# products of both levels are a cubic's and not a floor or a clip. low and high
-# are {products dbm pin_amplitude}.
-proc twotone::fit {low high} {
+# Both products of both levels must be a cubic's and not a floor or a clip.
+# low and high are {products dbm}.
+proc twotone::gate {low high} {
     variable growth_tolerance
     variable spread_limit
-    lassign $low low_products low_dbm low_pin
-    lassign $high high_products high_dbm high_pin
+    lassign $low low_products low_dbm
+    lassign $high high_products high_dbm
 
     set figures {}
     foreach products [list $low_products $high_products] dbm [list $low_dbm $high_dbm] name {low high} {
-        set spread [db [expr {[amplitude $products lower] / [amplitude $products upper]}]]
+        set spread [spread $products]
         if {abs($spread) > $spread_limit} {
             error [format "at %g dBm the products differ by %.2f dB" $dbm $spread]
         }
@@ -178,6 +195,15 @@ proc twotone::fit {low high} {
         lappend growths $growth
     }
     dict set figures im3_growth_db [expr {([lindex $growths 0] + [lindex $growths 1]) / 2.0}]
+    return $figures
+}
+
+# a3 from the lower level, where the cubic is cleanest, once the gate has
+# passed. low and high are {products dbm pin_amplitude}.
+proc twotone::fit {low high} {
+    lassign $low low_products low_dbm low_pin
+    lassign $high high_products high_dbm
+    set figures [gate [lrange $low 0 1] [lrange $high 0 1]]
 
     set sign [sign $low_products "at $low_dbm dBm"]
     if {[sign $high_products "at $high_dbm dBm"] != $sign} {
@@ -194,22 +220,43 @@ proc twotone::iip3 {dbm ratio} {
     return [expr {$dbm - [db $ratio] / 2.0}]
 }
 
-# The IF trace of both levels from one file, with the common-mode guard in
-# each window.
-proc twotone::figures {path levels pin_amplitudes} {
+# Tones and products of each level's window of the IF trace, with the
+# common-mode guard in each window.
+proc twotone::windows {path levels} {
     variable windows
     set traces [hm::read_traces $path]
     if {[llength $traces] < 3} {
         error "$path: [llength $traces] vectors where ifd, ifcm and vcm were expected"
     }
     lassign $traces difference common vcm
-    set fits {}
-    foreach window $windows dbm $levels pin $pin_amplitudes {
+    set result {}
+    foreach window [lrange $windows 0 [llength $levels]-1] dbm $levels {
         lassign $window from to
         post::check_common_mode $common $vcm $from $to "two-tone at $dbm dBm"
-        lappend fits [list [products $difference $from $to] $dbm $pin]
+        lappend result [products $difference $from $to]
     }
-    return [fit {*}$fits]
+    return $result
+}
+
+# tone_low_dbv, im3_low_dbv, tone_high_dbv and im3_high_dbv of two levels
+proc twotone::level_outputs {low high} {
+    set result {}
+    foreach products [list $low $high] level {low high} {
+        lassign [output_dbv $products] tone im3
+        dict set result tone_${level}_dbv $tone
+        dict set result im3_${level}_dbv $im3
+    }
+    return $result
+}
+
+# The fit of both levels from one file, and each level's IF in dBV.
+proc twotone::figures {path levels pin_amplitudes} {
+    set found [windows $path $levels]
+    set fits {}
+    foreach products $found dbm $levels pin $pin_amplitudes {
+        lappend fits [list $products $dbm $pin]
+    }
+    return [dict merge [fit {*}$fits] [level_outputs {*}$found]]
 }
 
 # deck
@@ -222,7 +269,6 @@ proc twotone::sources {levels} {
     variable step_time
     lassign $levels low high
     set low_emf [blocks::emf $low]
-    set added [expr {[blocks::emf $high] - $low_emf}]
     set lines $blocks::powered_up
     set waves {}
     foreach tone $tones {
@@ -230,8 +276,11 @@ proc twotone::sources {levels} {
         set phase [expr {-360.0 * ($cycles - floor($cycles))}]
         lappend waves [format "sin(0 %.6g %.6g 0 0 %.6g)" $low_emf $tone $phase]
     }
-    foreach tone $tones {
-        lappend waves [format "sin(0 %.6g %.6g %.6g 0 0)" $added $tone $step_time]
+    if {$high ne ""} {
+        set added [expr {[blocks::emf $high] - $low_emf}]
+        foreach tone $tones {
+            lappend waves [format "sin(0 %.6g %.6g %.6g 0 0)" $added $tone $step_time]
+        }
     }
 
     # in series from rf_src to ground
@@ -246,34 +295,47 @@ proc twotone::sources {levels} {
 
 # At a twentieth of the rf period the integration error leaves spurs about
 # 100 dB below 1 V in every 1 MHz bin, within 8 dB of the products at -36 dBm,
-# so the two-tone takes half that step; it costs a fifth more steps.
+# so the two-tone takes half that step; it costs a fifth more steps. A single
+# level stops at the step time.
 proc twotone::deck {header netlist top levels} {
     variable tones
     variable stop
+    variable step_time
+    if {[llength $levels] ni {1 2}} {
+        error "a two-tone run takes one or two levels, not [llength $levels]"
+    }
     set step [blocks::max_step [tcl::mathfunc::max {*}$tones] 40]
+    set end [expr {[llength $levels] == 1 ? $step_time : $stop}]
     return [blocks::transient_deck \
         "hurdle-mixer two-tone at 915 and 916 MHz, [join $levels { and }] dBm a tone, LO 905 MHz" \
-        $header $netlist $top ".options reltol=1e-4" [sources $levels] $stop $step twotone]
+        $header $netlist $top ".options reltol=1e-4" [sources $levels] $end $step twotone]
+}
+
+# Runs the transistor two-tone deck in the folder and returns
+# {if_trace_path cpu_s steps}.
+proc twotone::simulate {inputs directory levels} {
+    lassign [blocks::netlists $inputs] top
+    post::spiceinit $directory
+    set text [deck [dict get $inputs header] [dict get $inputs netlist] $top $levels]
+    lassign [blocks::simulate $directory twotone $text twotone_if.txt] seconds steps
+    return [list [file join $directory twotone_if.txt] $seconds $steps]
 }
 
 # Runs the transistor two-tone and fits it, the pin amplitudes being the
 # available ones times the pin factor.
 proc twotone::transistors {inputs directory pin_factor {levels {}}} {
-    variable stop
     if {![llength $levels]} {
         set levels $twotone::levels
     }
-    lassign [blocks::netlists $inputs] top
-    post::spiceinit $directory
-    set text [deck [dict get $inputs header] [dict get $inputs netlist] $top $levels]
-    lassign [blocks::simulate $directory twotone $text twotone_if.txt] seconds steps
+    lassign [simulate $inputs $directory $levels] path seconds steps
     set pins {}
     foreach dbm $levels {
         lappend pins [expr {$pin_factor * [blocks::emf $dbm] / 2.0}]
     }
-    set figures [figures [file join $directory twotone_if.txt] $levels $pins]
+    set figures [figures $path $levels $pins]
     dict set figures cpu_s $seconds
     dict set figures steps $steps
     dict set figures fit_dbm [lindex $levels 0]
+    dict set figures levels $levels
     return $figures
 }

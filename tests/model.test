@@ -69,6 +69,24 @@ test model-cubic-1 {a compressive cubic keeps its sign and IIP3} -body {
     set model::window 0.5e-6
 } -match near -result {-0.48 0.15}
 
+# two levels
+
+# At -36 dBm a tone the pin amplitude is 5.01 mV, and the IF tones of
+# (4/pi) GM_ETA R_F v over their pole are 62.6 and 62.3 mV, -24.09 dBV on
+# the mean. The high level is 6 dB up and its products 18 dB up.
+test model-levels-1 {the model's tones and products at the fitted and the high level} -body {
+    set model::window 1e-6
+    lassign [model::products $scratch levels_low $measured -12.0 -36] low
+    lassign [model::products $scratch levels_high $measured -12.0 -30] high
+    set outputs [twotone::level_outputs $low $high]
+    set tone_low [dict get $outputs tone_low_dbv]
+    set tone_step [expr {[dict get $outputs tone_high_dbv] - $tone_low}]
+    set im3_step [expr {[dict get $outputs im3_high_dbv] - [dict get $outputs im3_low_dbv]}]
+    expr {abs($tone_low + 24.09) < 0.05 && abs($tone_step - 6.0) < 0.05 && abs($im3_step - 18.0) < 0.2}
+} -cleanup {
+    set model::window 0.5e-6
+} -result 1
+
 # failures
 
 test model-fail-1 {a parameter that is not a number fails} -body {

@@ -137,5 +137,35 @@ test wake-missing-1 {a missing logic trace fails} -body {
     wake::figures $folder 1.8
 } -returnCodes error -match glob -result {*no such file*}
 
+# cpu time
+
+test cpu-1 {self and children from a known stat line, its command name holding parentheses} -body {
+    list [expr {[post::cpu_seconds all [file join $cases stat_known.txt]] * [post::clock_ticks]}] \
+        [expr {[post::cpu_seconds children [file join $cases stat_known.txt]] * [post::clock_ticks]}]
+} -result {600.0 400.0}
+
+test cpu-2 {a child that has been waited for is counted, and self adds to it} -body {
+    set before [post::cpu_seconds children]
+    exec [info nameofexecutable] << {set end [expr {[clock milliseconds] + 300}]; while {[clock milliseconds] < $end} {}}
+    set children [expr {[post::cpu_seconds children] - $before}]
+    list [expr {$children > 0.2 && $children < 2.0}] [expr {[post::cpu_seconds] >= [post::cpu_seconds children]}]
+} -result {1 1}
+
+test cpu-short-1 {a stat line cut before the children's times fails} -body {
+    post::cpu_seconds all [file join $cases stat_short.txt]
+} -returnCodes error -match glob -result {*stat_short.txt: 12 fields after the command name}
+
+test cpu-garbled-1 {a time that is no count of ticks fails} -body {
+    post::cpu_seconds children [file join $cases stat_garbled.txt]
+} -returnCodes error -match glob -result {*"3.5" is not a count of clock ticks}
+
+test cpu-missing-1 {a missing stat file fails} -body {
+    post::cpu_seconds all [file join $cases stat_absent.txt]
+} -returnCodes error -match glob -result {*no such file}
+
+test cpu-whose-1 {only all or children are counted} -body {
+    post::cpu_seconds self
+} -returnCodes error -result {cpu_seconds counts all or children, not "self"}
+
 cleanupTests
 file delete -force $scratch_root

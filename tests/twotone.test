@@ -11,6 +11,18 @@ customMatch near {apply {{expected actual} {
     lassign $expected value tolerance
     expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
 }}}
+customMatch list_near {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected value $actual {
+        lassign $pair wanted tolerance
+        if {![string is double -strict $value] || abs($value - $wanted) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}}}
 
 # synthetic IF traces
 
@@ -136,12 +148,55 @@ test twotone-window-1 {a window of no whole number of periods fails} -body {
     twotone::phasors [lindex [hm::read_traces [synthesise window 4.0]] 0] 0.25e-6 0.75e-6 {10e6 11e6}
 } -returnCodes error -match glob -result {*no whole number of periods of 11e6 Hz}
 
+# IF levels in dBV
+
+test twotone-dbv-1 {tones and products of both levels in dBV} -body {
+    set figures [fit [synthesise levels 4.0]]
+    lmap name {tone_low_dbv im3_low_dbv tone_high_dbv im3_high_dbv} {
+        dict get $figures $name
+    }
+} -result {{-20.00 0.02} {-102.50 0.02} {-14.00 0.02} {-84.50 0.02}} -match list_near
+
+test twotone-dbv-2 {unequal tones and products are each averaged in dB} -body {
+    set extra [list {11e6 0.1 -1.9} [list 9e6 1e-5 0.0] [list 12e6 4e-5 0.0]]
+    set trace [lindex [hm::read_traces [synthesise unequal 0.0 0.0 $extra]] 0]
+    twotone::output_dbv [twotone::products $trace 0.25e-6 1.25e-6]
+} -result {{-16.99 0.05} {-93.98 0.05}} -match list_near
+
+test twotone-dbv-3 {the same products in the other order give the same means} -body {
+    set extra [list {10e6 0.1 0.7} [list 9e6 4e-5 0.0] [list 12e6 1e-5 0.0]]
+    set trace [lindex [hm::read_traces [synthesise reversed 0.0 0.0 $extra]] 0]
+    twotone::output_dbv [twotone::products $trace 0.25e-6 1.25e-6]
+} -result {{-16.99 0.05} {-93.98 0.05}} -match list_near
+
+test twotone-dbv-4 {a single level reads one window of a trace that stops at the step} -body {
+    set found [twotone::windows [synthesise single 4.0 0.0 {} 0.5 1.25e-6] {-36}]
+    list [llength $found] [format %.2f [lindex [twotone::output_dbv [lindex $found 0]] 0]]
+} -result {1 -20.00}
+
+test twotone-iip3-1 {the IIP3 that one level implies} -body {
+    set trace [lindex [hm::read_traces [synthesise implied -12.0]] 0]
+    twotone::implied_iip3 [twotone::products $trace 0.25e-6 1.25e-6] -36
+} -match near -result {0.45 0.1}
+
 # deck sources
 
 test twotone-sources-1 {tones of 10.02 mV emf, a 9.98 mV step, lined up at the step} -body {
     set lines [split [twotone::sources {-36 -30}] \n]
     list [lindex $lines 2] [lindex $lines 5]
 } -result {{vtone1 rf_src tone1 sin(0 0.0100237 9.15e+08 0 0 -270)} {vtone4 tone3 0 sin(0 0.00997626 9.16e+08 1.25e-06 0 0)}}
+
+test twotone-sources-2 {a single level has no step sources} -body {
+    lrange [split [twotone::sources {-36}] \n] 2 end
+} -result {{vtone1 rf_src tone1 sin(0 0.0100237 9.15e+08 0 0 -270)} {vtone2 tone1 0 sin(0 0.0100237 9.16e+08 0 0 -0)}}
+
+test twotone-deck-1 {a single level stops at the step time} -body {
+    regexp -line -inline {^tran .*$} [twotone::deck header.spice cells.spice "" {-36}]
+} -result {{tran 2.729e-11 1.25e-6 0 2.729e-11}}
+
+test twotone-deck-2 {three levels in one run fail} -body {
+    twotone::deck header.spice cells.spice "" {-36 -33 -30}
+} -returnCodes error -result {a two-tone run takes one or two levels, not 3}
 
 file delete -force $scratch
 cleanupTests
