@@ -1,0 +1,331 @@
+hurdle-mixer datasheet
+======================
+
+hurdle-mixer is an inductorless, noise-cancelling downconversion mixer for 400 MHz to 1 GHz,
+delivered as an analog hard macro in SKY130 with a small digital wake-up sequencer. It is the
+front of a duty-cycled sensor-node receiver. A single-ended 50 ohm RF input is converted to a
+differential 10 MHz IF into 10 kohm and 2 pF, with about 28 dB of conversion gain, and the macro
+wakes from power-down to full gain in under 1 us.
+
+A common-gate (CG) device sets the 50 ohm match and a common-source (CS) device senses the same
+input node. The CG channel noise appears in phase at both drains and cancels in the differential
+output, while the signal adds. PMOS bleeding sources carry part of each drain current, so the load
+resistors can grow within the headroom at 1.7 V. The two drain currents pass through a passive
+nfet_01v8_lvt quad into the virtual ground of a two-stage Miller fully differential transimpedance
+amplifier (TIA) with resistive-sense common-mode feedback.
+
+Block diagram
+-------------
+
+::
+
+                 vdd                    vdd
+                  |                      |
+                 R_L + bleed            R_L + bleed
+                  |                      |
+ rf_in --C_in--+--CG (vb_cg)----cg_d--C--+               +---------------+
+ 50 ohm        |                         +-- quad ------>| hm_tia        |--> if_p
+              R_B     +--CS (vb_cs)--cs_d--C--+  (lvt)   | R_F || C_F    |--> if_n
+               |      |                       bb_p, bb_n | RS-CMFB, pre  |
+              vss   C_cs, R_G                lo_p lo_n   +---------------+
+
+ ibias (10 uA) --> hm_bias --> vb_cg, vb_cs, vb_bleed, ib_tia, vcm
+ clk, en_req --> hm_seq --> en (bias_en), pre, ready
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Block
+     - Source
+     - Contents
+   * - hm_core
+     - spice/hm_core.spice, layout/hm_core.tcl
+     - C_in, R_B, CG and CS devices, CS gate coupling and R_G, two R_L, two output coupling
+       arrays, the quad. Drawn as one common-centroid layout.
+   * - hm_bleed
+     - spice/hm_bleed.spice
+     - two source-degenerated PMOS bleeding sources
+   * - hm_tia
+     - spice/hm_tia.spice
+     - two-stage Miller fully differential TIA, R_F and C_F, CMFB, input precharge and
+       power-down clamps
+   * - hm_bias
+     - spice/hm_bias.spice
+     - mirrors from ibias, vcm reference, CS and bleed servos that hold the drop across R_L,
+       power-down switches
+   * - hm_seq
+     - rtl/hm_seq.sv
+     - wake-up sequencer on a 20 MHz clock
+   * - hm_mixer_rnm
+     - model/hm_mixer_rnm.sv
+     - timed real-number model of the whole mixer
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 12 61
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - rf_in
+     - input
+     - RF
+     - single-ended RF, 50 ohm, DC-blocked on chip
+   * - lo_p, lo_n
+     - input
+     - LO
+     - complementary square waves from 0 to vdd, 50 % duty cycle, driven from 50 ohm
+   * - if_p, if_n
+     - output
+     - IF
+     - differential IF at vcm (about 0.28 vdd), load 10 kohm and 2 pF across the pair
+   * - ibias
+     - input
+     - bias
+     - 10 uA reference current sunk by the macro, not counted in the vdd current
+   * - en
+     - input
+     - vdd
+     - from bias_en of hm_seq, low is power-down
+   * - pre
+     - input
+     - vdd
+     - from pre of hm_seq, high holds the TIA inputs at vcm and speeds the bleed servo
+   * - vdd, vss
+     - supply
+     -
+     - 1.7 V to 1.9 V
+
+hm_seq has these ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 20 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en_req
+     - input
+     - wake-up request, asynchronous to clk
+   * - bias_en
+     - output
+     - drives en of the macro
+   * - pre
+     - output
+     - drives pre of the macro
+   * - ready
+     - output
+     - the IF gain is settled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - RF frequency
+     - 400
+     -
+     - 1000
+     - MHz
+   * - IF frequency
+     -
+     - 10
+     -
+     - MHz
+   * - LO edges (10 % to 90 %)
+     -
+     - 100
+     -
+     - ps
+   * - ibias
+     -
+     - 10
+     -
+     - uA
+   * - sequencer clock
+     -
+     - 20
+     -
+     - MHz
+
+The three corners of every run are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, resistors and
+capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). Each block's shortest
+bench was also run at the crossings of these ranges, and doc/crossings.rst records the results.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the last `signoff run` on both configurations, which ends SIGNOFF
+PASS, and the tables are written by `make datasheet`. In the mixer's configuration hm_core is
+extracted from its layout with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics
+with estimated wire loads. The RF rows also give schematic runs of all four blocks, so the cost of
+the layout shows beside each figure. The source column is taken from the netlists that each run
+simulated, because signoff's own value table labels every row of the mixer's configuration as
+schematic. The headroom rows read hm_core's schematic, since a capacitance-only extraction leaves
+the operating point unchanged. The power-down row, which the specification sets on schematic
+transistors, is run with hm_core extracted, which leaves its DC leakage unchanged.
+
+.. include:: characteristics.rst
+
+Wake-up
+-------
+
+hm_seq synchronises en_req in two flip-flops, then raises bias_en and pre together. pre is held
+for 8 clocks (400 ns) and then released, and ready rises 8 clocks later, so ready rises at most
+950 ns after en_req. bias_en, pre and ready come straight from flip-flops, and rst_n clears them
+asynchronously. A fall of en_req or rst_n drops all three within three clocks and restarts the
+count on the next request, and ready is gated with the synchronised request, so no ready pulse can
+follow a fall. A request pulse that only one clock edge samples raises bias_en and pre for one
+clock (50 ns) and drops them again, while ready stays low, and the next request gets a whole
+sequence.
+
+While pre is high the TIA inputs are held at vcm and the bleed servo runs with five times its tail
+current, so the drains' wake-up swing is absorbed before the signal path is released. The analog
+blocks reach 0.5 dB of their final gain well before ready rises at every corner.
+
+.. image:: wakeup.png
+   :alt: wake-up waveform of the differential IF and ready
+
+The sequencer bench drives the model with hm_seq through the cases that can break the sequence:
+en_req raised just after and just before a clock edge, dropped in the middle of precharge and raised
+again, rst_n asserted in each state, and a request shorter than the synchroniser. It counts a
+failure wherever ready rises before the analog blocks' T_WAKE, pulses after a fall or comes later
+than 950 ns after en_req, and wherever pre or ready misses its clock count. Its block runs for
+T_WAKE and the gain are its own, at tt. A separate Icarus run counts the outputs that are unknown
+after reset. hm_seq goes through the stock OpenROAD flow on sky130hd and is timed after routing at
+the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V Liberty corners, each alone, with a 5 % derate. Both
+lie beyond the mixer's own supply range.
+
+.. include:: sequencer_table.rst
+
+Typical curves
+--------------
+
+.. image:: gain.png
+   :alt: conversion gain against RF frequency at three corners
+
+.. image:: s11.png
+   :alt: S11 against frequency at three corners
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise with the
+quad frozen (lo_p high, lo_n low). The front end's noise factor F_rf and the source part S_src of
+the differential current into the TIA are taken at the RF frequency, and the TIA's own input
+current noise S_tia at 10 MHz from hm_tia's devices only. The double-sideband estimate is
+
+::
+
+    F_dsb = F_rf + S_tia / ((8 / pi^2) * S_src)
+
+with the source resistor held at 290 K at every corner. LO harmonic folding is not included, and
+the frozen quad shows the TIA a higher source impedance than the running one, so the amplifier
+term is optimistic.
+
+.. include:: noise_table.rst
+
+.. image:: noise.png
+   :alt: contributions to F - 1 at 915 MHz
+
+Linearity
+---------
+
+The IIP3 row is judged on the real-number model, whose cubic term is fitted at each corner from a
+two-tone transient of the transistor mixer (front end, quad and TIA). The tones are at 915 and
+916 MHz with the LO at 905 MHz, so they fall at 10 and 11 MHz and the IM3 products at 9 and 12 MHz.
+The fit is taken at -36 and -30 dBm per tone with reltol 1e-4 and a maximum step of a fortieth of
+the RF period. A fit is accepted only if both products grow by 18 +/- 3 dB between the two levels
+and agree within 3 dB, so numerical noise and clipping cannot enter a3. The fitted a3 is negative at
+every corner, so the net third-order term of the mixer, referred to rf_in, is compressive.
+
+The model then runs its own two-tone at the fitted level, which gives the IIP3 of the row. The
+table sets the IF amplitude of the tones and of the IM3 products (mean of the two, in dBV of the
+differential peak) for the transistors beside those of the model at both levels. doc/twotone.rst
+records the transistor sweep from -42 to -24 dBm per tone that `make twotone` runs, which shows
+where the IF amplifier begins to clip.
+
+.. include:: twotone_table.rst
+
+At tt and slow the model's IM3 products lie within 0.8 dB of the transistors' at both levels. At
+the fast corner the transistors' products grow by only 15.2 dB for the 6 dB step, because the IF
+amplifier begins to compress at -30 dBm, so the model, which carries the cubic alone, reads 3.6 dB
+above them there. Its IIP3 is taken at the lower level, where the two agree within 0.8 dB.
+
+Real-number model
+-----------------
+
+hm_mixer_rnm (model/hm_mixer_rnm.sv) is timed real-number SystemVerilog that runs in Icarus
+Verilog. Its ports are rf (real, the voltage at rf_in), lo_p, lo_n, en and if_diff (real, the
+differential IF). At each 5 ps step it computes
+
+::
+
+    i = g_m eta (v + a3 v^3),    v = v(rf) + e_n
+    i_lo = sign(lo) i
+    if_diff = 2 R_F i_lo through one pole at f_pole
+
+where the LO sign is averaged over the step, so an edge between steps is not moved to the next one.
+e_n is gaussian noise with the one-sided density EN_RTHZ, drawn from a seeded generator and scaled
+to the step. if_diff is held at zero until T_WAKE after en rises.
+
+Every parameter comes from block runs that the model bench makes at its own corner, with hm_core
+extracted and the other blocks as schematics. g_m eta is the current into each quad side per volt
+at rf_in at 915 MHz, from an AC run with the quad frozen. R_F and f_pole come from the TIA's
+transimpedance, R_F at 100 kHz and the pole from the phase at 10 MHz (the response peaks slightly,
+so no single pole fits its magnitude). EN_RTHZ comes from the DSB noise-figure estimate of the
+noise bench's method, as (F - 1) k 290 K R_s at rf_in. T_WAKE is the end of the last IF period
+that is more than 0.5 dB from the powered-up gain, after an enable with the sequencer's 400 ns
+precharge. The bench compares the model's conversion gain at 915 MHz and -40 dBm with a 1 us
+transient of the transistor mixer, which gives the model_agreement row. The model reads 0.4 to
+0.8 dB high, because it commutates the frozen quad's current as an ideal square wave, while the
+transistor quad loses some current in its 100 ps LO edges and its on-resistance.
+
+.. include:: model_table.rst
+
+Layout
+------
+
+hm_core is drawn in batch Magic from the kit's device generators by layout/hm_core.tcl and
+layout/hm_quad.tcl, placed and wired at explicit coordinates and mirrored about a vertical axis.
+The CG and CS halves sit on the axis in the order A B B A, so both centroids fall on it and a linear
+gradient moves the two transconductances together. The load array (dummy, R_Lcg unit, R_Lcs,
+R_Lcg unit, dummy) lies above them, the output coupling arrays in a mirrored row above that, and
+the quad's eight halves in the order A B C D D C B A at the top, where bb_p, bb_n, lo_p and lo_n
+leave towards hm_tia. The C_in array lies at the bottom with its bottom plates on rf_in. A vss ring
+surrounds the core, and vss is the only net that taps the substrate. The core measures 457 um by
+204 um.
+
+.. image:: hm_core_layout.png
+   :alt: layout of hm_core
+
+The plot is written by `make layout-png` from build/layout/hm_core.gds.

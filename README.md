@@ -45,6 +45,7 @@ typical one (tt, 1.8 V, 27 C).
 | S11, 400 MHz to 1 GHz | | -14.8 | -14.2 | dB |
 | DSB noise-figure estimate at 915 MHz | 4.9 | 5.7 | 6.4 | dB |
 | wake-up from en_req | | 0.95 | 0.95 | us |
+| IIP3, model, two tones near 915 MHz | -4.1 | 1.4 | 2.1 | dBm |
 | active power, LO running | 17.4 | 19.2 | 20.8 | mW |
 | power-down current | | | 0.02 | uA |
 | bias reference ibias | | 10 | | uA |
@@ -78,13 +79,17 @@ most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs with
 ## Results
 
 Every figure below comes from `make test` on 2026-12-23, which ran `signoff run
-signoff/hm_core.toml` (SIGNOFF PASS) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF OPEN, with
-only the rows of signoff/pending open). In the mixer's configuration hm_core is extracted from
+signoff/hm_core.toml` (SIGNOFF PASS) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF PASS), with
+every planted fault caught. In the mixer's configuration hm_core is extracted from
 build/layout/hm_core.gds with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics with
 estimated wire loads. The headroom bench reads hm_core's schematic instead, because a C-only
 extraction leaves the operating point unchanged and renumbers the devices. The sequencer acts
-through d_cosim with Verilator in the wake bench. The noise figure is a `.noise` estimate,
-double-sideband, with the quad frozen with lo_p high, and is labelled as such.
+through d_cosim with Verilator in the wake bench, and around the real-number model in Icarus in
+the sequencer bench. The IIP3 row is judged on the model, whose parameters come from block runs of
+the same corner. The noise figure is a `.noise` estimate,
+double-sideband, with the quad frozen with lo_p high, and is labelled as such. The datasheet,
+doc/datasheet.rst, holds the same figures in its generated tables, with schematic runs beside the
+extracted core, the model's parameters and two-tone response, and the typical curves.
 
 | row | limit | tt | worst | where | hm_core |
 |---|---|---|---|---|---|
@@ -103,10 +108,16 @@ double-sideband, with the quad frozen with lo_p high, and is labelled as such.
 | bias_servo_cs_phase_margin | >= 45 deg | 86.3 | 78.2 | slow | extracted |
 | bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 79.4 | 74.8 | slow | extracted |
 | tia_startup (startup.settle_us) | <= 0.75 us | 0.310 | 0.403 | slow | extracted |
+| iip3 (model.iip3_dbm) | >= -10 dBm | 1.44 | -4.08 | fast | model, parameters from extracted runs |
+| model_agreement (model.gain_error_db) | <= 1 dB | 0.52 | 0.83 | fast | model against extracted |
+| sequencer_bench (seq.failures) | 0 | 0 | | tt | model with hm_seq RTL |
+| sequencer_reset (seq.unknown_outputs) | 0 | 0 | | tt | hm_seq RTL in Icarus |
+| sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns | | 38.22 | ss, -40 C, 1.60 V cells | routed hm_seq |
+| sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns | | 0.204 | ff, -40 C, 1.95 V cells | routed hm_seq |
+| sequencer_route (flow.route_violations) | 0 | | 0 | | routed hm_seq |
 | core_s11, hm_core.toml | <= -10 dB | -14.80 | -14.24 | fast | extracted |
 | nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.70 | | tt | extracted, missed |
-| iip3, iip3_stretch, model_agreement | | | | | model not built |
-| sequencer rows | | | | | not built |
+| iip3_stretch, stretch | >= -6 dBm | 1.44 | -4.08 | fast | model, met |
 
 The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
 samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks.
@@ -146,8 +157,9 @@ nulled, not the cancellation alone. The estimate at 433 MHz, which no row limits
 tt and 6.91 dB at the fast corner.
 
 Each block's shortest bench was also run at the crossings of the corners by `make crossings`,
-recorded in doc/crossings.rst. Rows and parts that are not built or not met stand in
-`signoff/pending`, which every run prints.
+recorded in doc/crossings.rst, and the transistor two-tone sweep by `make twotone`, recorded in
+doc/twotone.rst. signoff/pending, which every run prints, is empty: every row of the specification
+is built and met, and the stretch noise-figure row, which gates nothing, is printed as missed.
 
 ## Layout
 
