@@ -209,8 +209,10 @@ The project needs these tools on PATH, as this machine has them:
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores `.ci/run` on a clean
-clone took 4.5 minutes of wall time (28 CPU minutes), layout and unit tests included. A corner of conv takes about 2 CPU minutes, one of
-wake about 3.2, and the other benches under half a minute each.
+clone took 11.1 minutes of wall time (48 CPU minutes), layout, unit tests and the three planted
+faults of the mixer's configuration included. With hm_core extracted a corner of conv takes about 2
+CPU minutes, one of wake about 3.2, one of the model bench about 5 (295 to 313 s), the sequencer
+bench about 3 at tt, the flow about 1, and the other benches under half a minute each.
 
 ## Files
 
