@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] toml.tcl]
 
 namespace eval crossings {
     variable config crossings/crossings.toml
@@ -20,35 +21,25 @@ proc crossings::corners {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set corners {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$inside} { lappend corners $corner }
-            set inside [expr {$line eq "\[\[corner\]\]"}]
-            set corner {}
-            continue
-        }
-        if {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value] && $key in $fields} {
-            dict set corner $key $value
-        }
-    }
-    if {$inside} { lappend corners $corner }
-
-    if {![llength $corners]} {
+    set configuration [toml::read $path]
+    if {![dict exists $configuration corner]} {
         error "$path: no \[\[corner\]\]"
     }
-    foreach corner $corners {
+
+    set corners {}
+    foreach table [dict get $configuration corner] {
+        set corner {}
+        foreach key $fields {
+            if {[dict exists $table $key]} {
+                dict set corner $key [dict get $table $key]
+            }
+        }
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 error "$path: a corner has no $key"
             }
         }
+        lappend corners $corner
     }
     return $corners
 }

@@ -2,6 +2,7 @@
 package require Tcl 8.6
 package require csv
 source [file join [file dirname [file normalize [info script]]] hmmeasure.tcl]
+source [file join [file dirname [file normalize [info script]]] toml.tcl]
 
 namespace eval datasheet {
     variable corners {tt slow fast}
@@ -100,150 +101,6 @@ namespace eval datasheet {
         flow hold_slack_fast_ns  "Hold slack"                          fast            ns "routed hm_seq"
         flow route_violations    "Violations after detailed routing"   -               -  "routed hm_seq"
     }
-}
-
-# toml, the subset that the configurations use: tables, arrays of tables,
-# strings, numbers, booleans, one-line arrays and inline tables
-
-proc datasheet::read_toml {path} {
-    set text [hm::read_text $path]
-    set result {}
-    set current {}
-    set target ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [strip_comment $line]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^\[\[\s*([A-Za-z0-9_-]+)\s*\]\]$} $line -> name]} {
-            set result [close_table $result $target $current]
-            set target [list array $name]
-            set current {}
-            continue
-        }
-        if {[regexp {^\[\s*([A-Za-z0-9_-]+)\s*\]$} $line -> name]} {
-            set result [close_table $result $target $current]
-            set target [list table $name]
-            set current {}
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.+)$} $line -> key raw]} {
-            error "$path:$number: not a toml line: $line"
-        }
-        if {[dict exists $current $key]} {
-            error "$path:$number: $key is given twice"
-        }
-        if {[catch {value $raw} decoded]} {
-            error "$path:$number: $decoded"
-        }
-        dict set current $key $decoded
-    }
-    return [close_table $result $target $current]
-}
-
-proc datasheet::close_table {result target current} {
-    if {$target eq ""} {
-        return [dict merge $result $current]
-    }
-    lassign $target kind name
-    if {$kind eq "array"} {
-        dict lappend result $name $current
-    } else {
-        if {[dict exists $result $name]} {
-            error "table \[$name\] is given twice"
-        }
-        dict set result $name $current
-    }
-    return $result
-}
-
-proc datasheet::strip_comment {line} {
-    set quoted 0
-    set length [string length $line]
-    for {set i 0} {$i < $length} {incr i} {
-        set character [string index $line $i]
-        if {$quoted && $character eq "\\"} {
-            incr i
-        } elseif {$character eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $character eq "#"} {
-            return [string range $line 0 $i-1]
-        }
-    }
-    if {$quoted} {
-        error "unterminated string: $line"
-    }
-    return $line
-}
-
-# Splits the inside of an array or inline table at commas outside strings
-# and brackets.
-proc datasheet::split_items {text} {
-    set items {}
-    set depth 0
-    set quoted 0
-    set start 0
-    set length [string length $text]
-    for {set i 0} {$i < $length} {incr i} {
-        set character [string index $text $i]
-        if {$quoted} {
-            if {$character eq "\\"} {
-                incr i
-            } elseif {$character eq "\""} {
-                set quoted 0
-            }
-            continue
-        }
-        switch -- $character {
-            "\"" { set quoted 1 }
-            "\[" - "\{" { incr depth }
-            "\]" - "\}" { incr depth -1 }
-            "," {
-                if {$depth == 0} {
-                    lappend items [string range $text $start $i-1]
-                    set start [expr {$i + 1}]
-                }
-            }
-        }
-    }
-    set last [string trim [string range $text $start end]]
-    if {$last ne ""} {
-        lappend items $last
-    }
-    return $items
-}
-
-proc datasheet::value {raw} {
-    set raw [string trim $raw]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $raw -> inner]} {
-        return [string map {\\\" \" \\\\ \\ \\n \n \\t \t} $inner]
-    }
-    if {$raw in {true false}} {
-        return [expr {$raw eq "true"}]
-    }
-    if {[regexp {^[-+]?[0-9][0-9_]*(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $raw]} {
-        return [string map {_ ""} $raw]
-    }
-    if {[regexp {^\[(.*)\]$} $raw -> inner]} {
-        set items {}
-        foreach item [split_items $inner] {
-            lappend items [value $item]
-        }
-        return $items
-    }
-    if {[regexp {^\{(.*)\}$} $raw -> inner]} {
-        set table {}
-        foreach item [split_items $inner] {
-            if {![regexp {^\s*([A-Za-z0-9_-]+)\s*=\s*(.+)$} $item -> key text]} {
-                error "not a key = value pair: $item"
-            }
-            dict set table $key [value $text]
-        }
-        return $table
-    }
-    error "unreadable value: $raw"
 }
 
 # spec/values.csv of a signoff run
@@ -600,12 +457,12 @@ proc datasheet::document {} {
     variable core_config
     variable core_limits
 
-    set mixer_limits [read_toml $limits]
-    set mixer_config [read_toml $config]
+    set mixer_limits [toml::read $limits]
+    set mixer_config [toml::read $config]
     set mixer_benches [bench_table $mixer_config]
     set mixer_specs [specs $mixer_limits $mixer_config]
-    set core_table [read_toml $core_limits]
-    set core_config_table [read_toml $core_config]
+    set core_table [toml::read $core_limits]
+    set core_config_table [toml::read $core_config]
     set core_benches [bench_table $core_config_table]
     set core_specs [specs $core_table $core_config_table]
 
@@ -698,7 +555,7 @@ proc datasheet::mixer_run {} {
     variable config
     set date [run_date $mixer]
     return [dict create folder $mixer date $date run "signoff run $config, $date" \
-        benches [bench_table [read_toml $config]] extracted [hm_core_extracted $mixer]]
+        benches [bench_table [toml::read $config]] extracted [hm_core_extracted $mixer]]
 }
 
 proc datasheet::bench_log {run bench corner} {

@@ -37,7 +37,7 @@ proc use_cases {} {
 }
 
 proc spec_of {name} {
-    foreach spec [dict get [datasheet::read_toml [file join $::cases datasheet_limits.toml]] spec] {
+    foreach spec [dict get [toml::read [file join $::cases datasheet_limits.toml]] spec] {
         if {[dict get $spec name] eq $name} {
             return $spec
         }
@@ -62,7 +62,7 @@ proc sample {value number} {
 # toml
 
 test toml-tables {arrays of tables, a table, comments and inline tables} -body {
-    set limits [datasheet::read_toml [file join $cases datasheet_limits.toml]]
+    set limits [toml::read [file join $cases datasheet_limits.toml]]
     list [dict get $limits kind] [llength [dict get $limits corner]] [llength [dict get $limits spec]] \
         [dict get $limits models no_liberty] [dict get [lindex [dict get $limits corner] 1] params]
 } -result {models 3 9 {a note with # inside, and a comma} {dvdd 1.7}}
@@ -73,20 +73,20 @@ test toml-values {strings with quotes, arrays, booleans and inline tables} -body
 } -result {{highest input reflection, "core extracted"} tt 1 {temp 85 vdd 1.7} -10}
 
 test toml-string-cell {a cell given as one string} -body {
-    set config [datasheet::read_toml [file join $cases datasheet_core_config.toml]]
+    set config [toml::read [file join $cases datasheet_core_config.toml]]
     dict get [dict get [datasheet::bench_table $config] nodecap] cell
 } -result hm_core
 
 test toml-garbled {a key without a value fails} -body {
-    datasheet::read_toml [file join $cases datasheet_garbled.toml]
+    toml::read [file join $cases datasheet_garbled.toml]
 } -returnCodes error -match glob -result {*datasheet_garbled.toml:2: not a toml line*}
 
 test toml-unterminated {an unterminated string fails} -body {
-    datasheet::read_toml [file join $cases datasheet_unterminated.toml]
+    toml::read [file join $cases datasheet_unterminated.toml]
 } -returnCodes error -match glob -result {*unterminated string*}
 
 test toml-missing {a missing file fails} -body {
-    datasheet::read_toml [file join $cases datasheet_nowhere.toml]
+    toml::read [file join $cases datasheet_nowhere.toml]
 } -returnCodes error -match glob -result {*no such file}
 
 # values.csv
