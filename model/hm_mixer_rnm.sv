@@ -3,9 +3,10 @@
 module hm_mixer_rnm #(
   parameter real GM_ETA  = 17.0e-3,  // A/V, current into each quad side per volt at rf_in
   parameter real A3      = 0.0,      // 1/V^2, signed, referred to rf_in
+  parameter real QUAD_GAIN = 1.0,    // running quad's IF current over an ideal square wave's
   parameter real R_F     = 1.25e3,   // ohm, TIA transimpedance to the differential output
   parameter real F_POLE  = 55.0e6,   // Hz, TIA's first-order IF pole
-  parameter real EN_RTHZ = 0.0,      // V/rtHz at rf_in, one-sided, added noise only
+  parameter real EN_RTHZ = 0.0,      // V/rtHz at rf_in, one-sided, double-sideband, added noise only
   parameter real T_WAKE  = 600.0e-9, // s, en high to full gain
   parameter real V_CLIP  = 0.0,      // V, differential output swing, 0 for none
   parameter real T_STEP  = 5.0e-12,  // s
@@ -22,10 +23,13 @@ module hm_mixer_rnm #(
   localparam real PS = 1.0e-12;
 
   // per-step constants
+  // The added noise enters after the quad as the current that EN_RTHZ gives in
+  // both sidebands of the lo fundamental. White noise at rf would also fold from
+  // every odd lo harmonic, pi^2/8 times the power that the estimate counts.
   localparam real ALPHA = 1.0 - $exp(-2.0 * PI * F_POLE * T_STEP);
-  localparam real SIGMA = EN_RTHZ * $sqrt(1.0 / (2.0 * T_STEP));
+  localparam real SIGMA = GM_ETA * 2.0 * $sqrt(2.0) / PI * EN_RTHZ * $sqrt(1.0 / (2.0 * T_STEP));
 
-  real    v, i, i_lo, y;
+  real    i, i_lo, y;
   real    en_time;
   real    lo_sign, lo_area, lo_time;
   integer seed = SEED;
@@ -81,12 +85,11 @@ module hm_mixer_rnm #(
 
   always #(T_STEP / PS) begin
     // transconductor, cubic referred to the input
-    v = rf + SIGMA * gaussian();
-    i = GM_ETA * (v + A3 * v * v * v);
+    i = GM_ETA * (rf + A3 * rf * rf * rf);
 
-    // quad, commutated by the sign of the lo
+    // quad, commutated by the sign of the lo, and the added noise
     lo_integrate();
-    i_lo = i * lo_area / T_STEP;
+    i_lo = QUAD_GAIN * (i * lo_area / T_STEP + SIGMA * gaussian());
     lo_area = 0.0;
 
     // TIA, 2 R_F i through one pole; held at zero until t_wake after en

@@ -3,6 +3,7 @@
 module hm_mixer_tone_tb #(
   parameter real GM_ETA   = 17.0e-3,
   parameter real A3       = 0.0,
+  parameter real QUAD_GAIN = 1.0,
   parameter real R_F      = 1.25e3,
   parameter real F_POLE   = 55.0e6,
   parameter real EN_RTHZ  = 0.0,
@@ -32,7 +33,7 @@ module hm_mixer_tone_tb #(
   string path;
 
   hm_mixer_rnm #(
-    .GM_ETA(GM_ETA), .A3(A3), .R_F(R_F), .F_POLE(F_POLE), .EN_RTHZ(EN_RTHZ),
+    .GM_ETA(GM_ETA), .A3(A3), .QUAD_GAIN(QUAD_GAIN), .R_F(R_F), .F_POLE(F_POLE), .EN_RTHZ(EN_RTHZ),
     .T_WAKE(T_WAKE), .V_CLIP(V_CLIP), .T_STEP(T_STEP), .SEED(SEED)
   ) dut (
     .rf(rf), .lo_p(lo_p), .lo_n(lo_n), .en(en), .if_diff(if_diff)

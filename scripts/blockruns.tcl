@@ -19,6 +19,17 @@ namespace eval blocks {
     variable precharge_time 400e-9
     variable wake_stop 1.5e-6
     variable tail_periods 4
+
+    # quad with the lo running, driven by a current at q_cg and q_cs
+    variable quad_stop 0.4e-6
+    variable quad_window {0.2e-6 0.4e-6}
+
+    # TIA swing, a 10 MHz drive rising by span_db over the periods
+    variable swing_periods 30
+    variable swing_span_db 20.0
+    variable swing_reference {1 3}
+    variable swing_flatness_db 0.05
+    variable compression_db 1.0
 }
 
 # log readers
@@ -136,12 +147,18 @@ proc blocks::noise_factor {directory text} {
 
 # decks
 
-# The noise bench's deck with the quad frozen, and three ac runs added before
-# its closing rusage.
-proc blocks::small_signal_deck {header netlist top} {
+# The noise bench's deck with the quad frozen, and four ac runs added before
+# its closing rusage. The current source at q_cg and q_cs is open in the noise
+# runs.
+proc blocks::small_signal_deck {header netlist top core} {
     variable low_frequency
     variable rf_frequency
     set deck [noise::deck $header $netlist $top 0]
+    set source "[quad_source $core {dc 0 ac 0}]\n"
+    if {[regsub -all {\n\.control\n} $deck {} unused] != 1} {
+        error "the noise deck has no single .control"
+    }
+    set deck [string map [list "\n.control\n" "\n$source\n.control\n"] $deck]
     set extra [string map [list @LOW@ $low_frequency @POLE@ $post::if_frequency @RF@ $rf_frequency] {
 * transimpedance to the IF at low frequency, and its phase at the pole's test frequency
 ac lin 1 @LOW@ @LOW@
@@ -161,6 +178,13 @@ ac lin 1 @RF@ @RF@
 let pin = mag(v(rf_in))
 let bb = mag(v(xdut.bb_p, xdut.bb_n))
 print pin bb > front_915.txt
+
+* bb voltage from a current driven into the frozen quad
+alter vrf ac=0
+alter iquad ac=1
+ac lin 1 @RF@ @RF@
+let bb = mag(v(xdut.bb_p, xdut.bb_n))
+print bb > quad_915.txt
 }]
     set marker "\nrusage time\n"
     if {[regsub -all $marker $deck {} unused] != 1} {
@@ -265,6 +289,80 @@ proc blocks::wake_deck {header netlist top} {
         "hurdle-mixer wake-up of the analog blocks, 915 MHz at -40 dBm, LO 905 MHz" $enable $wake_stop wake]
 }
 
+# A current from q_cs into q_cg, through the hm_core instance of the top level.
+proc blocks::quad_source {core value} {
+    return "iquad xdut.$core.q_cs xdut.$core.q_cg $value"
+}
+
+proc blocks::quad_deck {header netlist top core amplitude} {
+    variable powered_up
+    variable rf_frequency
+    variable quad_stop
+    set sources [join [list {*}$powered_up "vrf rf_src 0 0" \
+        [quad_source $core [format "sin(0 %.6g %.6g)" $amplitude $rf_frequency]]] \n]
+    return [transient_deck "hurdle-mixer quad with the LO running, a 915 MHz current at q_cg and q_cs, LO 905 MHz" \
+        $header $netlist $top "" $sources $quad_stop [max_step $rf_frequency] quad]
+}
+
+# The drive rises exponentially from span_db below the current whose linear
+# output would be twice the supply. The quad is frozen with lo_p high.
+proc blocks::swing_deck {header netlist top transimpedance supply} {
+    variable swing_periods
+    variable swing_span_db
+    set frequency $post::if_frequency
+    set stop [expr {$swing_periods / $frequency}]
+    set final [expr {$supply / $transimpedance}]
+    set start [expr {$final * 10.0 ** (-$swing_span_db / 20.0)}]
+    set tau [expr {$stop / ($swing_span_db / 20.0 * log(10.0))}]
+    set include_top [expr {$top eq "" ? "" : ".include $top"}]
+    set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top \
+        @START@ [format %.6g $start] @TAU@ [format %.6g $tau] @OMEGA@ [format %.10g [expr {2.0 * acos(-1.0) * $frequency}]] \
+        @STEP@ [format %.4g [max_step $frequency 100]] @STOP@ [format %.4g $stop] @SPAN@ [format %g $swing_span_db]] {hurdle-mixer TIA swing, a 10 MHz current into bb rising by @SPAN@ dB, quad frozen with lo_p high
+.include @HEADER@
+.include @NETLIST@
+@TOP@
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref 0 ibias 10u
+ven en 0 {dvdd}
+vpre pre 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
+
+vrf rf_src 0 0
+rrf rf_src rf_in 50
+
+vlop lop_src 0 {vdd}
+vlon lon_src 0 0
+rlop lop_src lo_p 50
+rlon lon_src lo_n 50
+
+xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+
+rload if_p if_n 10k
+cload if_p if_n 2p
+
+bdrive drive 0 v = @START@ * exp(time / @TAU@) * sin(@OMEGA@ * time)
+bswing xdut.bb_n xdut.bb_p i = v(drive)
+
+.control
+set num_threads=1
+save v(if_p) v(if_n) v(xdut.vcm) v(drive)
+tran @STEP@ @STOP@ 0 @STEP@
+let ifd = v(if_p) - v(if_n)
+let ifcm = (v(if_p) + v(if_n))/2
+let vcm = v(xdut.vcm)
+let drive = v(drive)
+wrdata swing_if.txt ifd ifcm vcm drive
+let steps = length(time)
+print steps
+rusage time
+.endc
+.end
+}]
+    regsub -all {\n{3,}} $deck "\n\n" deck
+    return $deck
+}
+
 # transient figures
 
 proc blocks::gain_amplitude {path} {
@@ -283,6 +381,113 @@ proc blocks::wake_time {path logic_high reference} {
     post::check_common_mode $common $vcm $tail $end "wake run"
     set enable_time [hm::crossing $enable [expr {$logic_high / 2.0}] rise]
     return [expr {1e-6 * [hm::wake_us $difference $post::if_frequency $enable_time $enable_time $reference]}]
+}
+
+# The running quad's IF against the ideal square wave's, given the frozen
+# quad's current into bb for the same drive and the TIA's transimpedance at
+# the IF. The loss in the lo edges, the overlap or gap at the crossing and the
+# switches' resistance all show in it.
+proc blocks::quad_gain {running frozen transimpedance amplitude} {
+    foreach {name value} [list running $running "frozen current" $frozen transimpedance $transimpedance \
+            "drive amplitude" $amplitude] {
+        if {![hm::is_finite $value] || $value <= 0} {
+            error "quad gain: $name '$value' is not positive"
+        }
+    }
+    set pi [expr {acos(-1.0)}]
+    return [expr {$running / (2.0 / $pi * $transimpedance * $frozen * $amplitude)}]
+}
+
+proc blocks::quad_amplitude {path} {
+    variable quad_window
+    lassign $quad_window from to
+    lassign [read_if $path] difference common vcm
+    post::check_common_mode $common $vcm $from $to "quad run"
+    return [hm::tone_amplitude $difference $post::if_frequency $from $to]
+}
+
+# The output amplitude at which the gain of an IF period, against the drive in
+# the same period, has fallen by compression_db from the first periods.
+proc blocks::compression_point {drive output} {
+    variable swing_reference
+    variable swing_flatness_db
+    variable compression_db
+    set frequency $post::if_frequency
+    set end [lindex $output 0 end]
+    set drives [hm::period_amplitudes $drive $frequency 0.0 $end]
+    set outputs [hm::period_amplitudes $output $frequency 0.0 $end]
+    set gains {}
+    set amplitudes {}
+    foreach entry $drives result $outputs {
+        set driven [lindex $entry 1]
+        set out [lindex $result 1]
+        if {$driven <= 0 || $out <= 0} {
+            error "swing run: no drive or no output in the period ending at [lindex $entry 0]"
+        }
+        lappend gains [expr {20.0 * log10($out / $driven)}]
+        lappend amplitudes $out
+    }
+
+    lassign $swing_reference first last
+    if {[llength $gains] <= $last + 1} {
+        error "swing run: [llength $gains] IF periods, too few to compress"
+    }
+    set reference [lrange $gains $first $last]
+    set spread [expr {[tcl::mathfunc::max {*}$reference] - [tcl::mathfunc::min {*}$reference]}]
+    if {$spread > $swing_flatness_db} {
+        error [format "swing run: the gain moves by %.3f dB over its first periods, so the drive starts compressed" $spread]
+    }
+    set linear [expr {[tcl::mathop::+ {*}$reference] / double([llength $reference])}]
+
+    for {set k [expr {$last + 1}]} {$k < [llength $gains]} {incr k} {
+        set drop [expr {$linear - [lindex $gains $k]}]
+        if {$drop >= $compression_db} {
+            set before [expr {$linear - [lindex $gains $k-1]}]
+            set fraction [expr {($compression_db - $before) / ($drop - $before)}]
+            set low [expr {log([lindex $amplitudes $k-1])}]
+            set high [expr {log([lindex $amplitudes $k])}]
+            return [expr {exp($low + $fraction * ($high - $low))}]
+        }
+    }
+    error [format "swing run: no %g dB compression up to %.3g V" $compression_db [lindex $amplitudes end]]
+}
+
+# A hard clip at c passes (2/pi)(asin s + s sqrt(1 - s^2)) of a sine of
+# amplitude a, s = c/a. Returns c over the output amplitude at which that
+# fundamental has fallen by the given dB, so a clip set to it compresses at
+# the same output as the circuit.
+proc blocks::hard_clip_ratio {db} {
+    set pi [expr {acos(-1.0)}]
+    set target [expr {10.0 ** (-$db / 20.0)}]
+    set low 0.0
+    set high 1.0
+    for {set i 0} {$i < 60} {incr i} {
+        set s [expr {($low + $high) / 2.0}]
+        set passed [expr {2.0 / $pi * (asin($s) + $s * sqrt(1.0 - $s * $s))}]
+        if {$passed < $target} {
+            set low $s
+        } else {
+            set high $s
+        }
+    }
+    return [expr {($low + $high) / 2.0 / $target}]
+}
+
+# The output amplitude at 1 dB compression and the clip level of the model.
+proc blocks::swing {path} {
+    variable swing_reference
+    variable compression_db
+    set traces [hm::read_traces $path]
+    if {[llength $traces] != 4} {
+        error "$path: [llength $traces] vectors where ifd, ifcm, vcm and drive were expected"
+    }
+    lassign $traces difference common vcm drive
+    lassign $swing_reference first last
+    set from [expr {$first / $post::if_frequency}]
+    set to [expr {($last + 1) / $post::if_frequency}]
+    post::check_common_mode $common $vcm $from $to "swing run"
+    set compressed [compression_point $drive $difference]
+    return [list $compressed [expr {$compressed * [hard_clip_ratio $compression_db]}]]
 }
 
 proc blocks::read_if {path} {
@@ -305,35 +510,67 @@ proc blocks::netlists {inputs} {
 }
 
 proc blocks::logic_high {} {
+    return [corner_value DVDD]
+}
+
+proc blocks::supply {} {
+    return [corner_value VDD]
+}
+
+proc blocks::corner_value {name} {
     global env
-    if {![info exists env(SIGNOFF_DVDD)] || $env(SIGNOFF_DVDD) eq ""} {
-        error "SIGNOFF_DVDD is not set"
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
     }
-    return [hm::number $env(SIGNOFF_DVDD)]
+    return [hm::number $env(SIGNOFF_$name)]
+}
+
+# The hm_core instance of the top level, which holds q_cg and q_cs.
+proc blocks::core_instance {text} {
+    set found {}
+    dict for {instance cell} [netlist::instances [netlist::cells $text] $noise::top] {
+        if {[string tolower $cell] eq "hm_core"} {
+            lappend found [string tolower $instance]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$noise::top has [llength $found] instances of hm_core where one was expected"
+    }
+    return [lindex $found 0]
 }
 
 # model parameters
+
+# The ac and noise runs with the quad frozen, which give every parameter but
+# the wake time, the quad's loss and the clip.
+proc blocks::small_signal_parameters {inputs directory} {
+    set header [dict get $inputs header]
+    set netlist [dict get $inputs netlist]
+    lassign [netlists $inputs] top text
+    post::spiceinit $directory
+
+    set outputs {noise_op.txt noise_rf_915.txt noise_rf_433.txt noise_if_10.txt z_bb_915.txt z_bb_433.txt \
+        z_if_10.txt z_if_low.txt z_if_phase_10.txt front_915.txt quad_915.txt}
+    set deck [small_signal_deck $header $netlist $top [core_instance $text]]
+    lassign [simulate $directory small_signal $deck $outputs] seconds
+    noise::check_common_mode [file join $directory noise_op.txt]
+    set result [small_signal $directory]
+    set f_dsb [noise_factor $directory $text]
+    dict set result EN_RTHZ [input_noise [expr {$f_dsb - 1.0}] [dict get $result pin_factor]]
+    dict set result f_dsb $f_dsb
+    dict set result cpu_s [dict create small_signal $seconds]
+    dict set result steps {}
+    return $result
+}
 
 proc blocks::parameters {inputs directory} {
     set header [dict get $inputs header]
     set netlist [dict get $inputs netlist]
     lassign [netlists $inputs] top text
     set logic_high [logic_high]
-    post::spiceinit $directory
-    set cpu {}
+    set result [small_signal_parameters $inputs $directory]
+    set cpu [dict get $result cpu_s]
     set steps {}
-
-    # ac and noise with the quad frozen
-    set outputs {noise_op.txt noise_rf_915.txt noise_rf_433.txt noise_if_10.txt \
-        z_bb_915.txt z_bb_433.txt z_if_10.txt z_if_low.txt z_if_phase_10.txt front_915.txt}
-    lassign [simulate $directory small_signal [small_signal_deck $header $netlist $top] $outputs] \
-        seconds
-    dict set cpu small_signal $seconds
-    noise::check_common_mode [file join $directory noise_op.txt]
-    set result [small_signal $directory]
-    set f_dsb [noise_factor $directory $text]
-    dict set result EN_RTHZ [input_noise [expr {$f_dsb - 1.0}] [dict get $result pin_factor]]
-    dict set result f_dsb $f_dsb
 
     # powered-up gain, the reference of the wake run
     lassign [simulate $directory gain [gain_deck $header $netlist $top] gain_if.txt] seconds count
@@ -353,11 +590,55 @@ proc blocks::parameters {inputs directory} {
     return $result
 }
 
+# The quad's loss with the lo running and the TIA's clip, added to the
+# parameters of the runs above.
+proc blocks::quad_and_swing {inputs directory result} {
+    set header [dict get $inputs header]
+    set netlist [dict get $inputs netlist]
+    lassign [netlists $inputs] top text
+    set cpu [dict get $result cpu_s]
+    set steps [dict get $result steps]
+    set path [list file join $directory]
+
+    # quad with the lo running, at the current of the -40 dBm tone
+    set frozen [expr {[positive [{*}$path quad_915.txt] bb] / [noise::magnitude [{*}$path z_bb_915.txt]]}]
+    set signal [expr {2.0 * [dict get $result GM_ETA] * [dict get $result pin_factor] * $post::rf_available}]
+    set amplitude [expr {$signal / $frozen}]
+    set deck [quad_deck $header $netlist $top [core_instance $text] $amplitude]
+    lassign [simulate $directory quad $deck quad_if.txt] seconds count
+    dict set cpu quad $seconds
+    dict set steps quad $count
+    set z_if [noise::magnitude [{*}$path z_if_10.txt]]
+    dict set result QUAD_GAIN [quad_gain [quad_amplitude [{*}$path quad_if.txt]] $frozen $z_if $amplitude]
+
+    # TIA swing with the quad frozen
+    lassign [simulate $directory swing [swing_deck $header $netlist $top $z_if [supply]] swing_if.txt] seconds count
+    dict set cpu swing $seconds
+    dict set steps swing $count
+    lassign [swing [{*}$path swing_if.txt]] compressed clip
+    dict set result p1db_v $compressed
+    dict set result V_CLIP $clip
+
+    dict set result cpu_s $cpu
+    dict set result steps $steps
+    return $result
+}
+
+# One positive 'name = value' of a print file.
+proc blocks::positive {path name} {
+    set entries [hm::read_assignments $path]
+    if {![dict exists $entries $name] || ![hm::is_finite [dict get $entries $name]] || [dict get $entries $name] <= 0} {
+        error "[file tail $path]: no positive $name"
+    }
+    return [dict get $entries $name]
+}
+
 proc blocks::run {} {
     set inputs [post::command_inputs]
-    set result [parameters $inputs [dict get $inputs directory]]
+    set directory [dict get $inputs directory]
+    set result [quad_and_swing $inputs $directory [parameters $inputs $directory]]
     set figures {}
-    foreach name {GM_ETA R_F F_POLE EN_RTHZ T_WAKE gain_db pin_factor f_dsb} {
+    foreach name {GM_ETA R_F F_POLE EN_RTHZ T_WAKE QUAD_GAIN V_CLIP p1db_v gain_db pin_factor f_dsb} {
         lappend figures [string tolower $name] [dict get $result $name]
     }
     dict for {name seconds} [dict get $result cpu_s] {

@@ -10,16 +10,22 @@ namespace eval model {
     variable settle_time 100e-9
     variable window 1e-6
     variable seed 1
+    # the transistor sweep's top level, where the IF amplifier clips
+    variable strong_dbm -24
 }
 
 # model runs
 
-# Compiles the tone testbench with the parameters as -P overrides and runs it
-# in the folder. Returns {trace cpu_s}.
-proc model::simulate {directory name parameters} {
+# Compiles a testbench of the model, by default the tone testbench, with the
+# parameters as -P overrides and runs it in the folder. Returns {trace cpu_s}.
+proc model::simulate {directory name parameters {testbench ""} {sources ""}} {
     variable root
-    variable sources
-    variable testbench
+    if {$testbench eq ""} {
+        set testbench $model::testbench
+    }
+    if {$sources eq ""} {
+        set sources $model::sources
+    }
     set overrides {}
     dict for {key value} $parameters {
         if {![string is double -strict $value]} {
@@ -60,7 +66,7 @@ proc model::simulate {directory name parameters} {
 proc model::parameters {measured a3 noise} {
     variable seed
     set result {}
-    foreach name {GM_ETA R_F F_POLE T_WAKE} {
+    foreach name {GM_ETA QUAD_GAIN R_F F_POLE T_WAKE V_CLIP} {
         dict set result $name [dict get $measured $name]
     }
     dict set result EN_RTHZ [expr {$noise ? [dict get $measured EN_RTHZ] : 0.0}]
@@ -95,37 +101,62 @@ proc model::gain {directory measured a3} {
     return [list [hm::gain_db $amplitude $post::rf_available] $seconds]
 }
 
-# The model's own two-tone at one level, which returns {products cpu_s}. Its
-# noise is off, because at -36 dBm the products sit near the noise in a 1 MHz
-# bin.
+# The model's own two-tone at one level, which returns {products cpu_s peak},
+# the peak being the largest output in the window. Its noise is off, because
+# at -36 dBm the products sit near the noise in a 1 MHz bin.
 proc model::products {directory name measured a3 dbm} {
     set pin [expr {[dict get $measured pin_factor] * [blocks::emf $dbm] / 2.0}]
     lassign [tones $directory $name [parameters $measured $a3 0] \
         $::twotone::tones [list $pin $pin]] trace from to seconds
-    return [list [twotone::products $trace $from $to] $seconds]
+    return [list [twotone::products $trace $from $to] $seconds [peak $trace $from $to]]
+}
+
+proc model::peak {trace from to} {
+    set largest 0.0
+    foreach time [lindex $trace 0] value [lindex $trace 1] {
+        if {$time >= $from && $time <= $to} {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    if {$largest <= 0} {
+        error "no output between $from and $to"
+    }
+    return $largest
+}
+
+# How far the fit level's largest output lies below the clip, in dB. The clip
+# is the identity below V_CLIP, so a positive margin leaves iip3_dbm unmoved.
+proc model::clip_margin {clip peak} {
+    if {$clip <= 0} {
+        error "no clip level ($clip)"
+    }
+    return [expr {20.0 * log10($clip / $peak)}]
 }
 
 # bench
 
 proc model::run {} {
+    variable strong_dbm
     set start [post::cpu_seconds children]
     set inputs [post::command_inputs]
     set directory [dict get $inputs directory]
 
-    set measured [blocks::parameters $inputs $directory]
+    set measured [blocks::quad_and_swing $inputs $directory [blocks::parameters $inputs $directory]]
     set fit [twotone::transistors $inputs $directory [dict get $measured pin_factor]]
     set a3 [dict get $fit a3]
     lassign [gain $directory $measured $a3] gain_db gain_seconds
     lassign [dict get $fit levels] low_dbm high_dbm
-    lassign [products $directory model_twotone $measured $a3 $low_dbm] low_products low_seconds
+    lassign [products $directory model_twotone $measured $a3 $low_dbm] low_products low_seconds low_peak
     lassign [products $directory model_twotone_high $measured $a3 $high_dbm] high_products high_seconds
+    lassign [products $directory model_twotone_strong $measured $a3 $strong_dbm] strong_products strong_seconds
     set iip3_dbm [twotone::implied_iip3 $low_products $low_dbm]
+    lassign [twotone::output_dbv $strong_products] strong_tone strong_im3
 
     set transistor_gain [dict get $measured gain_db]
     set difference [expr {$gain_db - $transistor_gain}]
     set cpu [dict get $measured cpu_s]
     dict set cpu twotone [dict get $fit cpu_s]
-    dict set cpu model [expr {$gain_seconds + $low_seconds + $high_seconds}]
+    dict set cpu model [expr {$gain_seconds + $low_seconds + $high_seconds + $strong_seconds}]
 
     set figures [list \
         iip3_dbm $iip3_dbm \
@@ -140,6 +171,8 @@ proc model::run {} {
         im3_spread_low_db [dict get $fit im3_spread_low_db] \
         im3_spread_high_db [dict get $fit im3_spread_high_db] \
         gm_eta_ms [expr {1e3 * [dict get $measured GM_ETA]}] \
+        quad_gain [dict get $measured QUAD_GAIN] \
+        quad_gain_db [expr {20.0 * log10([dict get $measured QUAD_GAIN])}] \
         r_f_ohm [dict get $measured R_F] \
         f_pole_mhz [expr {1e-6 * [dict get $measured F_POLE]}] \
         en_nv_rthz [expr {1e9 * [dict get $measured EN_RTHZ]}] \
@@ -147,7 +180,14 @@ proc model::run {} {
         pin_factor [dict get $measured pin_factor] \
         nf_dsb_915_db [expr {10.0 * log10([dict get $measured f_dsb])}] \
         level_low_dbm $low_dbm \
-        level_high_dbm $high_dbm]
+        level_high_dbm $high_dbm \
+        v_clip_v [dict get $measured V_CLIP] \
+        tia_p1db_v [dict get $measured p1db_v] \
+        fit_clip_margin_db [clip_margin [dict get $measured V_CLIP] $low_peak] \
+        level_strong_dbm $strong_dbm \
+        model_tone_strong_dbv $strong_tone \
+        model_im3_strong_dbv $strong_im3 \
+        model_iip3_strong_dbm [twotone::implied_iip3 $strong_products $strong_dbm]]
     set model_outputs [twotone::level_outputs $low_products $high_products]
     foreach source {transistor model} outputs [list $fit $model_outputs] {
         foreach level {low high} {

@@ -153,6 +153,84 @@ test blocks-wake-5 {an IF below the reference at the end fails} -body {
     blocks::wake_time [wake_trace 250e-9] 1.8 0.2
 } -returnCodes error -match glob -result {IF not settled*}
 
+# quad
+
+# An ideal square wave passes 2/pi of the frozen current, so 0.9 of that IF is
+# a quad gain of 0.9.
+test blocks-quad-1 {the running quad's IF against the ideal square wave's} -body {
+    set ideal [expr {2.0 / $pi * 1200.0 * 1.9 * 60e-6}]
+    blocks::quad_gain [expr {0.9 * $ideal}] 1.9 1200.0 60e-6
+} -match near -result {0.9 1e-12}
+
+test blocks-quad-2 {a running IF of zero fails} -body {
+    blocks::quad_gain 0.0 1.9 1200.0 60e-6
+} -returnCodes error -result {quad gain: running '0.0' is not positive}
+
+test blocks-quad-3 {the quad run's amplitude over its window, common mode checked} -body {
+    set path [file join [scratch] quad_if.txt]
+    set channel [open $path w]
+    for {set k 0} {$k <= 1600} {incr k} {
+        set t [expr {$k * 0.25e-9}]
+        puts $channel [list $t [expr {0.075 * sin(2.0 * $pi * 10e6 * $t)}] $t 0.52 $t 0.5 $t 1.8]
+    }
+    close $channel
+    blocks::quad_amplitude $path
+} -match near -result {0.075 1e-5}
+
+# swing
+
+# The drive rises by 0.75 dB a period and, up to the hard clip, the output is
+# 2000 times larger. The first period starts at 0.2 V of output.
+proc swing_trace {clip {vectors 4} {cm 0.5}} {
+    set path [file join [scratch] swing_if.txt]
+    set channel [open $path w]
+    set tau [expr {1e-7 / (0.75 / 20.0 * log(10.0))}]
+    for {set k 0} {$k <= 12000} {incr k} {
+        set t [expr {$k * 0.25e-9}]
+        set drive [expr {1e-4 * exp($t / $tau) * sin(2.0 * $::pi * 10e6 * $t)}]
+        set output [expr {max(-$clip, min($clip, 2000.0 * $drive))}]
+        set row [list $t $output $t $cm $t 0.5]
+        if {$vectors == 4} {
+            lappend row $t $drive
+        }
+        puts $channel $row
+    }
+    close $channel
+    return $path
+}
+
+test blocks-swing-1 {a hard clip at 1 V is found again as the clip level} -body {
+    lindex [blocks::swing [swing_trace 1.0]] 1
+} -match near -result {1.0 0.02}
+
+test blocks-swing-2 {the output at 1 dB compression of a hard clip at 1 V} -body {
+    lindex [blocks::swing [swing_trace 1.0]] 0
+} -match near -result {1.1226 0.02}
+
+test blocks-swing-3 {a clip at half the level is found at half the level} -body {
+    lindex [blocks::swing [swing_trace 0.5]] 1
+} -match near -result {0.5 0.01}
+
+test blocks-swing-4 {a drive that never compresses fails} -body {
+    blocks::swing [swing_trace 100.0]
+} -returnCodes error -match glob -result {swing run: no 1 dB compression up to *}
+
+test blocks-swing-5 {a drive that starts compressed fails} -body {
+    blocks::swing [swing_trace 0.15]
+} -returnCodes error -match glob -result {swing run: the gain moves by * over its first periods*}
+
+test blocks-swing-6 {a swing file without the drive fails} -body {
+    blocks::swing [swing_trace 1.0 3]
+} -returnCodes error -match glob -result {*3 vectors where ifd, ifcm, vcm and drive were expected}
+
+test blocks-swing-7 {an IF common mode 60 mV from vcm gives no figure} -body {
+    blocks::swing [swing_trace 1.0 4 0.56]
+} -returnCodes error -match glob -result {swing run: IF common mode is 60 mV from vcm*}
+
+test blocks-clip-1 {a hard clip passes 1 dB less of a sine 1.122 times its level} -body {
+    blocks::hard_clip_ratio 1.0
+} -match near -result {0.89081 1e-5}
+
 # logs
 
 test blocks-log-1 {the last rusage time of a log} -body {
@@ -174,12 +252,41 @@ test blocks-log-4 {a garbled step count fails} -body {
 # decks
 
 test blocks-deck-1 {the ac runs are added once, before the closing rusage} -body {
-    set deck [blocks::small_signal_deck header.spice cells.spice ""]
+    set deck [blocks::small_signal_deck header.spice cells.spice "" xcore]
     list [regexp -all {print magnitude phase > z_if_low.txt} $deck] \
         [regexp -all {print pin bb > front_915.txt} $deck] \
-        [regexp {print pin bb > front_915.txt\n+rusage time\n\.endc} $deck] \
+        [regexp {print bb > quad_915.txt\n+rusage time\n\.endc} $deck] \
         [regexp -all {noise v\(xdut.bb_p, xdut.bb_n\) vrf lin 1 915e6} $deck]
 } -result {1 1 1 1}
+
+test blocks-deck-3 {the quad's current source is open until its own ac run} -body {
+    set deck [blocks::small_signal_deck header.spice cells.spice "" xcore]
+    list [regexp -line -inline {^iquad .*$} $deck] \
+        [regexp {\niquad [^\n]*\n+\.control\n} $deck] \
+        [regexp {alter iquad ac=1\nac lin 1 915e6 915e6\n} $deck]
+} -result {{{iquad xdut.xcore.q_cs xdut.xcore.q_cg dc 0 ac 0}} 1 1}
+
+test blocks-deck-4 {the quad run drives q_cg and q_cs with the rf source off} -body {
+    set deck [blocks::quad_deck header.spice cells.spice "" xcore 5.75e-5]
+    list [regexp -line -inline {^iquad .*$} $deck] [regexp -line -inline {^vrf .*$} $deck] \
+        [regexp -all -line {^vlop lop_src 0 pulse} $deck]
+} -result {{{iquad xdut.xcore.q_cs xdut.xcore.q_cg sin(0 5.75e-05 9.15e+08)}} {{vrf rf_src 0 0}} 1}
+
+# The drive starts 20 dB below 1.8 V / 1.2 kohm = 1.5 mA and rises by 20 dB
+# over 30 IF periods.
+test blocks-deck-5 {the swing run's drive, step and length} -body {
+    set deck [blocks::swing_deck header.spice cells.spice "" 1200.0 1.8]
+    list [regexp -line -inline {^bdrive .*$} $deck] [regexp -line -inline {^tran .*$} $deck] \
+        [regexp -all -line {^vlop lop_src 0 \{vdd\}$} $deck]
+} -result {{{bdrive drive 0 v = 0.00015 * exp(time / 1.30288e-06) * sin(62831853.07 * time)}} {{tran 1e-09 3e-06 0 1e-09}} 1}
+
+test blocks-core-1 {the hm_core instance is found by its cell} -body {
+    blocks::core_instance ".subckt hurdle_mixer vdd vss\nXCORE a b hm_core\nxtia a b hm_tia\n.ends\n.subckt hm_core a b\n.ends\n.subckt hm_tia a b\n.ends\n"
+} -result xcore
+
+test blocks-core-2 {a top level without hm_core fails} -body {
+    blocks::core_instance ".subckt hurdle_mixer vdd vss\nxtia a b hm_tia\n.ends\n.subckt hm_tia a b\n.ends\n"
+} -returnCodes error -result {hurdle_mixer has 0 instances of hm_core where one was expected}
 
 test blocks-deck-2 {the wake deck raises en and pre together and drops pre 400 ns later} -body {
     set deck [blocks::wake_deck header.spice cells.spice ""]

@@ -12,7 +12,8 @@ customMatch near {apply {{expected actual} {
 }}}
 
 set pi [expr {acos(-1.0)}]
-set measured [dict create GM_ETA 10e-3 R_F 1000.0 F_POLE 50e6 EN_RTHZ 0.0 T_WAKE 200e-9 pin_factor 1.0]
+set measured [dict create GM_ETA 10e-3 QUAD_GAIN 1.0 R_F 1000.0 F_POLE 50e6 EN_RTHZ 0.0 T_WAKE 200e-9 V_CLIP 0.0 \
+    pin_factor 1.0]
 
 # 3 mV at 915 MHz, 0.5 us of IF after the wake
 set model::window 0.5e-6
@@ -40,6 +41,40 @@ test model-gain-2 {gain_db of the same tone, referred to -40 dBm available} -bod
     lassign [model::gain $scratch $measured 0.0] gain
     set gain
 } -match near -result {21.93 0.05}
+
+test model-gain-3 {the quad's gain scales the IF} -body {
+    lassign [model::tones $scratch quad [model::parameters [dict replace $measured QUAD_GAIN 0.9] 0.0 0] \
+        {915e6 0} {3e-3 0}] trace from to
+    expr {[hm::tone_amplitude $trace 10e6 $from $to] / [hm::tone_amplitude $tone_trace 10e6 $tone_from $tone_to]}
+} -match near -result {0.9 1e-6}
+
+test model-gain-4 {a parameter missing from the block runs fails} -body {
+    model::parameters [dict remove $measured QUAD_GAIN] 0.0 0
+} -returnCodes error -match glob -result {key "QUAD_GAIN" not known*}
+
+# clip
+
+test model-clip-1 {the output stops at V_CLIP and below it is untouched} -body {
+    lassign [model::tones $scratch clip [model::parameters [dict replace $measured V_CLIP 0.03] 0.0 0] \
+        {915e6 0} {3e-3 0}] trace from to
+    set clipped [model::peak $trace $from $to]
+    set free [model::peak $tone_trace $tone_from $tone_to]
+    set small {}
+    foreach time [lindex $trace 0] value [lindex $trace 1] other [lindex $tone_trace 1] {
+        if {$time >= $from && abs($other) < 0.029} {
+            lappend small [expr {abs($value - $other)}]
+        }
+    }
+    list $clipped [expr {$free > 0.037}] [tcl::mathfunc::max {*}$small]
+} -result {0.03 1 0.0}
+
+test model-clip-2 {the margin of a peak below the clip} -body {
+    model::clip_margin 1.0 0.5
+} -match near -result {6.0206 1e-4}
+
+test model-clip-3 {no clip level gives no margin} -body {
+    model::clip_margin 0.0 0.5
+} -returnCodes error -result {no clip level (0.0)}
 
 # wake
 
