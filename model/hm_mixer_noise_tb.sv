@@ -29,7 +29,7 @@ module hm_mixer_noise_tb #(
   real    rf;
   logic   lo_p, lo_n, en;
   real    if_diff;
-  real    t, sum, source;
+  real    t, sum;
   integer out, count, written;
   integer half = 0;
   integer seed = SOURCE_SEED;

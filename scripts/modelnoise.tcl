@@ -8,7 +8,7 @@ namespace eval modelnoise {
     variable testbench hm_mixer_noise_tb
     variable step 50e-12
     variable sample 6.25e-9
-    variable samples 8192
+    variable samples 16384
     variable start 200e-9
     variable band {5e6 15e6}
     variable seed 1
