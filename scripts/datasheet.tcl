@@ -3,6 +3,7 @@ package require Tcl 8.6
 package require csv
 source [file join [file dirname [file normalize [info script]]] hmmeasure.tcl]
 source [file join [file dirname [file normalize [info script]]] toml.tcl]
+source [file join [file dirname [file normalize [info script]]] sweep.tcl]
 
 namespace eval datasheet {
     variable corners {tt slow fast}
@@ -20,6 +21,7 @@ namespace eval datasheet {
     # transistors of the run's netlists
     variable bench_sources {
         model "model"
+        modelnoise "model"
         seq   "model, with the hm_seq RTL"
         flow  "routed hm_seq"
     }
@@ -59,6 +61,10 @@ namespace eval datasheet {
         t_wake_ns           "t_wake, en to output"                                 ns      transistors
         a3                  "a3, input-referred cubic term"                        1/V^2   transistors
         pin_factor          "rf_in amplitude per available volt"                   -       transistors
+        quad_gain_db        "Quad gain, LO running, against an ideal square wave"  dB      transistors
+        v_clip_v            "V_CLIP, differential clip level"                      V       transistors
+        tia_p1db_v          "TIA output at 1 dB compression, differential peak"    V       transistors
+        fit_clip_margin_db  "V_CLIP above the largest output at the fit level"     dB      model
         iip3_dbm            "IIP3, model"                                          dBm     model
         transistor_iip3_dbm "IIP3, transistors"                                    dBm     transistors
         gain_db             "Conversion gain at 915 MHz, model"                    dB      model
@@ -87,6 +93,41 @@ namespace eval datasheet {
         transistor_im3_high_dbv  "IM3 product, higher level, transistors" dBV transistors
         model_im3_high_dbv       "IM3 product, higher level, model"       dBV model
     }
+
+    # the model's noise bench
+    variable model_noise_figures {
+        nf_dsb_db            "DSB noise figure at 915 MHz, model"            dB      model
+        nf_estimate_db       "DSB noise figure at 915 MHz, estimate"         dB      transistors
+        nf_difference_db     "Noise figure, model less estimate"             dB      difference
+        nf_standard_error_db "Standard error of the model's noise density"   dB      model
+        noise_bins           "IF bins averaged, 5 to 15 MHz"                 -       setting
+        en_nv_rthz           "Input-referred noise density at rf_in"         nV/rtHz transistors
+        cpu_s                "CPU time of the bench"                         s       bench
+    }
+    variable model_noise_note [join {
+        "The model runs with seeded source noise of 4kT R_s at rf_in, limited below the sidebands of the third LO"
+        "harmonic, beside its own added noise, and its IF noise density from 5 to 15 MHz is read against the tone"
+        "of the same run. The estimate is the noise bench's method, with the quad frozen."
+    } \n]
+
+    # the model's two-tone at the transistor sweep's top level, beside the sweep
+    variable sweep_folder build/twotone
+    variable strong_dbm -24
+    variable strong_figures {
+        model   level_strong_dbm      "Input level per tone"                dBm setting
+        twotone tone_dbv              "IF tone, transistors"                dBV sweep
+        model   model_tone_strong_dbv "IF tone, model"                      dBV model
+        twotone im3_dbv               "IM3 product, transistors"            dBV sweep
+        model   model_im3_strong_dbv  "IM3 product, model"                  dBV model
+        twotone iip3_dbm              "IIP3 implied by the level, transistors" dBm sweep
+        model   model_iip3_strong_dbm "IIP3 implied by the level, model"    dBm model
+        model   v_clip_v              "V_CLIP, the model's clip"            V   transistors
+    }
+    variable strong_note [join {
+        "At -24 dBm per tone the IF amplifier compresses. The transistors' level run of make twotone, whose record is"
+        "the transistor two-tone sweep, stands beside the model's two-tone at the same level, run by the model bench"
+        "with V_CLIP from the TIA swing run of the same corner."
+    } \n]
 
     # bench, figure, name, corner, unit and source
     variable sequencer_columns {Figure "Bench figure" Corner Value Unit Source}
@@ -684,18 +725,85 @@ proc datasheet::sequencer_text {run} {
         [table "Wake-up sequencer, bench and flow" $sequencer_columns $lines]]]
 }
 
+# the transistor sweep's level runs
+
+# The sweep's figures at one level and corner, {} where the sweep has no log,
+# or the reason that signoff gave where the level failed.
+proc datasheet::sweep_level {corner dbm} {
+    variable sweep_folder
+    set path [file join $sweep_folder $corner.log]
+    if {![file exists $path]} {
+        return [dict create status missing]
+    }
+    set result [lindex [sweep::results $corner [hm::read_text $path] 0 [list $dbm]] 0]
+    if {[dict get $result status] ne "ok"} {
+        return [dict create status failed reason [dict get $result reason]]
+    }
+    return [dict create status ok figures [dict get $result figures] date [file_date $path]]
+}
+
+proc datasheet::strong_text {run} {
+    variable corners
+    variable figure_columns
+    variable strong_figures
+    variable strong_note
+    variable strong_dbm
+    variable sweep_folder
+    set model [corner_figures $run model]
+    set sweep {}
+    set notes {}
+    set dates {}
+    foreach corner $corners {
+        set level [sweep_level $corner $strong_dbm]
+        dict set sweep $corner $level
+        switch -- [dict get $level status] {
+            ok { lappend dates "$corner [dict get $level date]" }
+            failed { lappend notes "The sweep's run at $corner failed: [sweep::literal [dict get $level reason]]." }
+        }
+    }
+    set sources [sources $run model]
+    dict set sources sweep "transistors, make twotone"
+    set lines {}
+    foreach {bench name label unit source} $strong_figures {
+        set fields [list $label $bench.$name]
+        foreach corner $corners {
+            if {$bench eq "model"} {
+                lappend fields [figure_cell [dict get $model $corner] $name]
+                continue
+            }
+            set level [dict get $sweep $corner]
+            switch -- [dict get $level status] {
+                missing { lappend fields "not measured" }
+                failed { lappend fields failed }
+                ok { lappend fields [figure_cell [dict get $level figures] $name] }
+            }
+        }
+        lappend fields $unit [dict get $sources $source]
+        lappend lines [csv_line $fields]
+    }
+    set origin [expr {[llength $dates] ? "The sweep's level runs are those of $sweep_folder ([join $dates {, }])." \
+        : "$sweep_folder holds no level run of the sweep."}]
+    return [table_text $run [list $strong_note $origin {*}$notes] [list \
+        [table "Two-tone at -24 dBm per tone, the transistor sweep beside the model" $figure_columns $lines]]]
+}
+
 proc datasheet::tables {} {
     variable tables_folder
     variable model_figures
     variable twotone_figures
+    variable model_noise_figures
     variable model_note
     variable twotone_note
+    variable model_noise_note
     set run [mixer_run]
     set result {}
     foreach {name text} [list \
             noise_table [noise_text $run] \
             model_table [corner_table_text $run model $model_figures "Real-number model and its parameters" $model_note] \
+            model_noise_table [corner_table_text $run modelnoise $model_noise_figures \
+                "Noise of the real-number model against the transistor estimate" $model_noise_note] \
             twotone_table [corner_table_text $run model $twotone_figures "Two-tone response, transistors beside the model" $twotone_note] \
+            twotone_strong_table [strong_text $run] \
             sequencer_table [sequencer_text $run]] {
         dict set result [file join $tables_folder $name.rst] $text
     }

@@ -284,6 +284,10 @@ proc use_tables {} {
     file mtime [file join $folder report.json] $run_time
     set datasheet::mixer $folder
     set datasheet::config tests/cases/datasheet_config.toml
+    set sweep [file join $scratch_root sweep]
+    file delete -force $sweep
+    file copy [file join $cases datasheet_sweep] $sweep
+    set datasheet::sweep_folder $sweep
     return $folder
 }
 
@@ -364,6 +368,10 @@ test tables-model {parameters, the model beside the transistors, and a figure th
     "   \"t_wake, en to output\",\"model.t_wake_ns\",\"400\",\"300\",\"400\",\"ns\",\"$extracted\"" \
     "   \"a3, input-referred cubic term\",\"model.a3\",\"-9.34\",\"-8.48\",\"-31.86\",\"1/V^2\",\"$extracted\"" \
     "   \"rf_in amplitude per available volt\",\"model.pin_factor\",\"1.01\",\"0.979\",\"1.03\",\"-\",\"$extracted\"" \
+    "   \"Quad gain, LO running, against an ideal square wave\",\"model.quad_gain_db\",\"-0.784\",\"not measured\",\"-1.11\",\"dB\",\"$extracted\"" \
+    "   \"V_CLIP, differential clip level\",\"model.v_clip_v\",\"1.00\",\"not measured\",\"0.974\",\"V\",\"$extracted\"" \
+    "   \"TIA output at 1 dB compression, differential peak\",\"model.tia_p1db_v\",\"1.13\",\"not measured\",\"1.09\",\"V\",\"$extracted\"" \
+    "   \"V_CLIP above the largest output at the fit level\",\"model.fit_clip_margin_db\",\"11.77\",\"not measured\",\"13.35\",\"dB\",\"model\"" \
     "   \"IIP3, model\",\"model.iip3_dbm\",\"1.44\",\"2.14\",\"-4.08\",\"dBm\",\"model\"" \
     "   \"IIP3, transistors\",\"model.transistor_iip3_dbm\",\"1.46\",\"2.15\",\"-4.07\",\"dBm\",\"$extracted\"" \
     "   \"Conversion gain at 915 MHz, model\",\"model.gain_db\",\"28.95\",\"30.39\",\"27.41\",\"dB\",\"model\"" \
@@ -386,6 +394,53 @@ test tables-twotone {both levels, transistors beside the model, not measured whe
     {{IF tone, higher level, model} model.model_tone_high_dbv -11.08 -11.69 {not measured} dBV model} \
     [list {IM3 product, higher level, transistors} model.transistor_im3_high_dbv -73.81 -79.44 {not measured} dBV $extracted] \
     {{IM3 product, higher level, model} model.model_im3_high_dbv -73.95 -79.02 {not measured} dBV model}]
+
+test tables-model-noise {the model's noise figure beside the estimate at every corner} -setup {
+    use_tables
+} -body {
+    fields [text_lines model_noise {   "*}] 0 6
+} -result [list \
+    {{DSB noise figure at 915 MHz, model} modelnoise.nf_dsb_db 5.43 4.63 6.16 dB model} \
+    [list {DSB noise figure at 915 MHz, estimate} modelnoise.nf_estimate_db 5.70 4.91 6.42 dB $extracted] \
+    [list {Noise figure, model less estimate} modelnoise.nf_difference_db -0.272 -0.281 -0.264 dB "model and $extracted"] \
+    {{Standard error of the model's noise density} modelnoise.nf_standard_error_db 0.134 0.134 0.134 dB model} \
+    {{IF bins averaged, 5 to 15 MHz} modelnoise.noise_bins 1022 1022 1022 - {bench setting}} \
+    [list {Input-referred noise density at rf_in} modelnoise.en_nv_rthz 0.745 0.634 0.851 nV/rtHz $extracted] \
+    {{CPU time of the bench} modelnoise.cpu_s 77.02 76.68 90.32 s {whole bench}}]
+
+test tables-strong {the sweep at -24 dBm beside the model, a failed level and a corner without a sweep} -setup {
+    use_tables
+} -body {
+    fields [text_lines twotone_strong {   "*}] 0 6
+} -result [list \
+    {{Input level per tone} model.level_strong_dbm -24 {not measured} -24 dBm {bench setting}} \
+    {{IF tone, transistors} twotone.tone_dbv -5.87 failed {not measured} dBV {transistors, make twotone}} \
+    {{IF tone, model} model.model_tone_strong_dbv -5.93 {not measured} -7.98 dBV model} \
+    {{IM3 product, transistors} twotone.im3_dbv -39.29 failed {not measured} dBV {transistors, make twotone}} \
+    {{IM3 product, model} model.model_im3_strong_dbv -56.30 {not measured} -47.58 dBV model} \
+    {{IIP3 implied by the level, transistors} twotone.iip3_dbm -7.29 failed {not measured} dBm {transistors, make twotone}} \
+    {{IIP3 implied by the level, model} model.model_iip3_strong_dbm 1.18 {not measured} -4.20 dBm model} \
+    [list {V_CLIP, the model's clip} model.v_clip_v 1.00 {not measured} 0.974 V $extracted]]
+
+test tables-strong-labels {the sweep's folder, its dates and a failed level's reason are given} -setup {
+    use_tables
+    file mtime [file join $datasheet::sweep_folder tt.log] $run_time
+} -body {
+    set text [text_of twotone_strong]
+    list [string match "*The sweep's level runs are those of *sweep (tt 2026-12-23 07:53 UTC).*" $text] \
+        [string match "*The sweep's run at slow failed: ``*IF common mode is 64 mV from vcm*``.*" $text] \
+        [string match "*-24 dBm per tone*V_CLIP*" $text]
+} -result {1 1 1}
+
+test tables-strong-no-sweep {a sweep folder without logs reads not measured, and says so} -setup {
+    use_tables
+    set datasheet::sweep_folder [file join $scratch_root no_sweep]
+} -body {
+    set text [text_of twotone_strong]
+    set line [lindex [text_lines twotone_strong {   "IF tone, transistors*}] 0]
+    list [lsort -unique [lrange [csv::split [string trim $line]] 2 4]] \
+        [string match "*no_sweep holds no level run of the sweep.*" $text]
+} -result {{{not measured}} 1}
 
 test tables-sequencer {the sequencer bench at tt, and the flow's slacks at its own corners} -setup {
     use_tables
@@ -434,7 +489,7 @@ test tables-no-report {a folder that signoff run did not leave fails} -setup {
 
 test write-files {characteristics and every table, each into its own file} -setup {
     set folder [use_cases]
-    foreach bench {noise model seq flow} {
+    foreach bench {noise model modelnoise seq flow} {
         file delete -force [file join $folder datasheet_mixer spec $bench]
         file copy [file join $cases datasheet_tables spec $bench] [file join $folder datasheet_mixer spec]
     }
@@ -444,6 +499,7 @@ test write-files {characteristics and every table, each into its own file} -setu
     set saved_output $datasheet::output
     set datasheet::output [file join $written characteristics.rst]
     set datasheet::tables_folder $written
+    set datasheet::sweep_folder [file join $cases datasheet_sweep]
 } -body {
     set saved [pwd]
     cd $root
@@ -457,11 +513,11 @@ test write-files {characteristics and every table, each into its own file} -setu
 } -cleanup {
     set datasheet::output $saved_output
     set datasheet::tables_folder doc
-} -result {{characteristics.rst noise_table.rst model_table.rst twotone_table.rst sequencer_table.rst} {characteristics.rst model_table.rst noise_table.rst sequencer_table.rst twotone_table.rst} 1.44}
+} -result {{characteristics.rst noise_table.rst model_table.rst model_noise_table.rst twotone_table.rst twotone_strong_table.rst sequencer_table.rst} {characteristics.rst model_noise_table.rst model_table.rst noise_table.rst sequencer_table.rst twotone_strong_table.rst twotone_table.rst} 1.44}
 
 test write-nothing-on-failure {a table that fails leaves no file written} -setup {
     set folder [use_cases]
-    foreach bench {noise model seq} {
+    foreach bench {noise model modelnoise seq} {
         file delete -force [file join $folder datasheet_mixer spec $bench]
         file copy [file join $cases datasheet_tables spec $bench] [file join $folder datasheet_mixer spec]
     }

@@ -29,6 +29,11 @@ name = "model"
 command = "tclsh scripts/model.tcl"
 cell = ["hm_core", "hm_bleed", "hm_tia", "hm_bias"]
 
+[[bench]]
+name = "modelnoise"
+command = "tclsh scripts/modelnoise.tcl"
+cell = ["hm_core", "hm_bleed", "hm_tia", "hm_bias"]
+
 # a row of the project's own
 [[spec]]
 name = "headroom_cs"
