@@ -145,7 +145,7 @@ test modelnoise-parameters-1 {the tone and the source noise follow the pin facto
 
 # The model's DSB noise figure, with its pole at 100 MHz so that a wide band
 # can be read: the source alone reads 0 dB, and added noise equal to the
-# source's reads 3.01 dB. White noise at the input would read 0.91 dB more.
+# source's reads 3.01 dB.
 proc model_figure {en_rthz} {
     set saved [list $modelnoise::step $modelnoise::samples $modelnoise::band]
     set modelnoise::step 125e-12
