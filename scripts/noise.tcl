@@ -248,8 +248,29 @@ proc noise::tia {path transimpedance groups feedback} {
     return [list [expr {$all * $scale}] [expr {$from_feedback * $scale}] [expr {($all - $from_feedback) * $scale}]]
 }
 
-proc noise::figures {directory text} {
+# Contributions to F - 1 at one rf frequency, each name ending in $suffix.
+proc noise::shares {f_rf s_source source sums s_tia s_feedback s_amplifier suffix} {
     variable front_groups
+    set shares {}
+    set counted 0.0
+    foreach group $front_groups {
+        set share [expr {[power_of $sums $group] / $source}]
+        set counted [expr {$counted + $share}]
+        lappend shares f1_$group$suffix $share
+    }
+    set tia_scale [expr {1.0 / (8.0 / acos(-1) ** 2 * $s_source)}]
+    lappend shares f1_other$suffix [expr {$f_rf - 1.0 - $counted}]
+    lappend shares tia_at_rf_left_out$suffix [expr {[power_of $sums tia] / $source}]
+    lappend shares f1_tia_feedback$suffix [expr {$s_feedback * $tia_scale}]
+    lappend shares f1_tia_amplifier$suffix [expr {$s_amplifier * $tia_scale}]
+    if {$suffix eq ""} {
+        lappend shares i_tia_pa_rthz [expr {sqrt($s_tia) * 1e12}]
+    }
+    lappend shares f_minus_1$suffix [expr {[hm::f_dsb $f_rf $s_tia $s_source] - 1.0}]
+    return $shares
+}
+
+proc noise::figures {directory text} {
     lassign [device_groups $text] groups feedback
     set path [list file join $directory]
 
@@ -259,30 +280,17 @@ proc noise::figures {directory text} {
     set z_if [magnitude [{*}$path z_if_10.txt]]
     lassign [tia [{*}$path noise_if_10.txt] $z_if $groups $feedback] s_tia s_feedback s_amplifier
 
+    # the 915 MHz contributions keep their plain names, those at 433 MHz end in _433
     set figures {}
     set shares {}
-    foreach frequency {915 433} {
+    foreach frequency {915 433} suffix {"" _433} {
         set z_bb [magnitude [{*}$path z_bb_$frequency.txt]]
         lassign [front_end [{*}$path noise_rf_$frequency.txt] $z_bb $groups] f_rf s_source source sums
         lappend figures nf_dsb_${frequency}_db [hm::nf_dsb_db $f_rf $s_tia $s_source]
+        lappend shares {*}[shares $f_rf $s_source $source $sums $s_tia $s_feedback $s_amplifier $suffix]
         if {$frequency != 915} {
             continue
         }
-
-        # contributions to F - 1 at 915 MHz
-        set counted 0.0
-        foreach group $front_groups {
-            set share [expr {[power_of $sums $group] / $source}]
-            set counted [expr {$counted + $share}]
-            lappend shares f1_$group $share
-        }
-        set tia_scale [expr {1.0 / (8.0 / acos(-1) ** 2 * $s_source)}]
-        lappend shares f1_other [expr {$f_rf - 1.0 - $counted}]
-        lappend shares tia_at_rf_left_out [expr {[power_of $sums tia] / $source}]
-        lappend shares f1_tia_feedback [expr {$s_feedback * $tia_scale}]
-        lappend shares f1_tia_amplifier [expr {$s_amplifier * $tia_scale}]
-        lappend shares i_tia_pa_rthz [expr {sqrt($s_tia) * 1e12}]
-        lappend shares f_minus_1 [expr {[hm::f_dsb $f_rf $s_tia $s_source] - 1.0}]
 
         # the same estimate with the cs gate at ac ground
         set z_nulled [magnitude [{*}$path z_bb_915_nulled.txt]]

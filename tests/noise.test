@@ -37,16 +37,16 @@ proc write_lines {path lines} {
 # synthetic run folders
 
 # Densities in V/rtHz of the devices of noise_cells.spice, named as ngspice's
-# summary names them. The CS halves make 2.0 of F - 1, the three load units
-# 0.75 and the shorted dummy 0.01; the TIA's 2 nV/rtHz at the rf frequency
-# must be left out.
-proc front_lines {source} {
+# summary names them. The CS halves make 2 cs^2 of F - 1, the three load
+# units 0.75 and the shorted dummy 0.01; the TIA's 2 nV/rtHz at the rf
+# frequency must be left out.
+proc front_lines {source {cs 1.0}} {
     set lines [list \
         "frequency = 9.15e+08" \
         "inoise_spectrum = 1e-9" \
-        "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8 = $source" \
-        "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8.id = [expr {0.9 * $source}]" \
-        "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8 = $source" \
+        "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8 = [expr {$cs * $source}]" \
+        "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8.id = [expr {0.9 * $cs * $source}]" \
+        "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8 = [expr {$cs * $source}]" \
         "onoise_r.xdut.xcore.x8.x0.rbody = [expr {0.5 * $source}]" \
         "onoise_r.xdut.xcore.x8.x0.rbody_thermal = [expr {0.5 * $source}]" \
         "onoise_r.xdut.xcore.x9.x0.rbody = [expr {0.5 * $source}]" \
@@ -55,7 +55,7 @@ proc front_lines {source} {
         "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = [expr {2.0 * $source}]" \
         "onoise_rrf = $source" \
         "onoise_rrf_thermal = $source"]
-    set total [expr {$source * sqrt(1 + 2 + 0.75 + 0.01 + 4)}]
+    set total [expr {$source * sqrt(1 + 2 * $cs ** 2 + 0.75 + 0.01 + 4)}]
     lappend lines "onoise_spectrum = $total"
     return $lines
 }
@@ -155,6 +155,48 @@ test noise-feedback-only-1 {R_F alone at 470 ohm gives F - 1 = 0.36} -body {
         "onoise_spectrum = [expr {$feedback * sqrt(2.0)}]"]
     figure [noise::figures $folder $cells] f_minus_1
 } -match near -result {0.3633 0.001}
+
+# At 433 MHz the CS halves make 4.5 and z_bb is twice that at 915 MHz, so
+# the source density at bb is a quarter and each TIA term four times larger.
+proc folder_433 {} {
+    set folder [noise_folder]
+    write_lines [file join $folder noise_rf_433.txt] [front_lines 1e-9 1.5]
+    write_lines [file join $folder z_bb_433.txt] [list "mag(z_bb) = 20.0"]
+    return $folder
+}
+
+test noise-433-1 {the 433 MHz shares come from the 433 MHz run, the plain names from 915 MHz} -body {
+    set figures [noise::figures [folder_433] $cells]
+    list [format %.4f [figure $figures f1_cs_channel_433]] [format %.4f [figure $figures f1_cs_channel]] \
+        [format %.4f [figure $figures f1_r_l_433]] [format %.4f [figure $figures f1_other_433]] \
+        [format %.3f [figure $figures tia_at_rf_left_out_433]]
+} -result {4.5000 2.0000 0.7500 0.0100 4.000}
+
+test noise-433-2 {the TIA terms at 433 MHz are referred to the 433 MHz source density} -body {
+    set figures [noise::figures [folder_433] $cells]
+    list [format %.7f [figure $figures f1_tia_feedback_433]] [format %.7f [figure $figures f1_tia_amplifier_433]] \
+        [format %.7f [figure $figures f1_tia_feedback]]
+} -result {0.0044413 0.0004935 0.0011103}
+
+# F - 1 = 5.26 + 1e-23 / (0.8106 * 2.5e-21)
+test noise-433-3 {F - 1 and the figure at 433 MHz} -body {
+    set figures [noise::figures [folder_433] $cells]
+    list [format %.6f [figure $figures f_minus_1_433]] [format %.4f [figure $figures nf_dsb_433_db]] \
+        [format %.6f [figure $figures f_minus_1]]
+} -result {5.264935 7.9692 2.761234}
+
+test noise-433-4 {a missing 433 MHz transimpedance fails} -body {
+    set folder [folder_433]
+    file delete [file join $folder z_bb_433.txt]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*no such file*}
+
+test noise-433-5 {a 433 MHz run whose parts do not add up fails} -body {
+    set folder [folder_433]
+    set lines [front_lines 1e-9 1.5]
+    write_lines [file join $folder noise_rf_433.txt] [lreplace $lines 2 2 "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8 = 3e-9"]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*noise_rf_433.txt: the devices add up*}
 
 test noise-nf-1 {the figure in dB} -body {
     figure [noise::figures [noise_folder] $cells] nf_dsb_915_db
@@ -259,8 +301,9 @@ proc run_command {outputs} {
 
 test noise-command-1 {the command prints the figures of a good run} -body {
     lassign [run_command [noise_folder]] status output
-    list $status [regexp -line {^nf_dsb_915_db = 5.75} $output] [regexp -line {^nf_dsb_915_nulled_db = } $output]
-} -result {0 1 1}
+    list $status [regexp -line {^nf_dsb_915_db = 5.75} $output] [regexp -line {^nf_dsb_915_nulled_db = } $output] \
+        [regexp -line {^f1_r_g_433 = } $output]
+} -result {0 1 1 1}
 
 test noise-command-2 {with the IF common mode 60 mV off, the command fails and prints no figure} -body {
     lassign [run_command [noise_folder 0.56]] status output
