@@ -176,6 +176,39 @@ proc tian::phase_margin {rows} {
     error "loop gain has no unity crossing"
 }
 
+# Step of a trace {times values} from the value at $start to the value at
+# $end, and its overshoot past the final value in the direction of the step,
+# as a fraction of the step. Returns {step overshoot}. The last fifth of the
+# window must stay within 2 % of the step from the final value.
+proc tian::step_response {trace start end} {
+    lassign $trace times values
+    if {$start < [lindex $times 0] || $end > [lindex $times end] || $end <= $start} {
+        error "step window $start to $end lies outside the trace"
+    }
+    set initial [value_at $trace $start]
+    set final [value_at $trace $end]
+    set step [expr {$final - $initial}]
+    if {abs($step) < 1e-5} {
+        error [format "no step: the trace moves %.3g V from %g to %g s" $step $start $end]
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+
+    set beyond 0.0
+    set settle_from [expr {$end - 0.2 * ($end - $start)}]
+    foreach time $times value $values {
+        if {$time <= $start || $time > $end} { continue }
+        set beyond [expr {max($beyond, $sign * ($value - $final))}]
+        if {$time >= $settle_from && abs($value - $final) > 0.02 * abs($step)} {
+            error [format "not settled: %.3g V from the final value at %g s" [expr {$value - $final}] $time]
+        }
+    }
+    return [list $step [expr {$beyond / abs($step)}]]
+}
+
+proc tian::value_at {trace time} {
+    return [lindex [hm::resample $trace $time 1.0 1] 0]
+}
+
 # Control lines of one single-ended servo loop, broken at its bias line by
 # the probe pair vtian_NAME and itian_NAME in hm_bias.
 proc tian::servo_lines {name net output indent} {
@@ -219,10 +252,15 @@ vlo lo_source 0 {vdd}
 rlop lo_source lo_p 50
 rlon lo_n 0 50
 rrf rf_in 0 50
-iibias 0 ibias 10u
+iibias 0 ibias dc 10u pwl(0 10u 1u 10u 1.01u 10.5u)
 rload if_p if_n 10k
 cload if_p if_n 2p
 xmix vdd 0 rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+
+* The ibias step also lifts vb_cg, and cg_s carries that through Ccs onto cs_g and
+* back through R_G into vb_cs, so its overshoot is feedforward and not the loop's.
+* A step of the cs replica current alone, about 5 %, gives the loop's own response.
+istep 0 xmix.xbias.csr dc 0 pwl(0 0 4u 0 4.01u 4u)
 
 .control
 set num_threads=1
@@ -288,6 +326,12 @@ foreach level low high
 @BLEED_SERVO@
   alter vpre dc = $pre_high
 end
+
+* steps with pre low, ibias at 1 us and the replica current at 4 us
+alter vpre dc = 0
+tran 1n 7u 0 2n
+let vb_cs = v(xmix.vb_cs)
+wrdata tian_step.txt vb_cs
 rusage time
 .endc
 .end
@@ -309,7 +353,7 @@ proc tian::run {} {
     post::write_file [file join $directory tian.sp] [deck [dict get $inputs header] $netlist $top]
     post::spiceinit $directory
 
-    foreach name {tian_dm.txt tian_cm.txt tian_cs_servo.txt tian_bleed_low.txt tian_bleed_high.txt} {
+    foreach name {tian_dm.txt tian_cm.txt tian_cs_servo.txt tian_bleed_low.txt tian_bleed_high.txt tian_step.txt} {
         file delete -force [file join $directory $name]
     }
     cd $directory
@@ -324,13 +368,16 @@ proc tian::run {} {
         lassign [phase_margin [read_loop_gain tian_$mode.txt]] ugf pm
         set figures($mode) [list $pm $ugf]
     }
+    set step [hm::read_trace tian_step.txt]
+    set figures(cs_step_ibias) [step_response $step 1e-6 4e-6]
+    set figures(cs_step_loop) [step_response $step 4e-6 7e-6]
     foreach line [report [array get figures]] {
         puts $line
     }
 }
 
-# Figure lines from {mode {pm ugf}}; the bleed servo's margin is the lower of
-# its two pre levels.
+# Figure lines from {mode {pm ugf}} and {cs_step_ibias|cs_step_loop {step
+# overshoot}}. The bleed servo's margin is the lower of its two pre levels.
 proc tian::report {figures} {
     set lines {}
     foreach mode {dm cm} {
@@ -341,6 +388,11 @@ proc tian::report {figures} {
     lassign [dict get $figures cs_servo] pm ugf
     lappend lines [format "pm_cs_servo_deg = %.2f" $pm]
     lappend lines [format "ugf_cs_servo_khz = %.1f" [expr {$ugf / 1e3}]]
+    foreach {mode name} {cs_step_ibias ibias cs_step_loop loop} {
+        lassign [dict get $figures $mode] step overshoot
+        lappend lines [format "step_cs_%s_mv = %.3f" $name [expr {$step * 1e3}]]
+        lappend lines [format "overshoot_cs_%s_pct = %.1f" $name [expr {$overshoot * 100}]]
+    }
     lassign [dict get $figures bleed_low] pm_low ugf_low
     lassign [dict get $figures bleed_high] pm_high ugf_high
     lappend lines [format "pm_bleed_servo_deg = %.2f" [expr {min($pm_low, $pm_high)}]]

@@ -159,7 +159,8 @@ test servo-split-no-cell {a netlist without hm_bias fails} -body {
 
 proc servo_figures {low high} {
     dict create dm {60.0 1.3e8} cm {58.0 5e7} cs_servo {80.0 4.4e7} \
-        bleed_low [list $low 8.2e6] bleed_high [list $high 1.7e7]
+        bleed_low [list $low 8.2e6] bleed_high [list $high 1.7e7] \
+        cs_step_ibias {0.00386 0.383} cs_step_loop {0.00412 0.004}
 }
 
 test servo-report-lower-1 {the bleed servo reads the lower margin, pre high lower} -body {
@@ -178,5 +179,117 @@ test servo-report-cs {the cs servo margin and crossover} -body {
 test servo-report-missing {a loop that was not measured fails} -body {
     tian::report [dict remove [servo_figures 83.2 81.9] bleed_high]
 } -returnCodes error -match glob -result {*bleed_high*}
+
+test servo-report-steps {both steps of vb_cs beside the cs servo margin, in mV and percent} -body {
+    set lines [tian::report [servo_figures 83.2 81.9]]
+    set first [lsearch $lines pm_cs_servo_deg*]
+    lrange $lines [expr {$first + 2}] [expr {$first + 5}]
+} -result {{step_cs_ibias_mv = 3.860} {overshoot_cs_ibias_pct = 38.3} {step_cs_loop_mv = 4.120} {overshoot_cs_loop_pct = 0.4}}
+
+test servo-report-no-step {a step that was not measured fails} -body {
+    tian::report [dict remove [servo_figures 83.2 81.9] cs_step_loop]
+} -returnCodes error -match glob -result {*cs_step_loop*}
+
+# step responses
+
+# A second-order step of $size volts at 1 us from 0.6 V, with damping $zeta
+# and a natural frequency of 5 MHz, sampled every nanosecond to 4 us. Its
+# overshoot is exp(-pi zeta / sqrt(1 - zeta^2)), 16.3 % for zeta = 0.5.
+proc second_order {size zeta {natural 5e6} {end 4e-6}} {
+    set omega [expr {2 * acos(-1) * $natural}]
+    set damped [expr {$omega * sqrt(1 - $zeta ** 2)}]
+    set phase [expr {acos($zeta)}]
+    set times {}
+    set values {}
+    for {set k 0} {$k <= round($end / 1e-9)} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set value 0.6
+        if {$t > 1e-6} {
+            set u [expr {$t - 1e-6}]
+            set response [expr {1 - exp(-$zeta * $omega * $u) / sqrt(1 - $zeta ** 2) * sin($damped * $u + $phase)}]
+            set value [expr {0.6 + $size * $response}]
+        }
+        lappend times $t
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+proc bump {t centre} {
+    set x [expr {($t - $centre) / 20e-9}]
+    expr {abs($x) > 20 ? 0.0 : exp(-($x ** 2))}
+}
+
+# A first-order step with two bumps past the final value, of $early and
+# $late times the step, at 1.2 and 1.6 us.
+proc bumped {size early late} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set value 0.6
+        if {$t > 1e-6} {
+            set u [expr {$t - 1e-6}]
+            set value [expr {0.6 + $size * (1 - exp(-min($u / 20e-9, 600.0))
+                + $early * [bump $t 1.2e-6] + $late * [bump $t 1.6e-6])}]
+        }
+        lappend times $t
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test step-second-order {a step with zeta = 0.5 overshoots by 16.3 %} -body {
+    lassign [tian::step_response [second_order 0.004 0.5] 1e-6 4e-6] step overshoot
+    list [format %.5f $step] [format %.3f $overshoot]
+} -result {0.00400 0.163}
+
+test step-damping-order {a lighter damping reads a larger overshoot} -body {
+    set light [lindex [tian::step_response [second_order 0.004 0.3] 1e-6 4e-6] 1]
+    set heavy [lindex [tian::step_response [second_order 0.004 0.7] 1e-6 4e-6] 1]
+    list [format %.3f $light] [format %.3f $heavy]
+} -result {0.372 0.046}
+
+test step-falling {a falling step reads its overshoot below the final value} -body {
+    lassign [tian::step_response [second_order -0.004 0.5] 1e-6 4e-6] step overshoot
+    list [format %.5f $step] [format %.3f $overshoot]
+} -result {-0.00400 0.163}
+
+test step-first-order {a first-order step does not overshoot} -body {
+    lassign [tian::step_response [bumped 0.004 0 0] 1e-6 4e-6] step overshoot
+    list [format %.5f $step] [format %.4f $overshoot]
+} -result {0.00400 0.0000}
+
+test step-undershoot {a dip against the step is no overshoot} -body {
+    format %.4f [lindex [tian::step_response [bumped 0.004 -0.5 0] 1e-6 4e-6] 1]
+} -result 0.0000
+
+test step-largest-1 {the larger of two bumps, the larger one late} -body {
+    format %.3f [lindex [tian::step_response [bumped 0.004 0.1 0.3] 1e-6 4e-6] 1]
+} -result 0.300
+
+test step-largest-2 {the larger of two bumps, the larger one early} -body {
+    format %.3f [lindex [tian::step_response [bumped 0.004 0.3 0.1] 1e-6 4e-6] 1]
+} -result 0.300
+
+test step-window {a window that ends before the step finds no step and fails} -body {
+    tian::step_response [second_order 0.004 0.5] 0 0.9e-6
+} -returnCodes error -match glob -result {no step*}
+
+test step-not-settled {a trace still ringing at the end of the window fails} -body {
+    tian::step_response [second_order 0.004 0.05 1e6] 1e-6 4e-6
+} -returnCodes error -match glob -result {not settled*}
+
+test step-outside {a window past the end of the trace fails} -body {
+    tian::step_response [second_order 0.004 0.5] 1e-6 5e-6
+} -returnCodes error -match glob -result {*outside the trace*}
+
+test step-garbled {a garbled step file fails} -body {
+    tian::step_response [hm::read_trace [file join $root tests cases tian_garbled_table.txt]] 1e-6 4e-6
+} -returnCodes error -match glob -result {*fields where*}
+
+test step-missing {a missing step file fails} -body {
+    tian::step_response [hm::read_trace [file join $root tests cases tian_step_absent.txt]] 1e-6 4e-6
+} -returnCodes error -match glob -result {*no such file}
 
 cleanupTests
