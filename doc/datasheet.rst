@@ -276,10 +276,19 @@ where the IF amplifier begins to clip.
 
 .. include:: twotone_table.rst
 
-At tt and slow the model's IM3 products lie within 0.8 dB of the transistors' at both levels. At
-the fast corner the transistors' products grow by only 15.2 dB for the 6 dB step, because the IF
-amplifier begins to compress at -30 dBm, so the model, which carries the cubic alone, reads 3.6 dB
-above them there. Its IIP3 is taken at the lower level, where the two agree within 0.8 dB.
+At the fast corner the transistors' products grow by only about 15 dB for the 6 dB step, because
+the IF amplifier begins to compress at -30 dBm, while the model carries the cubic alone. Its IIP3
+is taken at the lower level.
+
+The model also carries the IF amplifier's output swing as a hard clip, V_CLIP, set so that the
+clip compresses by 1 dB at the output where a block run of hm_tia does. At the fit level the
+largest output lies 10 dB or more below V_CLIP, so the clip leaves the IIP3 unchanged. The next
+table sets the model's two-tone at -24 dBm per tone beside the transistor sweep at the same
+level. The transistor amplifier compresses gradually from well below V_CLIP, so at that level the
+model's IM3 products read lower than the transistors'. The sweep's figures come from the last
+`make twotone`, as recorded in doc/twotone.rst.
+
+.. include:: twotone_strong_table.rst
 
 Real-number model
 -----------------
@@ -290,13 +299,14 @@ differential IF). At each 5 ps step it computes
 
 ::
 
-    i = g_m eta (v + a3 v^3),    v = v(rf) + e_n
-    i_lo = sign(lo) i
-    if_diff = 2 R_F i_lo through one pole at f_pole
+    i = g_m eta (v + a3 v^3),    v = v(rf)
+    i_lo = QUAD_GAIN (sign(lo) i + i_n)
+    if_diff = 2 R_F i_lo through one pole at f_pole, clipped at +/- V_CLIP
 
 where the LO sign is averaged over the step, so an edge between steps is not moved to the next one.
-e_n is gaussian noise with the one-sided density EN_RTHZ, drawn from a seeded generator and scaled
-to the step. if_diff is held at zero until T_WAKE after en rises.
+i_n is gaussian noise after the quad, scaled so that it stands for EN_RTHZ at rf_in in both
+sidebands, drawn from a seeded generator and scaled to the step. Noise added at rf would fold
+from every odd LO harmonic. if_diff is held at zero until T_WAKE after en rises.
 
 Every parameter comes from block runs that the model bench makes at its own corner, with hm_core
 extracted and the other blocks as schematics. g_m eta is the current into each quad side per volt
@@ -305,12 +315,25 @@ transimpedance, R_F at 100 kHz and the pole from the phase at 10 MHz (the respon
 so no single pole fits its magnitude). EN_RTHZ comes from the DSB noise-figure estimate of the
 noise bench's method, as (F - 1) k 290 K R_s at rf_in. T_WAKE is the end of the last IF period
 that is more than 0.5 dB from the powered-up gain, after an enable with the sequencer's 400 ns
-precharge. The bench compares the model's conversion gain at 915 MHz and -40 dBm with a 1 us
-transient of the transistor mixer, which gives the model_agreement row. The model reads 0.4 to
-0.8 dB high, because it commutates the frozen quad's current as an ideal square wave, while the
-transistor quad loses some current in its 100 ps LO edges and its on-resistance.
+precharge. QUAD_GAIN is the running quad's loss in its 100 ps LO edges and on-resistance: a
+block run drives the quad, LO running, by a 915 MHz current between q_cs and q_cg into the real
+hm_tia and compares the IF with the frozen quad's current at the same drive. V_CLIP comes from a
+block run that drives hm_tia, with the frozen quad as its source, by a 10 MHz current rising by
+20 dB over 30 periods. The bench compares the model's conversion gain at 915 MHz and -40 dBm with
+a 1 us transient of the transistor mixer, which gives the model_agreement row. The model reads
+about 0.27 dB low, because its single pole, fitted to the phase at 10 MHz, gives a slightly lower
+transimpedance at the IF than the amplifier has.
 
 .. include:: model_table.rst
+
+A second command bench, modelnoise, makes the small-signal and noise block runs, then runs the
+model with seeded source noise of 4kT R_s at rf_in beside its own noise and reads the IF noise
+density from 5 to 15 MHz against the tone of the same run. It prints the model's DSB noise
+figure, which rows model_nf_dsb (at most 7 dB) and model_noise_agreement (within 0.5 dB of the
+transistor estimate) hold at every corner. With 16384 samples the figure has a standard error of
+0.13 dB.
+
+.. include:: model_noise_table.rst
 
 Layout
 ------

@@ -226,3 +226,79 @@ Minor cases
    * - matplotlib is not installed.
      - Plots use Debian's gnuplot-nox, and the layout plot KLayout's Python module.
      - make layout-png.
+
+Third round
+-----------
+
+The signed-off design was read and run again with the core extracted, and the plan for the drawn
+macro and the I/Q mode was reviewed with only the specification and the plan in hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - N13
+     - The model bench printed the transistor noise estimate passed through, and its gain run
+       measured only the tone, so no run showed that EN_RTHZ gives the model the noise figure that
+       it claims. The feedback-resistor fault failed a transistor row and never reached the model.
+     - Bench modelnoise makes the block runs that the model's noise needs, runs the model with
+       seeded source noise of 4kT R_s at rf_in and reads the IF density from 5 to 15 MHz against
+       the tone of the same run. The model's noise now enters after the quad as a
+       double-sideband current, because white noise added at rf folded from every odd LO harmonic.
+     - Project rows model_nf_dsb (at most 7 dB) and model_noise_agreement (within 0.5 dB of the
+       transistor estimate), the fault bias_cs_replica, which fails model_nf_dsb, and the unit
+       tests of the density measurement.
+   * - N14
+     - The estimate at 433 MHz read 6.91 dB at the fast corner with no row on it. The terms that
+       grow from 915 to 433 MHz are the CS devices' flicker noise (F - 1 from 2.11 to 2.38) and
+       R_G, whose noise reaches the CS gate through its capacitance (0.08 to 0.29).
+     - The noise bench prints every contribution at 433 MHz. Three Ccs units in place of one gave
+       6.49 dB at fast, but moved the model's two-tone fit at fast below its growth gate, so that
+       change was withdrawn, and the estimate keeps 0.09 dB of room at fast. The quieter IF
+       amplifier that reached 6.75 dB at fast latched at a crossing and is not in the design yet.
+     - Project row nf_dsb_433 at every corner, and the unit tests of the 433 MHz shares.
+   * - N15
+     - signoff's value table (spec/values.csv) labels every row of the mixer's configuration
+       "schematic", while the run's netlists folder holds hm_core extracted from its layout.
+     - The label cannot be mended in the project. A pending row whose reason starts with 'tool:'
+       says what was seen, and the datasheet takes each row's source from the run's netlists
+       folder.
+     - signoff/pending, printed by every run.
+   * - N16
+     - The model carried a clip level, V_CLIP, that no run set.
+     - A block run drives hm_tia with the frozen quad as its source by a 10 MHz current that
+       rises by 20 dB over 30 periods, and V_CLIP is set so that the model's hard clip compresses
+       by 1 dB at the TIA's own 1 dB compression point. At the fit level the largest output lies
+       10 dB or more below V_CLIP, so the clip leaves iip3_dbm unchanged.
+     - The model bench's v_clip_v and fit_clip_margin_db, the datasheet's table of the model's
+       two-tone at -24 dBm beside the transistor sweep, and the swing tests.
+   * - Model gain
+     - model_agreement had 0.17 dB of room at the fast corner, because the model commutated the
+       frozen quad's current as an ideal square wave.
+     - A block run drives the quad, LO running, by a 915 MHz current between q_cs and q_cg into
+       the real hm_tia, and the model takes the ratio to the frozen quad's current as QUAD_GAIN
+       (-0.78, -0.65 and -1.11 dB at tt, slow and fast). The model now reads about 0.27 dB low,
+       because its single pole gives a slightly lower transimpedance at the IF than the amplifier.
+     - Row model_agreement and the model bench's quad_gain_db.
+   * - N17
+     - After a 5 % step of ibias vb_cs overshot its new value by 17 % to 19 %, while the probe read
+       78 deg or more for the CS servo.
+     - The probe is right and the overshoot is feedforward. The step also lifts vb_cg by about
+       24 mV within 50 ns, the CG device carries it to cg_s, Ccs couples it onto cs_g, and it
+       drains through R_G into vb_cs ahead of the servo. A step of the replica current alone,
+       inside the loop, does not overshoot at any corner.
+     - The stability bench prints both steps and their overshoot beside pm_cs_servo_deg, with unit
+       tests of the step measurement, and rows bias_servo_cs_phase_margin and
+       bias_servo_bleed_phase_margin.
+   * - N18
+     - With a second hm_tia on the same pre and vcm and held in power-down, its bb clamps and its
+       precharge switches in series pulled vcm from 0.50 V to 0.08 V for the whole precharge at
+       tt (vcm error 421 mV), so the live amplifier was precharged to the wrong level.
+     - The precharge switches of hm_tia close only while its own en is high.
+     - Bench preshare (hurdle_mixer with a second, powered-down hm_tia on pre and vcm) and its
+       project row precharge_vcm, at most 20 mV of vcm shift against the mixer alone during
+       precharge, at every corner.

@@ -266,3 +266,57 @@ Two-tone gate tripped on numerical spurs
    run alone takes a fortieth of the RF period, for about 20 % more steps. The levels -33 and
    -27 dBm were tried and dropped, because the products grew by 21 to 23 dB and the IM5 products
    rose.
+
+Leaner IF amplifier and the review repairs
+------------------------------------------
+
+Leaner IF amplifier latched at the crossings
+   An hm_tia at about 5.1 mA (output sources cut from 2.3 mA to 1.04 mA a side, CMFB tail
+   355 uA, input pair 2400 um wide) met every row at tt, slow and fast, with its share of F - 1 at
+   the fast corner down from 0.61 to 0.44 and the mixer at 14.8 mW at tt. At the crossings its IF
+   common mode sat 300 mV below vcm at ff with high R and C, so every bench there withheld its
+   figures, its CM phase margin was 43.4 deg at ss, -40 C and 1.9 V, and its DM margin 49.8 deg
+   at ss with low R and C. Fix: none yet. The amplifier that landed is the 7.56 mA one, with its
+   precharge gated by en.
+
+Lower output stages compressed the two-tone fit at the fast corner
+   While the output sources were cut, several sizings of the output stage and its sinks put the
+   growth of the transistor IM3 products from -36 to -30 dBm at 13.9 to 15.2 dB at the fast
+   corner, at or under the fit's 15 dB floor, so the model bench would have printed no IIP3. The
+   fit at fast has 0.1 dB of room with the landed amplifier (15.1 dB), so any change of the IF
+   amplifier must be run through the model bench at fast.
+
+Three Ccs units moved the two-tone fit under its floor
+   Three MIM units in place of one for Ccs cut the R_G and CS flicker terms at 433 MHz and gave
+   6.49 dB at the fast corner, but the transistor IM3 products at fast then grew 14.99 dB from
+   -36 to -30 dBm against the 15 dB floor, and four CS currents with three units read 14.90 to
+   14.98 dB. Fix: none yet. Ccs stays one unit, and the 433 MHz estimate keeps its 0.09 dB of room.
+
+Ccs bottom-plate tabs 0.6 um from the input array
+   The first layout of three Ccs units broke capm.11. The tabs were shortened to leave 1.4 um.
+   The change was withdrawn with the three units.
+
+Model noise folded from the LO harmonics
+   The model added EN_RTHZ as white noise at rf, which folds from every odd LO harmonic and
+   raised its F - 1 by about pi^2/8. Fix: the noise enters after the quad as a double-sideband
+   current.
+
+Model noise samples not a whole number of steps
+   A 100 ps step against 6.25 ns samples smeared the tone, and a unit test read an 86 dB noise
+   figure. Fix: the noise testbench stops with an error in that case.
+
+Model noise figure scattered by 0.19 dB
+   8192 samples left a standard error of 0.19 dB against the 0.5 dB agreement row. Fix: 16384
+   samples, a standard error of 0.13 dB.
+
+Feedback-resistor fault barely reached the model's noise row
+   R_F typed at a tenth of its length put the model's own noise figure at 7.32 dB at the fast
+   corner, 0.32 dB over its limit, and with the leaner amplifier above at 6.98 dB, under it. Fix:
+   the model row gets its own planted slip, the common-source bias replica typed ten times wide,
+   which reads 7.52 dB at fast, and the feedback-resistor fault stays on the transistor row.
+
+Precharge check read vcm's own rise
+   The first check of vcm during precharge compared it with its final value from 200 ns after
+   enable, and read 27 mV at the slow corner with no second amplifier present, because vcm and
+   the coupling capacitors are still charging. Fix: the bench runs the mixer alone and the mixer
+   with the powered-down amplifier side by side and reads the difference of their vcm.

@@ -158,8 +158,11 @@ tt and 6.91 dB at the fast corner.
 
 Each block's shortest bench was also run at the crossings of the corners by `make crossings`,
 recorded in doc/crossings.rst, and the transistor two-tone sweep by `make twotone`, recorded in
-doc/twotone.rst. signoff/pending, which every run prints, is empty: every row of the specification
-is built and met, and the stretch noise-figure row, which gates nothing, is printed as missed.
+doc/twotone.rst. Every row of the specification is built and met, and the stretch noise-figure
+row, which gates nothing, is printed as missed. signoff/pending, which every run prints, holds one
+row whose reason starts with 'tool:': signoff's value table (spec/values.csv) labels every row of
+the mixer's configuration "schematic", while the run's netlists folder holds hm_core extracted from
+its layout. The datasheet takes each row's source from the netlists folder instead.
 
 ## Layout
 
@@ -224,8 +227,8 @@ bench about 3 at tt, the flow about 1, and the other benches under half a minute
 | model/ | hm_mixer_rnm, the timed real-number model, and its tone testbench |
 | tb/ | the self-checking testbench of hm_seq around the model, and the reset test |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of hm_seq |
-| benches/ | ngspice decks: conv, s11, wake, ipd, startup |
-| scripts/ | Tcl measurements run after the decks, the command benches noise, headroom, stability (Tian probe), nodecap, model, seq and flow, and the plot and datasheet generators |
+| benches/ | ngspice decks: conv, s11, wake, ipd, startup, preshare |
+| scripts/ | Tcl measurements run after the decks, the command benches noise, headroom, stability (Tian probe), nodecap, model, modelnoise, seq and flow, and the plot and datasheet generators |
 | tests/ | tcltest unit tests, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
