@@ -282,13 +282,11 @@ is taken at the lower level.
 
 The model also carries the IF amplifier's output swing as a hard clip, V_CLIP, set so that the
 clip compresses by 1 dB at the output where a block run of hm_tia does. At the fit level the
-largest output lies 10 dB or more below V_CLIP, so the clip leaves the IIP3 unchanged. The next
-table sets the model's two-tone at -24 dBm per tone beside the transistor sweep at the same
-level. The transistor amplifier compresses gradually from well below V_CLIP, so at that level the
-model's IM3 products read lower than the transistors'. The sweep's figures come from the last
-`make twotone`, as recorded in doc/twotone.rst.
+largest output lies 10 dB or more below V_CLIP, so the clip leaves the IIP3 unchanged. `make datasheet`
+writes doc/twotone_strong_table.rst, which sets the model's two-tone at -24 dBm per tone beside
+the transistor sweep at the same level, and doc/model_noise_table.rst from the modelnoise bench.
+Both are not yet generated from a signoff run of this design.
 
-.. include:: twotone_strong_table.rst
 
 Real-number model
 -----------------
@@ -333,7 +331,6 @@ figure, which rows model_nf_dsb (at most 7 dB) and model_noise_agreement (within
 transistor estimate) hold at every corner. With 16384 samples the figure has a standard error of
 0.13 dB.
 
-.. include:: model_noise_table.rst
 
 Layout
 ------
