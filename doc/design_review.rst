@@ -298,7 +298,8 @@ macro and the I/Q mode was reviewed with only the specification and the plan in 
      - With a second hm_tia on the same pre and vcm and held in power-down, its bb clamps and its
        precharge switches in series pulled vcm from 0.50 V to 0.08 V for the whole precharge at
        tt (vcm error 421 mV), so the live amplifier was precharged to the wrong level.
-     - The precharge switches of hm_tia close only while its own en is high.
-     - Bench preshare (hurdle_mixer with a second, powered-down hm_tia on pre and vcm) and its
-       project row precharge_vcm, at most 20 mV of vcm shift against the mixer alone during
-       precharge, at every corner.
+     - Not landed yet. Series switches on en met the case (8.8, 14.6 and 5.2 mV of vcm shift at tt,
+       slow and fast against 421 mV), but their junction capacitance at bb moved the model's
+       two-tone fit out of its growth window at slow (22.1 dB) and fast (14.99 dB).
+     - None yet. A bench that runs the mixer alone beside the mixer with a powered-down hm_tia on
+       pre and vcm, and a row at 20 mV of vcm shift, come with the fix.

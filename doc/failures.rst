@@ -320,3 +320,9 @@ Precharge check read vcm's own rise
    enable, and read 27 mV at the slow corner with no second amplifier present, because vcm and
    the coupling capacitors are still charging. Fix: the bench runs the mixer alone and the mixer
    with the powered-down amplifier side by side and reads the difference of their vcm.
+
+Precharge gating moved the two-tone fit out of its window
+   Series switches on en in the precharge path of hm_tia added junction capacitance at bb, and the
+   transistor IM3 products then grew 22.09 dB at slow and 14.99 dB at fast from -36 to -30 dBm,
+   outside the fit's 18 +/- 3 dB, so the model bench printed no IIP3. Fix: none yet. The gating is
+   withdrawn until the fit has more room.
