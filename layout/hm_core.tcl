@@ -89,12 +89,27 @@ for {set k -4} {$k <= 4} {incr k} {
 }
 rect metal4 [expr {-4 * $pitch - 9}] [expr {$y2 + 15.6}] [expr {4 * $pitch + 9}] [expr {$y2 + 17.6}]
 
-# cs gate coupling on the axis above the array
-place sky130_fd_pr__cap_mim_m3_1 Ccs 0 $yccs $mim
+# cs gate coupling, one unit on the axis and one each side past the cg gate decoupling
 set ybar [expr {$y2 + 15.6}]
-rect metal3 -10 $ybar 10 [expr {$yccs - 15.1}]
-rect via3 -9.8 [expr {$ybar + 0.2}] 9.8 [expr {$ybar + 1.8}]
+set n 0
+foreach x [list 0 [expr {-3 * $pitch}] [expr {3 * $pitch}]] {
+    incr n
+    set orient [expr {$x < 0 ? "h" : 0}]
+    place sky130_fd_pr__cap_mim_m3_1 Ccs$n $x $yccs $mim $orient
+    # bottom-plate tab ends 1.4 um above the input array capm, the capm.11 spacing to unrelated metal3
+    rect metal3 [expr {$x - 10}] [expr {$ybar + 0.8}] [expr {$x + 10}] [expr {$yccs - 15.1}]
+    rect via3 [expr {$x - 9.8}] [expr {$ybar + 1.0}] [expr {$x + 9.8}] [expr {$ybar + 1.8}]
+}
 pin cg_s metal4 -20 $ybar -18 [expr {$ybar + 2}]
+
+# outer top plates joined to cs_g on metal5, across the cg_s strap and jogs
+set ystrap [expr {$yccs + 16.0}]
+foreach x [list [expr {-3 * $pitch}] [expr {3 * $pitch}]] {
+    rect metal4 [expr {$x - 1.5}] [expr {$yccs + 10}] [expr {$x + 1.5}] [expr {$ystrap + 2.4}]
+    rect via4 [expr {$x - 0.6}] [expr {$ystrap + 0.6}] [expr {$x + 0.6}] [expr {$ystrap + 1.8}]
+}
+rect via4 -0.6 [expr {$ystrap + 0.6}] 0.6 [expr {$ystrap + 1.8}]
+rect metal5 [expr {-3 * $pitch - 1.5}] $ystrap [expr {3 * $pitch + 1.5}] [expr {$ystrap + 2.4}]
 
 # cg_s up both sides of Ccs to the cg sources
 set yjog [expr {$yt - 13.0}]

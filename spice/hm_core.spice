@@ -29,7 +29,9 @@ XCgate1 vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCgate2 vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * common source, two halves on the axis
-XCcs cs_g cg_s sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ one unit between cs_g and cg_s, the noise bench finds it by its nets
+XCcs1 cs_g cg_s sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ three units cut r_g noise and cs flicker referred to rf_in, which grow towards 433 MHz
+XCcs2 cs_g cg_s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcs3 cs_g cg_s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRg vb_cs cs_g vss sky130_fd_pr__res_high_po_0p69 l=9.5   $ 5 kohm, counts in the input match
 XMcsa cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96   $ gm = 1/rs + 1/rb for both halves after the xccs divider
 XMcsb cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96
