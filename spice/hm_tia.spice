@@ -70,8 +70,12 @@ XCMP bb_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1 pf tak
 XCMN bb_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * precharge to vcm
-XMPP bb_p pre vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPN bb_n pre vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The en switch in series keeps a powered-down amplifier, whose bb clamps sit at vss, off a vcm
+* that another amplifier shares.
+XMPP bb_p pre pcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPN bb_n pre pcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPEP pcp en vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPEN pcn en vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamps
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
