@@ -144,19 +144,33 @@ proc model::run {} {
     set measured [blocks::quad_and_swing $inputs $directory [blocks::parameters $inputs $directory]]
     set fit [twotone::transistors $inputs $directory [dict get $measured pin_factor]]
     set a3 [dict get $fit a3]
-    lassign [gain $directory $measured $a3] gain_db gain_seconds
-    lassign [dict get $fit levels] low_dbm high_dbm
-    lassign [products $directory model_twotone $measured $a3 $low_dbm] low_products low_seconds low_peak
-    lassign [products $directory model_twotone_high $measured $a3 $high_dbm] high_products high_seconds
-    lassign [products $directory model_twotone_strong $measured $a3 $strong_dbm] strong_products strong_seconds
-    set iip3_dbm [twotone::implied_iip3 $low_products $low_dbm]
+    set fit_dbm [dict get $fit fit_dbm]
+    lassign [gain $directory $measured $a3] gain_db model_seconds
+
+    # the model's own two-tone at every swept level and at the strong one
+    set model_figures {}
+    foreach result [dict get $fit levels] {
+        set dbm [dict get $result level_dbm]
+        set tag [twotone::tag $dbm]
+        lassign [products $directory model_twotone_$tag $measured $a3 $dbm] products seconds peak
+        set model_seconds [expr {$model_seconds + $seconds}]
+        lassign [twotone::output_dbv $products] tone im3
+        lappend model_figures model_tone_${tag}_dbv $tone model_im3_${tag}_dbv $im3
+        if {$dbm == $fit_dbm} {
+            set iip3_dbm [twotone::implied_iip3 $products $dbm]
+            set fit_peak $peak
+        }
+    }
+    lassign [products $directory model_twotone_strong $measured $a3 $strong_dbm] strong_products seconds
+    set model_seconds [expr {$model_seconds + $seconds}]
     lassign [twotone::output_dbv $strong_products] strong_tone strong_im3
+    lassign [twotone::printed $fit] transistor_figures notes
 
     set transistor_gain [dict get $measured gain_db]
     set difference [expr {$gain_db - $transistor_gain}]
     set cpu [dict get $measured cpu_s]
     dict set cpu twotone [dict get $fit cpu_s]
-    dict set cpu model [expr {$gain_seconds + $low_seconds + $high_seconds + $strong_seconds}]
+    dict set cpu model $model_seconds
 
     set figures [list \
         iip3_dbm $iip3_dbm \
@@ -166,10 +180,8 @@ proc model::run {} {
         transistor_gain_db $transistor_gain \
         a3 $a3 \
         transistor_iip3_dbm [dict get $fit iip3_dbm] \
-        fit_level_dbm [dict get $fit fit_dbm] \
-        im3_growth_db [dict get $fit im3_growth_db] \
-        im3_spread_low_db [dict get $fit im3_spread_low_db] \
-        im3_spread_high_db [dict get $fit im3_spread_high_db] \
+        {*}$transistor_figures \
+        {*}$model_figures \
         gm_eta_ms [expr {1e3 * [dict get $measured GM_ETA]}] \
         quad_gain [dict get $measured QUAD_GAIN] \
         quad_gain_db [expr {20.0 * log10([dict get $measured QUAD_GAIN])}] \
@@ -179,23 +191,13 @@ proc model::run {} {
         t_wake_ns [expr {1e9 * [dict get $measured T_WAKE]}] \
         pin_factor [dict get $measured pin_factor] \
         nf_dsb_915_db [expr {10.0 * log10([dict get $measured f_dsb])}] \
-        level_low_dbm $low_dbm \
-        level_high_dbm $high_dbm \
         v_clip_v [dict get $measured V_CLIP] \
         tia_p1db_v [dict get $measured p1db_v] \
-        fit_clip_margin_db [clip_margin [dict get $measured V_CLIP] $low_peak] \
+        fit_clip_margin_db [clip_margin [dict get $measured V_CLIP] $fit_peak] \
         level_strong_dbm $strong_dbm \
         model_tone_strong_dbv $strong_tone \
         model_im3_strong_dbv $strong_im3 \
         model_iip3_strong_dbm [twotone::implied_iip3 $strong_products $strong_dbm]]
-    set model_outputs [twotone::level_outputs $low_products $high_products]
-    foreach source {transistor model} outputs [list $fit $model_outputs] {
-        foreach level {low high} {
-            foreach kind {tone im3} {
-                lappend figures ${source}_${kind}_${level}_dbv [dict get $outputs ${kind}_${level}_dbv]
-            }
-        }
-    }
     lappend figures cpu_s [tcl::mathop::+ {*}[dict values $cpu]]
     dict for {name seconds} $cpu {
         lappend figures cpu_${name}_s $seconds
@@ -205,6 +207,9 @@ proc model::run {} {
         lappend figures steps_$name $count
     }
     lappend figures steps_twotone [dict get $fit steps]
+    foreach note $notes {
+        puts "note: $note"
+    }
     post::print $figures
 }
 

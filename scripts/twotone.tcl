@@ -6,12 +6,15 @@ namespace eval twotone {
     variable tones {915e6 916e6}
     # IF bins of the two tones and of the products 2 f1 - f2 and 2 f2 - f1
     variable bins {10e6 11e6 9e6 12e6}
-    variable levels {-36 -30}
-    # one run, the level stepped at 1.25 us, a whole microsecond for each level
-    variable step_time 1.25e-6
-    variable stop 2.5e-6
-    variable windows {{0.25e-6 1.25e-6} {1.5e-6 2.5e-6}}
-    variable growth_tolerance 3.0
+    variable product_bins {9e6 12e6}
+    variable levels {-36 -33 -30}
+    # one run: tones off, then each level for level_time, read over its last microsecond
+    variable first_step 0.6e-6
+    variable level_time 1.25e-6
+    variable window 1e-6
+    # a third of a microsecond holds whole periods of 9 and 12 MHz
+    variable floor_window [list 0.25e-6 [expr {0.25e-6 + 1e-6 / 3.0}]]
+    variable floor_margin_db 10.0
     variable spread_limit 3.0
     # cos of the largest phase error that still gives the product a sign
     variable sign_margin 0.5
@@ -165,122 +168,180 @@ proc twotone::output_dbv {products} {
     return [list [expr {($tone_1 + $tone_2) / 2.0}] [expr {($lower + $upper) / 2.0}]]
 }
 
-# fit
-
-# Both products of both levels must be a cubic's and not a floor or a clip.
-# low and high are {products dbm}.
-proc twotone::gate {low high} {
-    variable growth_tolerance
-    variable spread_limit
-    lassign $low low_products low_dbm
-    lassign $high high_products high_dbm
-
-    set figures {}
-    foreach products [list $low_products $high_products] dbm [list $low_dbm $high_dbm] name {low high} {
-        set spread [spread $products]
-        if {abs($spread) > $spread_limit} {
-            error [format "at %g dBm the products differ by %.2f dB" $dbm $spread]
-        }
-        dict set figures im3_spread_${name}_db $spread
-    }
-
-    set expected [expr {3.0 * ($high_dbm - $low_dbm)}]
-    set growths {}
-    foreach name {lower upper} {
-        set growth [db [expr {[amplitude $high_products $name] / [amplitude $low_products $name]}]]
-        if {abs($growth - $expected) > $growth_tolerance} {
-            error [format "the %s product grows by %.2f dB from %g to %g dBm, not %g +/- %g dB" \
-                $name $growth $low_dbm $high_dbm $expected $growth_tolerance]
-        }
-        lappend growths $growth
-    }
-    dict set figures im3_growth_db [expr {([lindex $growths 0] + [lindex $growths 1]) / 2.0}]
-    return $figures
-}
-
-# a3 from the lower level, where the cubic is cleanest, once the gate has
-# passed. low and high are {products dbm pin_amplitude}.
-proc twotone::fit {low high} {
-    lassign $low low_products low_dbm low_pin
-    lassign $high high_products high_dbm
-    set figures [gate [lrange $low 0 1] [lrange $high 0 1]]
-
-    set sign [sign $low_products "at $low_dbm dBm"]
-    if {[sign $high_products "at $high_dbm dBm"] != $sign} {
-        error "the products change sign between $low_dbm and $high_dbm dBm"
-    }
-    lassign [ratios $low_products] lower upper
-    set ratio [expr {($lower + $upper) / 2.0}]
-    dict set figures a3 [expr {$sign * 4.0 / 3.0 * $ratio / $low_pin ** 2}]
-    dict set figures iip3_dbm [iip3 $low_dbm $ratio]
-    return $figures
-}
+# levels
 
 proc twotone::iip3 {dbm ratio} {
     return [expr {$dbm - [db $ratio] / 2.0}]
 }
 
-# Tones and products of each level's window of the IF trace, with the
-# common-mode guard in each window.
+# A name for a level in figure names, m36 for -36 dBm.
+proc twotone::tag {dbm} {
+    set text [format %g $dbm]
+    if {![regexp {^-?\d+$} $text]} {
+        error "level $dbm dBm is not a whole number of dBm"
+    }
+    return [string map {- m} $text]
+}
+
+# The lower of the two products' heights above the floor, in dB, the floor
+# being the larger of its two bins.
+proc twotone::clearance {products floor} {
+    set level [tcl::mathfunc::max {*}$floor]
+    if {$level <= 0} {
+        error "the tones-off window has no floor in the product bins"
+    }
+    return [db [expr {min([amplitude $products lower], [amplitude $products upper]) / $level}]]
+}
+
+# One level, {products dbm pin_amplitude}, against the floor. A level under
+# the floor's margin is withheld and gives its reason; one above it must pass
+# the spread and sign checks, and gives its implied IIP3 and a3.
+proc twotone::level {level floor} {
+    variable floor_margin_db
+    variable spread_limit
+    lassign $level products dbm pin
+    lassign [output_dbv $products] tone im3
+    set result [dict create level_dbm $dbm tone_dbv $tone im3_dbv $im3 \
+        clearance_db [clearance $products $floor] spread_db [spread $products]]
+    if {[dict get $result clearance_db] < $floor_margin_db} {
+        dict set result withheld [format "at %g dBm the products lie %.1f dB above the tones-off floor, under %g dB" \
+            $dbm [dict get $result clearance_db] $floor_margin_db]
+        return $result
+    }
+    if {abs([dict get $result spread_db]) > $spread_limit} {
+        error [format "at %g dBm the products differ by %.2f dB" $dbm [dict get $result spread_db]]
+    }
+    set sign [sign $products "at $dbm dBm"]
+    lassign [ratios $products] lower upper
+    set ratio [expr {($lower + $upper) / 2.0}]
+    dict set result sign $sign
+    dict set result iip3_dbm [iip3 $dbm $ratio]
+    dict set result a3 [expr {$sign * 4.0 / 3.0 * $ratio / $pin ** 2}]
+    return $result
+}
+
+# Every level against the floor, and a3 from the level with the lowest
+# implied IIP3, so the model is never more linear than the transistors at a
+# swept level. floor is {lower upper} and levels a list of {products dbm pin}.
+proc twotone::fit {floor levels} {
+    set results [lmap level $levels {level $level $floor}]
+    set chosen {}
+    foreach result $results {
+        if {[dict exists $result withheld]} {
+            continue
+        }
+        if {$chosen eq "" || [dict get $result iip3_dbm] < [dict get $chosen iip3_dbm]} {
+            set chosen $result
+        }
+    }
+    if {$chosen eq ""} {
+        error "no level clears the tones-off floor: [join [lmap result $results {dict get $result withheld}] {; }]"
+    }
+    return [dict create levels $results floor_dbv [db [tcl::mathfunc::max {*}$floor]] \
+        floor_lower_dbv [db [lindex $floor 0]] floor_upper_dbv [db [lindex $floor 1]] \
+        fit_dbm [dict get $chosen level_dbm] a3 [dict get $chosen a3] iip3_dbm [dict get $chosen iip3_dbm]]
+}
+
+# run timing
+
+# The step to the level of the given index, counted from 0.
+proc twotone::step_time {index} {
+    variable first_step
+    variable level_time
+    return [expr {$first_step + $index * $level_time}]
+}
+
+proc twotone::level_window {index} {
+    variable level_time
+    variable window
+    set end [expr {[step_time $index] + $level_time}]
+    return [list [expr {$end - $window}] $end]
+}
+
+proc twotone::stop {count} {
+    return [step_time $count]
+}
+
+# The floor amplitudes in the product bins with the tones off, and each
+# level's tones and products, {floor products_list}, with the common-mode
+# guard in every window.
 proc twotone::windows {path levels} {
-    variable windows
+    variable floor_window
+    variable product_bins
     set traces [hm::read_traces $path]
     if {[llength $traces] < 3} {
         error "$path: [llength $traces] vectors where ifd, ifcm and vcm were expected"
     }
     lassign $traces difference common vcm
-    set result {}
-    foreach window [lrange $windows 0 [llength $levels]-1] dbm $levels {
-        lassign $window from to
+    lassign $floor_window from to
+    post::check_common_mode $common $vcm $from $to "two-tone with the tones off"
+    set floor [lmap phasor [phasors $difference $from $to $product_bins] {lindex $phasor 0}]
+    set found {}
+    set index 0
+    foreach dbm $levels {
+        lassign [level_window $index] from to
         post::check_common_mode $common $vcm $from $to "two-tone at $dbm dBm"
-        lappend result [products $difference $from $to]
+        lappend found [products $difference $from $to]
+        incr index
     }
-    return $result
+    return [list $floor $found]
 }
 
-# tone_low_dbv, im3_low_dbv, tone_high_dbv and im3_high_dbv of two levels
-proc twotone::level_outputs {low high} {
-    set result {}
-    foreach products [list $low $high] level {low high} {
-        lassign [output_dbv $products] tone im3
-        dict set result tone_${level}_dbv $tone
-        dict set result im3_${level}_dbv $im3
-    }
-    return $result
-}
-
-# The fit of both levels from one file, and each level's IF in dBV.
+# The fit of every level of one file. pin_amplitudes go with levels.
 proc twotone::figures {path levels pin_amplitudes} {
-    set found [windows $path $levels]
+    lassign [windows $path $levels] floor found
     set fits {}
     foreach products $found dbm $levels pin $pin_amplitudes {
         lappend fits [list $products $dbm $pin]
     }
-    return [dict merge [fit {*}$fits] [level_outputs {*}$found]]
+    return [fit $floor $fits]
+}
+
+# Flat figures of a fit for printing, each level's under its tag; a withheld
+# level gives no IIP3 and is named in the notes. Returns {figures notes}.
+proc twotone::printed {fit} {
+    set figures [list floor_dbv [dict get $fit floor_dbv] floor_lower_dbv [dict get $fit floor_lower_dbv] \
+        floor_upper_dbv [dict get $fit floor_upper_dbv] fit_level_dbm [dict get $fit fit_dbm]]
+    set notes {}
+    set cleared 0
+    foreach result [dict get $fit levels] {
+        set tag [tag [dict get $result level_dbm]]
+        foreach name {tone_dbv im3_dbv clearance_db spread_db} {
+            regexp {^(.*)_([a-z]+)$} $name -> stem unit
+            lappend figures transistor_${stem}_${tag}_$unit [dict get $result $name]
+        }
+        if {[dict exists $result withheld]} {
+            lappend notes "two-tone withheld: [dict get $result withheld]"
+        } else {
+            lappend figures transistor_iip3_${tag}_dbm [dict get $result iip3_dbm]
+            incr cleared
+        }
+    }
+    lappend figures levels_cleared $cleared
+    return [list $figures $notes]
 }
 
 # deck
 
-# The second pair of sources adds the step in level. Each starts at the step
-# time with zero phase, so the first pair is given the phase that lines the
-# two up there.
+# Each level adds a pair of sines that start at its step with zero phase, so
+# nothing flows before the first step. A tone's step is moved to a whole
+# number of its own periods after the first, which keeps the added sine in
+# phase with those before it; it moves by less than a period.
 proc twotone::sources {levels} {
     variable tones
-    variable step_time
-    lassign $levels low high
-    set low_emf [blocks::emf $low]
     set lines $blocks::powered_up
     set waves {}
-    foreach tone $tones {
-        set cycles [expr {$tone * $step_time}]
-        set phase [expr {-360.0 * ($cycles - floor($cycles))}]
-        lappend waves [format "sin(0 %.6g %.6g 0 0 %.6g)" $low_emf $tone $phase]
-    }
-    if {$high ne ""} {
-        set added [expr {[blocks::emf $high] - $low_emf}]
+    set previous 0.0
+    set index 0
+    foreach dbm $levels {
+        set emf [blocks::emf $dbm]
         foreach tone $tones {
-            lappend waves [format "sin(0 %.6g %.6g %.6g 0 0)" $added $tone $step_time]
+            set periods [expr {round(([step_time $index] - [step_time 0]) * $tone)}]
+            set start [expr {[step_time 0] + $periods / $tone}]
+            lappend waves [format "sin(0 %.6g %.6g %.12g 0 0)" [expr {$emf - $previous}] $tone $start]
         }
+        set previous $emf
+        incr index
     }
 
     # in series from rf_src to ground
@@ -295,20 +356,17 @@ proc twotone::sources {levels} {
 
 # At a twentieth of the rf period the integration error leaves spurs about
 # 100 dB below 1 V in every 1 MHz bin, within 8 dB of the products at -36 dBm,
-# so the two-tone takes half that step; it costs a fifth more steps. A single
-# level stops at the step time.
+# so the two-tone takes half that step; it costs a fifth more steps.
 proc twotone::deck {header netlist top levels} {
     variable tones
-    variable stop
-    variable step_time
-    if {[llength $levels] ni {1 2}} {
-        error "a two-tone run takes one or two levels, not [llength $levels]"
+    if {![llength $levels]} {
+        error "a two-tone run needs at least one level"
     }
     set step [blocks::max_step [tcl::mathfunc::max {*}$tones] 40]
-    set end [expr {[llength $levels] == 1 ? $step_time : $stop}]
     return [blocks::transient_deck \
-        "hurdle-mixer two-tone at 915 and 916 MHz, [join $levels { and }] dBm a tone, LO 905 MHz" \
-        $header $netlist $top ".options reltol=1e-4" [sources $levels] $end $step twotone]
+        "hurdle-mixer two-tone at 915 and 916 MHz, tones off then [join $levels {, }] dBm a tone, LO 905 MHz" \
+        $header $netlist $top ".options reltol=1e-4" [sources $levels] [format %.6g [stop [llength $levels]]] \
+        $step twotone]
 }
 
 # Runs the transistor two-tone deck in the folder and returns
@@ -328,14 +386,9 @@ proc twotone::transistors {inputs directory pin_factor {levels {}}} {
         set levels $twotone::levels
     }
     lassign [simulate $inputs $directory $levels] path seconds steps
-    set pins {}
-    foreach dbm $levels {
-        lappend pins [expr {$pin_factor * [blocks::emf $dbm] / 2.0}]
-    }
+    set pins [lmap dbm $levels {expr {$pin_factor * [blocks::emf $dbm] / 2.0}}]
     set figures [figures $path $levels $pins]
     dict set figures cpu_s $seconds
     dict set figures steps $steps
-    dict set figures fit_dbm [lindex $levels 0]
-    dict set figures levels $levels
     return $figures
 }

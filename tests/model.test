@@ -108,16 +108,15 @@ test model-cubic-1 {a compressive cubic keeps its sign and IIP3} -body {
 
 # At -36 dBm a tone the pin amplitude is 5.01 mV, and the IF tones of
 # (4/pi) GM_ETA R_F v over their pole are 62.6 and 62.3 mV, -24.09 dBV on
-# the mean. The high level is 6 dB up and its products 18 dB up.
-test model-levels-1 {the model's tones and products at the fitted and the high level} -body {
+# the mean. The level 6 dB up has its tones 6 dB and its products 18 dB up.
+test model-levels-1 {the model's tones and products at two levels 6 dB apart} -body {
     set model::window 1e-6
     lassign [model::products $scratch levels_low $measured -12.0 -36] low
     lassign [model::products $scratch levels_high $measured -12.0 -30] high
-    set outputs [twotone::level_outputs $low $high]
-    set tone_low [dict get $outputs tone_low_dbv]
-    set tone_step [expr {[dict get $outputs tone_high_dbv] - $tone_low}]
-    set im3_step [expr {[dict get $outputs im3_high_dbv] - [dict get $outputs im3_low_dbv]}]
-    expr {abs($tone_low + 24.09) < 0.05 && abs($tone_step - 6.0) < 0.05 && abs($im3_step - 18.0) < 0.2}
+    lassign [twotone::output_dbv $low] tone_low im3_low
+    lassign [twotone::output_dbv $high] tone_high im3_high
+    expr {abs($tone_low + 24.09) < 0.05 && abs($tone_high - $tone_low - 6.0) < 0.05
+        && abs($im3_high - $im3_low - 18.0) < 0.2}
 } -cleanup {
     set model::window 0.5e-6
 } -result 1
