@@ -12,6 +12,7 @@ namespace eval crossings {
         headroom {hm_core from its schematic, hm_bleed, hm_bias}
         stability {hm_tia and the two servos of hm_bias}
         startup hm_tia
+        preshare {hm_tia beside a second, powered-down hm_tia on the same pre and vcm}
     }
     variable fields {name process vdd temp res cap}
 }
