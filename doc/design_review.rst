@@ -130,15 +130,17 @@ Serious cases
      - The model bench's CPU budget left out two transients.
      - The budget is restated at 9 CPU minutes a corner on schematics, and a fault that moves the
        model aims at a shorter bench.
-     - The model bench prints its CPU time, 295 to 320 s a corner with the core extracted. The
-       model-moving fault (R_F typed short) aims at the noise bench.
+     - The model bench prints its CPU time, about 540 s a corner with the core extracted and the
+       level sweep (N26). The model-moving fault (the CS replica typed wide) aims at the model's
+       noise bench.
    * - N9
      - An IIP3 fit at -24 dBm per tone reads the IF amplifier's clipping, and at -30 dBm the slow
        corner's two products differed by 12 dB.
-     - Two levels 6 dB apart with reltol 1e-4, and the fit fails unless the products grow by
-       18 +/- 3 dB and agree within 3 dB.
-     - The model bench's gate at every corner, and the fit's unit tests (a cubic of each sign, a
-       30 dB growth and products 6 dB apart, which must fail).
+     - Levels no higher than -30 dBm with reltol 1e-4, both products of a level within 3 dB of each
+       other. The two-level growth gate that first stood here was replaced by the level sweep of
+       N23.
+     - The model bench at every corner, and the fit's unit tests (a cubic of each sign, products
+       6 dB apart and products in quadrature, which must fail).
    * - N10
      - The CS servo and the bleed servo in hm_bias are feedback amplifiers with no stability run. A
        5 % step of ibias after precharge overshot vb_cs by 16 % to 18 % at every corner.
@@ -256,10 +258,10 @@ macro and the I/Q mode was reviewed with only the specification and the plan in 
      - The estimate at 433 MHz read 6.91 dB at the fast corner with no row on it. The terms that
        grow from 915 to 433 MHz are the CS devices' flicker noise (F - 1 from 2.11 to 2.38) and
        R_G, whose noise reaches the CS gate through its capacitance (0.08 to 0.29).
-     - The noise bench prints every contribution at 433 MHz. Three Ccs units in place of one gave
-       6.49 dB at fast, but moved the model's two-tone fit at fast below its growth gate, so that
-       change was withdrawn, and the estimate keeps 0.09 dB of room at fast. The quieter IF
-       amplifier that reached 6.75 dB at fast latched at a crossing and is not in the design yet.
+     - The noise bench prints every contribution at 433 MHz, and Ccs is three MIM units in place
+       of one, which reads 6.49 dB at fast. The three units were first withdrawn because they moved
+       the model's two-tone fit under its growth gate at fast, and came back once the fit no longer
+       asked for a pure cube (N23).
      - Project row nf_dsb_433 at every corner, and the unit tests of the 433 MHz shares.
    * - N15
      - signoff's value table (spec/values.csv) labels every row of the mixer's configuration
@@ -298,8 +300,64 @@ macro and the I/Q mode was reviewed with only the specification and the plan in 
      - With a second hm_tia on the same pre and vcm and held in power-down, its bb clamps and its
        precharge switches in series pulled vcm from 0.50 V to 0.08 V for the whole precharge at
        tt (vcm error 421 mV), so the live amplifier was precharged to the wrong level.
-     - Not landed yet. Series switches on en met the case (8.8, 14.6 and 5.2 mV of vcm shift at tt,
-       slow and fast against 421 mV), but their junction capacitance at bb moved the model's
-       two-tone fit out of its growth window at slow (22.1 dB) and fast (14.99 dB).
-     - None yet. A bench that runs the mixer alone beside the mixer with a powered-down hm_tia on
-       pre and vcm, and a row at 20 mV of vcm shift, come with the fix.
+     - A switch on en in series with each precharge switch, so that hm_tia precharges only while
+       it is enabled. It was first withdrawn because its junction capacitance at bb moved the
+       model's two-tone fit out of its growth window at slow (22.1 dB) and fast (14.99 dB), and
+       came back with the level sweep of N23.
+     - Bench preshare, which runs the mixer alone beside the mixer with a powered-down hm_tia on
+       the same pre and vcm, and project row precharge_vcm (at most 20 mV of vcm shift during
+       pre at every corner), also run at the crossings.
+
+Fourth round
+------------
+
+The landing of the repairs was run again from a clean clone, and the transistor two-tone of the
+model bench was read from its traces at every corner, with more levels at the fast corner and a run
+with the tones far down for the numerical floor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - N23
+     - The fit asked both IM3 products to grow 18 +/- 3 dB from -36 to -30 dBm. At the fast corner
+       they are a cubic and higher orders of different phase that partly cancel. They grew
+       15.1 dB, with their phase turning about 16 deg between the two levels, so every change near
+       bb or the CS gate (the gated precharge, three Ccs units, each leaner output stage) stopped
+       the bench from printing an IIP3 while the IIP3 row kept 5 dB of room. With the tones at -80
+       and -74 dBm the 9 and 12 MHz bins read -110 to -123 dBV at tt and fast, so levels under
+       -36 dBm cannot be read there.
+     - One transient holds a tones-off window, which gives the floor in the 9 and 12 MHz bins over
+       a third of a microsecond, then -36, -33 and -30 dBm per tone, each read over the last
+       microsecond of its 1.25 us. A level whose products lie less than 10 dB above the floor is
+       withheld, every other level keeps its spread and sign checks, and a3 comes from the level
+       with the lowest implied IIP3, so the model is never more linear than the transistors at a
+       swept level. The bench fails if no level clears the floor.
+     - The model bench's floor_dbv, transistor_iip3_m36_dbm, _m33_ and _m30_, fit_level_dbm and
+       levels_cleared at every corner. Unit tests of the fit on a cubic plus a quintic whose worst
+       level is known, in both orders of the levels, on a floor-only trace and on a garbled file.
+       The datasheet's plot of tone and IM3 against input level.
+   * - N24
+     - The leaner amplifier's CMFB could only trim its output sinks. At ff, 1.9 V and 85 C with R
+       and C high the driver copied from the first-stage load took the whole output source
+       current, the sinks stopped at zero and the outputs sat 300 mV below vcm. It also missed
+       both phase-margin rows at crossings.
+     - None yet. The 7.56 mA amplifier stays in the design, and the leaner one waits for a CMFB
+       actuator with authority in both directions.
+     - None yet. The crossing record of hm_tia's shortest benches and rows tia_phase_margin_dm,
+       tia_phase_margin_cm and tia_startup will hold it.
+   * - N25
+     - The README's files table named a preshare deck that had been withdrawn from benches/.
+     - The deck is back with the gated precharge, and the table names the decks in benches/.
+     - A unit test that compares the README's list of decks with benches/.
+   * - N26
+     - CI took 19.1 min on a clean clone and 27.2 min on the landing's own run, with the model bench
+       the longest at about 360 s of CPU a corner. The level sweep makes it longer.
+     - The sweep's tones-off window is a third of a microsecond, and the transistor two-tone takes
+       about 380 s of CPU a corner, the whole model bench about 540 s. The README gives the wall
+       time of the last clean-clone run of .ci/run.
+     - The model bench's cpu_s and cpu_twotone_s, and the README's CI time.

@@ -284,17 +284,20 @@ Lower output stages compressed the two-tone fit at the fast corner
    growth of the transistor IM3 products from -36 to -30 dBm at 13.9 to 15.2 dB at the fast
    corner, at or under the fit's 15 dB floor, so the model bench would have printed no IIP3. The
    fit at fast has 0.1 dB of room with the landed amplifier (15.1 dB), so any change of the IF
-   amplifier must be run through the model bench at fast.
+   amplifier must be run through the model bench at fast. The growth gate has since been replaced
+   by the level sweep (design review N23), and the leaner amplifier now waits on its CMFB (N24).
 
 Three Ccs units moved the two-tone fit under its floor
    Three MIM units in place of one for Ccs cut the R_G and CS flicker terms at 433 MHz and gave
    6.49 dB at the fast corner, but the transistor IM3 products at fast then grew 14.99 dB from
    -36 to -30 dBm against the 15 dB floor, and four CS currents with three units read 14.90 to
-   14.98 dB. Fix: none yet. Ccs stays one unit, and the 433 MHz estimate keeps its 0.09 dB of room.
+   14.98 dB. Fix: the model bench no longer asks for a pure cube. It sweeps -36, -33 and -30 dBm
+   in one run and takes a3 from the level with the lowest implied IIP3, and the three units are
+   back (6.49 dB at 433 MHz at fast).
 
 Ccs bottom-plate tabs 0.6 um from the input array
-   The first layout of three Ccs units broke capm.11. The tabs were shortened to leave 1.4 um.
-   The change was withdrawn with the three units.
+   The first layout of three Ccs units broke capm.11. The tabs were shortened to leave 1.4 um,
+   and came back with the three units.
 
 Model noise folded from the LO harmonics
    The model added EN_RTHZ as white noise at rf, which folds from every odd LO harmonic and
@@ -324,5 +327,6 @@ Precharge check read vcm's own rise
 Precharge gating moved the two-tone fit out of its window
    Series switches on en in the precharge path of hm_tia added junction capacitance at bb, and the
    transistor IM3 products then grew 22.09 dB at slow and 14.99 dB at fast from -36 to -30 dBm,
-   outside the fit's 18 +/- 3 dB, so the model bench printed no IIP3. Fix: none yet. The gating is
-   withdrawn until the fit has more room.
+   outside the fit's 18 +/- 3 dB, so the model bench printed no IIP3. Fix: the level sweep that
+   replaced the growth gate, with which the gating is back and the bench prints an IIP3 for every
+   swept level at every corner.
