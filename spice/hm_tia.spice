@@ -45,10 +45,13 @@ XCSP if_p sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16                  $ lead zer
 XCSN if_n sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66          $ 540 uA, about 300 uA of it left for the pair
 XMC1 cdump sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12          $ wide for cm loop gain
-XMC2 cdrv vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12
+XMC2 cdrv vcmg ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12
 XMCD1 cdump cdump vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 XMCL ctail replica vss vss sky130_fd_pr__nfet_01v8 w=105 l=0.5 nf=21 ad=30.45 as=30.45 pd=222.18 ps=222.18          $ 0.46x one load, half of it taken from cdrv, so the sinks give way as xmop takes more
+* The reference gate is switched off vcm in power-down, because xmc2 in accumulation puts about 2 pf
+* on a vcm that another amplifier shares and slows its precharge.
+XMVG vcmg en vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first-stage load replica
 * A replica at 0.4 of one first-stage half costs 0.4 mA, but a smaller one adds its noise to the sinks.
@@ -87,6 +90,7 @@ XMKGP gp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMKGN gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKC cmid enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKD cdrv enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKV vcmg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKE cdump enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKBP bb_p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKBN bb_n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
