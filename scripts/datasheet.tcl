@@ -60,38 +60,41 @@ namespace eval datasheet {
         en_nv_rthz          "Input-referred noise density at rf_in"                nV/rtHz transistors
         t_wake_ns           "t_wake, en to output"                                 ns      transistors
         a3                  "a3, input-referred cubic term"                        1/V^2   transistors
+        fit_level_dbm       "Fit level, the swept level of lowest implied IIP3"    dBm     transistors
+        levels_cleared      "Swept levels 10 dB or more above the tones-off floor" -       transistors
+        floor_dbv           "Tones-off floor, larger of the 9 and 12 MHz bins"     dBV     transistors
         pin_factor          "rf_in amplitude per available volt"                   -       transistors
         quad_gain_db        "Quad gain, LO running, against an ideal square wave"  dB      transistors
         v_clip_v            "V_CLIP, differential clip level"                      V       transistors
         tia_p1db_v          "TIA output at 1 dB compression, differential peak"    V       transistors
         fit_clip_margin_db  "V_CLIP above the largest output at the fit level"     dB      model
-        iip3_dbm            "IIP3, model"                                          dBm     model
-        transistor_iip3_dbm "IIP3, transistors"                                    dBm     transistors
+        iip3_dbm            "IIP3 at the fit level, model"                         dBm     model
+        transistor_iip3_dbm "IIP3 implied at the fit level, transistors"           dBm     transistors
         gain_db             "Conversion gain at 915 MHz, model"                    dB      model
         transistor_gain_db  "Conversion gain at 915 MHz, transistors"              dB      transistors
         gain_difference_db  "Conversion gain, model less transistors"              dB      difference
         cpu_s               "CPU time of the bench"                                s       bench
     }
     variable model_note [join {
-        "The model's parameters are measured on the transistors by block runs at the same corner, and a3 is fitted"
-        "from the transistors' two-tone."
+        "The model's parameters are measured on the transistors by block runs at the same corner. a3 is taken from"
+        "the transistors' two-tone at the swept level of lowest implied IIP3, among the levels whose products lie"
+        "10 dB or more above the floor of a tones-off window in the same transient."
     } \n]
     variable twotone_note [join {
-        "Two tones 1 MHz apart near 915 MHz drive the transistors and the model at two levels. The model runs with"
-        "the parameters of the same corner. Outputs are the differential IF in dBV of the peak, the two tones and"
-        "the two IM3 products each as the mean in dB of the pair."
+        "Two tones 1 MHz apart near 915 MHz drive the transistors in one transient, first off and then at each"
+        "level for 1.25 us, read over its last microsecond. The model runs its own two-tone at each level with the"
+        "parameters of the same corner. Outputs are the differential IF in dBV of the peak, the two tones and the"
+        "two IM3 products each as the mean in dB of the pair. A level whose products lie less than 10 dB above the"
+        "tones-off floor is withheld and implies no IIP3."
     } \n]
+    # at each swept level, the stem taking its tag as in transistor_tone_m36_dbv
     variable twotone_figures {
-        level_low_dbm            "Input level per tone, lower"            dBm setting
-        transistor_tone_low_dbv  "IF tone, lower level, transistors"      dBV transistors
-        model_tone_low_dbv       "IF tone, lower level, model"            dBV model
-        transistor_im3_low_dbv   "IM3 product, lower level, transistors"  dBV transistors
-        model_im3_low_dbv        "IM3 product, lower level, model"        dBV model
-        level_high_dbm           "Input level per tone, higher"           dBm setting
-        transistor_tone_high_dbv "IF tone, higher level, transistors"     dBV transistors
-        model_tone_high_dbv      "IF tone, higher level, model"           dBV model
-        transistor_im3_high_dbv  "IM3 product, higher level, transistors" dBV transistors
-        model_im3_high_dbv       "IM3 product, higher level, model"       dBV model
+        transistor_tone_%s_dbv      "IF tone at %s dBm, transistors"                  dBV transistors
+        model_tone_%s_dbv           "IF tone at %s dBm, model"                        dBV model
+        transistor_im3_%s_dbv       "IM3 product at %s dBm, transistors"              dBV transistors
+        model_im3_%s_dbv            "IM3 product at %s dBm, model"                    dBV model
+        transistor_clearance_%s_db  "Products above the tones-off floor at %s dBm"    dB  transistors
+        transistor_iip3_%s_dbm      "IIP3 implied at %s dBm, transistors"             dBm transistors
     }
 
     # the model's noise bench
@@ -603,15 +606,44 @@ proc datasheet::bench_log {run bench corner} {
     return [file join [dict get $run folder] spec $bench $corner command.log]
 }
 
-# Every line of a bench's log is a figure, so any other line, a bench's error
-# message among them, fails here rather than leave its figures out unseen.
-proc datasheet::corner_figures {run bench} {
+# Every line of a bench's log is a figure or a note, so any other line, a
+# bench's error message among them, fails here rather than leave its figures
+# out unseen. Returns {figures notes}.
+proc datasheet::read_log {path} {
+    set figures {}
+    set notes {}
+    set number 0
+    foreach line [split [hm::read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^note: (.+)$} $line -> note]} {
+            lappend notes [string trim $note]
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![hm::is_finite $value]} {
+            error "$path:$number: not a 'name = value' line: $line"
+        }
+        dict set figures [string tolower $name] $value
+    }
+    if {![dict size $figures]} {
+        error "$path: no figures"
+    }
+    return [list $figures $notes]
+}
+
+proc datasheet::corner_logs {run bench} {
     variable corners
     set result {}
     foreach corner $corners {
-        dict set result $corner [hm::read_assignments [bench_log $run $bench $corner]]
+        dict set result $corner [read_log [bench_log $run $bench $corner]]
     }
     return $result
+}
+
+proc datasheet::corner_figures {run bench} {
+    return [dict map {corner log} [corner_logs $run $bench] {lindex $log 0}]
 }
 
 proc datasheet::figure_cell {figures name} {
@@ -696,6 +728,87 @@ proc datasheet::noise_text {run} {
             [figure_lines $run noise $noise_figures $figures]] \
         [table "Contributions to F - 1 at 915 MHz, .noise with the quad frozen" $figure_columns \
             [figure_lines $run noise [list {*}$contribution_figures {*}$contribution_sum] $figures]]]]
+}
+
+# the model bench's two-tone at its swept levels
+
+# withheld levels with their reasons, and the other notes
+proc datasheet::withheld_levels {path notes} {
+    set withheld {}
+    set others {}
+    foreach note $notes {
+        if {![string match "two-tone withheld: *" $note]} {
+            lappend others $note
+            continue
+        }
+        if {![regexp {^two-tone withheld: at (\S+) dBm (.+)$} $note -> dbm reason] || ![hm::is_finite $dbm]} {
+            error "$path: unreadable note \"$note\""
+        }
+        dict set withheld [format %g $dbm] $reason
+    }
+    return [list $withheld $others]
+}
+
+# A level's IIP3 cell. The bench prints either the IIP3 or a note that
+# withholds the level, so a log with both or neither fails.
+proc datasheet::iip3_cell {path figures withheld dbm name} {
+    set level [format %g $dbm]
+    set printed [dict exists $figures $name]
+    set noted [dict exists $withheld $level]
+    if {$printed && $noted} {
+        error "$path: $name is printed, and a note withholds $level dBm"
+    }
+    if {$noted} {
+        return withheld
+    }
+    if {!$printed && [dict exists $figures [format transistor_tone_%s_dbv [twotone::tag $dbm]]]} {
+        error "$path: no $name, and no note withholds $level dBm"
+    }
+    return [figure_cell $figures $name]
+}
+
+proc datasheet::twotone_text {run} {
+    variable corners
+    variable figure_columns
+    variable twotone_figures
+    variable twotone_note
+    set logs [corner_logs $run model]
+    set sources [sources $run model]
+    set paragraphs [list $twotone_note]
+    set withheld {}
+    foreach corner $corners {
+        set path [bench_log $run model $corner]
+        lassign [withheld_levels $path [lindex [dict get $logs $corner] 1]] levels others
+        dict set withheld $corner $levels
+        dict for {level reason} $levels {
+            lappend paragraphs "At $corner the level of $level dBm is withheld, since $reason."
+        }
+        foreach note $others {
+            lappend paragraphs "The model bench noted at $corner [sweep::literal $note]."
+        }
+    }
+
+    set lines {}
+    foreach dbm $twotone::levels {
+        set tag [twotone::tag $dbm]
+        foreach {stem label unit source} $twotone_figures {
+            set name [format $stem $tag]
+            set fields [list [format $label [format %g $dbm]] model.$name]
+            foreach corner $corners {
+                set figures [lindex [dict get $logs $corner] 0]
+                if {[string match transistor_iip3_* $name]} {
+                    lappend fields [iip3_cell [bench_log $run model $corner] $figures [dict get $withheld $corner] \
+                        $dbm $name]
+                } else {
+                    lappend fields [figure_cell $figures $name]
+                }
+            }
+            lappend fields $unit [dict get $sources $source]
+            lappend lines [csv_line $fields]
+        }
+    }
+    return [table_text $run $paragraphs [list \
+        [table "Two-tone response at the swept levels, transistors beside the model" $figure_columns $lines]]]
 }
 
 proc datasheet::corner_table_text {run bench rows title paragraph} {
@@ -790,10 +903,8 @@ proc datasheet::strong_text {run} {
 proc datasheet::tables {} {
     variable tables_folder
     variable model_figures
-    variable twotone_figures
     variable model_noise_figures
     variable model_note
-    variable twotone_note
     variable model_noise_note
     set run [mixer_run]
     set result {}
@@ -802,7 +913,7 @@ proc datasheet::tables {} {
             model_table [corner_table_text $run model $model_figures "Real-number model and its parameters" $model_note] \
             model_noise_table [corner_table_text $run modelnoise $model_noise_figures \
                 "Noise of the real-number model against the transistor estimate" $model_noise_note] \
-            twotone_table [corner_table_text $run model $twotone_figures "Two-tone response, transistors beside the model" $twotone_note] \
+            twotone_table [twotone_text $run] \
             twotone_strong_table [strong_text $run] \
             sequencer_table [sequencer_text $run]] {
         dict set result [file join $tables_folder $name.rst] $text

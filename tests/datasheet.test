@@ -356,44 +356,126 @@ test tables-contributions-sum {contributions that miss the printed F - 1 fail} -
     text_of noise
 } -returnCodes error -match glob -result {*noise/slow/command.log: the contributions add up to 2.19715, and f_minus_1 is 2.09715}
 
-test tables-model {parameters, the model beside the transistors, and a figure that a run lacks} -setup {
+test tables-model {parameters with the fit level, the floor and the levels cleared, and a figure that a run lacks} -setup {
     use_tables
 } -body {
     text_lines model {   "*}
 } -result [list \
-    "   \"g_m eta, signal current into the quad per input volt\",\"model.gm_eta_ms\",\"18.12\",\"20.14\",\"16.86\",\"mS\",\"$extracted\"" \
+    "   \"g_m eta, signal current into the quad per input volt\",\"model.gm_eta_ms\",\"18.79\",\"20.84\",\"17.55\",\"mS\",\"$extracted\"" \
     "   \"R_F, transimpedance below the IF pole\",\"model.r_f_ohm\",\"1235.3\",\"1366.2\",\"1082.4\",\"ohm\",\"$extracted\"" \
-    "   \"IF pole\",\"model.f_pole_mhz\",\"42.18\",\"36.43\",\"47.04\",\"MHz\",\"$extracted\"" \
-    "   \"Input-referred noise density at rf_in\",\"model.en_nv_rthz\",\"0.745\",\"0.634\",\"not measured\",\"nV/rtHz\",\"$extracted\"" \
-    "   \"t_wake, en to output\",\"model.t_wake_ns\",\"400\",\"300\",\"400\",\"ns\",\"$extracted\"" \
-    "   \"a3, input-referred cubic term\",\"model.a3\",\"-9.34\",\"-8.48\",\"-31.86\",\"1/V^2\",\"$extracted\"" \
+    "   \"IF pole\",\"model.f_pole_mhz\",\"42.22\",\"36.52\",\"47.05\",\"MHz\",\"$extracted\"" \
+    "   \"Input-referred noise density at rf_in\",\"model.en_nv_rthz\",\"0.725\",\"0.621\",\"not measured\",\"nV/rtHz\",\"$extracted\"" \
+    "   \"t_wake, en to output\",\"model.t_wake_ns\",\"300\",\"300\",\"300\",\"ns\",\"$extracted\"" \
+    "   \"a3, input-referred cubic term\",\"model.a3\",\"-10.97\",\"-12.01\",\"-34.48\",\"1/V^2\",\"$extracted\"" \
+    "   \"Fit level, the swept level of lowest implied IIP3\",\"model.fit_level_dbm\",\"-30\",\"-30\",\"-36\",\"dBm\",\"$extracted\"" \
+    "   \"Swept levels 10 dB or more above the tones-off floor\",\"model.levels_cleared\",\"3\",\"3\",\"3\",\"-\",\"$extracted\"" \
+    "   \"Tones-off floor, larger of the 9 and 12 MHz bins\",\"model.floor_dbv\",\"-110.6\",\"-152.0\",\"-109.3\",\"dBV\",\"$extracted\"" \
     "   \"rf_in amplitude per available volt\",\"model.pin_factor\",\"1.01\",\"0.979\",\"1.03\",\"-\",\"$extracted\"" \
-    "   \"Quad gain, LO running, against an ideal square wave\",\"model.quad_gain_db\",\"-0.784\",\"not measured\",\"-1.11\",\"dB\",\"$extracted\"" \
-    "   \"V_CLIP, differential clip level\",\"model.v_clip_v\",\"1.00\",\"not measured\",\"0.974\",\"V\",\"$extracted\"" \
+    "   \"Quad gain, LO running, against an ideal square wave\",\"model.quad_gain_db\",\"-0.755\",\"not measured\",\"-1.07\",\"dB\",\"$extracted\"" \
+    "   \"V_CLIP, differential clip level\",\"model.v_clip_v\",\"1.00\",\"not measured\",\"0.973\",\"V\",\"$extracted\"" \
     "   \"TIA output at 1 dB compression, differential peak\",\"model.tia_p1db_v\",\"1.13\",\"not measured\",\"1.09\",\"V\",\"$extracted\"" \
-    "   \"V_CLIP above the largest output at the fit level\",\"model.fit_clip_margin_db\",\"11.77\",\"not measured\",\"13.35\",\"dB\",\"model\"" \
-    "   \"IIP3, model\",\"model.iip3_dbm\",\"1.44\",\"2.14\",\"-4.08\",\"dBm\",\"model\"" \
-    "   \"IIP3, transistors\",\"model.transistor_iip3_dbm\",\"1.46\",\"2.15\",\"-4.07\",\"dBm\",\"$extracted\"" \
-    "   \"Conversion gain at 915 MHz, model\",\"model.gain_db\",\"28.95\",\"30.39\",\"27.41\",\"dB\",\"model\"" \
-    "   \"Conversion gain at 915 MHz, transistors\",\"model.transistor_gain_db\",\"28.42\",\"30.00\",\"26.58\",\"dB\",\"$extracted\"" \
-    "   \"Conversion gain, model less transistors\",\"model.gain_difference_db\",\"0.524\",\"0.383\",\"0.833\",\"dB\",\"model and $extracted\"" \
-    "   \"CPU time of the bench\",\"model.cpu_s\",\"295.3\",\"313.3\",\"319.7\",\"s\",\"whole bench\""]
+    "   \"V_CLIP above the largest output at the fit level\",\"model.fit_clip_margin_db\",\"5.43\",\"not measured\",\"12.95\",\"dB\",\"model\"" \
+    "   \"IIP3 at the fit level, model\",\"model.iip3_dbm\",\"0.741\",\"0.623\",\"-4.43\",\"dBm\",\"model\"" \
+    "   \"IIP3 implied at the fit level, transistors\",\"model.transistor_iip3_dbm\",\"0.753\",\"0.635\",\"-4.42\",\"dBm\",\"$extracted\"" \
+    "   \"Conversion gain at 915 MHz, model\",\"model.gain_db\",\"28.51\",\"30.08\",\"26.69\",\"dB\",\"model\"" \
+    "   \"Conversion gain at 915 MHz, transistors\",\"model.transistor_gain_db\",\"28.76\",\"30.31\",\"26.96\",\"dB\",\"$extracted\"" \
+    "   \"Conversion gain, model less transistors\",\"model.gain_difference_db\",\"-0.253\",\"-0.238\",\"-0.27\",\"dB\",\"model and $extracted\"" \
+    "   \"CPU time of the bench\",\"model.cpu_s\",\"525.2\",\"542.5\",\"541.3\",\"s\",\"whole bench\""]
 
-test tables-twotone {both levels, transistors beside the model, not measured where the run lacks them} -setup {
+test tables-model-note {the fit at the swept level of lowest implied IIP3 is described} -setup {
+    use_tables
+} -body {
+    string match "*swept level of lowest implied IIP3, among the levels whose products lie\n10 dB or more above*" \
+        [text_of model]
+} -result 1
+
+test tables-twotone {every swept level, transistors beside the model, in the bench's order} -setup {
     use_tables
 } -body {
     fields [text_lines twotone {   "*}] 0 6
 } -result [list \
-    {{Input level per tone, lower} model.level_low_dbm -36 -38 {not measured} dBm {bench setting}} \
-    [list {IF tone, lower level, transistors} model.transistor_tone_low_dbv -17.62 -18.05 {not measured} dBV $extracted] \
-    {{IF tone, lower level, model} model.model_tone_low_dbv -17.10 -17.66 {not measured} dBV model} \
-    [list {IM3 product, lower level, transistors} model.transistor_im3_low_dbv -92.48 -97.62 {not measured} dBV $extracted] \
-    {{IM3 product, lower level, model} model.model_im3_low_dbv -91.94 -97.18 {not measured} dBV model} \
-    {{Input level per tone, higher} model.level_high_dbm -30 -32 {not measured} dBm {bench setting}} \
-    [list {IF tone, higher level, transistors} model.transistor_tone_high_dbv -11.64 -12.07 {not measured} dBV $extracted] \
-    {{IF tone, higher level, model} model.model_tone_high_dbv -11.08 -11.69 {not measured} dBV model} \
-    [list {IM3 product, higher level, transistors} model.transistor_im3_high_dbv -73.81 -79.44 {not measured} dBV $extracted] \
-    {{IM3 product, higher level, model} model.model_im3_high_dbv -73.95 -79.02 {not measured} dBV model}]
+    [list {IF tone at -36 dBm, transistors} model.transistor_tone_m36_dbv -17.22 -15.69 -19.03 dBV $extracted] \
+    {{IF tone at -36 dBm, model} model.model_tone_m36_dbv -17.52 -15.96 -19.34 dBV model} \
+    [list {IM3 product at -36 dBm, transistors} model.transistor_im3_m36_dbv -92.04 -93.89 -82.19 dBV $extracted] \
+    {{IM3 product at -36 dBm, model} model.model_im3_m36_dbv -90.99 -89.20 -82.48 dBV model} \
+    [list {Products above the tones-off floor at -36 dBm} model.transistor_clearance_m36_db 17.87 57.14 27.04 dB $extracted] \
+    [list {IIP3 implied at -36 dBm, transistors} model.transistor_iip3_m36_dbm 1.40 3.07 -4.42 dBm $extracted] \
+    [list {IF tone at -33 dBm, transistors} model.transistor_tone_m33_dbv -14.22 -12.70 -16.04 dBV $extracted] \
+    {{IF tone at -33 dBm, model} model.model_tone_m33_dbv -14.52 -12.97 -16.36 dBV model} \
+    [list {IM3 product at -33 dBm, transistors} model.transistor_im3_m33_dbv -82.54 -83.45 -75.16 dBV $extracted] \
+    {{IM3 product at -33 dBm, model} model.model_im3_m33_dbv -82.01 -80.22 -73.49 dBV model} \
+    [list {Products above the tones-off floor at -33 dBm} model.transistor_clearance_m33_db 26.67 67.50 34.03 dB $extracted] \
+    [list {IIP3 implied at -33 dBm, transistors} model.transistor_iip3_m33_dbm 1.11 2.35 -3.44 dBm $extracted] \
+    [list {IF tone at -30 dBm, transistors} model.transistor_tone_m30_dbv -11.23 -9.71 -13.06 dBV $extracted] \
+    {{IF tone at -30 dBm, model} model.model_tone_m30_dbv -11.53 -9.98 -13.39 dBV model} \
+    [list {IM3 product at -30 dBm, transistors} model.transistor_im3_m30_dbv -72.77 -70.98 -67.22 dBV $extracted] \
+    {{IM3 product at -30 dBm, model} model.model_im3_m30_dbv -73.01 -71.22 -64.49 dBV model} \
+    [list {Products above the tones-off floor at -30 dBm} model.transistor_clearance_m30_db 37.14 80.79 41.94 dB $extracted] \
+    [list {IIP3 implied at -30 dBm, transistors} model.transistor_iip3_m30_dbm 0.753 0.635 -2.92 dBm $extracted]]
+
+# The fast log loses its IIP3 at the given level and gains the bench's note
+# that withholds the level.
+proc withhold {folder dbm} {
+    set tag [twotone::tag $dbm]
+    set path [file join $folder spec model fast command.log]
+    set kept [lsearch -all -inline -not -glob [split [string trim [hm::read_text $path]] \n] transistor_iip3_${tag}_dbm*]
+    set channel [open $path w]
+    puts $channel "note: two-tone withheld: at $dbm dBm the products lie 7.2 dB above the tones-off floor, under 10 dB"
+    puts $channel [join $kept \n]
+    close $channel
+    return $path
+}
+
+test tables-twotone-withheld {a withheld level reads withheld, and the reason is given} -setup {
+    withhold [use_tables] -33
+} -body {
+    set text [text_of twotone]
+    list [fields [text_lines twotone {   "IIP3 implied at*}] 2 4] \
+        [string match "*\nAt fast the level of -33 dBm is withheld, since the products lie 7.2 dB above the tones-off floor, under 10 dB.\n*" $text]
+} -result {{{1.40 3.07 -4.42} {1.11 2.35 withheld} {0.753 0.635 -2.92}} 1}
+
+test tables-twotone-no-iip3 {a level run without its IIP3 or a note that withholds it fails} -setup {
+    set path [withhold [use_tables] -30]
+    set text [hm::read_text $path]
+    set channel [open $path w]
+    puts -nonewline $channel [join [lrange [split $text \n] 1 end] \n]
+    close $channel
+} -body {
+    text_of twotone
+} -returnCodes error -match glob -result {*spec/model/fast/command.log: no transistor_iip3_m30_dbm, and no note withholds -30 dBm}
+
+test tables-twotone-both {a level with its IIP3 and a note that withholds it fails} -setup {
+    set folder [use_tables]
+    append_line [file join $folder spec model tt command.log] \
+        "note: two-tone withheld: at -36 dBm the products lie 7.2 dB above the tones-off floor, under 10 dB"
+} -body {
+    text_of twotone
+} -returnCodes error -match glob -result {*spec/model/tt/command.log: transistor_iip3_m36_dbm is printed, and a note withholds -36 dBm}
+
+test tables-twotone-garbled-note {a withholding note that names no level fails} -setup {
+    set folder [use_tables]
+    append_line [file join $folder spec model slow command.log] "note: two-tone withheld: the products lie under the floor"
+} -body {
+    text_of twotone
+} -returnCodes error -match glob -result {*spec/model/slow/command.log: unreadable note "two-tone withheld: the products lie under the floor"}
+
+test tables-twotone-other-note {another note of the bench is quoted, not dropped} -setup {
+    set folder [use_tables]
+    append_line [file join $folder spec model slow command.log] "note: the quad run took a smaller step"
+} -body {
+    string match "*\nThe model bench noted at slow ``the quad run took a smaller step``.\n*" [text_of twotone]
+} -result 1
+
+test tables-twotone-lacking {a level that a run lacks reads not measured} -setup {
+    set folder [use_tables]
+    set path [file join $folder spec model slow command.log]
+    set kept [lsearch -all -inline -not -glob [split [string trim [hm::read_text $path]] \n] *_m30_*]
+    set channel [open $path w]
+    puts $channel [join $kept \n]
+    close $channel
+} -body {
+    lsort -unique [lmap line [text_lines twotone {   "*at -30 dBm*}] {lindex [csv::split [string trim $line]] 3}]
+} -result {{not measured}}
 
 test tables-model-noise {the model's noise figure beside the estimate at every corner} -setup {
     use_tables
@@ -415,12 +497,12 @@ test tables-strong {the sweep at -24 dBm beside the model, a failed level and a 
 } -result [list \
     {{Input level per tone} model.level_strong_dbm -24 {not measured} -24 dBm {bench setting}} \
     {{IF tone, transistors} twotone.tone_dbv -5.87 failed {not measured} dBV {transistors, make twotone}} \
-    {{IF tone, model} model.model_tone_strong_dbv -5.93 {not measured} -7.98 dBV model} \
+    {{IF tone, model} model.model_tone_strong_dbv -5.62 {not measured} -7.61 dBV model} \
     {{IM3 product, transistors} twotone.im3_dbv -39.29 failed {not measured} dBV {transistors, make twotone}} \
-    {{IM3 product, model} model.model_im3_strong_dbv -56.30 {not measured} -47.58 dBV model} \
+    {{IM3 product, model} model.model_im3_strong_dbv -50.51 {not measured} -46.49 dBV model} \
     {{IIP3 implied by the level, transistors} twotone.iip3_dbm -7.29 failed {not measured} dBm {transistors, make twotone}} \
-    {{IIP3 implied by the level, model} model.model_iip3_strong_dbm 1.18 {not measured} -4.20 dBm model} \
-    [list {V_CLIP, the model's clip} model.v_clip_v 1.00 {not measured} 0.974 V $extracted]]
+    {{IIP3 implied by the level, model} model.model_iip3_strong_dbm -1.56 {not measured} -4.56 dBm model} \
+    [list {V_CLIP, the model's clip} model.v_clip_v 1.00 {not measured} 0.973 V $extracted]]
 
 test tables-strong-labels {the sweep's folder, its dates and a failed level's reason are given} -setup {
     use_tables
@@ -513,7 +595,7 @@ test write-files {characteristics and every table, each into its own file} -setu
 } -cleanup {
     set datasheet::output $saved_output
     set datasheet::tables_folder doc
-} -result {{characteristics.rst noise_table.rst model_table.rst model_noise_table.rst twotone_table.rst twotone_strong_table.rst sequencer_table.rst} {characteristics.rst model_noise_table.rst model_table.rst noise_table.rst sequencer_table.rst twotone_strong_table.rst twotone_table.rst} 1.44}
+} -result {{characteristics.rst noise_table.rst model_table.rst model_noise_table.rst twotone_table.rst twotone_strong_table.rst sequencer_table.rst} {characteristics.rst model_noise_table.rst model_table.rst noise_table.rst sequencer_table.rst twotone_strong_table.rst twotone_table.rst} 0.741}
 
 test write-nothing-on-failure {a table that fails leaves no file written} -setup {
     set folder [use_cases]
