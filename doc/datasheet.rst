@@ -179,7 +179,8 @@ Operating conditions
 
 The three corners of every run are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, resistors and
 capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). Each block's shortest
-bench was also run at the crossings of these ranges, and doc/crossings.rst records the results.
+bench was also run at the crossings of these ranges, and the crossing corners document records the
+results.
 
 Electrical characteristics
 --------------------------
@@ -263,29 +264,54 @@ Linearity
 The IIP3 row is judged on the real-number model, whose cubic term is fitted at each corner from a
 two-tone transient of the transistor mixer (front end, quad and TIA). The tones are at 915 and
 916 MHz with the LO at 905 MHz, so they fall at 10 and 11 MHz and the IM3 products at 9 and 12 MHz.
-The fit is taken at -36 and -30 dBm per tone with reltol 1e-4 and a maximum step of a fortieth of
-the RF period. A fit is accepted only if both products grow by 18 +/- 3 dB between the two levels
-and agree within 3 dB, so numerical noise and clipping cannot enter a3. The fitted a3 is negative at
-every corner, so the net third-order term of the mixer, referred to rf_in, is compressive.
+One transient, with reltol 1e-4 and a maximum step of a fortieth of the RF period, starts with the
+tones off and then holds them at -36, -33 and -30 dBm per tone for 1.25 us each. The tones-off
+window gives the numerical floor in the two product bins, and each level is read over its last
+microsecond. A level whose products lie less than 10 dB above that floor is withheld and implies no
+IIP3. At every other level the two products must agree within 3 dB and show the same sign of a
+cubic, and the level implies an IIP3 of P + (tone - IM3)/2. a3 is taken from the level with the
+lowest implied IIP3.
 
-The model then runs its own two-tone at the fitted level, which gives the IIP3 of the row. The
-table sets the IF amplitude of the tones and of the IM3 products (mean of the two, in dBV of the
-differential peak) for the transistors beside those of the model at both levels. doc/twotone.rst
-records the transistor sweep from -42 to -24 dBm per tone that `make twotone` runs, which shows
+The transistors' IM3 is a cubic term and higher orders of a different phase, which partly cancel,
+so the products do not grow by the 9 dB per 3 dB step of a cubic. In the runs of make twotone from
+-42 to -24 dBm that ended on 2026-12-23 between 10:13 and 10:27 UTC, with hm_core extracted, they
+grow by 4 to 21 dB per step at slow and fast. In the model bench's runs of the plot below they grow
+by 7.0 and 7.9 dB at fast and by 10.4 and 12.5 dB at slow. No single level stands for the others,
+so the fit takes the worst one, and the model is then no more linear than the transistors at any
+swept level. In the runs of the plot a3 is negative at every corner, so the net third-order term of
+the mixer, referred to rf_in, is compressive.
+
+.. figure:: twotone.png
+   :alt: IF tone and IM3 against input level per tone at three corners
+
+   IF tone and IM3 product, each the mean of its pair in dBV of the differential peak, against the
+   available level per tone at tt, slow and fast. The dots are the transistors, with hm_core
+   extracted and the other blocks as schematics, at the model bench's swept levels. The lines join
+   the model's own two-tone at the same levels and at -24 dBm. Both come from signoff sim runs of
+   the model bench, one a corner, which ended on 2026-12-23 between 22:52 and 22:53 UTC and are not
+   a signoff run. No sweep of make twotone had been run for the plot, so it has no squares.
+   `make plots PLOT_STEPS=twotone` draws it alone from the last signoff run and the logs of
+   `make twotone`.
+
+The model then runs its own two-tone at every swept level and at -24 dBm, and its IIP3 at the fit
+level is the figure of the row. `make datasheet` writes the two-tone table with the transistors
+beside the model at each swept level, the tones and IM3 products in dBV of the differential peak
+and each level's implied IIP3, or withheld where the floor is too close. The table included below
+is still the one from the signoff run of 2026-12-23 11:57 UTC, whose bench fitted a3 between the two
+levels -36 and -30 dBm, and the next `make datasheet` after a signoff run replaces it. Transistor
+two-tone sweep records the sweep from -42 to -24 dBm per tone that `make twotone` runs, which shows
 where the IF amplifier begins to clip.
 
 .. include:: twotone_table.rst
 
-At the fast corner the transistors' products grow by only about 15 dB for the 6 dB step, because
-the IF amplifier begins to compress at -30 dBm, while the model carries the cubic alone. Its IIP3
-is taken at the lower level.
-
 The model also carries the IF amplifier's output swing as a hard clip, V_CLIP, set so that the
-clip compresses by 1 dB at the output where a block run of hm_tia does. At the fit level the
-largest output lies 10 dB or more below V_CLIP, so the clip leaves the IIP3 unchanged. `make datasheet`
-writes doc/twotone_strong_table.rst, which sets the model's two-tone at -24 dBm per tone beside
-the transistor sweep at the same level, and doc/model_noise_table.rst from the modelnoise bench.
-Both are not yet generated from a signoff run of this design.
+clip compresses by 1 dB at the output where a block run of hm_tia does. The clip leaves smaller
+outputs unchanged, and at the fit level the largest output lies 3.7 dB (slow) to 13.0 dB (fast)
+below V_CLIP in the runs of the plot, so the clip leaves the IIP3 unchanged. At -24 dBm the model's
+output reaches the clip at slow, where its IM3 rises by 40 dB from -30 dBm. `make datasheet` also
+writes the table of the model's two-tone at -24 dBm per tone beside the transistor sweep at the same
+level, and the table of the modelnoise bench. Neither has yet been generated from a signoff run of
+this design, so neither is included.
 
 
 Real-number model

@@ -2,6 +2,7 @@
 set script_directory [file dirname [file normalize [info script]]]
 source [file join $script_directory benchpost.tcl]
 source [file join $script_directory conv_post.tcl]
+source [file join $script_directory datasheet.tcl]
 
 namespace eval plots {
     variable config signoff/hurdle_mixer.toml
@@ -13,6 +14,12 @@ namespace eval plots {
     variable images doc
     variable size {640 400}
     variable maker "written by make plots"
+    variable twotone_size {720 540}
+    variable twotone_maker "written by plots.tcl twotone"
+
+    # signoff sim runs of the model bench, a folder a corner, in place of the
+    # last signoff run
+    variable model_runs {}
 
     # contributions to F - 1 as the noise bench prints them, front end first
     variable noise_parts {
@@ -257,11 +264,182 @@ proc plots::wake_marks {corner} {
     return [list $request_time $ready_time [dict get $figures wake_us]]
 }
 
+# two-tone against level
+
+proc plots::model_folder {corner} {
+    variable model_runs
+    set folder [expr {[dict exists $model_runs $corner] ? [dict get $model_runs $corner] : $datasheet::mixer}]
+    if {![datasheet::hm_core_extracted $folder]} {
+        error "model at $corner: hm_core was simulated from its schematic"
+    }
+    return $folder
+}
+
+proc plots::model_path {corner} {
+    return [file join [model_folder $corner] spec model $corner command.log]
+}
+
+proc plots::model_run {} {
+    variable corners
+    variable model_runs
+    if {![dict size $model_runs]} {
+        return "of signoff run $datasheet::config, [datasheet::run_date $datasheet::mixer]"
+    }
+    if {[lsort [dict keys $model_runs]] ne [lsort $corners]} {
+        error "signoff sim runs of the model bench given at [join [dict keys $model_runs] {, }], not at every corner"
+    }
+    set dates [lmap corner $corners {datasheet::file_date [model_path $corner]}]
+    return "by signoff sim at [join [lrange $corners 0 end-1] {, }] and [lindex $corners end], [day_span $dates]"
+}
+
+proc plots::day_span {dates} {
+    set sorted [lsort $dates]
+    set first [lindex $sorted 0]
+    set last [lindex $sorted end]
+    if {$first eq $last} {
+        return $first
+    }
+    if {[lindex $first 0] eq [lindex $last 0]} {
+        return "[lrange $first 0 1] to [lrange $last 1 end]"
+    }
+    return "$first to $last"
+}
+
+# swept levels by their tags, m36 for -36 dBm
+proc plots::swept_levels {path figures} {
+    set levels {}
+    foreach name [dict keys $figures] {
+        if {[regexp {^transistor_tone_(m?[0-9]+)_dbv$} $name -> tag]} {
+            lappend levels [string map {m -} $tag]
+        }
+    }
+    if {![llength $levels]} {
+        error "$path: no transistor tone at any level"
+    }
+    return [lsort -integer $levels]
+}
+
+proc plots::figure {path figures name} {
+    if {![dict exists $figures $name]} {
+        error "$path: no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# Returns the transistors as {dbm tone im3 withheld} and the model as
+# {dbm tone im3}, the model also at the strong level.
+proc plots::model_levels {path} {
+    lassign [datasheet::read_log $path] figures notes
+    lassign [datasheet::withheld_levels $path $notes] withheld
+    set transistors {}
+    set model {}
+    foreach dbm [swept_levels $path $figures] {
+        set tag [twotone::tag $dbm]
+        set cell [datasheet::iip3_cell $path $figures $withheld $dbm transistor_iip3_${tag}_dbm]
+        lappend transistors [list $dbm [figure $path $figures transistor_tone_${tag}_dbv] \
+            [figure $path $figures transistor_im3_${tag}_dbv] [expr {$cell eq "withheld"}]]
+        lappend model [list $dbm [figure $path $figures model_tone_${tag}_dbv] [figure $path $figures model_im3_${tag}_dbv]]
+    }
+    lappend model [list [format %g [figure $path $figures level_strong_dbm]] \
+        [figure $path $figures model_tone_strong_dbv] [figure $path $figures model_im3_strong_dbv]]
+    return [list $transistors [lsort -real -index 0 $model]]
+}
+
+# Returns {points failed date}, or "" where make twotone left no log. A level
+# that signoff reports as failed is only listed, but figures that cannot be
+# read fail, since sweep::results gives both as a failed level.
+proc plots::sweep_levels {corner} {
+    set path [file join $datasheet::sweep_folder $corner.log]
+    if {![file exists $path]} {
+        return ""
+    }
+    set text [hm::read_text $path]
+    if {![regexp -line {^run: .* --at level_dbm=(\S+)} $text -> listed]} {
+        error "$path: no run line with the sweep's levels"
+    }
+    if {![datasheet::hm_core_extracted [file join $datasheet::sweep_folder $corner]]} {
+        error "make twotone at $corner: hm_core was simulated from its schematic"
+    }
+    set levels [split $listed ,]
+    foreach level $levels {
+        if {![hm::is_finite $level]} {
+            error "$path: \"$level\" is not a level"
+        }
+    }
+    set points {}
+    set failed {}
+    foreach result [sweep::results $corner $text 0 $levels] {
+        set dbm [format %g [dict get $result level]]
+        if {[dict get $result status] eq "ok"} {
+            set figures [dict get $result figures]
+            lappend points [list $dbm [dict get $figures tone_dbv] [dict get $figures im3_dbv]]
+            continue
+        }
+        set reason [dict get $result reason]
+        if {[regexp {^(no [a-z0-9_, ]+ in: )?level_dbm=} $reason]} {
+            error "$path: unreadable figures at $dbm dBm: $reason"
+        }
+        lappend failed $dbm
+    }
+    return [list $points $failed [datasheet::file_date $path]]
+}
+
+proc plots::twotone_data {data} {
+    variable corners
+    variable twotone_maker
+    set model_run [model_run]
+    set sweep_corners {}
+    set sweeps {}
+    foreach corner $corners {
+        lassign [model_levels [model_path $corner]] transistors model
+        write_table [file join $data twotone_${corner}_transistors.dat] \
+            "level_dbm tone_dbv im3_dbv withheld, transistors at $corner" $transistors
+        write_table [file join $data twotone_${corner}_model.dat] "level_dbm tone_dbv im3_dbv, model at $corner" $model
+
+        set path [file join $data twotone_${corner}_sweep.dat]
+        file delete -force $path
+        set sweep [sweep_levels $corner]
+        if {$sweep eq ""} {
+            continue
+        }
+        lassign $sweep points failed date
+        write_table $path "level_dbm tone_dbv im3_dbv, make twotone at $corner" $points
+        lappend sweep_corners $corner
+        set text "$corner $date"
+        if {[llength $failed]} {
+            append text ", failed at [join $failed {, }] dBm"
+        }
+        lappend sweeps $text
+    }
+    set sweep_run [expr {[llength $sweeps] ? [join $sweeps {; }] : "none run"}]
+    return [dict create sweep_corners $sweep_corners run [join [list \
+        "transistors and model: model bench $model_run" \
+        "transistors: make twotone, $sweep_run" \
+        "hm_core extracted, other blocks schematic, $twotone_maker"] \n]]
+}
+
+proc plots::draw_twotone {} {
+    variable out
+    variable twotone_size
+    set data [file join $out data]
+    set twotone [twotone_data $data]
+    set path [image twotone]
+    gnuplot twotone [list \
+        data_folder $data \
+        sweep_corners [join [dict get $twotone sweep_corners] " "] \
+        output $path \
+        title "two-tone at 915 and 916 MHz, LO 905 MHz, IF tone and IM3 each the mean of the pair" \
+        run [dict get $twotone run]] $twotone_size
+    check_image $path
+}
+
 # drawing
 
-proc plots::gnuplot {name variables} {
+proc plots::gnuplot {name variables {size ""}} {
     variable gnuplot_scripts
-    variable size
+    if {$size eq ""} {
+        set size $plots::size
+    }
     set script [file join $gnuplot_scripts $name.gp]
     if {![file isfile $script]} {
         error "missing $script"
@@ -337,17 +515,46 @@ proc plots::draw {} {
     check_image $path
 }
 
-if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    set steps [expr {[llength $argv] ? $argv : {run draw}}]
-    if {[catch {
-        foreach step $steps {
-            switch -- $step {
-                run { plots::simulate_all }
-                draw { plots::draw }
-                default { error "unknown step \"$step\", expected run or draw" }
+# Steps and options from the command line, or from PLOT_STEPS, which make
+# passes on from its own command line.
+proc plots::main {arguments} {
+    variable corners
+    variable model_runs
+    set steps {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            run - draw - twotone {
+                lappend steps $word
+            }
+            --model {
+                set arguments [lassign $arguments pair]
+                if {![regexp {^(\w+)=(.+)$} $pair -> corner folder] || $corner ni $corners} {
+                    error "--model takes CORNER=FOLDER with a corner of [join $corners {, }], not \"$pair\""
+                }
+                dict set model_runs $corner $folder
+            }
+            default {
+                error "unknown step \"$word\", expected run, draw or twotone"
             }
         }
-    } message]} {
+    }
+    # twotone first, as it reads only runs made before and fails at once where there are none
+    if {![llength $steps]} {
+        set steps {twotone run draw}
+    }
+    foreach step $steps {
+        switch -- $step {
+            run { simulate_all }
+            draw { draw }
+            twotone { draw_twotone }
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    set arguments [expr {![llength $argv] && [info exists env(PLOT_STEPS)] ? $env(PLOT_STEPS) : $argv}]
+    if {[catch {plots::main $arguments} message]} {
         puts stderr "plots: $message"
         exit 1
     }

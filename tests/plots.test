@@ -139,6 +139,215 @@ test wake-never-ready {ready that never rises fails} -body {
     plots::wake_marks never
 } -returnCodes error -match glob -result {*never crosses*}
 
+# two-tone against level
+
+set twotone_cases [file join $root tests cases plots_twotone]
+
+# The model bench's runs and the sweep are copied so that they can be changed.
+proc use_twotone {} {
+    global twotone_cases scratch_root
+    set folder [file join $scratch_root twotone]
+    file delete -force $folder
+    file copy $twotone_cases $folder
+    set plots::model_runs {}
+    foreach corner {tt slow fast} {
+        dict set plots::model_runs $corner [file join $folder model_$corner]
+    }
+    set datasheet::sweep_folder [file join $folder sweep]
+    return $folder
+}
+
+proc model_log {folder corner} {
+    return [file join $folder model_$corner spec model $corner command.log]
+}
+
+proc drop_lines {path pattern} {
+    set kept [lsearch -all -inline -not -glob [split [string trim [hm::read_text $path]] \n] $pattern]
+    set channel [open $path w]
+    puts $channel [join $kept \n]
+    close $channel
+}
+
+proc add_line {path line} {
+    set channel [open $path a]
+    puts $channel $line
+    close $channel
+}
+
+test twotone-model-levels {the transistors at each swept level, the model there and at -24 dBm} -setup {
+    set folder [use_twotone]
+} -body {
+    plots::model_levels [model_log $folder tt]
+} -result {{{-36 -17.2167 -92.0439 0} {-33 -14.2218 -82.5424 0} {-30 -11.2331 -72.7658 0}} {{-36 -17.5154 -90.9945} {-33 -14.5209 -82.0076} {-30 -11.5319 -73.0142} {-24 -5.61906 -50.5066}}}
+
+test twotone-model-order {the levels run upwards whatever the order of the log} -setup {
+    set folder [use_twotone]
+    set path [model_log $folder fast]
+    set lines [split [string trim [hm::read_text $path]] \n]
+    set channel [open $path w]
+    puts $channel [join [lreverse $lines] \n]
+    close $channel
+} -body {
+    lmap level [lindex [plots::model_levels $path] 0] {lrange $level 0 2}
+} -result {{-36 -19.0279 -82.1932} {-33 -16.0407 -75.1613} {-30 -13.0646 -67.2213}}
+
+test twotone-model-withheld {a level that the bench withheld is marked, the others not} -setup {
+    set folder [use_twotone]
+    set path [model_log $folder slow]
+    drop_lines $path transistor_iip3_m36_dbm*
+    add_line $path "note: two-tone withheld: at -36 dBm the products lie 7.2 dB above the tones-off floor, under 10 dB"
+} -body {
+    lmap level [lindex [plots::model_levels $path] 0] {lindex $level 3}
+} -result {1 0 0}
+
+test twotone-model-no-iip3 {a level without its IIP3 or a note fails} -setup {
+    set folder [use_twotone]
+    set path [model_log $folder slow]
+    drop_lines $path transistor_iip3_m33_dbm*
+} -body {
+    plots::model_levels $path
+} -returnCodes error -match glob -result {*command.log: no transistor_iip3_m33_dbm, and no note withholds -33 dBm}
+
+test twotone-model-no-strong {a log without the model's strong level fails} -setup {
+    set folder [use_twotone]
+    drop_lines [model_log $folder fast] model_im3_strong_dbv*
+} -body {
+    plots::model_levels [model_log $folder fast]
+} -returnCodes error -match glob -result {*command.log: no model_im3_strong_dbv}
+
+test twotone-model-no-model-level {a swept level that the model did not run fails} -setup {
+    set folder [use_twotone]
+    drop_lines [model_log $folder tt] model_tone_m33_dbv*
+} -body {
+    plots::model_levels [model_log $folder tt]
+} -returnCodes error -match glob -result {*command.log: no model_tone_m33_dbv}
+
+test twotone-model-old-figures {a log of the bench before the sweep, with no tagged level, fails} -setup {
+    set folder [use_twotone]
+    drop_lines [model_log $folder tt] transistor_tone_m*
+} -body {
+    plots::model_levels [model_log $folder tt]
+} -returnCodes error -match glob -result {*command.log: no transistor tone at any level}
+
+test twotone-model-garbled {a line that is not a figure fails} -setup {
+    set folder [use_twotone]
+    add_line [model_log $folder tt] "model: ngspice failed on the two-tone"
+} -body {
+    plots::model_levels [model_log $folder tt]
+} -returnCodes error -match glob -result {*command.log:64: not a 'name = value' line: model: ngspice failed*}
+
+test twotone-model-missing {a missing log fails} -setup {
+    set folder [use_twotone]
+    file delete [model_log $folder slow]
+} -body {
+    plots::model_levels [model_log $folder slow]
+} -returnCodes error -match glob -result {*spec/model/slow/command.log: no such file}
+
+test twotone-model-schematic {a run of hm_core's schematic is not drawn as extracted} -setup {
+    set folder [use_twotone]
+    file rename [file join $folder model_fast netlists hm_core.spice] [file join $folder model_fast netlists hm_core.schematic.spice]
+} -body {
+    plots::model_path fast
+} -returnCodes error -result {model at fast: hm_core was simulated from its schematic}
+
+test twotone-sweep-levels {the sweep's levels that ran, and those that failed or gave no line} -setup {
+    use_twotone
+} -body {
+    lrange [plots::sweep_levels tt] 0 1
+} -result {{{-42 -23.56 -110.7} {-39 -20.56 -101.69} {-36 -17.558 -92.689} {-30 -11.6 -74.15} {-24 -5.8692 -39.288}} {-33 -27}}
+
+test twotone-sweep-none {a corner without a sweep log has no sweep} -setup {
+    use_twotone
+} -body {
+    plots::sweep_levels fast
+} -result {}
+
+test twotone-sweep-garbled {a level's figures that cannot be read fail} -setup {
+    set folder [use_twotone]
+    set path [file join $folder sweep tt.log]
+    set text [string map {im3_dbv=-74.15 im3_dbv=abc} [hm::read_text $path]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    plots::sweep_levels tt
+} -returnCodes error -match glob -result {*tt.log: unreadable figures at -30 dBm: level_dbm=-30, tone_dbv=-11.6, im3_dbv=abc*}
+
+test twotone-sweep-no-run-line {a sweep log without its run line fails} -setup {
+    set folder [use_twotone]
+    drop_lines [file join $folder sweep tt.log] run:*
+} -body {
+    plots::sweep_levels tt
+} -returnCodes error -match glob -result {*tt.log: no run line with the sweep's levels}
+
+test twotone-sweep-bad-level {a run line with a level that is not a number fails} -setup {
+    set folder [use_twotone]
+    set path [file join $folder sweep tt.log]
+    set text [string map {level_dbm=-42,-39 level_dbm=-42,x39} [hm::read_text $path]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    plots::sweep_levels tt
+} -returnCodes error -match glob -result {*tt.log: "x39" is not a level}
+
+test twotone-sweep-schematic {a sweep of hm_core's schematic is refused} -setup {
+    set folder [use_twotone]
+    file rename [file join $folder sweep tt netlists hm_core.spice] [file join $folder sweep tt netlists hm_core.schematic.spice]
+} -body {
+    plots::sweep_levels tt
+} -returnCodes error -result {make twotone at tt: hm_core was simulated from its schematic}
+
+# 2026-12-23 22:52 and 22:53 UTC
+test twotone-data {data files a corner and run lines that name the runs} -setup {
+    set folder [use_twotone]
+    file mtime [model_log $folder tt] 1798066380
+    file mtime [model_log $folder slow] 1798066320
+    file mtime [model_log $folder fast] 1798066380
+    file mtime [file join $folder sweep tt.log] 1798066320
+    set data [file join $scratch_root twotone_data]
+    file delete -force $data
+} -body {
+    set twotone [plots::twotone_data $data]
+    list [dict get $twotone sweep_corners] [split [dict get $twotone run] \n] [lsort [glob -tails -directory $data *]] \
+        [lindex [split [hm::read_text [file join $data twotone_fast_model.dat]] \n] end-1]
+} -result {tt {{transistors and model: model bench by signoff sim at tt, slow and fast, 2026-12-23 22:52 to 22:53 UTC} {transistors: make twotone, tt 2026-12-23 22:52 UTC, failed at -33, -27 dBm} {hm_core extracted, other blocks schematic, written by plots.tcl twotone}} {twotone_fast_model.dat twotone_fast_transistors.dat twotone_slow_model.dat twotone_slow_transistors.dat twotone_tt_model.dat twotone_tt_sweep.dat twotone_tt_transistors.dat} {-24 -7.61326 -46.4896}}
+
+test twotone-data-signoff-run {the last signoff run by default, named with its date} -setup {
+    use_twotone
+    set plots::model_runs {}
+    set saved_mixer $datasheet::mixer
+    set saved_config $datasheet::config
+    set datasheet::mixer [file join $scratch_root twotone model_tt]
+    set datasheet::config signoff/hurdle_mixer.toml
+    set channel [open [file join $datasheet::mixer report.json] w]
+    puts $channel {{"verdict": "PASS"}}
+    close $channel
+    file mtime [file join $datasheet::mixer report.json] 1798066380
+} -body {
+    list [plots::model_run] [plots::model_path tt]
+} -cleanup {
+    set datasheet::mixer $saved_mixer
+    set datasheet::config $saved_config
+} -match glob -result {{of signoff run signoff/hurdle_mixer.toml, 2026-12-23 22:53 UTC} */model_tt/spec/model/tt/command.log}
+
+test twotone-data-some-corners {signoff sim runs given at only some corners fail} -setup {
+    use_twotone
+    dict unset plots::model_runs slow
+} -body {
+    plots::model_run
+} -returnCodes error -result {signoff sim runs of the model bench given at tt, fast, not at every corner}
+
+test twotone-day-span {one time, one day and two days} -body {
+    list [plots::day_span {{2026-12-23 22:52 UTC} {2026-12-23 22:52 UTC}}] \
+        [plots::day_span {{2026-12-23 22:53 UTC} {2026-12-23 22:52 UTC}}] \
+        [plots::day_span {{2026-12-24 00:10 UTC} {2026-12-23 22:52 UTC}}]
+} -result {{2026-12-23 22:52 UTC} {2026-12-23 22:52 to 22:53 UTC} {2026-12-23 22:52 UTC to 2026-12-24 00:10 UTC}}
+
+test steps-model-corner {a run given at an unknown corner fails} -body {
+    exec [info nameofexecutable] [file join $root scripts plots.tcl] twotone --model typical=build/x
+} -returnCodes error -match glob -result {*--model takes CORNER=FOLDER with a corner of tt, slow, fast, not "typical=build/x"*}
+
 test steps-unknown {an unknown step fails} -body {
     exec [info nameofexecutable] [file join $root scripts plots.tcl] print
 } -returnCodes error -match glob -result {*unknown step "print"*}
