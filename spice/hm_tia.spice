@@ -51,7 +51,7 @@ XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd
 XMCL ctail replica vss vss sky130_fd_pr__nfet_01v8 w=105 l=0.5 nf=21 ad=30.45 as=30.45 pd=222.18 ps=222.18          $ 0.46x one load, half of it taken from cdrv, so the sinks give way as xmop takes more
 * The reference gate is switched off vcm in power-down, because xmc2 in accumulation puts about 2 pf
 * on a vcm that another amplifier shares and slows its precharge.
-XMVG vcmg en vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVG vcmg en vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 4 um keeps the cm margin within 1 deg of a direct gate
 
 * first-stage load replica
 * A replica at 0.4 of one first-stage half costs 0.4 mA, but a smaller one adds its noise to the sinks.
