@@ -330,3 +330,18 @@ Precharge gating moved the two-tone fit out of its window
    outside the fit's 18 +/- 3 dB, so the model bench printed no IIP3. Fix: the level sweep that
    replaced the growth gate, with which the gating is back and the bench prints an IIP3 for every
    swept level at every corner.
+
+Powered-down amplifier slowed a shared vcm
+   With the precharge gated by en, bench preshare still read 17.4 mV of vcm shift at the slow
+   corner and 20.9 mV at the crossing ss with R and C low, over the 20 mV row. The powered-down
+   amplifier's CMFB reference device (xmc2, 240 um^2 of gate in accumulation) added about 2 pF to
+   vcm, whose 2.9 kohm source charges the live amplifier's bb through the precharge switches, so
+   vcm lagged the mixer alone by a few ns of its rise. Fix: the reference gate reaches vcm through a
+   switch on en and is clamped to vss in power-down. The shift is now 0.07 to 0.16 mV at the three
+   corners.
+
+CMFB reference switch cost phase margin
+   The first reference switch, 1 um wide, took the CM phase margin from 62.7 to 56.6 deg at tt and
+   from 66.5 to 58.9 deg at slow, because its resistance lets the 2 pF reference gate follow the
+   CMFB tail. Fix: a 4 um switch, with which the margin is 61.3, 64.9 and 69.4 deg at tt, slow and
+   fast.
