@@ -303,7 +303,9 @@ macro and the I/Q mode was reviewed with only the specification and the plan in 
      - A switch on en in series with each precharge switch, so that hm_tia precharges only while
        it is enabled. It was first withdrawn because its junction capacitance at bb moved the
        model's two-tone fit out of its growth window at slow (22.1 dB) and fast (14.99 dB), and
-       came back with the level sweep of N23.
+       came back with the level sweep of N23. The CMFB reference gate of a powered-down amplifier
+       still put about 2 pF on vcm, which read 20.9 mV of shift at the crossing ss with R and C
+       low, so that gate is switched off vcm in power-down too.
      - Bench preshare, which runs the mixer alone beside the mixer with a powered-down hm_tia on
        the same pre and vcm, and project row precharge_vcm (at most 20 mV of vcm shift during
        pre at every corner), also run at the crossings.
