@@ -13,19 +13,32 @@ namespace eval sweep {
     variable levels {-42 -39 -36 -33 -30 -27 -24}
     variable jobs 2
     variable required {level_dbm tone_dbv im3_dbv im3_lower_dbv im3_upper_dbv im3_spread_db iip3_dbm cpu_s}
+    # the verdict's figures beyond those, which the datasheet reads alone
+    variable verdict_figures {floor_lower_dbv floor_upper_dbv tone_1_dbv tone_2_dbv
+        tone_1_phase_rad tone_2_phase_rad im3_lower_phase_rad im3_upper_phase_rad}
+    # names in twotone's products and in the printed figures
+    variable products {tone_1 tone_1 tone_2 tone_2 lower im3_lower upper im3_upper}
 }
 
 # one level, as the twotone bench
 
+# The floor and the level's tones and products, each as amplitude and phase,
+# so that the sweep can judge the level as the model bench would.
 proc sweep::level_figures {path dbm} {
-    set products [lindex [twotone::windows $path [list $dbm]] 0]
-    lassign [twotone::output_dbv $products] tone im3
-    set figures [list level_dbm $dbm tone_dbv $tone im3_dbv $im3]
-    foreach name {tone_1 tone_2 lower upper} label {tone_1 tone_2 im3_lower im3_upper} {
-        lappend figures ${label}_dbv [twotone::db [twotone::amplitude $products $name]]
+    variable products
+    lassign [twotone::windows $path [list $dbm]] floor found
+    set measured [lindex $found 0]
+    set clearance [twotone::clearance $measured $floor]
+    lassign [twotone::output_dbv $measured] tone im3
+    set figures [list level_dbm $dbm tone_dbv $tone im3_dbv $im3 \
+        floor_dbv [twotone::db [tcl::mathfunc::max {*}$floor]] \
+        floor_lower_dbv [twotone::db [lindex $floor 0]] floor_upper_dbv [twotone::db [lindex $floor 1]] \
+        clearance_db $clearance im3_spread_db [twotone::spread $measured] \
+        iip3_dbm [twotone::implied_iip3 $measured $dbm]]
+    foreach {name label} $products {
+        lappend figures ${label}_dbv [twotone::db [twotone::amplitude $measured $name]] \
+            ${label}_phase_rad [lindex [dict get $measured $name] 1]
     }
-    lappend figures im3_spread_db [twotone::spread $products]
-    lappend figures iip3_dbm [twotone::implied_iip3 $products $dbm]
     return $figures
 }
 
@@ -42,11 +55,72 @@ proc sweep::level {} {
     post::print $figures
 }
 
+# the model bench's rules
+
+# One level's figures under twotone::level: verdict cleared (with iip3_dbm
+# and sign), withheld, or fails (with the message), beside the level's tones,
+# products, floor, clearance and spread.
+proc sweep::judge {figures} {
+    variable products
+    set floor [lmap name {floor_lower_dbv floor_upper_dbv} {volts [dict get $figures $name]}]
+    set measured {}
+    foreach {name label} $products {
+        dict set measured $name [list [volts [dict get $figures ${label}_dbv]] [dict get $figures ${label}_phase_rad]]
+    }
+    set dbm [format %g [dict get $figures level_dbm]]
+    lassign [twotone::output_dbv $measured] tone im3
+    set result [dict create tone_dbv $tone im3_dbv $im3 \
+        floor_dbv [twotone::db [tcl::mathfunc::max {*}$floor]] \
+        floor_lower_dbv [dict get $figures floor_lower_dbv] floor_upper_dbv [dict get $figures floor_upper_dbv] \
+        clearance_db [twotone::clearance $measured $floor] spread_db [twotone::spread $measured]]
+
+    # a3 is not recorded here, so the available amplitude stands in for the pin's
+    set pin [expr {[blocks::emf $dbm] / 2.0}]
+    if {[catch {twotone::level [list $measured $dbm $pin] $floor} level]} {
+        return [dict merge $result [dict create verdict fails message $level]]
+    }
+    if {[dict exists $level withheld]} {
+        return [dict merge $result [dict create verdict withheld message [dict get $level withheld]]]
+    }
+    return [dict merge $result [dict create verdict cleared iip3_dbm [dict get $level iip3_dbm] \
+        sign [dict get $level sign]]]
+}
+
+proc sweep::volts {dbv} {
+    return [expr {10.0 ** ($dbv / 20.0)}]
+}
+
+# Each level that ran, with its judgement beside its figures.
+proc sweep::verdicts {results} {
+    return [lmap result $results {
+        if {[dict get $result status] eq "ok"} {
+            dict set result judgement [judge [dict get $result figures]]
+        }
+        set result
+    }]
+}
+
+# The cleared level with the lowest implied IIP3, which the model bench
+# would take a3 from, or "" when none is cleared.
+proc sweep::lowest {results} {
+    set chosen {}
+    foreach result $results {
+        if {[dict get $result status] ne "ok" || [dict get $result judgement verdict] ne "cleared"} {
+            continue
+        }
+        if {$chosen eq "" || [dict get $result judgement iip3_dbm] < [dict get $chosen judgement iip3_dbm]} {
+            set chosen $result
+        }
+    }
+    return $chosen
+}
+
 # reading signoff's output
 
 # One dict a level with status ok and its figures, or status failed and the
-# reason that signoff gave.
-proc sweep::results {corner text status levels} {
+# reason that signoff gave. A level without every figure of required and
+# wanted is failed.
+proc sweep::results {corner text status levels {wanted {}}} {
     variable bench
     variable required
     set lines {}
@@ -76,7 +150,7 @@ proc sweep::results {corner text status levels} {
             dict set figures $name $value
         }
         set missing {}
-        foreach name $required {
+        foreach name [concat $required $wanted] {
             if {![dict exists $figures $name]} {
                 lappend missing $name
             }
@@ -99,25 +173,6 @@ proc sweep::finished {folder} {
         error "$folder: no command.log of any run"
     }
     return [tcl::mathfunc::max {*}[lmap log $logs {file mtime $log}]]
-}
-
-# the gate between levels
-
-# The model bench's gate on the products that a level and the one 6 dB
-# below it printed, which returns {holds growth_db} or {fails message}.
-proc sweep::gate {low high} {
-    set pairs {}
-    foreach result [list $low $high] {
-        set figures [dict get $result figures]
-        set products [dict create \
-            lower [list [expr {10.0 ** ([dict get $figures im3_lower_dbv] / 20.0)}] 0.0] \
-            upper [list [expr {10.0 ** ([dict get $figures im3_upper_dbv] / 20.0)}] 0.0]]
-        lappend pairs [list $products [dict get $figures level_dbm]]
-    }
-    if {[catch {twotone::gate {*}$pairs} figures]} {
-        return [list fails $figures]
-    }
-    return [list holds [dict get $figures im3_growth_db]]
 }
 
 # The result at one level, or "" where the sweep has none.
@@ -162,54 +217,92 @@ proc sweep::corner_section {corner run} {
     }
 
     set rows {}
-    set holding {}
     set failures {}
     foreach result $results {
         set dbm [dict get $result level]
         if {[dict get $result status] ne "ok"} {
-            lappend rows [list [format %g $dbm] failed "" "" "" "" "" "" ""]
+            lappend rows [list [format %g $dbm] failed {*}[lrepeat 10 ""]]
             lappend failures "The run at [format %g $dbm] dBm failed: [literal [dict get $result reason]]."
             continue
         }
-        set figures [dict get $result figures]
+        set judgement [dict get $result judgement]
         set steps [list "" ""]
         set previous [find $results [expr {$dbm - 3.0}]]
         if {$previous ne "" && [dict get $previous status] eq "ok"} {
-            set before [dict get $previous figures]
+            set before [dict get $previous judgement]
             set steps [list \
-                [number [expr {[dict get $figures tone_dbv] - [dict get $before tone_dbv]}]] \
-                [number [expr {[dict get $figures im3_dbv] - [dict get $before im3_dbv]}]]]
+                [number [expr {[dict get $judgement tone_dbv] - [dict get $before tone_dbv]}]] \
+                [number [expr {[dict get $judgement im3_dbv] - [dict get $before im3_dbv]}]]]
         }
-        set verdict ""
-        set below [find $results [expr {$dbm - 6.0}]]
-        if {$below ne "" && [dict get $below status] eq "ok"} {
-            lassign [gate $below $result] outcome detail
-            if {$outcome eq "holds"} {
-                set verdict "holds, [number $detail] dB"
-                lappend holding $dbm
-            } else {
-                set verdict $detail
-            }
-        } elseif {$below ne ""} {
-            set verdict "no run at [format %g [expr {$dbm - 6.0}]] dBm"
+        set row [list [format %g $dbm]]
+        foreach name {tone_dbv im3_dbv floor_dbv floor_lower_dbv floor_upper_dbv clearance_db} {
+            lappend row [number [dict get $judgement $name]]
         }
-        lappend rows [list [format %g $dbm] [number [dict get $figures tone_dbv]] \
-            [number [dict get $figures im3_dbv]] {*}$steps [number [dict get $figures im3_spread_db]] \
-            $verdict [number [dict get $figures iip3_dbm]] [number [dict get $figures cpu_s] 0]]
+        lappend rows [list {*}$row {*}$steps [number [dict get $judgement spread_db]] [verdict $judgement] \
+            [number [dict get $result figures cpu_s] 0]]
     }
 
-    if {[llength $holding]} {
-        lappend lines "The gate holds for the 6 dB steps that end at [levels_text $holding]."
+    set cleared {}
+    foreach result $results {
+        if {[dict get $result status] eq "ok" && [dict get $result judgement verdict] eq "cleared"} {
+            lappend cleared [dict get $result level]
+        }
+    }
+    set chosen [lowest $results]
+    if {$chosen eq ""} {
+        lappend lines "No level clears the floor and passes both checks."
     } else {
-        lappend lines "The gate holds for no 6 dB step."
+        set verb [expr {[llength $cleared] == 1 ? "clears the floor and passes" : "clear the floor and pass"}]
+        lappend lines {*}[wrap "[expr {[llength $cleared] == 1 ? "The level at" : "The levels at"}]\
+            [levels_text $cleared] $verb both checks. Under the model bench's rule a3 would come from\
+            [format %g [dict get $chosen level]] dBm, whose implied IIP3 of\
+            [number [dict get $chosen judgement iip3_dbm]] dBm is the lowest."]
     }
     lappend lines ""
-    lappend lines [crossings::table {{level (dBm)} {tone (dBV)} {IM3 (dBV)} {tone step (dB)} \
-        {IM3 step (dB)} {IM3 spread (dB)} {gate from 6 dB below} {IIP3 (dBm)} {CPU (s)}} $rows] ""
+    lappend lines [crossings::table {{level (dBm)} {tone (dBV)} {IM3 (dBV)} {floor (dBV)} {floor at 9 MHz (dBV)} \
+        {floor at 12 MHz (dBV)} {clearance (dB)} {tone step (dB)} {IM3 step (dB)} {IM3 spread (dB)} \
+        {verdict} {CPU (s)}} $rows] ""
     foreach failure $failures {
         lappend lines $failure ""
     }
     return $lines
+}
+
+proc sweep::verdict {judgement} {
+    switch [dict get $judgement verdict] {
+        cleared {
+            set kind [expr {[dict get $judgement sign] > 0 ? "expansive" : "compressive"}]
+            return "cleared, IIP3 [number [dict get $judgement iip3_dbm]] dBm, $kind"
+        }
+        withheld {
+            return "withheld, [number [dict get $judgement clearance_db]] dB above the floor"
+        }
+        default {
+            return [dict get $judgement message]
+        }
+    }
+}
+
+# A paragraph as lines of at most 100 characters.
+proc sweep::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 100} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc sweep::microseconds {seconds} {
+    return [format %.4g [expr {$seconds * 1e6}]]
 }
 
 proc sweep::document {corners runs} {
@@ -231,20 +324,24 @@ proc sweep::document {corners runs} {
     lappend lines "This file is generated by ``make twotone`` (scripts/sweep.tcl) and is not edited by hand."
     lappend lines "It was written from the level runs in [lindex $sources 0]."
     lappend lines ""
-    lappend lines "Two tones at 915 and 916 MHz drive the whole transistor mixer from a 50 ohm source, with"
-    lappend lines "the cells that signoff supplies (hm_core extracted from its layout), the LO at 905 MHz and"
-    lappend lines "the IF loaded with 10 kohm and 2 pF. Each level is the available power of one tone, and"
-    lappend lines "each is a transient of its own, 1.25 us long with reltol 1e-4 and a maximum step of"
-    lappend lines "1/(40 f_rf), read over its last microsecond. The tone column is the mean in dB of the"
-    lappend lines "outputs at 10 and 11 MHz, and the IM3 column the mean of the products at 9 and 12 MHz,"
-    lappend lines "each in dBV of the differential peak amplitude. A cubic's products grow by 9 dB for each"
-    lappend lines "3 dB step while its tones grow by 3 dB."
-    lappend lines ""
-    lappend lines "The gate column applies the model bench's fit gate to a level and the level 6 dB below it."
-    lappend lines "Both products must grow by 18 +/- 3 dB and agree within 3 dB at both levels, and where they"
-    lappend lines "do the mean growth is given. The IIP3 is the one that each level implies,"
-    lappend lines "P + (tone - IM3)/2, taken from the mean ratio of each product to the tone beside it."
-    lappend lines ""
+    lassign $twotone::floor_window floor_from floor_to
+    lappend lines {*}[wrap "Two tones at 915 and 916 MHz drive the whole transistor mixer from a 50 ohm source, with\
+        the cells that signoff supplies (hm_core extracted from its layout), the LO at 905 MHz and the IF loaded\
+        with 10 kohm and 2 pF. Each level is the available power of one tone, and each is a transient of its\
+        own, [microseconds [twotone::stop 1]] us long with reltol 1e-4 and a maximum step of 1/(40 f_rf).\
+        The tones stay off until [microseconds [twotone::step_time 0]] us, and the window from\
+        [microseconds $floor_from] to [microseconds $floor_to] us gives the numerical floor in the 9 and\
+        12 MHz bins; the level then holds for [microseconds $twotone::level_time] us and is read over its last\
+        microsecond. The tone column is the mean in dB of the outputs at 10 and 11 MHz, and the IM3 column the\
+        mean of the products at 9 and 12 MHz, each in dBV of the differential peak amplitude. The floor is the\
+        larger of its two bins."] ""
+    lappend lines {*}[wrap "The verdict applies the model bench's rules to each level. A level whose smaller product\
+        lies less than [format %g $twotone::floor_margin_db] dB above the floor is withheld. Any other must have\
+        products within [format %g $twotone::spread_limit] dB of each other that agree on the sign of a cubic,\
+        and gives the IIP3 that it implies, P + (tone - IM3)/2, from the mean ratio of each product to the tone\
+        beside it. The model bench runs [levels_text $twotone::levels] after one tones-off window and takes a3\
+        from the cleared level with the lowest implied IIP3, so the model is never more linear than the\
+        transistors at a swept level."] ""
     foreach run $runs {
         set found {}
         foreach corner $corners {
@@ -270,6 +367,7 @@ proc sweep::run_corner {corner} {
     variable out
     variable jobs
     variable levels
+    variable verdict_figures
     set folder [file join $out $corner]
     set log [file join $out $corner.log]
     set command [list signoff sim $config $bench --corner $corner --samples 0 --out $folder \
@@ -288,7 +386,7 @@ proc sweep::run_corner {corner} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     post::write_file $log $text
-    set results [results $corner $text $status $levels]
+    set results [verdicts [results $corner $text $status $levels $verdict_figures]]
     if {[catch {finished $folder} finished]} {
         set finished ""
     }
