@@ -248,17 +248,28 @@ proc sweep::corner_section {corner run} {
             lappend cleared [dict get $result level]
         }
     }
+    set floors [lsort -unique [lmap result $results {
+        if {[dict get $result status] ne "ok"} continue
+        number [dict get $result judgement floor_dbv]
+    }]]
+    set summary {}
+    if {[llength $floors] == 1} {
+        lappend summary "The tones-off floor is [lindex $floors 0] dBV at every level that ran."
+    } elseif {[llength $floors] > 1} {
+        set floors [lsort -real $floors]
+        lappend summary "The tones-off floor lies between [lindex $floors 0] and [lindex $floors end] dBV."
+    }
     set chosen [lowest $results]
     if {$chosen eq ""} {
-        lappend lines "No level clears the floor and passes both checks."
+        lappend summary "No level clears the floor and passes both checks."
     } else {
         set verb [expr {[llength $cleared] == 1 ? "clears the floor and passes" : "clear the floor and pass"}]
-        lappend lines {*}[wrap "[expr {[llength $cleared] == 1 ? "The level at" : "The levels at"}]\
+        lappend summary "[expr {[llength $cleared] == 1 ? "The level at" : "The levels at"}]\
             [levels_text $cleared] $verb both checks. Under the model bench's rule a3 would come from\
             [format %g [dict get $chosen level]] dBm, whose implied IIP3 of\
-            [number [dict get $chosen judgement iip3_dbm]] dBm is the lowest."]
+            [number [dict get $chosen judgement iip3_dbm]] dBm is the lowest."
     }
-    lappend lines ""
+    lappend lines {*}[wrap [join $summary]] ""
     lappend lines [crossings::table {{level (dBm)} {tone (dBV)} {IM3 (dBV)} {floor (dBV)} {floor at 9 MHz (dBV)} \
         {floor at 12 MHz (dBV)} {clearance (dB)} {tone step (dB)} {IM3 step (dB)} {IM3 spread (dB)} \
         {verdict} {CPU (s)}} $rows] ""
@@ -367,7 +378,6 @@ proc sweep::run_corner {corner} {
     variable out
     variable jobs
     variable levels
-    variable verdict_figures
     set folder [file join $out $corner]
     set log [file join $out $corner.log]
     set command [list signoff sim $config $bench --corner $corner --samples 0 --out $folder \
@@ -386,6 +396,13 @@ proc sweep::run_corner {corner} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     post::write_file $log $text
+    return [read_run $corner $folder $text $status]
+}
+
+# One corner's levels, judged, from signoff's text and its run folder.
+proc sweep::read_run {corner folder text status} {
+    variable levels
+    variable verdict_figures
     set results [verdicts [results $corner $text $status $levels $verdict_figures]]
     if {[catch {finished $folder} finished]} {
         set finished ""

@@ -282,13 +282,27 @@ test sweep-document-5 {withheld, failing and failed rows} -body {
     }
 } -result {{     - withheld, 6.45 dB above the floor} {     -} {     - at -30 dBm the products differ by 3.56 dB}}
 
-test sweep-document-6 {a corner where no level clears says so} -body {
+test sweep-document-6 {the floor's range over the levels, or its one value} -body {
+    set runs [list [dict create corner tt folder build/twotone/tt finished 1798012800 results $results]]
+    set same [lmap result $results {
+        if {[dict get $result status] eq "ok"} {
+            dict set result judgement floor_dbv -115.42
+        }
+        set result
+    }]
+    set runs_same [list [dict create corner tt folder build/twotone/tt finished 1798012800 results $same]]
+    set texts [lmap these [list $runs $runs_same] {regsub -all {\s+} [sweep::document $corners $these] " "}]
+    list [string match "*The tones-off floor lies between -117.80 and -117.58 dBV.*" [lindex $texts 0]] \
+        [string match "*The tones-off floor is -115.42 dBV at every level that ran.*" [lindex $texts 1]]
+} -result {1 1}
+
+test sweep-document-7 {a corner where no level clears says so} -body {
     set withheld [lrange $results 0 0]
     set runs [list [dict create corner tt folder build/twotone/tt finished 1798012800 results $withheld]]
-    string match "*No level clears the floor and passes both checks.*" [sweep::document $corners $runs]
+    string match "*No level clears the floor and passes both checks.*" [regsub -all {\s+} [sweep::document $corners $runs] " "]
 } -result 1
 
-test sweep-document-7 {a corner that is not defined fails} -body {
+test sweep-document-8 {a corner that is not defined fails} -body {
     sweep::document $corners [list [dict create corner nokit folder build/twotone/nokit finished "" results {}]]
 } -returnCodes error -result {corner nokit is not defined}
 
