@@ -85,7 +85,7 @@ namespace eval datasheet {
         "level for 1.25 us, read over its last microsecond. The model runs its own two-tone at each level with the"
         "parameters of the same corner. Outputs are the differential IF in dBV of the peak, the two tones and the"
         "two IM3 products each as the mean in dB of the pair. A level whose products lie less than 10 dB above the"
-        "tones-off floor is withheld and implies no IIP3."
+        "tones-off floor, differ by more than 3 dB or disagree on the sign of a cubic is withheld and implies no IIP3."
     } \n]
     # at each swept level, the stem taking its tag as in transistor_tone_m36_dbv
     variable twotone_figures {

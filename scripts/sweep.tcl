@@ -286,7 +286,10 @@ proc sweep::verdict {judgement} {
             return "cleared, IIP3 [number [dict get $judgement iip3_dbm]] dBm, $kind"
         }
         withheld {
-            return "withheld, [number [dict get $judgement clearance_db]] dB above the floor"
+            if {[dict get $judgement clearance_db] < $twotone::floor_margin_db} {
+                return "withheld, [number [dict get $judgement clearance_db]] dB above the floor"
+            }
+            return "withheld, [regsub {^at \S+ dBm:? } [dict get $judgement message] {}]"
         }
         default {
             return [dict get $judgement message]
@@ -347,12 +350,13 @@ proc sweep::document {corners runs} {
         mean of the products at 9 and 12 MHz, each in dBV of the differential peak amplitude. The floor is the\
         larger of its two bins."] ""
     lappend lines {*}[wrap "The verdict applies the model bench's rules to each level. A level whose smaller product\
-        lies less than [format %g $twotone::floor_margin_db] dB above the floor is withheld. Any other must have\
-        products within [format %g $twotone::spread_limit] dB of each other that agree on the sign of a cubic,\
-        and gives the IIP3 that it implies, P + (tone - IM3)/2, from the mean ratio of each product to the tone\
-        beside it. The model bench runs [levels_text $twotone::levels] after one tones-off window and takes a3\
+        lies less than [format %g $twotone::floor_margin_db] dB above the floor is withheld, and so is one whose\
+        products differ by more than [format %g $twotone::spread_limit] dB or do not agree on the sign of a cubic.\
+        Any other gives the IIP3 that it implies, P + (tone - IM3)/2, from the mean ratio of each product to the\
+        tone beside it. The model bench runs [levels_text $twotone::levels] after one tones-off window and takes a3\
         from the cleared level with the lowest implied IIP3, so the model is never more linear than the\
-        transistors at a swept level."] ""
+        transistors at a swept level. It fails where a level withheld for its spread or sign has a larger\
+        product that implies a lower IIP3 still."] ""
     foreach run $runs {
         set found {}
         foreach corner $corners {

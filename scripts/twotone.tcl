@@ -194,8 +194,10 @@ proc twotone::clearance {products floor} {
 }
 
 # One level, {products dbm pin_amplitude}, against the floor. A level under
-# the floor's margin is withheld and gives its reason; one above it must pass
-# the spread and sign checks, and gives its implied IIP3 and a3.
+# the floor's margin is withheld and gives its reason. So is one whose
+# products differ by more than the spread limit or give no common sign of a
+# cubic, which gives the IIP3 that its larger product implies as worst_iip3_dbm.
+# Any other level gives its implied IIP3 and a3.
 proc twotone::level {level floor} {
     variable floor_margin_db
     variable spread_limit
@@ -208,11 +210,16 @@ proc twotone::level {level floor} {
             $dbm [dict get $result clearance_db] $floor_margin_db]
         return $result
     }
-    if {abs([dict get $result spread_db]) > $spread_limit} {
-        error [format "at %g dBm the products differ by %.2f dB" $dbm [dict get $result spread_db]]
-    }
-    set sign [sign $products "at $dbm dBm"]
     lassign [ratios $products] lower upper
+    if {abs([dict get $result spread_db]) > $spread_limit} {
+        dict set result withheld [format "at %g dBm the products differ by %.2f dB" $dbm [dict get $result spread_db]]
+    } elseif {[catch {sign $products "at $dbm dBm"} sign]} {
+        dict set result withheld $sign
+    }
+    if {[dict exists $result withheld]} {
+        dict set result worst_iip3_dbm [iip3 $dbm [expr {max($lower, $upper)}]]
+        return $result
+    }
     set ratio [expr {($lower + $upper) / 2.0}]
     dict set result sign $sign
     dict set result iip3_dbm [iip3 $dbm $ratio]
@@ -222,7 +229,9 @@ proc twotone::level {level floor} {
 
 # Every level against the floor, and a3 from the level with the lowest
 # implied IIP3, so the model is never more linear than the transistors at a
-# swept level. floor is {lower upper} and levels a list of {products dbm pin}.
+# swept level. A level withheld for its spread or sign still bounds that:
+# its larger product must imply no lower IIP3 than the level chosen. floor is
+# {lower upper} and levels a list of {products dbm pin}.
 proc twotone::fit {floor levels} {
     set results [lmap level $levels {level $level $floor}]
     set chosen {}
@@ -235,7 +244,14 @@ proc twotone::fit {floor levels} {
         }
     }
     if {$chosen eq ""} {
-        error "no level clears the tones-off floor: [join [lmap result $results {dict get $result withheld}] {; }]"
+        error "no level clears the tones-off floor and its checks: [join [lmap result $results {dict get $result withheld}] {; }]"
+    }
+    foreach result $results {
+        if {[dict exists $result worst_iip3_dbm] && [dict get $result worst_iip3_dbm] < [dict get $chosen iip3_dbm]} {
+            error [format "%s, and its larger product implies %.2f dBm, under the %.2f dBm of the fit at %g dBm" \
+                [dict get $result withheld] [dict get $result worst_iip3_dbm] [dict get $chosen iip3_dbm] \
+                [dict get $chosen level_dbm]]
+        }
     }
     return [dict create levels $results floor_dbv [db [tcl::mathfunc::max {*}$floor]] \
         floor_lower_dbv [db [lindex $floor 0]] floor_upper_dbv [db [lindex $floor 1]] \
@@ -309,6 +325,9 @@ proc twotone::printed {fit} {
         foreach name {tone_dbv im3_dbv clearance_db spread_db} {
             regexp {^(.*)_([a-z]+)$} $name -> stem unit
             lappend figures transistor_${stem}_${tag}_$unit [dict get $result $name]
+        }
+        if {[dict exists $result worst_iip3_dbm]} {
+            lappend figures transistor_worst_iip3_${tag}_dbm [dict get $result worst_iip3_dbm]
         }
         if {[dict exists $result withheld]} {
             lappend notes "two-tone withheld: [dict get $result withheld]"

@@ -142,17 +142,17 @@ test sweep-judge-5 {the smaller product sets the clearance, in either order} -bo
     }
 } -result {20.00 20.00}
 
-test sweep-judge-6 {products 12 dB apart fail the spread check, with its message} -body {
+test sweep-judge-6 {products 12 dB apart are withheld by the spread check, with its message} -body {
     lmap products {{1e-5 4e-5} {4e-5 1e-5}} {
         set judgement [sweep::judge [printed -36 {*}$products 1 {1e-7 1e-7}]]
         list [dict get $judgement verdict] [dict get $judgement message]
     }
-} -result {{fails {at -36 dBm the products differ by -12.04 dB}} {fails {at -36 dBm the products differ by 12.04 dB}}}
+} -result {{withheld {at -36 dBm the products differ by -12.04 dB}} {withheld {at -36 dBm the products differ by 12.04 dB}}}
 
-test sweep-judge-7 {products of opposite signs fail the sign check} -body {
+test sweep-judge-7 {products of opposite signs are withheld by the sign check} -body {
     set judgement [sweep::judge [printed -36 2e-5 2e-5 1 {1e-6 2e-6} [expr {acos(-1.0)}]]]
     list [dict get $judgement verdict] [dict get $judgement message]
-} -result {fails {at -36 dBm: the two products give opposite signs}}
+} -result {withheld {at -36 dBm: the two products give opposite signs}}
 
 test sweep-judge-8 {a figure that is missing fails} -body {
     sweep::judge [dict remove [printed -36 2e-5 2e-5 1 {1e-6 2e-6}] im3_upper_phase_rad]
@@ -180,7 +180,7 @@ test sweep-results-2 {each level's verdict from signoff's figures} -body {
     lmap result $results {
         expr {[dict get $result status] eq "ok" ? [dict get $result judgement verdict] : "-"}
     }
-} -result {withheld cleared cleared - fails - cleared}
+} -result {withheld cleared cleared - withheld - cleared}
 
 test sweep-results-3 {the implied IIP3 and sign of the cleared levels} -body {
     lmap index {1 2 6} {
@@ -249,7 +249,7 @@ test sweep-document-2 {the run's timing and the rule come from the bench} -body 
     list [string match "*each is a transient of its own, 1.85 us long*" $text] \
         [string match "*window from 0.25 to 0.5833 us gives the numerical floor*" $text] \
         [string match "*holds for 1.25 us and is read over its last microsecond*" $text] \
-        [string match "*less than 10 dB above the floor is withheld*within 3 dB of each other*" $text] \
+        [string match "*less than 10 dB above the floor is withheld, and so is one whose products differ by more than 3 dB*" $text] \
         [string match "*runs -36, -33 and -30 dBm after one tones-off window*" $text]
 } -result {1 1 1 1 1}
 
@@ -280,7 +280,7 @@ test sweep-document-5 {withheld, failing and failed rows} -body {
         set start [string first "   * - $level\n" $text]
         lindex [split [string range $text $start end] \n] 10
     }
-} -result {{     - withheld, 6.45 dB above the floor} {     -} {     - at -30 dBm the products differ by 3.56 dB}}
+} -result {{     - withheld, 6.45 dB above the floor} {     -} {     - withheld, the products differ by 3.56 dB}}
 
 test sweep-document-6 {the floor's range over the levels, or its one value} -body {
     set runs [list [dict create corner tt folder build/twotone/tt finished 1798012800 results $results]]

@@ -36,8 +36,8 @@ proc pin {dbm} {
 
 # Two IF tones at 10 and 11 MHz through y = gain (x + a3 x^3 + a5 x^5), off
 # until 0.7 us and then at each level for 1.25 us in the order given, with
-# extra tones {frequency amplitude phase ?on?} added throughout (or with the
-# tones on only), and a floor of
+# extra tones {frequency amplitude phase ?when?} added throughout, with the
+# tones on only (when is on) or at one level only (when is its dBm), and a floor of
 # 1 nV in the product bins. Sampled every 0.5 ns, as wrdata writes ifd, ifcm
 # and vcm. Each step comes 0.1 us after the bench's, between its windows,
 # because a memoryless step leaves a jump where the circuit's output has none.
@@ -59,6 +59,9 @@ proc synthesise {name levels a3 {a5 0.0} {extra {}} {common 0.5} {stop {}} {floo
         foreach tone $extra {
             lassign $tone frequency amplitude phase when
             if {$when eq "on" && $index < 0} {
+                continue
+            }
+            if {[string is double -strict $when] && ($index < 0 || $v != [pin $when])} {
                 continue
             }
             set y [expr {$y + $amplitude * cos(2.0 * $pi * $frequency * $t + $phase)}]
@@ -186,7 +189,7 @@ test twotone-floor-3 {the withheld level says why, and gives no IIP3} -body {
 
 test twotone-floor-4 {a floor-only trace fails} -body {
     fit [synthesise floor_only {-36 -33 -30} 0.0 0.0 $floor_tones]
-} -returnCodes error -match glob -result {no level clears the tones-off floor: at -36 dBm*; at -33 dBm*; at -30 dBm*}
+} -returnCodes error -match glob -result {no level clears the tones-off floor and its checks: at -36 dBm*; at -33 dBm*; at -30 dBm*}
 
 test twotone-floor-5 {a tones-off window with no output at all fails} -body {
     fit [synthesise silent {-36 -33 -30} 4.0 0.0 {} 0.5 {} 0.0]
@@ -202,12 +205,36 @@ test twotone-floor-6 {the floor is the larger of its two bins} -body {
 test twotone-spread-1 {an upper product 6 dB below the lower one fails} -body {
     lassign [product 4.0 -36 $pi upper] amplitude phase
     fit [synthesise upper_low {-36} 4.0 0.0 [list [list 12e6 [expr {$amplitude / 2.0}] $phase on]]] {-36}
-} -returnCodes error -match glob -result {at -36 dBm the products differ by 6.0* dB}
+} -returnCodes error -match glob -result {no level clears * at -36 dBm the products differ by 6.0* dB}
 
 test twotone-spread-2 {a lower product 6 dB below the upper one fails} -body {
     lassign [product 4.0 -36 $pi lower] amplitude phase
     fit [synthesise lower_low {-36} 4.0 0.0 [list [list 9e6 [expr {$amplitude / 2.0}] $phase on]]] {-36}
-} -returnCodes error -match glob -result {at -36 dBm the products differ by -6.0* dB}
+} -returnCodes error -match glob -result {no level clears * at -36 dBm the products differ by -6.0* dB}
+
+# The lower product at -36 dBm cut to 0.4 of itself by an antiphase tone, so
+# the products there differ by 7.96 dB.
+proc cut_lower {a3 a5} {
+    global gain pi
+    set v [pin -36]
+    set amplitude [expr {0.6 * $gain * (0.75 * $a3 * $v ** 3 + 3.125 * $a5 * $v ** 5)}]
+    list [list 9e6 $amplitude [expr {2 * 0.7 + 1.9 + $pi}] -36]
+}
+
+test twotone-spread-3 {a level withheld for its spread whose larger product is more linear leaves the fit} -body {
+    set figures [fit [synthesise spread_kept {-36 -33 -30} 4.0 6000.0 [cut_lower 4.0 6000.0]]]
+    list [dict get $figures fit_dbm] [format %.2f [dict get [at $figures -36] spread_db]] \
+        [dict get [at $figures -36] withheld] [format %.2f [dict get [at $figures -36] worst_iip3_dbm]]
+} -result [list -30 -7.96 {at -36 dBm the products differ by -7.96 dB} [format %.2f [expected_iip3 -36 4.0 6000.0]]]
+
+test twotone-spread-4 {the same level fails the fit where its larger product is the least linear} -body {
+    fit [synthesise spread_worst {-36 -33 -30} 4.0 -6000.0 [cut_lower 4.0 -6000.0]]
+} -returnCodes error -result [format "at -36 dBm the products differ by -7.96 dB, and its larger product implies %.2f dBm, under the %.2f dBm of the fit at -33 dBm" \
+    [expected_iip3 -36 4.0 -6000.0] [expected_iip3 -33 4.0 -6000.0]]
+
+test twotone-spread-5 {the same in the other order of levels} -body {
+    fit [synthesise spread_worst_reversed {-30 -33 -36} 4.0 -6000.0 [cut_lower 4.0 -6000.0]] {-30 -33 -36}
+} -returnCodes error -match glob -result {at -36 dBm the products differ by -7.96 dB, and its larger product implies *the fit at -33 dBm}
 
 test twotone-sign-1 {products in quadrature with 2 phi_1 - phi_2 give no sign} -body {
     set lower [product 4.0 -36 [expr {$pi / 2.0}] lower]

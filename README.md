@@ -207,7 +207,8 @@ The project needs these tools on PATH, as this machine has them:
 | `make crossings` | runs each block's shortest bench at the crossings of the corners and writes doc/crossings.rst, outside CI |
 | `make twotone` | runs the transistor two-tone sweep from -42 to -24 dBm per tone at three corners and writes doc/twotone.rst, outside CI |
 | `make flow` | runs the OpenROAD flow of hm_seq in build/flow and prints its slack and routing violations |
-| `make plots` | runs conv, s11, noise and wake at three corners and draws the datasheet's PNGs in doc/ |
+| `make plots` | draws the two-tone plot from the last signoff run, then runs conv, s11, noise and wake at three corners and draws the other PNGs in doc/ |
+| `make plots PLOT_STEPS=twotone` | draws only the two-tone plot, doc/twotone.png, from the last signoff run and the logs of `make twotone` |
 | `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
@@ -232,4 +233,5 @@ bench about 3 at tt, the flow about 1, and the other benches under half a minute
 | tests/ | tcltest unit tests, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
+| twotone/ | the configuration of the two-tone sweep, which CI does not run |
 | doc/ | the datasheet with its plots and generated tables, design review table, design failures, the crossing and two-tone records, and the layout plot |
