@@ -268,9 +268,10 @@ One transient, with reltol 1e-4 and a maximum step of a fortieth of the RF perio
 tones off and then holds them at -36, -33 and -30 dBm per tone for 1.25 us each. The tones-off
 window gives the numerical floor in the two product bins, and each level is read over its last
 microsecond. A level whose products lie less than 10 dB above that floor is withheld and implies no
-IIP3. At every other level the two products must agree within 3 dB and show the same sign of a
-cubic, and the level implies an IIP3 of P + (tone - IM3)/2. a3 is taken from the level with the
-lowest implied IIP3.
+IIP3. So is a level whose two products differ by more than 3 dB or do not show the same sign of a
+cubic. Every other level implies an IIP3 of P + (tone - IM3)/2, and a3 is taken from the level
+with the lowest implied IIP3. A level withheld for its spread or sign must not imply a lower IIP3
+from its larger product, or the bench gives no figure.
 
 The transistors' IM3 is a cubic term and higher orders of a different phase, which partly cancel,
 so the products do not grow by the 9 dB per 3 dB step of a cubic. In the runs of make twotone from

@@ -336,9 +336,11 @@ with the tones far down for the numerical floor.
      - One transient holds a tones-off window, which gives the floor in the 9 and 12 MHz bins over
        a third of a microsecond, then -36, -33 and -30 dBm per tone, each read over the last
        microsecond of its 1.25 us. A level whose products lie less than 10 dB above the floor is
-       withheld, every other level keeps its spread and sign checks, and a3 comes from the level
-       with the lowest implied IIP3, so the model is never more linear than the transistors at a
-       swept level. The bench fails if no level clears the floor.
+       withheld, and so is one that fails its spread or sign check, since at slow the products can
+       differ by 6.5 dB in a steady state. a3 comes from the level with the lowest implied IIP3, so
+       the model is never more linear than the transistors at a swept level, and a level withheld
+       for its spread or sign fails the bench where its larger product implies a lower IIP3 still.
+       The bench also fails if no level clears.
      - The model bench's floor_dbv, transistor_iip3_m36_dbm, _m33_ and _m30_, fit_level_dbm and
        levels_cleared at every corner. Unit tests of the fit on a cubic plus a quintic whose worst
        level is known, in both orders of the levels, on a floor-only trace and on a garbled file.

@@ -345,3 +345,16 @@ CMFB reference switch cost phase margin
    from 66.5 to 58.9 deg at slow, because its resistance lets the 2 pF reference gate follow the
    CMFB tail. Fix: a 4 um switch, with which the margin is 61.3, 64.9 and 69.4 deg at tt, slow and
    fast.
+
+Spread and sign checks tripped on a real sideband asymmetry
+   With the CMFB reference switched off vcm, the model bench at the slow corner stopped at -36 dBm,
+   whose two IM3 products differed by 5.87 dB against the 3 dB check, and its -33 dBm products
+   lay 62 deg off either sign of a cubic. No row objected to the change. A run holding -36 dBm for
+   2.25 us read the products over windows starting 0.25 to 1.25 us after the step: the spread
+   settled at -6.52 dB from 0.5 us on (lower -98.04, upper -91.52 dBV) with the floor at -152 dBV,
+   so the asymmetry is the circuit's own, an even-order term through the common-mode and bias
+   nodes at the 1 MHz tone spacing that adds to the cubic with opposite phase at the two products.
+   tt and fast kept their spread within 1 dB in the same run. Fix: such a level is withheld like one
+   under the floor and takes no part in a3, but the IIP3 that its larger product implies must not
+   lie under the level chosen, or the bench fails. At slow the withheld levels imply 1.97 and
+   2.07 dBm against 0.56 dBm at -30 dBm, where a3 is taken.
