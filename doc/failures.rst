@@ -352,9 +352,9 @@ Spread and sign checks tripped on a real sideband asymmetry
    lay 62 deg off either sign of a cubic. No row objected to the change. A run holding -36 dBm for
    2.25 us read the products over windows starting 0.25 to 1.25 us after the step: the spread
    settled at -6.52 dB from 0.5 us on (lower -98.04, upper -91.52 dBV) with the floor at -152 dBV,
-   so the asymmetry is the circuit's own, an even-order term through the common-mode and bias
-   nodes at the 1 MHz tone spacing that adds to the cubic with opposite phase at the two products.
-   tt and fast kept their spread within 1 dB in the same run. Fix: such a level is withheld like one
+   so the asymmetry is the circuit's own. It follows the CMFB reference path, since the same level
+   read -1.88 dB with the gate on vcm and -2.05 dB with a 1 um switch. tt and fast kept their
+   spread within 1 dB in the same run. Fix: such a level is withheld like one
    under the floor and takes no part in a3, but the IIP3 that its larger product implies must not
    lie under the level chosen, or the bench fails. At slow the withheld levels imply 1.97 and
    2.07 dBm against 0.56 dBm at -30 dBm, where a3 is taken.
