@@ -40,12 +40,13 @@ typical one (tt, 1.8 V, 27 C).
 | supply vdd | 1.7 | 1.8 | 1.9 | V |
 | RF input | 400 | | 1000 | MHz |
 | IF | | 10 | | MHz |
-| conversion gain, 433 to 915 MHz | 26.6 | 28.4 | 30.0 | dB |
-| gain flatness, 433 to 915 MHz | | 0.11 | 0.11 | dB |
-| S11, 400 MHz to 1 GHz | | -14.8 | -14.2 | dB |
-| DSB noise-figure estimate at 915 MHz | 4.9 | 5.7 | 6.4 | dB |
+| conversion gain, 433 to 915 MHz | 27.0 | 28.8 | 30.4 | dB |
+| gain flatness, 433 to 915 MHz | | 0.14 | 0.14 | dB |
+| S11, 400 MHz to 1 GHz | | -14.6 | -14.0 | dB |
+| DSB noise-figure estimate at 915 MHz | 4.8 | 5.5 | 6.2 | dB |
+| DSB noise-figure estimate at 433 MHz | 5.2 | 5.9 | 6.5 | dB |
 | wake-up from en_req | | 0.95 | 0.95 | us |
-| IIP3, model, two tones near 915 MHz | -4.1 | 1.4 | 2.1 | dBm |
+| IIP3, model, two tones near 915 MHz | -4.5 | 0.8 | 0.8 | dBm |
 | active power, LO running | 17.4 | 19.2 | 20.8 | mW |
 | power-down current | | | 0.02 | uA |
 | bias reference ibias | | 10 | | uA |
@@ -78,46 +79,52 @@ most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs with
 
 ## Results
 
-Every figure below comes from `make test` on 2026-12-23, which ran `signoff run
-signoff/hm_core.toml` (SIGNOFF PASS) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF PASS), with
-every planted fault caught. In the mixer's configuration hm_core is extracted from
+Every figure below comes from `signoff run signoff/hm_core.toml` (SIGNOFF PASS) and `signoff run
+signoff/hurdle_mixer.toml` (SIGNOFF PASS), run one after the other on 2026-12-23 as `make test` runs
+them, with every planted fault caught. In the mixer's configuration hm_core is extracted from
 build/layout/hm_core.gds with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics with
 estimated wire loads. The headroom bench reads hm_core's schematic instead, because a C-only
 extraction leaves the operating point unchanged and renumbers the devices. The sequencer acts
 through d_cosim with Verilator in the wake bench, and around the real-number model in Icarus in
 the sequencer bench. The IIP3 row is judged on the model, whose parameters come from block runs of
-the same corner. The noise figure is a `.noise` estimate,
+the same corner. Its cubic term comes from one transistor two-tone run that sweeps -36, -33 and
+-30 dBm per tone after a tones-off window, at the level with the lowest implied IIP3 (-30, -30 and
+-36 dBm at tt, slow and fast). The noise figure is a `.noise` estimate,
 double-sideband, with the quad frozen with lo_p high, and is labelled as such. The datasheet,
 doc/datasheet.rst, holds the same figures in its generated tables, with schematic runs beside the
 extracted core, the model's parameters and two-tone response, and the typical curves.
 
 | row | limit | tt | worst | where | hm_core |
 |---|---|---|---|---|---|
-| function_typical, function (wake.if_gain_db) | >= 14 dB | 28.50 | 26.64 | fast | extracted |
-| conv_gain (conv.gain_min_db) | >= 14 dB | 28.42 | 26.58 | fast | extracted |
-| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.114 | 0.114 | tt | extracted |
-| s11 (s11.s11_max_db) | <= -10 dB | -14.80 | -14.24 | fast | extracted |
-| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.70 | 6.42 | fast | extracted |
+| function_typical, function (wake.if_gain_db) | >= 14 dB | 28.87 | 27.07 | fast | extracted |
+| conv_gain (conv.gain_min_db) | >= 14 dB | 28.77 | 26.96 | fast | extracted |
+| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.144 | 0.144 | tt | extracted |
+| s11 (s11.s11_max_db) | <= -10 dB | -14.60 | -14.04 | fast | extracted |
+| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.53 | 6.19 | fast | extracted |
+| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.87 | 6.49 | fast | extracted |
 | wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | extracted |
 | ipd (ipd.ipd_ua) | <= 5 uA | | 0.019 | fast | extracted |
 | power (conv.power_mw) | <= 25 mW | 19.19 | | tt | extracted |
-| conv_gain_mismatch, 5 samples | >= 14 dB | | 28.05 | tt | extracted |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.74 | tt | extracted |
-| tia_phase_margin_dm | >= 50 deg | 69.9 | 62.9 | fast | extracted |
-| tia_phase_margin_cm | >= 45 deg | 62.6 | 62.6 | tt | extracted |
-| bias_servo_cs_phase_margin | >= 45 deg | 86.3 | 78.2 | slow | extracted |
-| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 79.4 | 74.8 | slow | extracted |
-| tia_startup (startup.settle_us) | <= 0.75 us | 0.310 | 0.403 | slow | extracted |
-| iip3 (model.iip3_dbm) | >= -10 dBm | 1.44 | -4.08 | fast | model, parameters from extracted runs |
-| model_agreement (model.gain_error_db) | <= 1 dB | 0.52 | 0.83 | fast | model against extracted |
+| conv_gain_mismatch, 5 samples | >= 14 dB | | 28.43 | tt | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.57 | tt | extracted |
+| tia_phase_margin_dm | >= 50 deg | 69.5 | 62.7 | fast | extracted |
+| tia_phase_margin_cm | >= 45 deg | 61.3 | 61.3 | tt | extracted |
+| bias_servo_cs_phase_margin | >= 45 deg | 87.1 | 78.4 | slow | extracted |
+| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 76.3 | 72.2 | slow | extracted |
+| tia_startup (startup.settle_us) | <= 0.75 us | 0.383 | 0.403 | slow | extracted |
+| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 0.20 | 0.27 | slow | extracted |
+| iip3 (model.iip3_dbm) | >= -10 dBm | 0.82 | -4.45 | fast | model, parameters from extracted runs |
+| model_agreement (model.gain_error_db) | <= 1 dB | 0.25 | 0.27 | fast | model against extracted |
+| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 5.25 | 5.92 | fast | model, parameters from extracted runs |
+| model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.27 | 0.28 | slow | model against extracted |
 | sequencer_bench (seq.failures) | 0 | 0 | | tt | model with hm_seq RTL |
 | sequencer_reset (seq.unknown_outputs) | 0 | 0 | | tt | hm_seq RTL in Icarus |
 | sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns | | 38.22 | ss, -40 C, 1.60 V cells | routed hm_seq |
 | sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns | | 0.204 | ff, -40 C, 1.95 V cells | routed hm_seq |
 | sequencer_route (flow.route_violations) | 0 | | 0 | | routed hm_seq |
-| core_s11, hm_core.toml | <= -10 dB | -14.80 | -14.24 | fast | extracted |
-| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.70 | | tt | extracted, missed |
-| iip3_stretch, stretch | >= -6 dBm | 1.44 | -4.08 | fast | model, met |
+| core_s11, hm_core.toml | <= -10 dB | -14.60 | -14.04 | fast | extracted |
+| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.53 | | tt | extracted, missed |
+| iip3_stretch, stretch | >= -6 dBm | 0.82 | -4.45 | fast | model, met |
 
 The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
 samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks.
@@ -137,7 +144,7 @@ nothing and are left out.
 
 | node | budget | extracted |
 |---|---|---|
-| rf_in with cg_s | 700 fF | 350 fF |
+| rf_in with cg_s | 700 fF | 381 fF |
 | q_cg | 200 fF | 160 fF |
 | q_cs | 200 fF | 159 fF |
 | lo_p, lo_n | | 37 fF each |
@@ -147,14 +154,14 @@ largest of three power-down transients, with the LO parked low, parked high and 
 LO running, the quad's gate charge pumps current back into vdd and the total reads -0.07 uA, so the
 parked states set the figure.
 
-At 915 MHz the estimate's F - 1 at tt is 2.72. The CS channel gives 1.78, R_B 0.13, R_L 0.12, the
-bleed sources 0.15, R_G 0.05, the CG residue 0.02, the quad 0.02, R_F 0.12 and the amplifier 0.33.
-At the fast corner F - 1 is 3.39 (CS channel 2.11, amplifier 0.44). The frozen quad shows the TIA a
+At 915 MHz the estimate's F - 1 at tt is 2.57. The CS channel gives 1.67, R_B 0.13, R_L 0.11, the
+bleed sources 0.14, R_G 0.02, the CG residue 0.02, the quad 0.01, R_F 0.11 and the amplifier 0.36.
+At the fast corner F - 1 is 3.16 (CS channel 1.97, amplifier 0.46). Ccs is three MIM units, which
+cuts the R_G and CS flicker terms that grow towards 433 MHz. The frozen quad shows the TIA a
 higher source impedance than the running one, so the amplifier term is optimistic. With the CS path
 nulled (the CS gate held at AC ground with R_G still shunted, nf_dsb_915_nulled_db) the estimate is
 11.9 dB at tt. The null also removes about 7 dB of the signal current, so that figure is the CS path
-nulled, not the cancellation alone. The estimate at 433 MHz, which no row limits, reads 6.18 dB at
-tt and 6.91 dB at the fast corner.
+nulled, not the cancellation alone.
 
 Each block's shortest bench was also run at the crossings of the corners by `make crossings`,
 recorded in doc/crossings.rst, and the transistor two-tone sweep by `make twotone`, recorded in
