@@ -130,7 +130,7 @@ Serious cases
      - The model bench's CPU budget left out two transients.
      - The budget is restated at 9 CPU minutes a corner on schematics, and a fault that moves the
        model aims at a shorter bench.
-     - The model bench prints its CPU time, about 540 s a corner with the core extracted and the
+     - The model bench prints its CPU time, about 600 s a corner with the core extracted and the
        level sweep (N26). The model-moving fault (the CS replica typed wide) aims at the model's
        noise bench.
    * - N9
@@ -361,7 +361,7 @@ with the tones far down for the numerical floor.
    * - N26
      - CI took 19.1 min on a clean clone and 27.2 min on the landing's own run, with the model bench
        the longest at about 360 s of CPU a corner. The level sweep makes it longer.
-     - The sweep's tones-off window is a third of a microsecond, and the transistor two-tone takes
-       about 380 s of CPU a corner, the whole model bench about 540 s. The README gives the wall
-       time of the last clean-clone run of .ci/run.
+     - The sweep's tones-off window is a third of a microsecond. In the signoff run of this landing
+       the transistor two-tone took 393 to 424 s of CPU a corner and the whole model bench 591 to
+       615 s. The README gives the wall time of the last clean-clone run of .ci/run.
      - The model bench's cpu_s and cpu_twotone_s, and the README's CI time.
