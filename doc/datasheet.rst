@@ -49,7 +49,8 @@ Block diagram
    * - hm_tia
      - spice/hm_tia.spice
      - two-stage Miller fully differential TIA, R_F and C_F, CMFB, input precharge and
-       power-down clamps
+       power-down clamps. The precharge switches and the CMFB reference gate reach vcm only
+       while en is high, so a powered-down TIA leaves a shared vcm alone.
    * - hm_bias
      - spice/hm_bias.spice
      - mirrors from ibias, vcm reference, CS and bleed servos that hold the drop across R_L,
@@ -274,45 +275,42 @@ with the lowest implied IIP3. A level withheld for its spread or sign must not i
 from its larger product, or the bench gives no figure.
 
 The transistors' IM3 is a cubic term and higher orders of a different phase, which partly cancel,
-so the products do not grow by the 9 dB per 3 dB step of a cubic. In the runs of make twotone from
--42 to -24 dBm that ended on 2026-12-23 between 10:13 and 10:27 UTC, with hm_core extracted, they
-grow by 4 to 21 dB per step at slow and fast. In the model bench's runs of the plot below they grow
-by 7.0 and 7.9 dB at fast and by 10.4 and 12.5 dB at slow. No single level stands for the others,
-so the fit takes the worst one, and the model is then no more linear than the transistors at any
-swept level. In the runs of the plot a3 is negative at every corner, so the net third-order term of
-the mixer, referred to rf_in, is compressive.
+so the products do not grow by the 9 dB per 3 dB step of a cubic. In the sweep of make twotone from
+-39 to -24 dBm that ended on 2026-12-24 at 00:07 UTC, with hm_core extracted, they grow by 2.6 to
+21.9 dB per step at slow and 7.0 to 13.7 dB at fast, and at slow the products of -39, -36 and
+-33 dBm differ by up to 6 dB or lie off the phase of a cubic, so those levels are withheld. In the
+signoff run of 2026-12-24 00:08 UTC the model bench's levels grow by 11.4 and 12.4 dB at slow and
+7.0 and 8.0 dB at fast. No single level stands for the others, so the fit takes the worst one, and
+the model is then no more linear than the transistors at any swept level. a3 is negative at every
+corner in that run, so the net third-order term of the mixer, referred to rf_in, is compressive.
 
 .. figure:: twotone.png
    :alt: IF tone and IM3 against input level per tone at three corners
 
    IF tone and IM3 product, each the mean of its pair in dBV of the differential peak, against the
-   available level per tone at tt, slow and fast. The dots are the transistors, with hm_core
-   extracted and the other blocks as schematics, at the model bench's swept levels. The lines join
-   the model's own two-tone at the same levels and at -24 dBm. Both come from signoff sim runs of
-   the model bench, one a corner, which ended on 2026-12-23 between 22:52 and 22:53 UTC and are not
-   a signoff run. No sweep of make twotone had been run for the plot, so it has no squares.
-   `make plots PLOT_STEPS=twotone` draws it alone from the last signoff run and the logs of
-   `make twotone`.
+   available level per tone at tt, slow and fast. The dots are the transistors at the model bench's
+   swept levels in the signoff run of 2026-12-24 00:08 UTC, open where the level was withheld, and
+   the squares the transistors in the sweep of make twotone that ended at 00:07 UTC, each with
+   hm_core extracted and the other blocks as schematics. The lines join the model's own two-tone of
+   the same signoff run at the swept levels and at -24 dBm. `make plots PLOT_STEPS=twotone` draws it
+   from the last signoff run and the logs of `make twotone`.
 
 The model then runs its own two-tone at every swept level and at -24 dBm, and its IIP3 at the fit
-level is the figure of the row. `make datasheet` writes the two-tone table with the transistors
-beside the model at each swept level, the tones and IM3 products in dBV of the differential peak
-and each level's implied IIP3, or withheld where the floor is too close. The table included below
-is still the one from the signoff run of 2026-12-23 11:57 UTC, whose bench fitted a3 between the two
-levels -36 and -30 dBm, and the next `make datasheet` after a signoff run replaces it. Transistor
-two-tone sweep records the sweep from -42 to -24 dBm per tone that `make twotone` runs, which shows
-where the IF amplifier begins to clip.
+level is the figure of the row. The table sets the transistors beside the model at each swept level,
+with the tones and IM3 products in dBV of the differential peak and each level's implied IIP3, or
+withheld. The transistor two-tone sweep records the sweep from -42 to -24 dBm per tone that
+`make twotone` runs, which shows where the IF amplifier begins to clip.
 
 .. include:: twotone_table.rst
 
 The model also carries the IF amplifier's output swing as a hard clip, V_CLIP, set so that the
 clip compresses by 1 dB at the output where a block run of hm_tia does. The clip leaves smaller
 outputs unchanged, and at the fit level the largest output lies 3.7 dB (slow) to 13.0 dB (fast)
-below V_CLIP in the runs of the plot, so the clip leaves the IIP3 unchanged. At -24 dBm the model's
-output reaches the clip at slow, where its IM3 rises by 40 dB from -30 dBm. `make datasheet` also
-writes the table of the model's two-tone at -24 dBm per tone beside the transistor sweep at the same
-level, and the table of the modelnoise bench. Neither has yet been generated from a signoff run of
-this design, so neither is included.
+below V_CLIP in the signoff run, so the clip leaves the IIP3 unchanged. At -24 dBm the model's output
+reaches the clip at slow, where its IM3 rises by 40 dB from -30 dBm. The second table sets the
+model's two-tone at -24 dBm per tone beside the transistor sweep at the same level.
+
+.. include:: twotone_strong_table.rst
 
 
 Real-number model
@@ -345,8 +343,8 @@ block run drives the quad, LO running, by a 915 MHz current between q_cs and q_c
 hm_tia and compares the IF with the frozen quad's current at the same drive. V_CLIP comes from a
 block run that drives hm_tia, with the frozen quad as its source, by a 10 MHz current rising by
 20 dB over 30 periods. The bench compares the model's conversion gain at 915 MHz and -40 dBm with
-a 1 us transient of the transistor mixer, which gives the model_agreement row. The model reads
-about 0.27 dB low, because its single pole, fitted to the phase at 10 MHz, gives a slightly lower
+a 1 us transient of the transistor mixer, which gives the model_agreement row. In the signoff run
+of 2026-12-24 00:08 UTC the model reads 0.25 to 0.27 dB low, because its single pole, fitted to the phase at 10 MHz, gives a slightly lower
 transimpedance at the IF than the amplifier has.
 
 .. include:: model_table.rst
@@ -357,6 +355,8 @@ density from 5 to 15 MHz against the tone of the same run. It prints the model's
 figure, which rows model_nf_dsb (at most 7 dB) and model_noise_agreement (within 0.5 dB of the
 transistor estimate) hold at every corner. With 16384 samples the figure has a standard error of
 0.13 dB.
+
+.. include:: model_noise_table.rst
 
 
 Layout

@@ -741,7 +741,7 @@ proc datasheet::withheld_levels {path notes} {
             lappend others $note
             continue
         }
-        if {![regexp {^two-tone withheld: at (\S+) dBm (.+)$} $note -> dbm reason] || ![hm::is_finite $dbm]} {
+        if {![regexp {^two-tone withheld: at (\S+) dBm:? (.+)$} $note -> dbm reason] || ![hm::is_finite $dbm]} {
             error "$path: unreadable note \"$note\""
         }
         dict set withheld [format %g $dbm] $reason

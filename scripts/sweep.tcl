@@ -389,7 +389,8 @@ proc sweep::run_corner {corner} {
     puts "run: [join $command]"
     file mkdir $out
     set channel [open "|$command 2>@1" r]
-    set text ""
+    # the log starts with the command, from which the plots read the levels
+    set text "run: [join $command]\n"
     while {[gets $channel line] >= 0} {
         puts $line
         append text $line \n

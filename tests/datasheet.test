@@ -415,12 +415,12 @@ test tables-twotone {every swept level, transistors beside the model, in the ben
 
 # The fast log loses its IIP3 at the given level and gains the bench's note
 # that withholds the level.
-proc withhold {folder dbm} {
+proc withhold {folder dbm {reason " the products lie 7.2 dB above the tones-off floor, under 10 dB"}} {
     set tag [twotone::tag $dbm]
     set path [file join $folder spec model fast command.log]
     set kept [lsearch -all -inline -not -glob [split [string trim [hm::read_text $path]] \n] transistor_iip3_${tag}_dbm*]
     set channel [open $path w]
-    puts $channel "note: two-tone withheld: at $dbm dBm the products lie 7.2 dB above the tones-off floor, under 10 dB"
+    puts $channel "note: two-tone withheld: at $dbm dBm$reason"
     puts $channel [join $kept \n]
     close $channel
     return $path
@@ -432,6 +432,14 @@ test tables-twotone-withheld {a withheld level reads withheld, and the reason is
     set text [text_of twotone]
     list [fields [text_lines twotone {   "IIP3 implied at*}] 2 4] \
         [string match "*\nAt fast the level of -33 dBm is withheld, since the products lie 7.2 dB above the tones-off floor, under 10 dB.\n*" $text]
+} -result {{{1.40 3.07 -4.42} {1.11 2.35 withheld} {0.753 0.635 -2.92}} 1}
+
+test tables-twotone-withheld-sign {a level withheld by the sign check, whose note has a colon, reads withheld} -setup {
+    withhold [use_tables] -33 ": the lower product is 62 degrees off both signs of a cubic"
+} -body {
+    set text [text_of twotone]
+    list [fields [text_lines twotone {   "IIP3 implied at*}] 2 4] \
+        [string match "*\nAt fast the level of -33 dBm is withheld, since the lower product is 62 degrees off both signs of a cubic.\n*" $text]
 } -result {{{1.40 3.07 -4.42} {1.11 2.35 withheld} {0.753 0.635 -2.92}} 1}
 
 test tables-twotone-no-iip3 {a level run without its IIP3 or a note that withholds it fails} -setup {

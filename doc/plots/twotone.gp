@@ -19,5 +19,5 @@ plot for [i=1:3] table(word(corners, i), "model") using 1:2 with lines linewidth
      for [corner in sweep_corners] table(corner, "sweep") using 1:3 with points pointtype 4 pointsize 1.3 linecolor colour(corner) notitle, \
      NaN with lines linewidth 2 linecolor "black" title "model", \
      NaN with points pointtype 7 linecolor "black" title "transistors, model bench", \
-     NaN with points pointtype 6 linecolor "black" title "withheld, near the floor", \
+     NaN with points pointtype 6 linecolor "black" title "transistors, level withheld", \
      NaN with points pointtype 4 pointsize 1.3 linecolor "black" title "transistors, make twotone"
