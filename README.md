@@ -219,11 +219,13 @@ The project needs these tools on PATH, as this machine has them:
 | `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores `.ci/run` on a clean
-clone took 11.1 minutes of wall time (48 CPU minutes), layout, unit tests and the three planted
-faults of the mixer's configuration included. With hm_core extracted a corner of conv takes about 2
-CPU minutes, one of wake about 3.2, one of the model bench about 5 (295 to 313 s), the sequencer
-bench about 3 at tt, the flow about 1, and the other benches under half a minute each.
+`.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores the last run of
+`.ci/run` on a clean clone, on 2026-12-24, took 15.1 minutes of wall time (908 s), layout, unit tests
+and the four planted faults of the mixer's configuration included. With hm_core extracted a corner
+of the model bench takes 499 to 529 s of CPU, most of it the transistor two-tone, and is the longest
+bench. A corner of wake takes about 3.5 CPU minutes, the sequencer bench about 3.5 at tt, the three
+transients of conv about 1.3 together, the flow about 1, and the other benches under half a minute
+each.
 
 ## Files
 
