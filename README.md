@@ -223,9 +223,9 @@ The project needs these tools on PATH, as this machine has them:
 `.ci/run` on a clean clone, on 2026-12-24, took 15.1 minutes of wall time (908 s), layout, unit tests
 and the four planted faults of the mixer's configuration included. With hm_core extracted a corner
 of the model bench takes 499 to 529 s of CPU, most of it the transistor two-tone, and is the longest
-bench. A corner of wake takes about 3.5 CPU minutes, the sequencer bench about 3.5 at tt, the three
-transients of conv about 1.3 together, the flow about 1, and the other benches under half a minute
-each.
+bench. A corner of wake takes 194 to 218 s of analysis, the three transients of conv 93 to 105 s
+together, the sequencer bench 207 s of CPU at tt, the flow about a minute, and the other benches
+under half a minute each.
 
 ## Files
 
