@@ -59,7 +59,7 @@ proc sweep::level {} {
 
 # One level's figures under twotone::level: verdict cleared (with iip3_dbm
 # and sign), withheld, or fails (with the message), beside the level's tones,
-# products, floor, clearance and spread.
+# products, floor, clearance and spread, and twotone's own result as level.
 proc sweep::judge {figures} {
     variable products
     set floor [lmap name {floor_lower_dbv floor_upper_dbv} {volts [dict get $figures $name]}]
@@ -79,6 +79,7 @@ proc sweep::judge {figures} {
     if {[catch {twotone::level [list $measured $dbm $pin] $floor} level]} {
         return [dict merge $result [dict create verdict fails message $level]]
     }
+    dict set result level $level
     if {[dict exists $level withheld]} {
         return [dict merge $result [dict create verdict withheld message [dict get $level withheld]]]
     }
@@ -100,19 +101,24 @@ proc sweep::verdicts {results} {
     }]
 }
 
-# The cleared level with the lowest implied IIP3, which the model bench
-# would take a3 from, or "" when none is cleared.
-proc sweep::lowest {results} {
-    set chosen {}
+# The level that the model bench would take a3 from, by twotone::choose over
+# the levels judged, as {result ""}, or {"" reason} where it would give none.
+proc sweep::chosen {results} {
+    set judged {}
+    set levels {}
     foreach result $results {
-        if {[dict get $result status] ne "ok" || [dict get $result judgement verdict] ne "cleared"} {
-            continue
-        }
-        if {$chosen eq "" || [dict get $result judgement iip3_dbm] < [dict get $chosen judgement iip3_dbm]} {
-            set chosen $result
+        if {[dict get $result status] eq "ok" && [dict exists $result judgement level]} {
+            lappend judged $result
+            lappend levels [dict get $result judgement level]
         }
     }
-    return $chosen
+    if {![llength $levels]} {
+        return [list "" "no level was judged"]
+    }
+    if {[catch {twotone::choose $levels} level]} {
+        return [list "" $level]
+    }
+    return [list [lindex $judged [lsearch -exact $levels $level]] ""]
 }
 
 # reading signoff's output
@@ -259,9 +265,9 @@ proc sweep::corner_section {corner run} {
         set floors [lsort -real $floors]
         lappend summary "The tones-off floor lies between [lindex $floors 0] and [lindex $floors end] dBV."
     }
-    set chosen [lowest $results]
+    lassign [chosen $results] chosen reason
     if {$chosen eq ""} {
-        lappend summary "No level clears the floor and passes both checks."
+        lappend summary "The model bench would give no figure here, since $reason."
     } else {
         set verb [expr {[llength $cleared] == 1 ? "clears the floor and passes" : "clear the floor and pass"}]
         lappend summary "[expr {[llength $cleared] == 1 ? "The level at" : "The levels at"}]\

@@ -227,13 +227,11 @@ proc twotone::level {level floor} {
     return $result
 }
 
-# Every level against the floor, and a3 from the level with the lowest
-# implied IIP3, so the model is never more linear than the transistors at a
-# swept level. A level withheld for its spread or sign still bounds that:
-# its larger product must imply no lower IIP3 than the level chosen. floor is
-# {lower upper} and levels a list of {products dbm pin}.
-proc twotone::fit {floor levels} {
-    set results [lmap level $levels {level $level $floor}]
+# The level with the lowest implied IIP3 among those judged by level, so the
+# model is never more linear than the transistors at a swept level. A level
+# withheld for its spread or sign still bounds that: its larger product must
+# imply no lower IIP3 than the level chosen.
+proc twotone::choose {results} {
     set chosen {}
     foreach result $results {
         if {[dict exists $result withheld]} {
@@ -253,6 +251,14 @@ proc twotone::fit {floor levels} {
                 [dict get $chosen level_dbm]]
         }
     }
+    return $chosen
+}
+
+# Every level against the floor, and a3 from the level that choose picks.
+# floor is {lower upper} and levels a list of {products dbm pin}.
+proc twotone::fit {floor levels} {
+    set results [lmap level $levels {level $level $floor}]
+    set chosen [choose $results]
     return [dict create levels $results floor_dbv [db [tcl::mathfunc::max {*}$floor]] \
         floor_lower_dbv [db [lindex $floor 0]] floor_upper_dbv [db [lindex $floor 1]] \
         fit_dbm [dict get $chosen level_dbm] a3 [dict get $chosen a3] iip3_dbm [dict get $chosen iip3_dbm]]

@@ -54,8 +54,19 @@ proc printed {dbm lower upper sign floor {shift 0.0}} {
         im3_upper_dbv [expr {20.0 * log10($upper)}] im3_upper_phase_rad [expr {-4.5 + $turn + $shift}] cpu_s 150]
 }
 
-proc judged {verdict iip3} {
-    dict create status ok judgement [dict create verdict $verdict iip3_dbm $iip3]
+# A judged level at -30 dBm as sweep::judge gives it, with twotone's result
+# beside the verdict; a withheld one may carry the IIP3 of its larger product.
+proc judged {verdict iip3 {worst ""}} {
+    set level [dict create level_dbm -30]
+    if {$verdict eq "cleared"} {
+        dict set level iip3_dbm $iip3
+    } else {
+        dict set level withheld "at -30 dBm withheld"
+        if {$worst ne ""} {
+            dict set level worst_iip3_dbm $worst
+        }
+    }
+    dict create status ok judgement [dict create verdict $verdict iip3_dbm $iip3 level $level]
 }
 
 # tones of 0.1 V, products of 20 uV each in phase with a positive cubic, and
@@ -158,16 +169,20 @@ test sweep-judge-8 {a figure that is missing fails} -body {
     sweep::judge [dict remove [printed -36 2e-5 2e-5 1 {1e-6 2e-6}] im3_upper_phase_rad]
 } -returnCodes error -result {key "im3_upper_phase_rad" not known in dictionary}
 
-test sweep-lowest-1 {the lowest implied IIP3 among cleared levels, in either order} -body {
+test sweep-chosen-1 {the lowest implied IIP3 among cleared levels, in either order} -body {
     set low [judged cleared -2.5]
     set high [judged cleared 1.5]
-    list [dict get [sweep::lowest [list $low $high]] judgement iip3_dbm] \
-        [dict get [sweep::lowest [list $high $low]] judgement iip3_dbm]
+    list [dict get [lindex [sweep::chosen [list $low $high]] 0] judgement iip3_dbm] \
+        [dict get [lindex [sweep::chosen [list $high $low]] 0] judgement iip3_dbm]
 } -result {-2.5 -2.5}
 
-test sweep-lowest-2 {a withheld or failed level is never taken} -body {
-    sweep::lowest [list [judged withheld -9.0] [judged fails -8.0] [dict create status failed]]
-} -result {}
+test sweep-chosen-2 {a withheld or failed level is never taken} -body {
+    sweep::chosen [list [judged withheld -9.0] [dict create status ok judgement {verdict fails}] [dict create status failed]]
+} -result {{} {no level clears the tones-off floor and its checks: at -30 dBm withheld}}
+
+test sweep-chosen-3 {a level withheld for its spread whose larger product is less linear gives no level} -body {
+    lindex [sweep::chosen [list [judged cleared 1.5] [judged withheld -9.0 -2.0]]] 1
+} -result {at -30 dBm withheld, and its larger product implies -2.00 dBm, under the 1.50 dBm of the fit at -30 dBm}
 
 # signoff's output
 
@@ -299,7 +314,7 @@ test sweep-document-6 {the floor's range over the levels, or its one value} -bod
 test sweep-document-7 {a corner where no level clears says so} -body {
     set withheld [lrange $results 0 0]
     set runs [list [dict create corner tt folder build/twotone/tt finished 1798012800 results $withheld]]
-    string match "*No level clears the floor and passes both checks.*" [regsub -all {\s+} [sweep::document $corners $runs] " "]
+    string match "*The model bench would give no figure here, since no level clears the tones-off floor and its checks: at -42 dBm *" [regsub -all {\s+} [sweep::document $corners $runs] " "]
 } -result 1
 
 test sweep-document-8 {a corner that is not defined fails} -body {
