@@ -358,3 +358,12 @@ Spread and sign checks tripped on a real sideband asymmetry
    under the floor and takes no part in a3, but the IIP3 that its larger product implies must not
    lie under the level chosen, or the bench fails. At slow the withheld levels imply 1.97 and
    2.07 dBm against 0.56 dBm at -30 dBm, where a3 is taken.
+
+Datasheet rejected the sign check's note
+   The datasheet generator read a withheld level's note as "at P dBm" followed by a space, and
+   stopped on the sign check's note, which has a colon after dBm. Fix: the colon is allowed, with a
+   unit test on a sign-withheld level.
+
+Two-tone plot found no levels in the sweep's logs
+   The plot reads the swept levels from the command line of each corner's log, which the sweep
+   printed but did not write into the log. Fix: the log starts with its command.

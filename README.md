@@ -79,9 +79,10 @@ most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs with
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hm_core.toml` (SIGNOFF PASS) and `signoff run
-signoff/hurdle_mixer.toml` (SIGNOFF PASS), run one after the other on 2026-12-23 as `make test` runs
-them, with every planted fault caught. In the mixer's configuration hm_core is extracted from
+Every figure below comes from `signoff run signoff/hm_core.toml` (SIGNOFF PASS, ended 2026-12-23
+23:23 UTC) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF PASS, ended 2026-12-24 00:08 UTC),
+the two runs that `make test` makes, with every planted fault caught. The clean-clone CI run named
+below gave the same verdicts. In the mixer's configuration hm_core is extracted from
 build/layout/hm_core.gds with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics with
 estimated wire loads. The headroom bench reads hm_core's schematic instead, because a C-only
 extraction leaves the operating point unchanged and renumbers the devices. The sequencer acts
