@@ -61,7 +61,7 @@ namespace eval datasheet {
         t_wake_ns           "t_wake, en to output"                                 ns      transistors
         a3                  "a3, input-referred cubic term"                        1/V^2   transistors
         fit_level_dbm       "Fit level, the swept level of lowest implied IIP3"    dBm     transistors
-        levels_cleared      "Swept levels 10 dB or more above the tones-off floor" -       transistors
+        levels_cleared      "Swept levels clear of the floor and both checks"      -       transistors
         floor_dbv           "Tones-off floor, larger of the 9 and 12 MHz bins"     dBV     transistors
         pin_factor          "rf_in amplitude per available volt"                   -       transistors
         quad_gain_db        "Quad gain, LO running, against an ideal square wave"  dB      transistors
@@ -78,7 +78,8 @@ namespace eval datasheet {
     variable model_note [join {
         "The model's parameters are measured on the transistors by block runs at the same corner. a3 is taken from"
         "the transistors' two-tone at the swept level of lowest implied IIP3, among the levels whose products lie"
-        "10 dB or more above the floor of a tones-off window in the same transient."
+        "10 dB or more above the floor of a tones-off window in the same transient, agree within 3 dB and give one"
+        "sign of a cubic."
     } \n]
     variable twotone_note [join {
         "Two tones 1 MHz apart near 915 MHz drive the transistors in one transient, first off and then at each"

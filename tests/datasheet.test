@@ -368,7 +368,7 @@ test tables-model {parameters with the fit level, the floor and the levels clear
     "   \"t_wake, en to output\",\"model.t_wake_ns\",\"300\",\"300\",\"300\",\"ns\",\"$extracted\"" \
     "   \"a3, input-referred cubic term\",\"model.a3\",\"-10.97\",\"-12.01\",\"-34.48\",\"1/V^2\",\"$extracted\"" \
     "   \"Fit level, the swept level of lowest implied IIP3\",\"model.fit_level_dbm\",\"-30\",\"-30\",\"-36\",\"dBm\",\"$extracted\"" \
-    "   \"Swept levels 10 dB or more above the tones-off floor\",\"model.levels_cleared\",\"3\",\"3\",\"3\",\"-\",\"$extracted\"" \
+    "   \"Swept levels clear of the floor and both checks\",\"model.levels_cleared\",\"3\",\"3\",\"3\",\"-\",\"$extracted\"" \
     "   \"Tones-off floor, larger of the 9 and 12 MHz bins\",\"model.floor_dbv\",\"-110.6\",\"-152.0\",\"-109.3\",\"dBV\",\"$extracted\"" \
     "   \"rf_in amplitude per available volt\",\"model.pin_factor\",\"1.01\",\"0.979\",\"1.03\",\"-\",\"$extracted\"" \
     "   \"Quad gain, LO running, against an ideal square wave\",\"model.quad_gain_db\",\"-0.755\",\"not measured\",\"-1.07\",\"dB\",\"$extracted\"" \
@@ -385,7 +385,7 @@ test tables-model {parameters with the fit level, the floor and the levels clear
 test tables-model-note {the fit at the swept level of lowest implied IIP3 is described} -setup {
     use_tables
 } -body {
-    string match "*swept level of lowest implied IIP3, among the levels whose products lie\n10 dB or more above*" \
+    string match "*swept level of lowest implied IIP3, among the levels whose products lie\n10 dB or more above*agree within 3 dB and give one\nsign of a cubic.*" \
         [text_of model]
 } -result 1
 
