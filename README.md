@@ -221,9 +221,9 @@ The project needs these tools on PATH, as this machine has them:
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores the last run of
-`.ci/run` on a clean clone, on 2026-12-24, took 15.1 minutes of wall time (908 s), layout, unit tests
+`.ci/run` on a clean clone, on 2026-12-24, took 15.2 minutes of wall time (913 s), layout, unit tests
 and the four planted faults of the mixer's configuration included. With hm_core extracted a corner
-of the model bench takes 499 to 529 s of CPU, most of it the transistor two-tone, and is the longest
+of the model bench takes 508 to 528 s of CPU, most of it the transistor two-tone, and is the longest
 bench. A corner of wake takes 194 to 218 s of analysis, the three transients of conv 93 to 105 s
 together, the sequencer bench 207 s of CPU at tt, the flow about a minute, and the other benches
 under half a minute each.
