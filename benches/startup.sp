@@ -48,7 +48,8 @@ shold_n xstep.bb_n bb_target hold 0 hold_switch
 .ic v(xhigh.bb_p)={vdd} v(xhigh.bb_n)={vdd} v(if_p_high)={vdd} v(if_n_high)={vdd} v(xhigh.ib_tia)={vdd}
 .ic v(xhigh.xtia.tail)={vdd} v(xhigh.xtia.gp)={vdd} v(xhigh.xtia.gn)={vdd} v(xhigh.xtia.cmid)={vdd}
 .ic v(xhigh.xtia.zp)={vdd} v(xhigh.xtia.zn)={vdd} v(xhigh.xtia.sense)={vdd} v(xhigh.xtia.ctail)={vdd}
-.ic v(xhigh.xtia.cdrv)={vdd} v(xhigh.xtia.cdump)={vdd} v(xhigh.xtia.enb)={vdd}
+.ic v(xhigh.xtia.cdrv)={vdd} v(xhigh.xtia.cmir)={vdd} v(xhigh.xtia.kp)={vdd} v(xhigh.xtia.kn)={vdd}
+.ic v(xhigh.xtia.vcmg)={vdd} v(xhigh.xtia.pcp)={vdd} v(xhigh.xtia.pcn)={vdd} v(xhigh.xtia.enb)={vdd}
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ hurdle-mixer datasheet
 hurdle-mixer is an inductorless, noise-cancelling downconversion mixer for 400 MHz to 1 GHz,
 delivered as an analog hard macro in SKY130 with a small digital wake-up sequencer. It is the
 front of a duty-cycled sensor-node receiver. A single-ended 50 ohm RF input is converted to a
-differential 10 MHz IF into 10 kohm and 2 pF, with about 28 dB of conversion gain, and the macro
+differential 10 MHz IF into 10 kohm and 2 pF, with about 30 dB of conversion gain, and the macro
 wakes from power-down to full gain in under 1 us.
 
 A common-gate (CG) device sets the 50 ohm match and a common-source (CS) device senses the same
@@ -48,9 +48,10 @@ Block diagram
      - two source-degenerated PMOS bleeding sources
    * - hm_tia
      - spice/hm_tia.spice
-     - two-stage Miller fully differential TIA, R_F and C_F, CMFB, input precharge and
-       power-down clamps. The precharge switches and the CMFB reference gate reach vcm only
-       while en is high, so a powered-down TIA leaves a shared vcm alone.
+     - two-stage Miller fully differential TIA, R_F and C_F, a two-stage CMFB whose second
+       stage is the output sinks, input precharge and power-down clamps. The precharge switches
+       and the CMFB reference gate reach vcm only while en is high, so a powered-down TIA leaves a
+       shared vcm alone.
    * - hm_bias
      - spice/hm_bias.spice
      - mirrors from ibias, vcm reference, CS and bleed servos that hold the drop across R_L,
@@ -276,11 +277,15 @@ from its larger product, or the bench gives no figure.
 
 The transistors' IM3 is a cubic term and higher orders of a different phase, which partly cancel,
 so the products do not grow by the 9 dB per 3 dB step of a cubic. In the sweep of make twotone from
--39 to -24 dBm that ended on 2026-12-24 at 00:07 UTC, with hm_core extracted, they grow by 2.6 to
-21.9 dB per step at slow and 7.0 to 13.7 dB at fast, and at slow the products of -39, -36 and
--33 dBm differ by up to 6 dB or lie off the phase of a cubic, so those levels are withheld. In the
-signoff run of 2026-12-24 00:08 UTC the model bench's levels grow by 11.4 and 12.4 dB at slow and
-7.0 and 8.0 dB at fast. No single level stands for the others, so the fit takes the worst one, and
+-39 to -24 dBm that ended on 2026-12-24 at 03:50 UTC, with hm_core extracted, they grow by 0.2 to
+26.1 dB per step at slow and 5.9 to 19.5 dB at fast, and at slow the products of -42, -39 and
+-36 dBm differ by up to 9.2 dB or lie off the phase of a cubic, so those levels are withheld. From
+-30 dBm up at tt and slow, and from -27 dBm up at fast, the products grow by 13 to 26 dB a step,
+as the two-tone peak nears the amplifier's own 1 dB compression point, 1.11 to 1.17 V of
+differential peak in its block run; the outputs sit at vcm, near 0.5 V, which leaves them far less
+room below than above. In the signoff run of
+2026-12-24 03:53 UTC the model bench's levels grow by 10.8 and 16.5 dB at slow and 5.9 and 6.1 dB
+at fast. No single level stands for the others, so the fit takes the worst one, and
 the model is then no more linear than the transistors at any swept level. a3 is negative at every
 corner in that run, so the net third-order term of the mixer, referred to rf_in, is compressive.
 
@@ -289,8 +294,8 @@ corner in that run, so the net third-order term of the mixer, referred to rf_in,
 
    IF tone and IM3 product, each the mean of its pair in dBV of the differential peak, against the
    available level per tone at tt, slow and fast. The dots are the transistors at the model bench's
-   swept levels in the signoff run of 2026-12-24 00:08 UTC, open where the level was withheld, and
-   the squares the transistors in the sweep of make twotone that ended at 00:07 UTC, each with
+   swept levels in the signoff run of 2026-12-24 03:53 UTC, open where the level was withheld, and
+   the squares the transistors in the sweep of make twotone that ended at 03:50 UTC, each with
    hm_core extracted and the other blocks as schematics. The lines join the model's own two-tone of
    the same signoff run at the swept levels and at -24 dBm. `make plots PLOT_STEPS=twotone` draws it
    from the last signoff run and the logs of `make twotone`.
@@ -344,7 +349,7 @@ hm_tia and compares the IF with the frozen quad's current at the same drive. V_C
 block run that drives hm_tia, with the frozen quad as its source, by a 10 MHz current rising by
 20 dB over 30 periods. The bench compares the model's conversion gain at 915 MHz and -40 dBm with
 a 1 us transient of the transistor mixer, which gives the model_agreement row. In the signoff run
-of 2026-12-24 00:08 UTC the model reads 0.25 to 0.27 dB low, because its single pole, fitted to the phase at 10 MHz, gives a slightly lower
+of 2026-12-24 03:53 UTC the model reads 0.29 to 0.33 dB low, because its single pole, fitted to the phase at 10 MHz, gives a slightly lower
 transimpedance at the IF than the amplifier has.
 
 .. include:: model_table.rst

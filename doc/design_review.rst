@@ -275,7 +275,9 @@ macro and the I/Q mode was reviewed with only the specification and the plan in 
      - A block run drives hm_tia with the frozen quad as its source by a 10 MHz current that
        rises by 20 dB over 30 periods, and V_CLIP is set so that the model's hard clip compresses
        by 1 dB at the TIA's own 1 dB compression point. At the fit level the largest output lies
-       10 dB or more below V_CLIP, so the clip leaves iip3_dbm unchanged.
+       below V_CLIP, where the hard clip is the identity, so the clip leaves iip3_dbm unchanged.
+       The margin is small at tt and slow (a few dB, see fit_clip_margin_db in the datasheet), so
+       the -24 dBm level, which the model bench does not fit, reads the clip.
      - The model bench's v_clip_v and fit_clip_margin_db, the datasheet's table of the model's
        two-tone at -24 dBm beside the transistor sweep, and the swing tests.
    * - Model gain
@@ -350,10 +352,22 @@ with the tones far down for the numerical floor.
        and C high the driver copied from the first-stage load took the whole output source
        current, the sinks stopped at zero and the outputs sat 300 mV below vcm. It also missed
        both phase-margin rows at crossings.
-     - None yet. The 7.56 mA amplifier stays in the design, and the leaner one waits for a CMFB
-       actuator with authority in both directions.
-     - None yet. The crossing record of hm_tia's shortest benches and rows tia_phase_margin_dm,
-       tia_phase_margin_cm and tia_startup will hold it.
+     - The CMFB is a two-stage amplifier whose second stage is the sinks: a 60 uA pair and mirror
+       drive the sinks' gates, with 1 pF and 5 kohm in series from that node to each output. Its
+       gain holds the outputs within 1.2 mV of vcm at every corner and crossing whatever share of
+       the source current xmop takes, so the load replica and its 0.4 mA are gone. The sinks pull
+       down with full authority, also with the input pair cut off, and pull up by their standing
+       current: 1.3 mA sources against xmop's 0.46 to 1.08 mA leave the sinks 0.19 to 0.76 mA over
+       the corners and crossings. The source gates were tried as the actuator, with no standing
+       sink current, and failed twice (see the design failures): through a PMOS mirror, which does
+       not invert, the Miller capacitor made the common mode oscillate, and as a copy of the
+       first-stage load gate they answered against xmop inside the output stage's common-mode
+       loop. R_F is 1.5 kohm. hm_tia draws 4.47 mA at tt against 7.56 mA, and its share of
+       F - 1 at the fast corner is 0.34 against 0.61.
+     - Rows tia_supply (at most 5.4 mA at tt) and tia_noise_share (at most 0.45 at every corner),
+       tia_phase_margin_dm, tia_phase_margin_cm and tia_startup at every corner, the feedback-
+       resistor fault, which fails tia_noise_share, and the crossing record of hm_tia's shortest
+       benches.
    * - N25
      - The README's files table named a preshare deck that had been withdrawn from benches/.
      - The deck is back with the gated precharge, and the table names the decks in benches/.

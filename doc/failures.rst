@@ -276,8 +276,8 @@ Leaner IF amplifier latched at the crossings
    the fast corner down from 0.61 to 0.44 and the mixer at 14.8 mW at tt. At the crossings its IF
    common mode sat 300 mV below vcm at ff with high R and C, so every bench there withheld its
    figures, its CM phase margin was 43.4 deg at ss, -40 C and 1.9 V, and its DM margin 49.8 deg
-   at ss with low R and C. Fix: none yet. The amplifier that landed is the 7.56 mA one, with its
-   precharge gated by en.
+   at ss with low R and C. Fix: none at first, and the 7.56 mA amplifier landed with its precharge
+   gated by en. The two-stage CMFB of the next section mends it.
 
 Lower output stages compressed the two-tone fit at the fast corner
    While the output sources were cut, several sizings of the output stage and its sinks put the
@@ -367,3 +367,59 @@ Datasheet rejected the sign check's note
 Two-tone plot found no levels in the sweep's logs
    The plot reads the swept levels from the command line of each corner's log, which the sweep
    printed but did not write into the log. Fix: the log starts with its command.
+
+Leaner IF amplifier with a two-stage CMFB
+-----------------------------------------
+
+Mirror load above the CMFB tail at the fast corner
+   The first two-stage CMFB had an lvt pair at 50 uA a side over an NMOS mirror 4 um wide and 1 um
+   long, which needed 0.88 V at ff and 85 C while the tail sat 0.34 V above a sense node near vcm.
+   The pair's sense side went into triode and the operating point settled with both outputs at
+   0.10 V, 424 mV under vcm, so the noise and stability benches at fast withheld their figures.
+   Fix: a regular-V_t pair, whose tail sits near 1.4 V at fast, over a mirror 5 um wide and 1 um
+   long.
+
+Two-stage CMFB with 38 to 48 deg of margin
+   With the sinks as the second stage and 1 pF of Miller capacitance on each side, the CM margin
+   was 50.2 deg at tt and 47.9 deg at slow, and a pair 1 um long for more gain took it to 39.6 and
+   37.7 deg, because its larger gate slowed the sense node. Fix: a 60 uA tail and a 5 kohm
+   resistor in series with each Miller capacitor, whose zero sits near the sinks' pole: 56.6 deg
+   at ff with R and C high and at least 59.8 deg at the corners and the other crossings.
+
+Source actuator through a PMOS mirror oscillated
+   Driving the output sources' gates, so that no sink current stands, took a device on the CMFB
+   amplifier's output pulling from a PMOS diode that the sources mirror. That stage does not
+   invert, so the Miller capacitor from the amplifier's output to the IF outputs closed a positive
+   loop. The output common mode swung from 0.02 V to 1.79 V with a period of about 230 ns at tt,
+   and the stability bench withheld its margins at every corner. Fix: the sinks, which
+   invert, stay the actuator.
+
+Sources copied from the load gate cut the CM margin to 20 deg
+   Output sources mirrored from a copy of the first-stage load gate (cmid), filtered by 40 kohm and
+   2 pF, tracked xmop's spread and left 15 % of the source current to the sinks. The Miller
+   capacitors couple the output common mode into gp, gn and cmid, so the copy answered against
+   xmop inside the output stage's own common-mode loop: the CM margin was 38.6 deg at tt and
+   20.4 deg at slow, and the amplifier's share of F - 1 at slow read 72 from the peaking. Fix: the
+   sources are a fixed mirror of ib_tia again, as the same failure of a load copy on the sinks had
+   shown before.
+
+Sinks starved at ff with R and C high
+   With 1.15 mA sources, xmop took 1.08 mA at ff, 1.9 V and 85 C with R and C high, the sinks kept
+   58 uA and 1 mS, the output common mode sat 33 mV under vcm and the estimate there read 8.9 dB,
+   most of it noise of ib_tia's diode and the first-stage loads reaching the IF through the weak
+   common-mode loop. Fix: 1.3 mA sources, which leave the sinks 0.19 mA there and 0.42 mA at tt,
+   with the common mode within 1.2 mV of vcm at every corner and crossing.
+
+R_F at 2 kohm cost 2.2 dB of IIP3 at the fast corner
+   Raising R_F from 1.25 to 2 kohm in the 7.56 mA amplifier cut its share of F - 1 at fast from
+   0.61 to 0.44, but the model's IIP3 at fast fell from -4.45 to -6.65 dBm, under the stretch
+   row's -6 dBm, which it had met. With the new amplifier, 1.25 kohm read -3.07 dBm and a share of
+   0.47, over the 0.45 budget. Fix: R_F at 1.5 kohm with C_F at 1.8 pF, which keeps the IF pole
+   near 60 MHz.
+
+
+Feedback-resistor fault no longer reached the noise-figure row
+   With the quieter amplifier, R_F typed at a tenth of its length read 6.83 dB at the fast corner,
+   under the 7 dB limit, so the planted fault went uncaught. hm_tia's share of F - 1 read 1.31
+   there against 0.34 in the design. Fix: the fault is judged by the new row on that share,
+   tia_noise_share (at most 0.45), which it misses at every corner.

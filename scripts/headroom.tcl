@@ -68,10 +68,50 @@ proc headroom::devices {core_text cells_text} {
     return $result
 }
 
+# hm_tia's mosfets with a diffusion on vdd, as {path model} pairs. Their drain
+# currents add up to what hm_tia draws from vdd at the operating point, since no
+# gate draws current; a resistor that ends on vdd would carry current that the
+# sum leaves out, so it fails.
+proc headroom::supply_devices {cells_text} {
+    variable top
+    set cells [netlist::cells $cells_text]
+    set instance ""
+    dict for {name cell} [netlist::instances $cells $top] {
+        if {$cell eq "hm_tia"} {
+            set instance $name
+        }
+    }
+    if {$instance eq ""} {
+        error "$top has no hm_tia"
+    }
+    set result {}
+    foreach device [dict get [netlist::cell $cells hm_tia] devices] {
+        lassign $device name kind nodes model
+        if {$kind eq "mos"} {
+            if {"vdd" in [netlist::diffusion $nodes]} {
+                lappend result xdut.$instance.$name $model
+            }
+        } elseif {$kind ne "capacitor" && "vdd" in $nodes} {
+            error "hm_tia's $name ends on vdd and is no mosfet"
+        }
+    }
+    if {![llength $result]} {
+        error "hm_tia has no mosfet on vdd"
+    }
+    return $result
+}
+
 proc headroom::figures {path devices} {
     set values [hm::read_assignments $path]
 
     post::check_operating_point $values $path
+    if {![dict exists $values tia_supply_ma]} {
+        error "$path: no tia_supply_ma"
+    }
+    set supply [dict get $values tia_supply_ma]
+    if {![string is double -strict $supply] || $supply <= 0} {
+        error "$path: tia_supply_ma is $supply"
+    }
 
     set margins {}
     set index 0
@@ -90,12 +130,17 @@ proc headroom::figures {path devices} {
         }
         lappend result margin_${figure}_v [tcl::mathfunc::min {*}[dict get $margins $figure]]
     }
+    lappend result tia_supply_ma $supply
     return $result
 }
 
-proc headroom::deck {header core netlist top devices} {
+proc headroom::deck {header core netlist top devices supply} {
     set include_top [expr {$top eq "" ? "" : ".include $top"}]
-    set lets {}
+    set terms {}
+    foreach {path model} $supply {
+        lappend terms "abs(@m.$path.m$model\[id\])"
+    }
+    set lets [list "let tia_supply_ma = 1e3 * ([join $terms { + }])"]
     set names {}
     set index 0
     foreach {figure path model} $devices {
@@ -133,7 +178,7 @@ op
 let if_cm = (v(if_p) + v(if_n))/2
 let vcm = v(xdut.vcm)
 @LETS@
-print if_cm vcm @NAMES@ > headroom_op.txt
+print if_cm vcm tia_supply_ma @NAMES@ > headroom_op.txt
 rusage time
 .endc
 .end
@@ -161,7 +206,8 @@ proc headroom::run {} {
     }
 
     set devices [devices $core_text $cells_text]
-    post::write_file [file join $directory headroom.sp] [deck [dict get $inputs header] $core $netlist $top_file $devices]
+    set supply [supply_devices $cells_text]
+    post::write_file [file join $directory headroom.sp] [deck [dict get $inputs header] $core $netlist $top_file $devices $supply]
     post::spiceinit $directory
 
     cd $directory
@@ -172,6 +218,7 @@ proc headroom::run {} {
     foreach {figure path model} $devices {
         puts "device of margin_${figure}_v: $path"
     }
+    puts "tia_supply_ma: the drain currents of [expr {[llength $supply] / 2}] mosfets of hm_tia on vdd"
     post::print [figures headroom_op.txt $devices]
 }
 

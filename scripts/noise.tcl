@@ -263,6 +263,7 @@ proc noise::shares {f_rf s_source source sums s_tia s_feedback s_amplifier suffi
     lappend shares tia_at_rf_left_out$suffix [expr {[power_of $sums tia] / $source}]
     lappend shares f1_tia_feedback$suffix [expr {$s_feedback * $tia_scale}]
     lappend shares f1_tia_amplifier$suffix [expr {$s_amplifier * $tia_scale}]
+    lappend shares f1_tia$suffix [expr {$s_tia * $tia_scale}]
     if {$suffix eq ""} {
         lappend shares i_tia_pa_rthz [expr {sqrt($s_tia) * 1e12}]
     }

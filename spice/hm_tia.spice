@@ -21,10 +21,10 @@ XRCN gn cmid vss sky130_fd_pr__res_high_po_0p35 l=10.5
 * output stage
 XMOP if_p gp vss vss sky130_fd_pr__nfet_01v8 w=476 l=0.5 nf=68 ad=138.04 as=138.04 pd=991.44 ps=991.44          $ 2x the load, so 0.85 mA
 XMON if_n gn vss vss sky130_fd_pr__nfet_01v8 w=476 l=0.5 nf=68 ad=138.04 as=138.04 pd=991.44 ps=991.44
-XMOPL if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=460 l=0.5 nf=100 ad=133.4 as=133.4 pd=978 ps=978          $ 2.3 mA
-XMONL if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=460 l=0.5 nf=100 ad=133.4 as=133.4 pd=978 ps=978
-XMOPS if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5          $ 9.3x the cmfb diode, up to 2.8 mA with the pair cut off
-XMONS if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=81.2 as=81.2 pd=592.5 ps=592.5
+XMOPL if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=52 ad=75.4 as=75.4 pd=550.16 ps=550.16          $ 1.3 mA: xmop takes 0.46 to 1.08 mA over the corners and crossings, the sinks 0.19 mA or more
+XMONL if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=52 ad=75.4 as=75.4 pd=550.16 ps=550.16
+XMOPS if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96          $ 0.42 mA at tt, wide for gm, which sets the cm loop's second pole
+XMONS if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 
 * miller compensation
 XRZP gp zp vss sky130_fd_pr__res_high_po_5p73 l=10          $ 620 ohm, zero placed for phase margin at ss with r and c low
@@ -35,37 +35,34 @@ XCCN1 zn if_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCN2 zn if_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * common-mode feedback
-* The sinks alone can pull the outputs down, so a cut-off input pair cannot latch the outputs at vdd.
-* The sinks carry the source current less the xmop current, and xmop copies the load transistor, whose
-* share of the first-stage current moves with r and v_t. xmcl draws that share, copied from a replica,
-* out of the cmfb tail, so the sink reference follows xmop and the pair only trims what is left.
+* A two-stage loop: the amplifier xmc1 to xmcd2 drives the sinks, whose standing current is the
+* authority to pull up. Its gain keeps the outputs within a few mV of vcm whatever share of the
+* source current xmop takes, and with the outputs high it turns the sinks fully on, which pulls
+* them down even with the input pair cut off.
 XRSP if_p sense vss sky130_fd_pr__res_high_po_0p35 l=21                $ 22 kohm
 XRSN if_n sense vss sky130_fd_pr__res_high_po_0p35 l=21
-XCSP if_p sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16                  $ lead zero in the cm loop
-XCSN if_n sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66          $ 540 uA, about 300 uA of it left for the pair
-XMC1 cdump sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12          $ wide for cm loop gain
-XMC2 cdrv vcmg ctail ctail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.75 nf=64 ad=92.8 as=92.8 pd=677.12 ps=677.12
-XMCD1 cdump cdump vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
-XMCD2 cdrv cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
-XMCL ctail replica vss vss sky130_fd_pr__nfet_01v8 w=105 l=0.5 nf=21 ad=30.45 as=30.45 pd=222.18 ps=222.18          $ 0.46x one load, half of it taken from cdrv, so the sinks give way as xmop takes more
-* The reference gate is switched off vcm in power-down, because xmc2 in accumulation puts about 2 pf
-* on a vcm that another amplifier shares and slows its precharge.
+XCSP if_p sense sky130_fd_pr__cap_mim_m3_1 w=24 l=24                  $ 1.2 pf, a lead zero in the cm loop, and shunts the sense resistors' noise
+XCSN if_n sense sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=26.04 ps=26.04          $ 60 uA, its gm against xckp sets the cm loop's crossing
+XMC1 cmir sense ctail ctail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6          $ regular v_t keeps ctail above the mirror at ff and 85 c
+XMC2 cdrv vcmg ctail ctail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+XMCD1 cmir cmir vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ 1 um long takes 40 % off its noise at the cmfb input against 0.5 um
+XMCD2 cdrv cmir vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRKP cdrv kp vss sky130_fd_pr__res_high_po_0p35 l=4          $ 5 kohm puts a zero near the sinks' pole, 10 deg of cm margin at ff with r high
+XCKP kp if_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ 1 pf of miller across the sinks each side
+XRKN cdrv kn vss sky130_fd_pr__res_high_po_0p35 l=4
+XCKN kn if_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The reference gate is switched off vcm in power-down, because xmc2 in accumulation loads a vcm
+* that another amplifier shares and slows its precharge.
 XMVG vcmg en vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 4 um keeps the cm margin within 1 deg of a direct gate
 
-* first-stage load replica
-* A replica at 0.4 of one first-stage half costs 0.4 mA, but a smaller one adds its noise to the sinks.
-XMRT replica ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6
-XMRL replica replica vss vss sky130_fd_pr__nfet_01v8 w=92 l=0.5 nf=20 ad=26.68 as=26.68 pd=195.6 ps=195.6
-XRRL replica vss vss sky130_fd_pr__res_high_po_1p41 l=12.2          $ 3.1 kohm, 2.5x xrlp over every corner
-
 * feedback network
-XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=4.23                 $ 1.25 kohm, its noise share falls as 1/r_f
-XRFN bb_n if_n vss sky130_fd_pr__res_high_po_1p41 l=4.23
-XCFP1 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=24 l=24                  $ 2.3 pf with the pair, if pole near 55 mhz
-XCFP2 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCFN1 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCFN2 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=5.41                 $ 1.5 kohm: its noise share falls as 1/r_f, the iip3 at ff falls as it rises
+XRFN bb_n if_n vss sky130_fd_pr__res_high_po_1p41 l=5.41
+XCFP1 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=21 l=21                  $ 1.8 pf, the same r_f c_f pole near 60 mhz
+XCFP2 bb_p if_p sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCFN1 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCFN2 bb_n if_n sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * input capacitors
 XCD bb_p bb_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30                    $ 1.8 pf, with the pair cgs bb is about 10 pf a side
@@ -91,7 +88,7 @@ XMKGN gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMKC cmid enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKD cdrv enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKV vcmg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKE cdump enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKE cmir enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKBP bb_p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKBN bb_n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP if_p enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

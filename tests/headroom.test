@@ -17,13 +17,17 @@ proc read_case {name} {
 set core [read_case headroom_core.spice]
 set cells [read_case headroom_cells.spice]
 set devices [headroom::devices $core "$core\n$cells"]
+set supply [headroom::supply_devices "$core\n$cells"]
 
 # an operating point as the deck prints it, margins in the order of $devices
-proc op_file {margins {cm 0.5}} {
+proc op_file {margins {cm 0.5} {supply 4.5}} {
     set path [file join $::scratch_root op[incr ::op_count].txt]
     set channel [open $path w]
     puts $channel "if_cm = $cm"
     puts $channel "vcm = 5.000000e-01"
+    if {$supply ne ""} {
+        puts $channel "tia_supply_ma = $supply"
+    }
     set index 0
     foreach margin $margins {
         puts $channel "margin_[incr index] = $margin"
@@ -41,7 +45,7 @@ test headroom-devices-1 {both halves of CG and CS are found by their nets} -body
 } -result {cg xdut.xcore.xmcga cg xdut.xcore.xmcgb cs xdut.xcore.xmcsa cs xdut.xcore.xmcsb bleed_cg xdut.xbleed.xmbcg bleed_cs xdut.xbleed.xmbcs servo xdut.xbias.xmin2 servo xdut.xbias.xmtail servo xdut.xbias.xmld2}
 
 test headroom-devices-2 {the deck reads each device's own model} -body {
-    set deck [headroom::deck header.spice core.spice cells.spice "" $devices]
+    set deck [headroom::deck header.spice core.spice cells.spice "" $devices $supply]
     list [regexp -line {^let margin_1 = abs\(@m\.xdut\.xcore\.xmcga\.msky130_fd_pr__nfet_01v8\[vds\]\) - abs\(@m\.xdut\.xcore\.xmcga\.msky130_fd_pr__nfet_01v8\[vdsat\]\)$} $deck] \
         [regexp -line {^let margin_5 = abs\(@m\.xdut\.xbleed\.xmbcg\.msky130_fd_pr__pfet_01v8_lvt\[vds\]\)} $deck]
 } -result {1 1}
@@ -72,7 +76,39 @@ test headroom-lower-3 {the servo margin is the lowest of its input device, tail 
 
 test headroom-figures-1 {each figure from its own devices} -body {
     headroom::figures [op_file {0.41 0.42 0.86 0.87 0.43 0.39 0.52 0.2 0.3}] $devices
-} -result {margin_cg_v 0.41 margin_cs_v 0.86 margin_bleed_cg_v 0.43 margin_bleed_cs_v 0.39 margin_servo_v 0.2}
+} -result {margin_cg_v 0.41 margin_cs_v 0.86 margin_bleed_cg_v 0.43 margin_bleed_cs_v 0.39 margin_servo_v 0.2 tia_supply_ma 4.5}
+
+# supply current of hm_tia
+
+test headroom-supply-1 {every mosfet of hm_tia with a diffusion on vdd, and no other} -body {
+    set supply
+} -result {xdut.xtia.xmt sky130_fd_pr__pfet_01v8 xdut.xtia.xmki sky130_fd_pr__pfet_01v8}
+
+test headroom-supply-2 {the deck adds the drain currents of those mosfets in mA} -body {
+    set deck [headroom::deck header.spice core.spice cells.spice "" $devices $supply]
+    list [regexp -line {^let tia_supply_ma = 1e3 \* \(abs\(@m\.xdut\.xtia\.xmt\.msky130_fd_pr__pfet_01v8\[id\]\) \+ abs\(@m\.xdut\.xtia\.xmki\.msky130_fd_pr__pfet_01v8\[id\]\)\)$} $deck] \
+        [regexp -line {^print if_cm vcm tia_supply_ma margin_1 } $deck]
+} -result {1 1}
+
+test headroom-supply-3 {a resistor from vdd in hm_tia fails, since the sum would leave it out} -body {
+    headroom::supply_devices "$core\n[string map {{XRFP bb_p if_p vss} {XRFP vdd if_p vss}} $cells]"
+} -returnCodes error -result {hm_tia's xrfp ends on vdd and is no mosfet}
+
+test headroom-supply-4 {an hm_tia with nothing on vdd fails} -body {
+    headroom::supply_devices "$core\n[string map {{ vdd vdd sky130} { vdx vdx sky130}} $cells]"
+} -returnCodes error -result {hm_tia has no mosfet on vdd}
+
+test headroom-supply-5 {the figure is read as printed} -body {
+    dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3 0.3} 0.5 5.43] $devices] tia_supply_ma
+} -result 5.43
+
+test headroom-supply-6 {an operating point without the supply current fails} -body {
+    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3 0.3} 0.5 ""] $devices
+} -returnCodes error -match glob -result {*no tia_supply_ma}
+
+test headroom-supply-7 {a supply current that is not positive fails} -body {
+    headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3 0.3} 0.5 -0.2] $devices
+} -returnCodes error -match glob -result {*tia_supply_ma is -0.2}
 
 test headroom-cm-1 {an IF common mode 60 mV below vcm gives no figure} -body {
     headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3 0.3} 0.44] $devices

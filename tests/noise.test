@@ -156,6 +156,22 @@ test noise-feedback-only-1 {R_F alone at 470 ohm gives F - 1 = 0.36} -body {
     figure [noise::figures $folder $cells] f_minus_1
 } -match near -result {0.3633 0.001}
 
+test noise-feedback-only-2 {with R_F the only noise in hm_tia, the TIA's share is all of F - 1} -body {
+    set folder [noise_folder]
+    set four_kt [expr {4 * 1.380649e-23 * 290}]
+    set source [expr {sqrt($four_kt * 0.85 ** 2 / 50.0) * 10.0}]
+    set feedback [expr {sqrt($four_kt / 470.0) * 1000.0}]
+    foreach name {noise_rf_915.txt noise_rf_915_nulled.txt noise_rf_433.txt} {
+        write_lines [file join $folder $name] [list "onoise_rrf = $source" "onoise_spectrum = $source"]
+    }
+    write_lines [file join $folder noise_if_10.txt] [list \
+        "onoise_r.xdut.xtia.xrfp.x0.rbody = $feedback" \
+        "onoise_r.xdut.xtia.xrfn.x0.rbody = $feedback" \
+        "onoise_spectrum = [expr {$feedback * sqrt(2.0)}]"]
+    set figures [noise::figures $folder $cells]
+    list [format %.4f [figure $figures f1_tia]] [format %.4f [figure $figures f1_tia_amplifier]]
+} -result {0.3633 0.0000}
+
 # At 433 MHz the CS halves make 4.5 and z_bb is twice that at 915 MHz, so
 # the source density at bb is a quarter and each TIA term four times larger.
 proc folder_433 {} {
@@ -177,6 +193,11 @@ test noise-433-2 {the TIA terms at 433 MHz are referred to the 433 MHz source de
     list [format %.7f [figure $figures f1_tia_feedback_433]] [format %.7f [figure $figures f1_tia_amplifier_433]] \
         [format %.7f [figure $figures f1_tia_feedback]]
 } -result {0.0044413 0.0004935 0.0011103}
+
+test noise-433-5 {the TIA's share is its feedback and amplifier parts together, at each frequency} -body {
+    set figures [noise::figures [folder_433] $cells]
+    list [format %.7f [figure $figures f1_tia_433]] [format %.7f [figure $figures f1_tia]]
+} -result {0.0049348 0.0012337}
 
 # F - 1 = 5.26 + 1e-23 / (0.8106 * 2.5e-21)
 test noise-433-3 {F - 1 and the figure at 433 MHz} -body {

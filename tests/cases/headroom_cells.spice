@@ -6,6 +6,10 @@ XMbcs cs_d vb_bleed bcs_s vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24
 
 .subckt hm_tia vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre
 XRFP bb_p if_p vss sky130_fd_pr__res_high_po_1p41 l=3.13
+XMT tail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100
+XMIP gn bb_p tail tail sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.75 nf=320
+XMKI ib_tia en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+XCFF psrcf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends hm_tia
 
 .subckt hm_bias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm

@@ -40,14 +40,15 @@ typical one (tt, 1.8 V, 27 C).
 | supply vdd | 1.7 | 1.8 | 1.9 | V |
 | RF input | 400 | | 1000 | MHz |
 | IF | | 10 | | MHz |
-| conversion gain, 433 to 915 MHz | 27.0 | 28.8 | 30.4 | dB |
-| gain flatness, 433 to 915 MHz | | 0.14 | 0.14 | dB |
-| S11, 400 MHz to 1 GHz | | -14.6 | -14.0 | dB |
-| DSB noise-figure estimate at 915 MHz | 4.8 | 5.5 | 6.2 | dB |
-| DSB noise-figure estimate at 433 MHz | 5.2 | 5.9 | 6.5 | dB |
+| conversion gain, 433 to 915 MHz | 28.8 | 30.5 | 32.1 | dB |
+| gain flatness, 433 to 915 MHz | | 0.11 | 0.11 | dB |
+| S11, 400 MHz to 1 GHz | | -14.6 | -14.1 | dB |
+| DSB noise-figure estimate at 915 MHz | 4.5 | 5.2 | 5.9 | dB |
+| DSB noise-figure estimate at 433 MHz | 4.9 | 5.6 | 6.2 | dB |
 | wake-up from en_req | | 0.95 | 0.95 | us |
-| IIP3, model, two tones near 915 MHz | -4.5 | 0.8 | 0.8 | dBm |
-| active power, LO running | 17.4 | 19.2 | 20.8 | mW |
+| IIP3, model, two tones near 915 MHz | -4.4 | -0.4 | -0.4 | dBm |
+| active power, LO running | 12.8 | 14.1 | 15.4 | mW |
+| hm_tia supply current | | 4.47 | | mA |
 | power-down current | | | 0.02 | uA |
 | bias reference ibias | | 10 | | uA |
 | hm_core area | | 457 x 204 | | um |
@@ -79,8 +80,8 @@ most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs with
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hm_core.toml` (SIGNOFF PASS, ended 2026-12-23
-23:23 UTC) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF PASS, ended 2026-12-24 00:08 UTC),
+Every figure below comes from `signoff run signoff/hm_core.toml` (SIGNOFF PASS, ended 2026-12-24
+03:35 UTC) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF PASS, ended 2026-12-24 03:53 UTC),
 the two runs that `make test` makes, with every planted fault caught. The clean-clone CI run named
 below gave the same verdicts. In the mixer's configuration hm_core is extracted from
 build/layout/hm_core.gds with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics with
@@ -97,35 +98,37 @@ extracted core, the model's parameters and two-tone response, and the typical cu
 
 | row | limit | tt | worst | where | hm_core |
 |---|---|---|---|---|---|
-| function_typical, function (wake.if_gain_db) | >= 14 dB | 28.87 | 27.07 | fast | extracted |
-| conv_gain (conv.gain_min_db) | >= 14 dB | 28.77 | 26.96 | fast | extracted |
-| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.144 | 0.144 | tt | extracted |
-| s11 (s11.s11_max_db) | <= -10 dB | -14.60 | -14.04 | fast | extracted |
-| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.53 | 6.19 | fast | extracted |
-| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.87 | 6.49 | fast | extracted |
+| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.64 | 28.88 | fast | extracted |
+| conv_gain (conv.gain_min_db) | >= 14 dB | 30.53 | 28.77 | fast | extracted |
+| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.108 | 0.108 | tt | extracted |
+| s11 (s11.s11_max_db) | <= -10 dB | -14.61 | -14.05 | fast | extracted |
+| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.24 | 5.87 | fast | extracted |
+| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.63 | 6.21 | fast | extracted |
 | wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | extracted |
 | ipd (ipd.ipd_ua) | <= 5 uA | | 0.019 | fast | extracted |
-| power (conv.power_mw) | <= 25 mW | 19.19 | | tt | extracted |
-| conv_gain_mismatch, 5 samples | >= 14 dB | | 28.43 | tt | extracted |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.57 | tt | extracted |
-| tia_phase_margin_dm | >= 50 deg | 69.5 | 62.7 | fast | extracted |
-| tia_phase_margin_cm | >= 45 deg | 61.3 | 61.3 | tt | extracted |
-| bias_servo_cs_phase_margin | >= 45 deg | 87.1 | 78.4 | slow | extracted |
-| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 76.3 | 72.2 | slow | extracted |
-| tia_startup (startup.settle_us) | <= 0.75 us | 0.383 | 0.403 | slow | extracted |
-| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 0.20 | 0.27 | slow | extracted |
-| iip3 (model.iip3_dbm) | >= -10 dBm | 0.82 | -4.45 | fast | model, parameters from extracted runs |
-| model_agreement (model.gain_error_db) | <= 1 dB | 0.25 | 0.27 | fast | model against extracted |
-| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 5.25 | 5.92 | fast | model, parameters from extracted runs |
+| power (conv.power_mw) | <= 25 mW | 14.14 | | tt | extracted |
+| conv_gain_mismatch, 5 samples | >= 14 dB | | 29.97 | tt | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.26 | tt | extracted |
+| tia_phase_margin_dm | >= 50 deg | 68.7 | 59.3 | fast | extracted |
+| tia_phase_margin_cm | >= 45 deg | 67.6 | 67.6 | tt | extracted |
+| bias_servo_cs_phase_margin | >= 45 deg | 86.4 | 77.7 | slow | extracted |
+| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 74.2 | 70.4 | slow | extracted |
+| tia_startup (startup.settle_us) | <= 0.75 us | 0.375 | 0.381 | slow | extracted |
+| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 0.22 | 0.22 | tt | extracted |
+| iip3 (model.iip3_dbm) | >= -10 dBm | -0.44 | -4.36 | fast | model, parameters from extracted runs |
+| model_agreement (model.gain_error_db) | <= 1 dB | 0.31 | 0.33 | fast | model against extracted |
+| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.97 | 5.60 | fast | model, parameters from extracted runs |
 | model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.27 | 0.28 | slow | model against extracted |
 | sequencer_bench (seq.failures) | 0 | 0 | | tt | model with hm_seq RTL |
 | sequencer_reset (seq.unknown_outputs) | 0 | 0 | | tt | hm_seq RTL in Icarus |
 | sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns | | 38.22 | ss, -40 C, 1.60 V cells | routed hm_seq |
 | sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns | | 0.204 | ff, -40 C, 1.95 V cells | routed hm_seq |
 | sequencer_route (flow.route_violations) | 0 | | 0 | | routed hm_seq |
-| core_s11, hm_core.toml | <= -10 dB | -14.60 | -14.04 | fast | extracted |
-| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.53 | | tt | extracted, missed |
-| iip3_stretch, stretch | >= -6 dBm | 0.82 | -4.45 | fast | model, met |
+| core_s11, hm_core.toml | <= -10 dB | -14.61 | -14.05 | fast | extracted |
+| tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 4.47 | | tt | hm_tia schematic |
+| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.252 | 0.341 | fast | extracted |
+| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.24 | | tt | extracted, met |
+| iip3_stretch, stretch | >= -6 dBm | -0.44 | -4.36 | fast | model, met |
 
 The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
 samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks.
@@ -150,27 +153,37 @@ nothing and are left out.
 | q_cs | 200 fF | 159 fF |
 | lo_p, lo_n | | 37 fF each |
 
+The mixer draws 14.14 mW at tt with the LO running, against 19.19 mW in the signoff run of
+2026-12-24 00:08 UTC before the IF amplifier was redesigned. hm_tia draws 4.47 mA at tt, against
+7.56 mA then: 1.89 mA in the input pair's tail, 1.25 mA in each output source and 53 uA in the CMFB
+amplifier. Its CMFB is a two-stage amplifier whose second stage is the output sinks, so the outputs
+stay within 1.2 mV of vcm without the 0.4 mA load replica of the amplifier before (operating points
+of the noise bench at the three corners and five crossings, `signoff sim` on this design), and R_F
+is 1.5 kohm, which with the quieter amplifier takes hm_tia's share of F - 1 at the fast corner
+from 0.61 to 0.34 (design review N24).
+
 The power-down current is tens of nA per block, most of it in hm_bias. The ipd bench takes the
 largest of three power-down transients, with the LO parked low, parked high and running. With the
 LO running, the quad's gate charge pumps current back into vdd and the total reads -0.07 uA, so the
 parked states set the figure.
 
-At 915 MHz the estimate's F - 1 at tt is 2.57. The CS channel gives 1.67, R_B 0.13, R_L 0.11, the
-bleed sources 0.14, R_G 0.02, the CG residue 0.02, the quad 0.01, R_F 0.11 and the amplifier 0.36.
-At the fast corner F - 1 is 3.16 (CS channel 1.97, amplifier 0.46). Ccs is three MIM units, which
-cuts the R_G and CS flicker terms that grow towards 433 MHz. The frozen quad shows the TIA a
-higher source impedance than the running one, so the amplifier term is optimistic. With the CS path
-nulled (the CS gate held at AC ground with R_G still shunted, nf_dsb_915_nulled_db) the estimate is
-11.9 dB at tt. The null also removes about 7 dB of the signal current, so that figure is the CS path
-nulled, not the cancellation alone.
+At 915 MHz the estimate's F - 1 at tt is 2.34. The CS channel gives 1.66, R_B 0.13, R_L 0.11, the
+bleed sources 0.14, R_G 0.02, the CG residue 0.02, the quad 0.01, R_F 0.09 and the amplifier 0.16.
+At the fast corner F - 1 is 2.86 (CS channel 1.95, R_F 0.13, amplifier 0.21), so hm_tia's share
+is 0.34 against its budget of 0.45, which leaves room for the I/Q mode, where it counts twice. Ccs
+is three MIM units, which cuts the R_G and CS flicker terms that grow towards 433 MHz. The frozen
+quad shows the TIA a higher source impedance than the running one, so the amplifier term is
+optimistic. With the CS path nulled (the CS gate held at AC ground with R_G still shunted,
+nf_dsb_915_nulled_db) the estimate is 11.6 dB at tt. The null also removes about 7 dB of the
+signal current, so that figure is the CS path nulled, not the cancellation alone.
 
 Each block's shortest bench was also run at the crossings of the corners by `make crossings`,
 recorded in doc/crossings.rst, and the transistor two-tone sweep by `make twotone`, recorded in
-doc/twotone.rst. Every row of the specification is built and met, and the stretch noise-figure
-row, which gates nothing, is printed as missed. signoff/pending, which every run prints, holds one
-row whose reason starts with 'tool:': signoff's value table (spec/values.csv) labels every row of
-the mixer's configuration "schematic", while the run's netlists folder holds hm_core extracted from
-its layout. The datasheet takes each row's source from the netlists folder instead.
+doc/twotone.rst. Every row of the specification is built and met, and so are both stretch rows
+and the project's own. signoff/pending, which every run prints, holds one row whose reason starts
+with 'tool:': signoff's value table (spec/values.csv) labels every row of the mixer's configuration
+"schematic", while the run's netlists folder holds hm_core extracted from its layout. The
+datasheet takes each row's source from the netlists folder instead.
 
 ## Layout
 
@@ -221,12 +234,13 @@ The project needs these tools on PATH, as this machine has them:
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores the last run of
-`.ci/run` on a clean clone, on 2026-12-24, took 15.2 minutes of wall time (913 s), layout, unit tests
-and the four planted faults of the mixer's configuration included. With hm_core extracted a corner
-of the model bench takes 508 to 528 s of CPU, most of it the transistor two-tone, and is the longest
-bench. A corner of wake takes 194 to 218 s of analysis, the three transients of conv 93 to 105 s
-together, the sequencer bench 207 s of CPU at tt, the flow about a minute, and the other benches
-under half a minute each.
+`.ci/run` on a clean clone, on 2026-12-24, took 14.7 minutes of wall time (881 s), layout, unit tests
+and the four planted faults of the mixer's configuration included. The model bench is the longest.
+In the signoff run named under Results, which shared the cores with the two-tone sweep of
+`make twotone`, a corner of the model bench took 644 to 688 s of CPU, 446 to 475 s of it the
+transistor two-tone, a corner of wake 311 to 330 s of analysis, the three transients of conv 134 to
+165 s together and the sequencer bench 239 s of CPU at tt. The flow takes about a minute and the
+other benches under half a minute each.
 
 ## Files
 
