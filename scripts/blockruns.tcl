@@ -527,16 +527,7 @@ proc blocks::corner_value {name} {
 
 # The hm_core instance of the top level, which holds q_cg and q_cs.
 proc blocks::core_instance {text} {
-    set found {}
-    dict for {instance cell} [netlist::instances [netlist::cells $text] $noise::top] {
-        if {[string tolower $cell] eq "hm_core"} {
-            lappend found [string tolower $instance]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$noise::top has [llength $found] instances of hm_core where one was expected"
-    }
-    return [lindex $found 0]
+    return [netlist::instance [netlist::cells $text] $noise::top hm_core]
 }
 
 # model parameters

@@ -75,15 +75,7 @@ proc headroom::devices {core_text cells_text} {
 proc headroom::supply_devices {cells_text} {
     variable top
     set cells [netlist::cells $cells_text]
-    set instance ""
-    dict for {name cell} [netlist::instances $cells $top] {
-        if {$cell eq "hm_tia"} {
-            set instance $name
-        }
-    }
-    if {$instance eq ""} {
-        error "$top has no hm_tia"
-    }
+    set instance [netlist::instance $cells $top hm_tia]
     set result {}
     foreach device [dict get [netlist::cell $cells hm_tia] devices] {
         lassign $device name kind nodes model

@@ -155,6 +155,20 @@ proc netlist::instances {cells parent} {
     return $result
 }
 
+# The name, in lower case, of the one instance of cell in parent.
+proc netlist::instance {cells parent cell} {
+    set found {}
+    dict for {instance model} [instances $cells $parent] {
+        if {[string tolower $model] eq [string tolower $cell]} {
+            lappend found [string tolower $instance]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$parent has [llength $found] instances of $cell where one was expected"
+    }
+    return [lindex $found 0]
+}
+
 proc netlist::diffusion {nodes} {
     return [list [lindex $nodes 0] [lindex $nodes 2]]
 }

@@ -98,6 +98,11 @@ test headroom-supply-4 {an hm_tia with nothing on vdd fails} -body {
     headroom::supply_devices "$core\n[string map {{ vdd vdd sky130} { vdx vdx sky130}} $cells]"
 } -returnCodes error -result {hm_tia has no mosfet on vdd}
 
+test headroom-supply-8 {a top level with two hm_tia fails, since one sum would miss the other} -body {
+    set second "xtia2 vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia\nxbias vdd"
+    headroom::supply_devices "$core\n[string map [list {xbias vdd} $second] $cells]"
+} -returnCodes error -result {hurdle_mixer has 2 instances of hm_tia where one was expected}
+
 test headroom-supply-5 {the figure is read as printed} -body {
     dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3 0.3} 0.5 5.43] $devices] tia_supply_ma
 } -result 5.43

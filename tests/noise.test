@@ -136,27 +136,11 @@ test noise-share-3 {R_F found by its nets, and the TIA's rf noise left out} -bod
         [format %.4f [figure $figures i_tia_pa_rthz]]
 } -result {0.0011103 4.000 3.1623}
 
-# Only the source is noisy at the rf frequency and only both R_F at the IF.
-# The source current into the TIA is 4kT eta^2 / R_s, each R_F adds 4kT / R_F,
-# so F - 1 = pi^2 R_s / (4 eta^2 R_F), 0.363 for eta = 0.85 and R_F = 470 ohm.
-test noise-feedback-only-1 {R_F alone at 470 ohm gives F - 1 = 0.36} -body {
-    set folder [noise_folder]
-    set four_kt [expr {4 * 1.380649e-23 * 290}]
-    set z_bb 10.0
-    set z_if 1000.0
-    set source [expr {sqrt($four_kt * 0.85 ** 2 / 50.0) * $z_bb}]
-    set feedback [expr {sqrt($four_kt / 470.0) * $z_if}]
-    foreach name {noise_rf_915.txt noise_rf_915_nulled.txt noise_rf_433.txt} {
-        write_lines [file join $folder $name] [list "onoise_rrf = $source" "onoise_spectrum = $source"]
-    }
-    write_lines [file join $folder noise_if_10.txt] [list \
-        "onoise_r.xdut.xtia.xrfp.x0.rbody = $feedback" \
-        "onoise_r.xdut.xtia.xrfn.x0.rbody = $feedback" \
-        "onoise_spectrum = [expr {$feedback * sqrt(2.0)}]"]
-    figure [noise::figures $folder $cells] f_minus_1
-} -match near -result {0.3633 0.001}
-
-test noise-feedback-only-2 {with R_F the only noise in hm_tia, the TIA's share is all of F - 1} -body {
+# Only the source is noisy at the rf frequency and only both R_F at the IF,
+# with z_bb 10 ohm and z_if 1 kohm. The source current into the TIA is
+# 4kT eta^2 / R_s, each R_F adds 4kT / R_F, so F - 1 = pi^2 R_s / (4 eta^2 R_F),
+# 0.363 for eta = 0.85 and R_F = 470 ohm.
+proc feedback_only_folder {} {
     set folder [noise_folder]
     set four_kt [expr {4 * 1.380649e-23 * 290}]
     set source [expr {sqrt($four_kt * 0.85 ** 2 / 50.0) * 10.0}]
@@ -168,7 +152,15 @@ test noise-feedback-only-2 {with R_F the only noise in hm_tia, the TIA's share i
         "onoise_r.xdut.xtia.xrfp.x0.rbody = $feedback" \
         "onoise_r.xdut.xtia.xrfn.x0.rbody = $feedback" \
         "onoise_spectrum = [expr {$feedback * sqrt(2.0)}]"]
-    set figures [noise::figures $folder $cells]
+    return $folder
+}
+
+test noise-feedback-only-1 {R_F alone at 470 ohm gives F - 1 = 0.36} -body {
+    figure [noise::figures [feedback_only_folder] $cells] f_minus_1
+} -match near -result {0.3633 0.001}
+
+test noise-feedback-only-2 {with R_F the only noise in hm_tia, the TIA's share is all of F - 1} -body {
+    set figures [noise::figures [feedback_only_folder] $cells]
     list [format %.4f [figure $figures f1_tia]] [format %.4f [figure $figures f1_tia_amplifier]]
 } -result {0.3633 0.0000}
 
