@@ -11,8 +11,9 @@ CONFIG = signoff/hurdle_mixer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT = $(BUILD)/layout/hm_core.gds
-LAYOUT_SOURCES = $(wildcard layout/*.tcl)
+# the four drawn leaves, each from its own script in layout/
+LEAVES = hm_core hm_bleed hm_tia hm_bias
+LAYOUT = $(LEAVES:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all unit sim layout layout-png crossings test clean plots datasheet flow twotone
 
@@ -27,18 +28,21 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/hm_seq_cosim && $(NGSPICE) vlnggen -- --top-module hm_seq_cosim $(addprefix ../../,$(RTL))
 	mv $(BUILD)/hm_seq_cosim/.so $@
 
-# hm_core drawn in batch magic
+# each leaf drawn in batch magic, in a folder of its own for its generated subcells
 layout: $(LAYOUT)
 
-$(LAYOUT): $(LAYOUT_SOURCES)
-	rm -rf $(BUILD)/layout
-	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hm_core.tcl > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
-	test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "error: magic wrote no $@"; exit 1; }
+$(BUILD)/layout/hm_core.gds: layout/hm_quad.tcl
 
-layout-png: $(LAYOUT)
-	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/hm_core_layout.png
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -rf $(BUILD)/layout/$* $@
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s $(BUILD)/layout/$*/$*.gds || { tail -20 $(BUILD)/layout/$*/magic.log; echo "error: magic wrote no $*.gds"; exit 1; }
+	mv $(BUILD)/layout/$*/$*.gds $@
+
+layout-png: $(BUILD)/layout/hm_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/hm_core_layout.png
 
 unit:
 	$(TCLSH) tests/all.tcl

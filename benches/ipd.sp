@@ -22,10 +22,10 @@ vtap_core vdd vdd_core 0
 vtap_bleed vdd vdd_bleed 0
 vtap_tia vdd vdd_tia 0
 vtap_bias vdd vdd_bias 0
-xcore vdd_core vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs hm_core
-xbleed vdd_bleed cg_d cs_d vb_bleed hm_bleed
+xcore vdd_core vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr hm_core
+xbleed vdd_bleed cg_d cs_d vb_bleed rd hm_bleed
 xtia vdd_tia vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia
-xbias vdd_bias vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm hm_bias
+xbias vdd_bias vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr hm_bias
 
 rload if_p if_n 10k
 cload if_p if_n 2p

@@ -187,15 +187,13 @@ results.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the last `signoff run` on both configurations, which ends SIGNOFF
-PASS, and the tables are written by `make datasheet`. In the mixer's configuration hm_core is
-extracted from its layout with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics
-with estimated wire loads. The RF rows also give schematic runs of all four blocks, so the cost of
-the layout shows beside each figure. The source column is taken from the netlists that each run
-simulated, because signoff's own value table labels every row of the mixer's configuration as
-schematic. The headroom rows read hm_core's schematic, since a capacitance-only extraction leaves
-the operating point unchanged. The power-down row, which the specification sets on schematic
-transistors, is run with hm_core extracted, which leaves its DC leakage unchanged.
+Every figure below comes from the last `signoff run` on each configuration, and the tables are
+written by `make datasheet`. In the mixer's configuration all four blocks are extracted from their
+layouts with capacitance only. The RF rows also give schematic runs of all four blocks, so the
+cost of the layout shows beside each figure. Each leaf's own configuration adds one table, with
+that leaf extracted and the others as schematics. The source column is taken from the netlists
+that each run simulated. The headroom rows read every block's schematic, since a
+capacitance-only extraction leaves the operating point unchanged and renumbers the devices.
 
 .. include:: characteristics.rst
 
@@ -283,11 +281,15 @@ so the products do not grow by the 9 dB per 3 dB step of a cubic. In the sweep o
 -30 dBm up at tt and slow, and from -27 dBm up at fast, the products grow by 13 to 26 dB a step,
 as the two-tone peak nears the amplifier's own 1 dB compression point, 1.11 to 1.17 V of
 differential peak in its block run; the outputs sit at vcm, near 0.5 V, which leaves them far less
-room below than above. In the signoff run of
-2026-12-24 03:53 UTC the model bench's levels grow by 10.8 and 16.5 dB at slow and 5.9 and 6.1 dB
-at fast. No single level stands for the others, so the fit takes the worst one, and
-the model is then no more linear than the transistors at any swept level. a3 is negative at every
-corner in that run, so the net third-order term of the mixer, referred to rf_in, is compressive.
+room below than above. In the signoff run whose tables stand below, with all four blocks
+extracted, the model bench's products grow by 6.6 and 18.1 dB a step at slow and 6.6 and 6.6 dB at
+fast, and at slow the levels of -36 and -33 dBm are withheld. No single level stands for the
+others, so the fit takes the worst one, and the model is then no more linear than the transistors
+at any swept level. a3 is negative at every corner in that run, so the net third-order term of the
+mixer, referred to rf_in, is compressive.
+
+The sweep of make twotone and the plot below were made before hm_bleed, hm_tia and hm_bias were
+drawn, with only hm_core extracted, and have not been repeated with all four blocks extracted.
 
 .. figure:: twotone.png
    :alt: IF tone and IM3 against input level per tone at three corners
@@ -310,7 +312,7 @@ withheld. The transistor two-tone sweep records the sweep from -42 to -24 dBm pe
 
 The model also carries the IF amplifier's output swing as a hard clip, V_CLIP, set so that the
 clip compresses by 1 dB at the output where a block run of hm_tia does. The clip leaves smaller
-outputs unchanged, and at the fit level the largest output lies 3.7 dB (slow) to 13.0 dB (fast)
+outputs unchanged, and at the fit level the largest output lies 2.4 dB (slow) to 12.0 dB (fast)
 below V_CLIP in the signoff run, so the clip leaves the IIP3 unchanged. At -24 dBm the model's output
 reaches the clip at slow, where its IM3 rises by 40 dB from -30 dBm. The second table sets the
 model's two-tone at -24 dBm per tone beside the transistor sweep at the same level.
@@ -336,8 +338,8 @@ i_n is gaussian noise after the quad, scaled so that it stands for EN_RTHZ at rf
 sidebands, drawn from a seeded generator and scaled to the step. Noise added at rf would fold
 from every odd LO harmonic. if_diff is held at zero until T_WAKE after en rises.
 
-Every parameter comes from block runs that the model bench makes at its own corner, with hm_core
-extracted and the other blocks as schematics. g_m eta is the current into each quad side per volt
+Every parameter comes from block runs that the model bench makes at its own corner, with all four
+blocks extracted. g_m eta is the current into each quad side per volt
 at rf_in at 915 MHz, from an AC run with the quad frozen. R_F and f_pole come from the TIA's
 transimpedance, R_F at 100 kHz and the pole from the phase at 10 MHz (the response peaks slightly,
 so no single pole fits its magnitude). EN_RTHZ comes from the DSB noise-figure estimate of the
@@ -367,15 +369,22 @@ transistor estimate) hold at every corner. With 16384 samples the figure has a s
 Layout
 ------
 
-hm_core is drawn in batch Magic from the kit's device generators by layout/hm_core.tcl and
-layout/hm_quad.tcl, placed and wired at explicit coordinates and mirrored about a vertical axis.
-The CG and CS halves sit on the axis in the order A B B A, so both centroids fall on it and a linear
-gradient moves the two transconductances together. The load array (dummy, R_Lcg unit, R_Lcs,
-R_Lcg unit, dummy) lies above them, the output coupling arrays in a mirrored row above that, and
-the quad's eight halves in the order A B C D D C B A at the top, where bb_p, bb_n, lo_p and lo_n
-leave towards hm_tia. The C_in array lies at the bottom with its bottom plates on rf_in. A vss ring
-surrounds the core, and vss is the only net that taps the substrate. The core measures 457 um by
-204 um.
+Each leaf is drawn in batch Magic from the kit's device generators by its own script in layout/,
+placed and wired at explicit coordinates. hm_core is mirrored about a vertical axis. The CG and CS
+halves sit on the axis in the order A B B A, so both centroids fall on it and a linear gradient
+moves the two transconductances together, and the CG and CS replicas that set their gates lie at
+the two ends of the same group. The load array (dummy, R_Lcg unit, R_Lcs, R_Lcg unit, dummy) lies
+above them, the output coupling arrays in a mirrored row above that, and the quad's eight halves
+in the order A B C D D C B A at the top, where bb_p, bb_n, lo_p and lo_n leave towards hm_tia. The
+C_in array lies at the bottom with its bottom plates on rf_in. A vss ring surrounds the core, and
+vss is the only net that taps the substrate. The core measures 457 um by 204 um.
+
+hm_bleed (96.9 um by 39.6 um) is one row of equal finger and degeneration units with the bleed
+replica on its axis. hm_tia (173.3 um by 199.8 um) has its amplifier on its axis, with the input
+pair, loads, output devices and CMFB pair interleaved about it and R_F, C_F and the Miller
+capacitors mirrored in columns each side, and bb_p and bb_n leave its bottom edge where the quad's
+ports lie. hm_bias (78.3 um by 98.5 um) builds its mirrors and its tgt and vcm divider from equal
+interleaved units.
 
 .. image:: hm_core_layout.png
    :alt: layout of hm_core

@@ -252,7 +252,7 @@ macro and the I/Q mode was reviewed with only the specification and the plan in 
        the tone of the same run. The model's noise now enters after the quad as a
        double-sideband current, because white noise added at rf folded from every odd LO harmonic.
      - Project rows model_nf_dsb (at most 7 dB) and model_noise_agreement (within 0.5 dB of the
-       transistor estimate), the fault bias_cs_replica, which fails model_nf_dsb, and the unit
+       transistor estimate), the fault cs_replica, which fails model_nf_dsb, and the unit
        tests of the density measurement.
    * - N14
      - The estimate at 433 MHz read 6.91 dB at the fast corner with no row on it. The terms that
@@ -266,10 +266,11 @@ macro and the I/Q mode was reviewed with only the specification and the plan in 
    * - N15
      - signoff's value table (spec/values.csv) labels every row of the mixer's configuration
        "schematic", while the run's netlists folder holds hm_core extracted from its layout.
-     - The label cannot be mended in the project. A pending row whose reason starts with 'tool:'
-       says what was seen, and the datasheet takes each row's source from the run's netlists
-       folder.
-     - signoff/pending, printed by every run.
+     - The label could not be mended in the project, so a pending row whose reason started with
+       'tool:' said what was seen, and the datasheet takes each row's source from the run's
+       netlists folder. With all four blocks drawn, the table gives "configured" for every row, so
+       nothing failed under the row and it was removed.
+     - The datasheet generator's unit tests of each block's source.
    * - N16
      - The model carried a clip level, V_CLIP, that no run set.
      - A block run drives hm_tia with the frozen quad as its source by a 10 MHz current that

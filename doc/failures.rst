@@ -423,3 +423,98 @@ Feedback-resistor fault no longer reached the noise-figure row
    under the 7 dB limit, so the planted fault went uncaught. hm_tia's share of F - 1 read 1.31
    there against 0.34 in the design. Fix: the fault is judged by the new row on that share,
    tia_noise_share (at most 0.45), which it misses at every corner.
+
+Drawing the leaves
+------------------
+
+CG and CS replicas could not lie beside their devices in hm_bias
+   The transconductor sits on hm_core's axis between the input and output capacitor arrays,
+   about 220 um from every edge of the core, so no column of hm_bias could abut it, and a replica
+   drawn there would have copied the CG and CS fingers across the whole core. Fix: both replica
+   fingers, with the CG replica's 16 x R_B, moved into hm_core at the two ends of the
+   transconductor group, in the orientation of its fingers, and hm_core and hm_bias gained the
+   port csr.
+
+Circuit faults no longer reached the extracted leaves
+   Once hm_core and hm_bias were simulated from their layouts, a planted fault that patched only
+   a schematic changed what LVS compares and nothing that the benches simulate. Fix: the replica
+   faults patch the schematic and the layout script together and rebuild the layout, and the
+   drawing follows the patched value. The CG replica's resistor hangs from its top head, so its
+   strap to vss follows any length, and the CS replica grows outwards from its inner column,
+   with the tap ring following its outer edge.
+
+Bleed drain rows coupled 17 fF
+   In hm_bleed the cg_d and cs_d rows ran side by side on metal3 across the whole finger row, and
+   extraction gave 17 fF between the two drains, which carry the balanced signal. Fix: a vb_bleed
+   track between the two rows, which brings the coupling to 4.7 fF.
+
+Gate contacts of single fingers under metal1's minimum area
+   The generator's gate contact of a one-finger device leaves a metal1 pad smaller than the
+   kit's minimum area (met1.6). Fix: each pad is drawn larger in the script.
+
+Generator re-centres a finger without its top contact
+   A device drawn with topc 0 comes out 0.18 um lower than one with both contacts, so the dummy
+   fingers of hm_bleed's row left the pitch. Fix: those fingers are placed 0.18 um higher.
+
+Kit's corner shift follows the instance's width
+   The kit's corner models scale the threshold shift with the width of the instance, which the
+   schematic gives as the total of its fingers, while Magic extracts every finger as a device of
+   its own. At tt both agree to five digits, but at the slow corner the bleed replica's current,
+   a difference of two mirrored currents, read 25.6 uA from the extracted hm_bias against
+   26.9 uA from its schematic, and the bleed currents moved by 4.6 %. Fix: none in the circuit.
+   Every other row simulates the extracted blocks. The headroom rows read the schematics and
+   say so, and their figures at slow and fast carry this difference.
+
+Gate stubs across the input pair's drain plates
+   In hm_tia the nmos row's gate tracks first lay over the upper pair's drain half, and the
+   metal2 gate stubs touched those plates, joining gp, gn and cmid. Fix: the nmos row sits 3.5 um
+   higher and its gate tracks run above the plates.
+
+Precharge node of the n side on bb_n
+   The single-finger switch put its source on the left on both sides, so on the n side the jog
+   from XMPEN to XMPN crossed XMPN's drain. Fix: the switch is drawn mirrored on the right.
+
+Ring contacts painted over stacked vias
+   hm_tia's ring tap contacts, painted after via stacks that sat on the ring, took the metal2
+   out of those vias. Fix: the ring is drawn first.
+
+Nets of hm_tia joined by neighbouring metal
+   XMVG's drain metal reached the top ring (vcmg on vss), and the via at the top of R_C's gn jog
+   started at metal1 and overlapped R_C's cmid contact (gn on cmid). Fix: the ring is 1 um higher
+   and that via starts at metal2.
+
+Sources joined only through wells and substrate
+   The nmos row's and mirror diodes' sources met vss only through taps, the two pmos source bars
+   met only through the n-well, and the enable inverter's supply was not tied to vdd. signoff's
+   LVS treats a source fed only through a well as open. Fix: a metal2 vss column, diode straps
+   to the clamps' vss track and a metal4 vdd riser over both bars and the inverter.
+
+cdrv beside cmid cost common-mode margin
+   The parallel cdrv and cmid tracks shared 10 fF, and the first drawing read 63.2 deg of
+   common-mode margin at tt against 70.9 deg on the schematic. Then, moving cdrv up left R_K's kp
+   end above C_K's top plate, and the margin read 12 deg. Fix: 1.6 um between the two tracks,
+   the CMFB tracks trimmed to their ends and a metal4 jog from kp down to the plate, which gives
+   65.3 deg at tt and 65.0 deg at fast.
+
+Extracted hm_tia made the transients ten times slower
+   Magic extracts every finger as a device, and the first drawing of hm_tia gave 461 of them,
+   204 in the 4 um and 5 um fingers of the tail and output sources. The startup deck took 125 s
+   against 24 s with each group of parallel fingers merged, the wake bench at tt did not finish
+   in 20 minutes, and the model bench did not finish in 30. Fix: the tail and output sources are
+   drawn with 12.5 um and 13 um fingers (16 and 10 a half), which takes the cell to 329 devices
+   and the startup deck from 105 s to 47 s of analysis, run one after the other. The mixer's rows
+   still took 33.5 minutes in its signoff run, so the time-outs of wake, conv and model were
+   raised to 40, 40 and 60 minutes. hm_tia then drew 4.15 mA at tt against 4.47 mA, since the 4 um
+   diode that sets the tail and source currents no longer has their finger width.
+
+Ten-finger replica fault went uncaught by 0.005 dB
+   With the CS replica in hm_core and every block extracted, the planted fault that gives the
+   replica ten fingers read 6.995 dB on the model's noise figure at the fast corner, under the
+   7 dB limit. Fix: the planted replica has fifteen fingers, which reads 7.34 dB there, with a
+   standard error of 0.13 dB.
+
+Narrow vias and a wide fill under the drawing rules
+   The first CS replica stack drew via2 0.2 um wide, under the 0.28 um that Magic's via2 needs
+   with its enclosure, and the metal1 that joins hm_tia's bias diode and CMFB tail gates to the
+   ib_tia band, drawn as one 4.6 um block, took the 0.28 um spacing of wide metal1 (met1.3b) to
+   the devices' columns. Fix: 0.28 um via2 stacks, and the fill split into one strip a device.

@@ -5,46 +5,7 @@ cellname delete (UNNAMED)
 box 0 0 0 0
 
 set here [file dirname [file normalize [info script]]]
-
-proc um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc place {device name x y params {orient 0}} {
-    set parameters [dict merge [sky130::${device}_defaults] $params]
-    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
-    if {$orient eq "0"} {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    }
-    identify $name
-}
-
-# vias from metal lo up to metal hi over one rectangle, metals grown by 0.1
-proc stack {lo hi x1 y1 x2 y2} {
-    set cut {"" mcon via1 via2 via3 via4}
-    set metal {li metal1 metal2 metal3 metal4 metal5}
-    for {set k $lo} {$k <= $hi} {incr k} {
-        rect [lindex $metal $k] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    for {set k [expr {$lo + 1}]} {$k <= $hi} {incr k} {
-        rect [lindex $cut $k] $x1 $y1 $x2 $y2
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2 {port 0}} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    if {$port > 0} {
-        port make $port
-    }
-}
+source [file join $here draw.tcl]
 
 # geometry
 set pitch 33.06
@@ -124,17 +85,13 @@ foreach side {-1 1} {
 rect metal4 -1.5 [expr {$yccs + 10}] 1.5 [expr {$yt - 4.0}]
 pin cs_g metal4 -1.5 [expr {$yccs + 16}] 1.5 [expr {$yccs + 17}]
 
-# transconductor, cg and cs halves placed A B B A
-proc mosfet {name x y w nf params} {
-    global yt
+# one nfet of nf fingers centred on x: source columns joined below the centre,
+# drain columns above, gate straps above and below, joined at both sides
+proc fingers {name x y w nf params} {
     place sky130_fd_pr__nfet_01v8 $name $x $y $params
     set hw [expr {$w / 2.0}]
     set x0 [expr {$x - $nf * 0.24}]
     set xn [expr {$x + $nf * 0.24}]
-    set x1 [expr {$x0 + 0.48}]
-    set xm [expr {$xn - 0.48}]
-
-    # source columns below the centre, drain columns above
     for {set j 0} {$j <= $nf} {incr j} {
         set xj [expr {$x0 + 0.48 * $j}]
         rect metal1 [expr {$xj - 0.13}] [expr {$y - $hw}] [expr {$xj + 0.13}] [expr {$y + $hw}]
@@ -144,25 +101,33 @@ proc mosfet {name x y w nf params} {
             rect via1 [expr {$xj - 0.13}] [expr {$y + 0.2}] [expr {$xj + 0.13}] [expr {$y + $hw - 0.2}]
         }
     }
-    foreach {layer gap} {metal2 0.15 metal3 0.2} {
-        rect $layer [expr {$x0 - 0.13}] [expr {$y - $hw + 0.1}] [expr {$xn + 0.13}] [expr {$y - $gap}]
-        rect $layer [expr {$x1 - 0.13}] [expr {$y + $gap}] [expr {$xm + 0.13}] [expr {$y + $hw - 0.1}]
-    }
-    rect via2 [expr {$x0 - 0.1}] [expr {$y - $hw + 0.3}] [expr {$xn + 0.1}] [expr {$y - 0.3}]
-    rect via2 [expr {$x1 - 0.1}] [expr {$y + 0.3}] [expr {$xm + 0.1}] [expr {$y + $hw - 0.3}]
-
-    # gate straps above and below, joined at both sides
     set xl [expr {$x0 - 0.115 - 0.5}]
     set xr [expr {$xn + 0.115 + 0.5}]
     rect metal1 $xl [expr {$y + $hw + 0.16}] $xr [expr {$y + $hw + 0.39}]
     rect metal1 $xl [expr {$y - $hw - 0.39}] $xr [expr {$y - $hw - 0.16}]
     rect metal1 $xl [expr {$y - $hw - 0.39}] [expr {$xl + 0.3}] [expr {$y + $hw + 0.39}]
     rect metal1 [expr {$xr - 0.3}] [expr {$y - $hw - 0.39}] $xr [expr {$y + $hw + 0.39}]
+    return [dict create x0 $x0 xn $xn xl $xl xr $xr hw $hw]
+}
+
+# transconductor, cg and cs halves placed A B B A, bars on metal2 and metal3
+proc mosfet {name x y w nf params} {
+    set device [fingers $name $x $y $w $nf $params]
+    dict with device {}
+    set x1 [expr {$x0 + 0.48}]
+    set xm [expr {$xn - 0.48}]
+    foreach {layer gap} {metal2 0.15 metal3 0.2} {
+        rect $layer [expr {$x0 - 0.13}] [expr {$y - $hw + 0.1}] [expr {$xn + 0.13}] [expr {$y - $gap}]
+        rect $layer [expr {$x1 - 0.13}] [expr {$y + $gap}] [expr {$xm + 0.13}] [expr {$y + $hw - 0.1}]
+    }
+    rect via2 [expr {$x0 - 0.1}] [expr {$y - $hw + 0.3}] [expr {$xn + 0.1}] [expr {$y - 0.3}]
+    rect via2 [expr {$x1 - 0.1}] [expr {$y + 0.3}] [expr {$xm + 0.1}] [expr {$y + $hw - 0.3}]
     return [list $x0 $xn $x1 $xm $xl $xr $hw]
 }
 
 set yvbcg [expr {$yt + 4.1}]
 set ycsg [expr {$yt - 4.6}]
+set yvss [expr {$yt - 8.0}]
 foreach {name x} {Mcga -12.0 Mcgb 12.0} {
     lassign [mosfet $name $x $yt 6 8 $cg] x0 xn x1 xm xl xr hw
     # cg_s: source bar to metal4 and down
@@ -189,22 +154,73 @@ foreach {name x} {Mcsa -4.5 Mcsb 4.5} {
 }
 rect metal3 -7.0 [expr {$yt + 6.0}] 7.0 [expr {$yt + 8.0}]
 
-# tap ring round the transconductor
+# gate bias replicas, one finger at each end of the group
+# Each grows outwards from its inner column, and the tap ring follows its outer edge.
+proc replica {name xin side w params} {
+    global yt
+    set nf [dict get $params nf]
+    set x [expr {$xin + $side * $nf * 0.24}]
+    set device [fingers $name $x $yt $w $nf $params]
+    dict with device {}
+    set xd [expr {$x0 + 0.48 * ($nf - 1 + $nf % 2)}]
+    set xs [expr {$x0 + 0.48 * ($nf - $nf % 2)}]
+    rect metal2 [expr {$x0 - 0.13}] [expr {$yt - $hw + 0.1}] [expr {$xs + 0.13}] [expr {$yt - 0.15}]
+    rect metal2 [expr {$x0 + 0.35}] [expr {$yt + 0.15}] [expr {$xd + 0.13}] [expr {$yt + $hw - 0.1}]
+    return [dict create xl $xl xr $xr hw $hw source $x0 drain [expr {$x0 + 0.48}]]
+}
+
+# cg replica left of xmcga, gate and drains on vb_cg, source over rb x 16 to vss
+set rcg [replica Mrcg -16.26 -1 6 {w 6 l 0.18 nf 1 guard 0}]
+dict with rcg {
+    rect metal1 $xl [expr {$yt + $hw + 0.16}] $xr [expr {$yvbcg + 0.5}]
+    rect via1 [expr {$xl + 0.1}] [expr {$yvbcg + 0.05}] [expr {$xr - 0.1}] [expr {$yvbcg + 0.45}]
+    rect metal2 [expr {$drain - 0.13}] [expr {$yt + $hw - 0.2}] [expr {$drain + 0.13}] [expr {$yvbcg + 0.2}]
+}
+
+# The resistor hangs from its top head, so the bottom head's strap to the vss bar
+# follows any length.
+set xrr -30.5
+set lrr 24.5
+set yrtop [expr {$yt - 1.5}]
+set yrr [expr {$yrtop - $lrr / 2.0 - 1.0}]
+set yrbot [expr {$yrr - $lrr / 2.0 - 1.0}]
+place sky130_fd_pr__res_high_po_1p41 Rrb $xrr $yrr [list l $lrr guard 0]
+rect via1 [expr {$xrr - 0.13}] [expr {$yrtop - 0.13}] [expr {$xrr + 0.13}] [expr {$yrtop + 0.13}]
+rect metal2 [expr {$xrr - 0.3}] [expr {$yrtop - 0.2}] [expr {[dict get $rcg source] + 0.13}] [expr {$yrtop + 0.2}]
+pin rcg_s metal2 [expr {$xrr + 2.0}] [expr {$yrtop - 0.2}] [expr {$xrr + 2.4}] [expr {$yrtop + 0.2}]
+stack 1 3 [expr {$xrr - 0.14}] [expr {$yrbot - 0.14}] [expr {$xrr + 0.14}] [expr {$yrbot + 0.14}]
+rect metal3 [expr {$xrr - 0.3}] [expr {min($yrbot, $yvss) - 0.3}] [expr {$xrr + 0.3}] [expr {max($yrbot, $yvss + 1.0) + 0.3}]
+
+# cs replica right of xmcgb, gate on vb_cs, drains on csr
+set rcs [replica Mrcs 16.26 1 7 {w 7 l 0.15 nf 1 guard 0}]
+set xrg 27.0
+set yrg [expr {$ycsg + 0.25 - 5.75}]
+dict with rcs {
+    stack 2 3 [expr {$source - 0.14}] [expr {$yt - 2.0}] [expr {$source + 0.14}] [expr {$yt - 1.0}]
+    rect metal3 [expr {$source - 0.24}] [expr {$yvss + 1.0}] [expr {$source + 0.24}] [expr {$yt - 1.0}]
+    stack 2 3 [expr {$drain - 0.14}] [expr {$yt + 1.0}] [expr {$drain + 0.14}] [expr {$yt + 2.0}]
+    rect metal3 [expr {$drain - 0.24}] [expr {$yt + 1.0}] [expr {$drain + 0.24}] [expr {$yt + 9.0}]
+    pin csr metal3 [expr {$drain - 0.24}] [expr {$yt + 8.0}] [expr {$drain + 0.24}] [expr {$yt + 9.0}] 12
+    rect metal1 [expr {$xr - 0.3}] [expr {$yrg - 6.05}] $xr [expr {$yt - $hw - 0.16}]
+    rect metal1 [expr {$xr - 0.3}] [expr {$yrg - 6.05}] $xrg [expr {$yrg - 5.45}]
+}
+
+# tap ring round the transconductor and its replicas
+set xring [expr {max(-[dict get $rcg xl], [dict get $rcs xr]) + 1.2}]
 foreach {layer g} {psd 0.3 psc 0.1 li 0.2} {
-    rect $layer [expr {-16.0 - $g}] [expr {$yt - 5.6 - $g}] [expr {16.0 + $g}] [expr {$yt - 5.6 + $g}]
-    rect $layer [expr {-16.0 - $g}] [expr {$yt + 5.6 - $g}] [expr {16.0 + $g}] [expr {$yt + 5.6 + $g}]
-    rect $layer [expr {-16.0 - $g}] [expr {$yt - 5.6 - $g}] [expr {-16.0 + $g}] [expr {$yt + 5.6 + $g}]
-    rect $layer [expr {16.0 - $g}] [expr {$yt - 5.6 - $g}] [expr {16.0 + $g}] [expr {$yt + 5.6 + $g}]
+    rect $layer [expr {-$xring - $g}] [expr {$yt - 5.6 - $g}] [expr {$xring + $g}] [expr {$yt - 5.6 + $g}]
+    rect $layer [expr {-$xring - $g}] [expr {$yt + 5.6 - $g}] [expr {$xring + $g}] [expr {$yt + 5.6 + $g}]
+    rect $layer [expr {-$xring - $g}] [expr {$yt - 5.6 - $g}] [expr {-$xring + $g}] [expr {$yt + 5.6 + $g}]
+    rect $layer [expr {$xring - $g}] [expr {$yt - 5.6 - $g}] [expr {$xring + $g}] [expr {$yt + 5.6 + $g}]
 }
 
 # gate rails
 rect metal2 -33.0 $yvbcg 33.0 [expr {$yvbcg + 0.5}]
-rect metal2 -8.0 $ycsg 24.4 [expr {$ycsg + 0.5}]
+rect metal2 -8.0 $ycsg [expr {$xrg + 0.4}] [expr {$ycsg + 0.5}]
 rect metal2 -0.6 $ycsg 0.6 [expr {$yt - 3.9}]
 stack 2 4 -0.5 [expr {$ycsg + 0.05}] 0.5 [expr {$ycsg + 0.55}]
 
 # vss bar, joined to the cs sources, the decoupling plates and the ring
-set yvss [expr {$yt - 8.0}]
 rect metal3 -226.0 $yvss 226.0 [expr {$yvss + 2.0}]
 pin vss metal3 -1 $yvss 1 [expr {$yvss + 2}] 2
 
@@ -228,8 +244,6 @@ stack 1 4 [expr {$xrb - 2.6}] [expr {$yrb - 4.5}] [expr {$xrb + 2.6}] [expr {$yr
 rect metal4 [expr {$xrb - 2.7}] [expr {$yrb - 4.6}] -16.5 [expr {$yrb - 2.65}]
 
 # r_g from vb_cs to cs_g
-set xrg 24.0
-set yrg [expr {$ycsg + 0.25 - 5.75}]
 place sky130_fd_pr__res_high_po_0p69 Rg $xrg $yrg {l 9.5}
 rect via1 [expr {$xrg - 0.17}] [expr {$ycsg + 0.05}] [expr {$xrg + 0.17}] [expr {$ycsg + 0.45}]
 rect metal1 [expr {$xrg - 0.29}] [expr {$yrg - 6.8}] [expr {$xrg + 0.29}] [expr {$yrg - 4.72}]
@@ -304,29 +318,5 @@ lassign [dict get $quad vss] layer xv yv
 rect metal1 [expr {-$rx}] [expr {$yv - 0.5}] $xv [expr {$yv + 0.5}]
 rect metal1 [expr {-$xv}] [expr {$yv - 0.5}] $rx [expr {$yv + 0.5}]
 
-# checks and output
-select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "drc errors: $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]"
-    }
-}
-writeall force
-
-# Write the GDS from the saved cells. Cells fresh from the generators come out
-# without RPM on res_high_po, which extraction then reads as res_generic_po.
-load scratch
-foreach cell [cellname list allcells] {
-    if {$cell ne "scratch"} {
-        cellname delete $cell
-    }
-}
-load hm_core
-gds write hm_core.gds
+finish hm_core
 quit -noprompt

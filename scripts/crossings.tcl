@@ -9,7 +9,7 @@ namespace eval crossings {
     variable jobs 3
     variable benches {
         s11 hm_core
-        headroom {hm_core from its schematic, hm_bleed, hm_bias}
+        headroom {every block from its schematic}
         stability {hm_tia and the two servos of hm_bias}
         startup hm_tia
         preshare {hm_tia beside a second, powered-down hm_tia on the same pre and vcm}
@@ -164,9 +164,9 @@ proc crossings::document {corners summaries started finished {options {}}} {
     if {"--schematic" in $options} {
         lappend lines "This run was made with ``tclsh scripts/crossings.tcl --schematic``, which takes every block from its schematic."
     } else {
-        lappend lines "hm_core is extracted from its layout in every bench but headroom, which reads its schematic,"
-        lappend lines "and the other blocks are schematics. signoff calls every verdict \"on the schematic\", because"
-        lappend lines "not every block of the configuration is drawn."
+        lappend lines "Every block that the configuration draws is extracted from its layout in every bench but"
+        lappend lines "headroom, which reads every block from its schematic. The table of benches gives the cells as"
+        lappend lines "signoff supplied them."
     }
     lappend lines "The headroom rows at 85 C and 1.7 V are judged at each crossing's process and passives with"
     lappend lines "that temperature and supply, as their \`\`at\`\` key says."

@@ -8,14 +8,19 @@ source [file join [file dirname [file normalize [info script]]] sweep.tcl]
 namespace eval datasheet {
     variable corners {tt slow fast}
     variable mixer build/signoff/hurdle_mixer
-    variable core build/signoff/hm_core
     variable schematic_prefix build/datasheet/schematic_
     variable schematic_benches {conv s11 noise}
     variable config signoff/hurdle_mixer.toml
     variable limits signoff/hurdle_mixer.limits.toml
-    variable core_config signoff/hm_core.toml
-    variable core_limits signoff/hm_core.limits.toml
     variable output doc/characteristics.rst
+
+    # leaf configurations in table order: block, configuration, limits, signoff run
+    variable leaves {
+        hm_core  signoff/hm_core.toml  signoff/hm_core.limits.toml  build/signoff/hm_core
+        hm_bleed signoff/hm_bleed.toml signoff/hm_bleed.limits.toml build/signoff/hm_bleed
+        hm_tia   signoff/hm_tia.toml   signoff/hm_tia.limits.toml   build/signoff/hm_tia
+        hm_bias  signoff/hm_bias.toml  signoff/hm_bias.limits.toml  build/signoff/hm_bias
+    }
 
     # benches whose figures come from the model or the logic, not from the
     # transistors of the run's netlists
@@ -25,7 +30,6 @@ namespace eval datasheet {
         seq   "model, with the hm_seq RTL"
         flow  "routed hm_seq"
     }
-    variable extracted_label "hm_core extracted, other blocks schematic"
     variable columns {Parameter Condition tt slow fast Limit Unit Source Run}
 
     # tables of the benches' own figures, from the same signoff run
@@ -220,33 +224,89 @@ proc datasheet::day {date} {
     return [lindex $date 0]
 }
 
-proc datasheet::hm_core_extracted {folder} {
+# netlists of a run
+
+proc datasheet::library_cells {config path} {
+    if {![dict exists $config library cells]} {
+        error "$path: no \[library\] cells"
+    }
+    return [dict get $config library cells]
+}
+
+# Each of the library's cells in its order, extracted where the run left
+# netlists/NAME.spice and schematic where it left NAME.schematic.spice.
+proc datasheet::netlist_states {folder cells} {
     set netlists [file join $folder netlists]
-    if {[file exists [file join $netlists hm_core.schematic.spice]]} {
-        return 0
+    set states {}
+    foreach cell $cells {
+        set extracted [file isfile [file join $netlists $cell.spice]]
+        set schematic [file isfile [file join $netlists $cell.schematic.spice]]
+        if {$extracted && $schematic} {
+            error "$folder: netlists holds both $cell.spice and $cell.schematic.spice"
+        }
+        if {!$extracted && !$schematic} {
+            error "$folder: netlists holds neither $cell.spice nor $cell.schematic.spice"
+        }
+        dict set states $cell [expr {$extracted ? "extracted" : "schematic"}]
     }
-    if {[file isfile [file join $netlists hm_core.spice]]} {
-        return 1
+    return $states
+}
+
+# A run whose library holds only some of the blocks has the others from the
+# decks' own includes, so they count as schematics.
+proc datasheet::block_states {states blocks} {
+    set outside {}
+    foreach block $blocks {
+        dict set outside $block schematic
     }
-    error "$netlists holds no hm_core"
+    return [dict merge $outside $states]
+}
+
+proc datasheet::run_states {folder config path blocks} {
+    return [block_states [netlist_states $folder [library_cells $config $path]] $blocks]
+}
+
+proc datasheet::is_extracted {states cell} {
+    return [expr {[dict exists $states $cell] && [dict get $states $cell] eq "extracted"}]
+}
+
+# The core alone extracted keeps the label of the runs made before the other
+# blocks were drawn.
+proc datasheet::netlist_label {states} {
+    set extracted [dict keys [dict filter $states value extracted]]
+    set rest [dict keys [dict filter $states value schematic]]
+    if {![llength $extracted]} {
+        return schematic
+    }
+    if {![llength $rest]} {
+        return "every block extracted"
+    }
+    if {$extracted eq "hm_core"} {
+        return "hm_core extracted, other blocks schematic"
+    }
+    return "[join $extracted {, }] extracted, [join $rest {, }] schematic"
+}
+
+# for the plots, whose runs may hold no other block's netlist
+proc datasheet::hm_core_extracted {folder} {
+    return [is_extracted [netlist_states $folder hm_core] hm_core]
 }
 
 # The source of a row's figures: the model, the schematic, or the run's
-# extracted core. A command bench that leaves hm_core out of its cells reads
-# the core's schematic itself.
-proc datasheet::figure_source {bench benches extracted} {
+# netlists. A command bench that leaves hm_core out of its cells reads every
+# block's schematic itself.
+proc datasheet::figure_source {bench benches label} {
     variable bench_sources
     if {[dict exists $bench_sources $bench]} {
         return [dict get $bench_sources $bench]
     }
-    return [netlist_source $bench $benches $extracted]
+    return [netlist_source $bench $benches $label]
 }
 
 # The netlists of a bench's transistors, for a bench whose figures are not all
 # from the model or the logic.
-proc datasheet::netlist_source {bench benches extracted} {
-    variable extracted_label
-    if {!$extracted} {
+proc datasheet::netlist_source {bench benches label} {
+    if {$label eq "schematic"} {
         return schematic
     }
     if {![dict exists $benches $bench]} {
@@ -256,7 +316,7 @@ proc datasheet::netlist_source {bench benches extracted} {
     if {[dict exists $entry command] && [dict exists $entry cell] && "hm_core" ni [dict get $entry cell]} {
         return schematic
     }
-    return $extracted_label
+    return $label
 }
 
 proc datasheet::bench_table {config} {
@@ -490,42 +550,68 @@ proc datasheet::runs_table {runs} {
     return [table "Schematic runs, one a corner" {Command Finished} $lines]
 }
 
+proc datasheet::corner_names {limits path} {
+    variable corners
+    set names [lmap entry [dict get $limits corner] {dict get $entry name}]
+    if {[lsort $names] ne [lsort $corners]} {
+        error "$path: corners [join $names {, }] where [join $corners {, }] were expected"
+    }
+    return $names
+}
+
+# One leaf's table, from the run of its own configuration, and the run's
+# folder with its date for the generated file's first line.
+proc datasheet::leaf_table {name leaf_config leaf_limits folder blocks} {
+    variable columns
+    if {![file isdirectory $folder]} {
+        error "$folder: no such folder, where the signoff run of $leaf_config was expected"
+    }
+    set limits_table [toml::read $leaf_limits]
+    set config_table [toml::read $leaf_config]
+    set benches [bench_table $config_table]
+    set specs [specs $limits_table $config_table]
+    set file_corners [corner_names $limits_table $leaf_limits]
+    set date [run_date $folder]
+    set values [read_values [file join $folder spec values.csv]]
+    check_rows $folder $values $specs
+    set states [run_states $folder $config_table $leaf_config $blocks]
+    set label [netlist_label $states]
+    set run "signoff run $leaf_config, $date"
+
+    # nodecap reads the core's extracted netlist alone
+    set lines {}
+    foreach spec $specs {
+        set bench [bench_of $spec]
+        set source [figure_source $bench $benches $label]
+        if {$bench eq "nodecap" && [is_extracted $states hm_core]} {
+            set source "hm_core extracted"
+        }
+        lappend lines [line $spec $values $file_corners $source $run]
+    }
+    return [list "$folder ($date)" [table "$name alone, with the other blocks as schematics" $columns $lines]]
+}
+
 proc datasheet::document {} {
     variable corners
     variable columns
     variable mixer
-    variable core
+    variable leaves
     variable schematic_prefix
     variable schematic_benches
     variable config
     variable limits
-    variable core_config
-    variable core_limits
 
     set mixer_limits [toml::read $limits]
     set mixer_config [toml::read $config]
     set mixer_benches [bench_table $mixer_config]
     set mixer_specs [specs $mixer_limits $mixer_config]
-    set core_table [toml::read $core_limits]
-    set core_config_table [toml::read $core_config]
-    set core_benches [bench_table $core_config_table]
-    set core_specs [specs $core_table $core_config_table]
+    set blocks [library_cells $mixer_config $config]
 
     set mixer_values [read_values [file join $mixer spec values.csv]]
-    set core_values [read_values [file join $core spec values.csv]]
     set mixer_date [run_date $mixer]
-    set core_date [run_date $core]
     set mixer_run "signoff run $config, $mixer_date"
-    set core_run "signoff run $core_config, $core_date"
-    set mixer_corners [lmap entry [dict get $mixer_limits corner] {dict get $entry name}]
-    set core_corners [lmap entry [dict get $core_table corner] {dict get $entry name}]
-    foreach file_corners [list $mixer_corners $core_corners] path [list $limits $core_limits] {
-        if {[lsort $file_corners] ne [lsort $corners]} {
-            error "$path: corners [join $file_corners {, }] where [join $corners {, }] were expected"
-        }
-    }
-    set mixer_extracted [hm_core_extracted $mixer]
-    set core_extracted [hm_core_extracted $core]
+    set mixer_corners [corner_names $mixer_limits $limits]
+    set mixer_label [netlist_label [run_states $mixer $mixer_config $config $blocks]]
 
     # schematic runs, one a corner
     set schematic_values {}
@@ -535,8 +621,10 @@ proc datasheet::document {} {
     foreach corner $corners {
         set folder $schematic_prefix$corner
         lappend schematic_folders $folder
-        if {[hm_core_extracted $folder]} {
-            error "$folder: hm_core was simulated extracted, not from its schematic"
+        dict for {cell state} [netlist_states $folder $blocks] {
+            if {$state eq "extracted"} {
+                error "$folder: $cell was simulated extracted, not from its schematic"
+            }
         }
         foreach {row entries} [read_values [file join $folder spec values.csv]] {
             foreach entry $entries {
@@ -557,39 +645,32 @@ proc datasheet::document {} {
     foreach spec $mixer_specs {
         set bench [bench_of $spec]
         set name [dict get $spec name]
-        lappend lines [line $spec $mixer_values $mixer_corners [figure_source $bench $mixer_benches $mixer_extracted] $mixer_run]
+        lappend lines [line $spec $mixer_values $mixer_corners [figure_source $bench $mixer_benches $mixer_label] $mixer_run]
         if {$bench in $schematic_benches && ![dict exists $spec samples]} {
             lappend lines [line $spec $schematic_values $mixer_corners schematic $schematic_run]
         }
         if {$name eq "nf_dsb"} {
             set folders [lrepeat [llength $corners] $mixer]
-            lappend lines [nulled_line $folders [figure_source noise $mixer_benches $mixer_extracted] $mixer_run]
+            lappend lines [nulled_line $folders [figure_source noise $mixer_benches $mixer_label] $mixer_run]
             lappend lines [nulled_line $schematic_folders schematic $schematic_run]
         }
     }
     check_rows $mixer $mixer_values $mixer_specs
-    check_rows $core $core_values $core_specs
 
-    set core_lines {}
-    foreach spec $core_specs {
-        set bench [bench_of $spec]
-        set source [figure_source $bench $core_benches $core_extracted]
-        if {$bench eq "nodecap" && $core_extracted} {
-            set source "hm_core extracted"
-        }
-        lappend core_lines [line $spec $core_values $core_corners $source $core_run]
+    set generated [list "$mixer ($mixer_date)"]
+    set leaf_tables {}
+    foreach {name leaf_config leaf_limits folder} $leaves {
+        lassign [leaf_table $name $leaf_config $leaf_limits $folder $blocks] origin text
+        lappend generated $origin
+        lappend leaf_tables $text
     }
-
-    set generated [list "$mixer ($mixer_date)" "$core ($core_date)"]
-    foreach corner $corners folder $schematic_folders {
-        lappend generated $folder
-    }
+    lappend generated {*}$schematic_folders
     return [join [list \
         ".. Generated by make datasheet from the runs in [join $generated {, }]. Do not edit; run make datasheet again." \
         "" \
         [corner_table $mixer_limits] \
         [table "Electrical characteristics of hurdle_mixer" $columns $lines] \
-        [table "hm_core alone, with the other blocks as schematics" $columns $core_lines] \
+        {*}$leaf_tables \
         [runs_table $runs]] \n]
 }
 
@@ -598,9 +679,11 @@ proc datasheet::document {} {
 proc datasheet::mixer_run {} {
     variable mixer
     variable config
+    set table [toml::read $config]
     set date [run_date $mixer]
+    set states [run_states $mixer $table $config [library_cells $table $config]]
     return [dict create folder $mixer date $date run "signoff run $config, $date" \
-        benches [bench_table [toml::read $config]] extracted [hm_core_extracted $mixer]]
+        benches [bench_table $table] label [netlist_label $states]]
 }
 
 proc datasheet::bench_log {run bench corner} {
@@ -655,7 +738,7 @@ proc datasheet::figure_cell {figures name} {
 }
 
 proc datasheet::sources {run bench} {
-    set transistors [netlist_source $bench [dict get $run benches] [dict get $run extracted]]
+    set transistors [netlist_source $bench [dict get $run benches] [dict get $run label]]
     return [dict create transistors $transistors model model difference "model and $transistors" \
         setting "bench setting" bench "whole bench"]
 }

@@ -3,15 +3,20 @@ set script_directory [file dirname [file normalize [info script]]]
 source [file join $script_directory benchpost.tcl]
 source [file join $script_directory netlist.tcl]
 
-# hm_core comes from its schematic: a C-only extraction leaves the operating
-# point unchanged, and the extracted devices are renumbered.
+# Every block comes from its schematic, which LVS holds each layout to: a
+# C-only extraction leaves the operating point unchanged, and the extracted
+# devices are renumbered. Devices are found by their gate and diffusion nets.
 namespace eval headroom {
     variable top hurdle_mixer
-    variable core_schematic spice/hm_core.spice
-    variable named {
-        bleed_cg {hm_bleed xbleed xmbcg}
-        bleed_cs {hm_bleed xbleed xmbcs}
-        servo {hm_bias xbias {xmin2 xmtail xmld2}}
+    variable blocks {hm_core hm_bleed hm_tia hm_bias}
+    variable rules {
+        cg {hm_core vb_cg {cg_d cg_s} *nfet*}
+        cs {hm_core cs_g {cs_d vss} *nfet*}
+        bleed_cg {hm_bleed vb_bleed cg_d *pfet*}
+        bleed_cs {hm_bleed vb_bleed cs_d *pfet*}
+        servo {hm_bias tgt {vb_bleed ota_t} *nfet*}
+        servo {hm_bias tbias {ota_t vss} *nfet*}
+        servo {hm_bias ota_d {vb_bleed vdd} *pfet*}
     }
 }
 
@@ -19,50 +24,29 @@ proc headroom::model_of {cell_dict name} {
     foreach device [dict get $cell_dict devices] {
         lassign $device device_name kind nodes model
         if {$device_name eq $name} {
-            if {$kind ne "mos"} {
-                error "$name is no mosfet"
-            }
             return $model
         }
     }
     error "no device $name"
 }
 
-# {figure path model} triples, every half of a split device included
-proc headroom::devices {core_text cells_text} {
+# {figure path model} triples, every unit of a split device included
+proc headroom::devices {text} {
     variable top
-    variable named
-    set core [netlist::cell [netlist::cells $core_text] hm_core]
-    set cells [netlist::cells $cells_text]
-    set blocks [netlist::instances $cells $top]
-    set instance_of {}
-    dict for {instance cell} $blocks {
-        dict set instance_of $cell $instance
-    }
-    if {![dict exists $instance_of hm_core]} {
-        error "$top has no hm_core"
-    }
-
+    variable rules
+    set cells [netlist::cells $text]
     set result {}
-    set core_path xdut.[dict get $instance_of hm_core]
-    foreach {figure gate diffusion} {cg vb_cg {cg_d cg_s} cs cs_g {cs_d vss}} {
-        set names [netlist::mosfets $core $gate $diffusion *nfet*]
-        if {![llength $names]} {
-            error "hm_core has no nfet with gate $gate between [join $diffusion { and }]"
-        }
-        foreach name $names {
-            lappend result $figure $core_path.$name [model_of $core $name]
-        }
-    }
-
-    dict for {figure spec} $named {
-        lassign $spec cell instance names
-        if {![dict exists $instance_of $cell]} {
-            error "$top has no $cell"
-        }
+    foreach {figure rule} $rules {
+        lassign $rule cell gate diffusion pattern
+        set path xdut.[netlist::instance $cells $top $cell]
         set block [netlist::cell $cells $cell]
+        set names [netlist::mosfets $block $gate $diffusion $pattern]
+        if {![llength $names]} {
+            set kind [string trim $pattern *]
+            error "$cell has no $kind with gate $gate on [join $diffusion { and }]"
+        }
         foreach name $names {
-            lappend result $figure xdut.[dict get $instance_of $cell].$name [model_of $block $name]
+            lappend result $figure $path.$name [model_of $block $name]
         }
     }
     return $result
@@ -142,7 +126,7 @@ proc headroom::deck {header core netlist top devices supply} {
         lappend names margin_$index
     }
     return [string map [list @HEADER@ $header @CORE@ $core @NETLIST@ $netlist @TOP@ $include_top \
-        @LETS@ [join $lets \n] @NAMES@ $names] {headroom of hurdle-mixer at the enabled operating point, hm_core from its schematic
+        @LETS@ [join $lets \n] @NAMES@ $names] {headroom of hurdle-mixer at the enabled operating point, every block from its schematic
 .include @HEADER@
 .include @CORE@
 .include @NETLIST@
@@ -177,36 +161,63 @@ rusage time
 }]
 }
 
+# Each block that signoff supplies must have its schematic's ports, so that the
+# schematics read here stand for the cells of the configuration.
+proc headroom::check_ports {supplied schematic} {
+    variable blocks
+    set supplied_cells [netlist::cells $supplied]
+    set schematic_cells [netlist::cells $schematic]
+    set checked {}
+    foreach block $blocks {
+        if {![dict exists $supplied_cells $block]} { continue }
+        set have [dict get [netlist::cell $supplied_cells $block] ports]
+        set want [dict get [netlist::cell $schematic_cells $block] ports]
+        if {$have ne $want} {
+            error "the supplied $block has ports {$have} where its schematic has {$want}"
+        }
+        lappend checked $block
+    }
+    if {![llength $checked]} {
+        error "the supplied netlist holds none of [join $blocks {, }]"
+    }
+    return $checked
+}
+
 proc headroom::run {} {
     variable top
-    variable core_schematic
+    variable blocks
     set inputs [post::command_inputs]
     set directory [dict get $inputs directory]
-    set netlist [dict get $inputs netlist]
     set root [pwd]
-    set core [file join $root $core_schematic]
-    set text [post::read_file $netlist]
-    if {[regexp -nocase -line {^\s*\.subckt\s+hm_core\s} $text]} {
-        error "$netlist holds hm_core, which this bench takes from $core_schematic only"
-    }
-    set core_text [post::read_file $core]
 
-    set top_file [post::top_level $text $root $top]
-    set cells_text "$core_text\n$text"
-    if {$top_file ne ""} {
-        append cells_text \n [post::read_file $top_file]
+    set schematics {}
+    set text ""
+    foreach block $blocks {
+        set path [file join $root spice $block.spice]
+        lappend schematics $path
+        append text [post::read_file $path] \n
     }
+    set top_file [file join $root spice $top.spice]
+    append text [post::read_file $top_file]
 
-    set devices [devices $core_text $cells_text]
-    set supply [supply_devices $cells_text]
-    post::write_file [file join $directory headroom.sp] [deck [dict get $inputs header] $core $netlist $top_file $devices $supply]
+    set checked [check_ports [post::read_file [dict get $inputs netlist]] $text]
+    set devices [devices $text]
+    set supply [supply_devices $text]
+    set core [lindex $schematics 0]
+    set cells [file join $directory headroom_cells.spice]
+    set includes {}
+    foreach path [lrange $schematics 1 end] {
+        lappend includes ".include $path"
+    }
+    post::write_file $cells [join $includes \n]\n
+    post::write_file [file join $directory headroom.sp] [deck [dict get $inputs header] $core $cells $top_file $devices $supply]
     post::spiceinit $directory
 
     cd $directory
     file delete -force headroom_op.txt
     post::ngspice headroom.sp headroom.log
 
-    puts "netlist: hm_core from its schematic ($core_schematic), the other blocks as supplied"
+    puts "netlist: every block from its schematic ([join $blocks {, }]), whose ports equal those of the supplied [join $checked {, }]"
     foreach {figure path model} $devices {
         puts "device of margin_${figure}_v: $path"
     }

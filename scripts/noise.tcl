@@ -154,6 +154,8 @@ proc noise::core_groups {core} {
     }
     dict set result quad [lsort -unique $quad]
 
+    # the gate bias replicas count with the bias that they serve
+    set bias [concat [netlist::mosfets $core vb_cg {vb_cg}] [netlist::mosfets $core vb_cs {csr}]]
     set r_b {}
     set r_g {}
     set r_l {}
@@ -162,11 +164,13 @@ proc noise::core_groups {core} {
             {cg_s vss} { lappend r_b $name }
             {cs_g vb_cs} { lappend r_g $name }
             {cg_d vdd} - {cs_d vdd} { lappend r_l $name }
+            {rcg_s vss} { lappend bias $name }
         }
     }
     dict set result r_b $r_b
     dict set result r_g $r_g
     dict set result r_l $r_l
+    dict set result bias $bias
 
     dict for {group members} $result {
         if {![llength $members]} {

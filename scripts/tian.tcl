@@ -3,13 +3,14 @@ set script_directory [file dirname [file normalize [info script]]]
 source [file join $script_directory benchpost.tcl]
 source [file join $script_directory netlist.tcl]
 
-# The probe splits if_p and if_n of hm_tia by instance name. XMO* and XCC*
-# are the amplifier side, and every other terminal on those nets stays on the
-# feedback side, so a renamed output device moves the break.
+# The probe splits if_p and if_n of hm_tia by nets, so that it serves the
+# extracted cell, whose devices are renumbered. Every mosfet diffusion on an
+# output and every capacitor from an output to a Miller net (zp, zn) is the
+# amplifier side, and every other terminal stays on the feedback side.
 namespace eval tian {
     variable cell hm_tia
     variable outputs {if_p if_n}
-    variable amplifier_prefixes {XMO XCC}
+    variable miller_nets {zp zn}
 
     # Each servo of hm_bias is broken at its OTA's output, with the OTA's
     # devices on one side and every load of the bias line on the other, so
@@ -19,10 +20,25 @@ namespace eval tian {
     variable servo_lines {cs vb_cs bleed vb_bleed}
 }
 
-proc tian::is_amplifier_side {name} {
-    variable amplifier_prefixes
-    foreach prefix $amplifier_prefixes {
-        if {[string match -nocase ${prefix}* $name]} { return 1 }
+proc tian::is_mosfet {words nodes} {
+    set first [string tolower [lindex $words 0]]
+    expr {[string match m* $first] || [string match -nocase *fet* [lindex $nodes end]]}
+}
+
+proc tian::is_capacitor {words nodes} {
+    set first [string tolower [lindex $words 0]]
+    expr {[string match c* $first] || [string match -nocase *cap* [lindex $nodes end]]}
+}
+
+# terminal $index of the device, whose words and nodes are given, on an output
+proc tian::is_amplifier_side {words nodes index} {
+    variable miller_nets
+    if {[is_mosfet $words $nodes]} {
+        return [expr {$index in {1 3}}]
+    }
+    if {[is_capacitor $words $nodes]} {
+        set other [lindex $words [expr {$index == 1 ? 2 : 1}]]
+        return [expr {$other in $miller_nets}]
     }
     return 0
 }
@@ -101,9 +117,7 @@ proc tian::split_netlist {text} {
     foreach net $outputs {
         lappend probes [string range $net 3 end]
     }
-    lassign [split_cell $text $cell $outputs $probes {apply {{words nodes index} {
-        tian::is_amplifier_side [lindex $words 0]
-    }}}] result ports moved kept
+    lassign [split_cell $text $cell $outputs $probes tian::is_amplifier_side] result ports moved kept
     foreach net $outputs {
         if {$net ni $ports} { error "$cell has no port $net" }
     }
@@ -119,9 +133,7 @@ proc tian::split_netlist {text} {
 # between the two. Gates, other devices and the port stay on $net.
 proc tian::split_line {text cell name net} {
     lassign [split_cell $text $cell [list $net] [list $name] {apply {{words nodes index} {
-        set first [string tolower [lindex $words 0]]
-        set is_mos [expr {[string match m* $first] || [string match -nocase *fet* [lindex $nodes end]]}]
-        expr {$is_mos && $index in {1 3}}
+        expr {[tian::is_mosfet $words $nodes] && $index in {1 3}}
     }}}] result ports moved kept
     if {[dict get $moved $net] == 0} { error "no mosfet of $cell drives $net" }
     if {[dict get $kept $net] + ($net in $ports) == 0} { error "nothing of $cell loads $net" }
@@ -260,7 +272,7 @@ xmix vdd 0 rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
 * The ibias step also lifts vb_cg, and cg_s carries that through Ccs onto cs_g and
 * back through R_G into vb_cs, so its overshoot is feedforward and not the loop's.
 * A step of the cs replica current alone, about 5 %, gives the loop's own response.
-istep 0 xmix.xbias.csr dc 0 pwl(0 0 4u 0 4.01u 4u)
+istep 0 xmix.csr dc 0 pwl(0 0 4u 0 4.01u 4u)
 
 .control
 set num_threads=1

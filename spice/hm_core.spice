@@ -1,4 +1,4 @@
-.subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs
+.subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr
 
 * input dc block, bottom plates on rf_in
 XCin1 cg_s rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 17 x 1.84 pF keeps s11 inside the band edge
@@ -35,6 +35,11 @@ XCcs3 cs_g cg_s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRg vb_cs cs_g vss sky130_fd_pr__res_high_po_0p69 l=9.5   $ 5 kohm, counts in the input match
 XMcsa cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96   $ gm = 1/rs + 1/rb for both halves after the xccs divider
 XMcsb cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96
+
+* gate bias replicas, one finger at each end of the group, held by hm_bias
+XMrcg vb_cg vb_cg rcg_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ left of xmcga, xmpcg's current through one cg finger sets vb_cg
+XRrb rcg_s vss vss sky130_fd_pr__res_high_po_1p41 l=24.5   $ 16 x rb for a sixteenth of the cg current
+XMrcs csr vb_cs vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ right of xmcgb, the cs servo holds its drain at the drain target
 
 * loads from equal units, two in series for cg and one for cs
 XRlcg1 vdd rlcg vss sky130_fd_pr__res_high_po_2p85 l=4.13

@@ -4,27 +4,38 @@
 
 * bias
 XMB ib_tia ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ unit for 20 uA
-XMT tail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=100 ad=116 as=116 pd=858 ps=858              $ 2 mA tail
+XMT1 tail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=16 ad=58 as=58 pd=409.28 ps=409.28              $ 2 mA tail in two halves
+XMT2 tail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=16 ad=58 as=58 pd=409.28 ps=409.28
 
 * input pair
-XMIP gn bb_p tail tail sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.75 nf=320 ad=464 as=464 pd=3385.6 ps=3385.6          $ wide for gm, so the loads and the cmfb add less input noise
-XMIN gp bb_n tail tail sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.75 nf=320 ad=464 as=464 pd=3385.6 ps=3385.6          $ lvt with well at source keeps the tail saturated at ss, l=0.75 keeps the pair saturated at ff
+XMIP1 gn bb_p tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.75 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56          $ wide for gm, so the loads and the cmfb add less input noise
+XMIP2 gn bb_p tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.75 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56
+XMIN1 gp bb_n tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.75 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56          $ lvt with well at source keeps the tail saturated at ss, l=0.75 keeps the pair saturated at ff
+XMIN2 gp bb_n tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=0.75 nf=32 ad=232 as=232 pd=1618.56 ps=1618.56
 
 * first stage loads
-XMLP gp cmid vss vss sky130_fd_pr__nfet_01v8 w=230 l=0.5 nf=46 ad=66.7 as=66.7 pd=486.68 ps=486.68          $ 0.4 mA, xrlp takes the rest to keep the load gm low
-XMLN gn cmid vss vss sky130_fd_pr__nfet_01v8 w=230 l=0.5 nf=46 ad=66.7 as=66.7 pd=486.68 ps=486.68
+XMLP1 gp cmid vss vss sky130_fd_pr__nfet_01v8 w=115 l=0.5 nf=5 ad=33.35 as=33.35 pd=232.9 ps=232.9          $ 0.4 mA, xrlp takes the rest to keep the load gm low
+XMLP2 gp cmid vss vss sky130_fd_pr__nfet_01v8 w=115 l=0.5 nf=5 ad=33.35 as=33.35 pd=232.9 ps=232.9
+XMLN1 gn cmid vss vss sky130_fd_pr__nfet_01v8 w=115 l=0.5 nf=5 ad=33.35 as=33.35 pd=232.9 ps=232.9
+XMLN2 gn cmid vss vss sky130_fd_pr__nfet_01v8 w=115 l=0.5 nf=5 ad=33.35 as=33.35 pd=232.9 ps=232.9
 XRLP gp vss vss sky130_fd_pr__res_high_po_5p73 l=20.5          $ 1.2 kohm carries 0.55 mA with far less noise than a transistor load
 XRLN gn vss vss sky130_fd_pr__res_high_po_5p73 l=20.5
 XRCP gp cmid vss sky130_fd_pr__res_high_po_0p35 l=10.5          $ 11 kohm, its noise reaches the load gates
 XRCN gn cmid vss sky130_fd_pr__res_high_po_0p35 l=10.5
 
 * output stage
-XMOP if_p gp vss vss sky130_fd_pr__nfet_01v8 w=476 l=0.5 nf=68 ad=138.04 as=138.04 pd=991.44 ps=991.44          $ 2x the load, so 0.85 mA
-XMON if_n gn vss vss sky130_fd_pr__nfet_01v8 w=476 l=0.5 nf=68 ad=138.04 as=138.04 pd=991.44 ps=991.44
-XMOPL if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=52 ad=75.4 as=75.4 pd=550.16 ps=550.16          $ 1.3 mA: xmop takes 0.46 to 1.08 mA over the corners and crossings, the sinks 0.19 mA or more
-XMONL if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=52 ad=75.4 as=75.4 pd=550.16 ps=550.16
-XMOPS if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96          $ 0.42 mA at tt, wide for gm, which sets the cm loop's second pole
-XMONS if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XMOP1 if_p gp vss vss sky130_fd_pr__nfet_01v8 w=238 l=0.5 nf=10 ad=69.02 as=69.02 pd=481.8 ps=481.8          $ 2x the load, so 0.85 mA
+XMOP2 if_p gp vss vss sky130_fd_pr__nfet_01v8 w=238 l=0.5 nf=10 ad=69.02 as=69.02 pd=481.8 ps=481.8
+XMON1 if_n gn vss vss sky130_fd_pr__nfet_01v8 w=238 l=0.5 nf=10 ad=69.02 as=69.02 pd=481.8 ps=481.8
+XMON2 if_n gn vss vss sky130_fd_pr__nfet_01v8 w=238 l=0.5 nf=10 ad=69.02 as=69.02 pd=481.8 ps=481.8
+XMOPL1 if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.5 nf=10 ad=37.7 as=37.7 pd=265.8 ps=265.8          $ 1.3 mA: xmop takes 0.46 to 1.08 mA over the corners and crossings, the sinks 0.19 mA or more
+XMOPL2 if_p ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.5 nf=10 ad=37.7 as=37.7 pd=265.8 ps=265.8
+XMONL1 if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.5 nf=10 ad=37.7 as=37.7 pd=265.8 ps=265.8
+XMONL2 if_n ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.5 nf=10 ad=37.7 as=37.7 pd=265.8 ps=265.8
+XMOPS1 if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16          $ 0.42 mA at tt, wide for gm, which sets the cm loop's second pole
+XMOPS2 if_p cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMONS1 if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMONS2 if_n cdrv vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
 * miller compensation
 XRZP gp zp vss sky130_fd_pr__res_high_po_5p73 l=10          $ 620 ohm, zero placed for phase margin at ss with r and c low
@@ -43,9 +54,11 @@ XRSP if_p sense vss sky130_fd_pr__res_high_po_0p35 l=21                $ 22 kohm
 XRSN if_n sense vss sky130_fd_pr__res_high_po_0p35 l=21
 XCSP if_p sense sky130_fd_pr__cap_mim_m3_1 w=24 l=24                  $ 1.2 pf, a lead zero in the cm loop, and shunts the sense resistors' noise
 XCSN if_n sense sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=26.04 ps=26.04          $ 60 uA, its gm against xckp sets the cm loop's crossing
-XMC1 cmir sense ctail ctail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6          $ regular v_t keeps ctail above the mirror at ff and 85 c
-XMC2 cdrv vcmg ctail ctail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+XMCT ctail ib_tia vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74          $ 60 uA, its gm against xckp sets the cm loop's crossing
+XMC1A cmir sense ctail ctail sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16          $ regular v_t keeps ctail above the mirror at ff and 85 c
+XMC1B cmir sense ctail ctail sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+XMC2A cdrv vcmg ctail ctail sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+XMC2B cdrv vcmg ctail ctail sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
 XMCD1 cmir cmir vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ 1 um long takes 40 % off its noise at the cmfb input against 0.5 um
 XMCD2 cdrv cmir vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRKP cdrv kp vss sky130_fd_pr__res_high_po_0p35 l=4          $ 5 kohm puts a zero near the sinks' pole, 10 deg of cm margin at ff with r high
@@ -93,12 +106,6 @@ XMKBP bb_p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMKBN bb_n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP if_p enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKN if_n enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire load estimates
-Cwbbp bb_p vss 30f
-Cwbbn bb_n vss 30f
-Cwifp if_p vss 30f
-Cwifn if_n vss 30f
 
 .ends hm_tia
 

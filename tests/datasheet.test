@@ -8,32 +8,50 @@ set cases [file join $root tests cases]
 set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet-test-[pid]]
 file mkdir $scratch_root
 
-# 2026-12-23 07:53:00 UTC and 09:10:00 UTC
+# 2026-12-23 07:53:00 UTC, 09:10:00 UTC and 06:00:00 UTC
 set run_time 1798012380
 set sim_time 1798017000
+set leaf_time 1798005600
 
 # The run folders are copied so that their times can be set.
 proc use_cases {} {
-    global cases scratch_root run_time sim_time
+    global cases scratch_root run_time sim_time leaf_time
     set folder [file join $scratch_root runs]
     file delete -force $folder
     file mkdir $folder
-    foreach name {datasheet_mixer datasheet_core datasheet_schematic_tt datasheet_schematic_slow datasheet_schematic_fast} {
+    foreach name {datasheet_mixer datasheet_core datasheet_bleed datasheet_tia datasheet_bias
+            datasheet_schematic_tt datasheet_schematic_slow datasheet_schematic_fast} {
         file copy [file join $cases $name] $folder
     }
     file mtime [file join $folder datasheet_mixer report.json] $run_time
     file mtime [file join $folder datasheet_core report.json] $run_time
+    foreach leaf {bleed tia bias} {
+        file mtime [file join $folder datasheet_$leaf report.json] $leaf_time
+    }
     foreach corner {tt slow fast} {
         file mtime [file join $folder datasheet_schematic_$corner spec values.csv] $sim_time
     }
     set datasheet::mixer [file join $folder datasheet_mixer]
-    set datasheet::core [file join $folder datasheet_core]
     set datasheet::schematic_prefix [file join $folder datasheet_schematic_]
     set datasheet::config tests/cases/datasheet_config.toml
     set datasheet::limits tests/cases/datasheet_limits.toml
-    set datasheet::core_config tests/cases/datasheet_core_config.toml
-    set datasheet::core_limits tests/cases/datasheet_core_limits.toml
+    set datasheet::leaves [list \
+        hm_core tests/cases/datasheet_core_config.toml tests/cases/datasheet_core_limits.toml \
+            [file join $folder datasheet_core] \
+        hm_bleed tests/cases/datasheet_bleed_config.toml tests/cases/datasheet_leaf_limits.toml \
+            [file join $folder datasheet_bleed] \
+        hm_tia tests/cases/datasheet_tia_config.toml tests/cases/datasheet_leaf_limits.toml \
+            [file join $folder datasheet_tia] \
+        hm_bias tests/cases/datasheet_bias_config.toml tests/cases/datasheet_leaf_limits.toml \
+            [file join $folder datasheet_bias]]
     return $folder
+}
+
+# named cells of a run folder made extracted
+proc extract {folder args} {
+    foreach cell $args {
+        file rename [file join $folder netlists $cell.schematic.spice] [file join $folder netlists $cell.spice]
+    }
 }
 
 proc spec_of {name} {
@@ -53,6 +71,12 @@ proc document_lines {} {
     } finally {
         cd $saved
     }
+}
+
+proc append_line {path line} {
+    set channel [open $path a]
+    puts $channel $line
+    close $channel
 }
 
 proc sample {value number} {
@@ -157,6 +181,77 @@ test date-no-report {a folder that signoff run did not leave fails} -body {
     datasheet::run_date [file join $cases datasheet_schematic_tt]
 } -returnCodes error -match glob -result {*no report.json*}
 
+# netlists of a run
+
+set blocks [datasheet::library_cells [toml::read [file join $cases datasheet_config.toml]] datasheet_config.toml]
+
+# a run folder holding only netlists, each cell extracted or schematic
+proc netlist_folder {states} {
+    set folder [file join $::scratch_root netlists_run]
+    file delete -force $folder
+    file mkdir [file join $folder netlists]
+    foreach {cell state} $states {
+        set name [expr {$state eq "extracted" ? "$cell.spice" : "$cell.schematic.spice"}]
+        close [open [file join $folder netlists $name] w]
+    }
+    return $folder
+}
+
+proc folder_label {states {cells ""}} {
+    set folder [netlist_folder $states]
+    datasheet::netlist_label [datasheet::netlist_states $folder [expr {$cells eq "" ? $::blocks : $cells}]]
+}
+
+test netlists-library-order {the cells are read in the order of the mixer's library} -body {
+    set blocks
+} -result {hm_core hm_bleed hm_tia hm_bias}
+
+test netlists-every-block {every block extracted} -body {
+    folder_label {hm_bias extracted hm_bleed extracted hm_core extracted hm_tia extracted}
+} -result {every block extracted}
+
+test netlists-core-alone {the core alone extracted keeps the label of the older runs} -body {
+    folder_label {hm_bias schematic hm_bleed schematic hm_core extracted hm_tia schematic}
+} -result {hm_core extracted, other blocks schematic}
+
+test netlists-two-blocks {two blocks extracted are named in library order, then the rest} -body {
+    set states {hm_bias extracted hm_bleed schematic hm_core schematic hm_tia extracted}
+    list [folder_label $states] [folder_label $states {hm_bias hm_tia hm_bleed hm_core}]
+} -result {{hm_tia, hm_bias extracted, hm_core, hm_bleed schematic} {hm_bias, hm_tia extracted, hm_bleed, hm_core schematic}}
+
+test netlists-three-blocks {every block but hm_tia extracted} -body {
+    folder_label {hm_bias extracted hm_bleed extracted hm_core extracted hm_tia schematic}
+} -result {hm_core, hm_bleed, hm_bias extracted, hm_tia schematic}
+
+test netlists-no-block {no block extracted reads schematic} -body {
+    folder_label {hm_bias schematic hm_bleed schematic hm_core schematic hm_tia schematic}
+} -result schematic
+
+test netlists-neither {a cell with neither netlist fails, naming the folder and the cell} -body {
+    folder_label {hm_bias extracted hm_bleed extracted hm_core extracted}
+} -returnCodes error -match glob -result {*/netlists_run: netlists holds neither hm_tia.spice nor hm_tia.schematic.spice}
+
+test netlists-both {a cell with both netlists fails, naming the folder and the cell} -setup {
+    set folder [netlist_folder {hm_bias schematic hm_bleed extracted hm_core extracted hm_tia schematic}]
+    close [open [file join $folder netlists hm_bleed.schematic.spice] w]
+} -body {
+    datasheet::netlist_states $folder $blocks
+} -returnCodes error -match glob -result {*/netlists_run: netlists holds both hm_bleed.spice and hm_bleed.schematic.spice}
+
+test netlists-outside-library {blocks outside a leaf's library are schematics} -body {
+    set folder [netlist_folder {hm_tia extracted}]
+    datasheet::netlist_label [datasheet::block_states [datasheet::netlist_states $folder hm_tia] $blocks]
+} -result {hm_tia extracted, hm_core, hm_bleed, hm_bias schematic}
+
+test netlists-no-library {a configuration without library cells fails} -body {
+    datasheet::library_cells [toml::read [file join $cases datasheet_limits.toml]] datasheet_limits.toml
+} -returnCodes error -result {datasheet_limits.toml: no [library] cells}
+
+test netlists-core-for-plots {hm_core alone, in a run holding no other block} -body {
+    list [datasheet::hm_core_extracted [netlist_folder {hm_core extracted}]] \
+        [datasheet::hm_core_extracted [netlist_folder {hm_core schematic}]]
+} -result {1 0}
+
 # table lines
 
 test line-rf-rows {the extracted core and the schematic, one line each} -setup {
@@ -224,6 +319,64 @@ test line-core {the core's own rows, nodecap read from the extracted netlist} -s
     {   "core_s11","S11 with hm_core extracted","-14.80","not measured","not measured","<= -10","dB","hm_core extracted, other blocks schematic","signoff run tests/cases/datasheet_core_config.toml, 2026-12-23 07:53 UTC"} \
     {   "cap_input","extracted capacitance of rf_in","350.4","not specified","not specified","<= 700","fF","hm_core extracted","signoff run tests/cases/datasheet_core_config.toml, 2026-12-23 07:53 UTC"}]
 
+test line-every-block {every block extracted, headroom and the model as before} -setup {
+    set folder [use_cases]
+    extract [file join $folder datasheet_mixer] hm_bleed hm_tia hm_bias
+} -body {
+    set lines [document_lines]
+    lmap name {conv_gain "nf_dsb, CS path nulled" headroom_hot iip3} {
+        lindex [csv::split [string trim [lsearch -inline -glob $lines "   \"$name\",*"]]] 7
+    }
+} -result {{every block extracted} {every block extracted} schematic model}
+
+test line-named-blocks {the mixer's drawn blocks named, hm_tia as schematic} -setup {
+    set folder [use_cases]
+    extract [file join $folder datasheet_mixer] hm_bleed hm_bias
+} -body {
+    lsearch -inline -glob [document_lines] {   "power",*}
+} -result {   "power","active supply power","19.19","not specified","not specified","<= 25","mW","hm_core, hm_bleed, hm_bias extracted, hm_tia schematic","signoff run tests/cases/datasheet_config.toml, 2026-12-23 07:53 UTC"}
+
+test line-mixer-neither {a mixer run without one block's netlist fails} -setup {
+    set folder [use_cases]
+    file delete [file join $folder datasheet_mixer netlists hm_bias.schematic.spice]
+} -body {
+    document_lines
+} -returnCodes error -match glob -result {*datasheet_mixer: netlists holds neither hm_bias.spice nor hm_bias.schematic.spice}
+
+test document-leaf-tables {one table a leaf, in the order of the leaves, between the mixer's and the runs} -setup {
+    use_cases
+} -body {
+    lmap line [lsearch -all -inline -glob [document_lines] {.. csv-table:: *}] {string range $line 15 end}
+} -result {Corners {Electrical characteristics of hurdle_mixer} {hm_core alone, with the other blocks as schematics} {hm_bleed alone, with the other blocks as schematics} {hm_tia alone, with the other blocks as schematics} {hm_bias alone, with the other blocks as schematics} {Schematic runs, one a corner}}
+
+test line-leaves {each leaf's row, its own block named extracted, from its own run} -setup {
+    use_cases
+} -body {
+    lsearch -all -inline -glob [document_lines] {*"signoff run tests/cases/datasheet_b*_config.toml,*}
+} -result [list \
+    {   "bleed_match","CS bleed over 24 replica fingers, hm_bleed extracted","1.00","0.992","1.01",">= 0.97, <= 1.03","-","hm_bleed extracted, hm_core, hm_tia, hm_bias schematic","signoff run tests/cases/datasheet_bleed_config.toml, 2026-12-23 06:00 UTC"} \
+    {   "vcm","common-mode reference, hm_bias extracted","0.502","0.496","0.507",">= 0.45, <= 0.55","V","hm_bias extracted, hm_core, hm_bleed, hm_tia schematic","signoff run tests/cases/datasheet_bias_config.toml, 2026-12-23 06:00 UTC"}]
+
+test line-leaf-schematic {a leaf run of the block's schematic says so, and the other leaves keep theirs} -setup {
+    set folder [use_cases]
+    set netlists [file join $folder datasheet_tia netlists]
+    file rename [file join $netlists hm_tia.spice] [file join $netlists hm_tia.schematic.spice]
+} -body {
+    lmap line [lsearch -all -inline -glob [document_lines] {   "*","signoff run tests/cases/datasheet_*_config.toml,*}] {
+        lindex [csv::split [string trim $line]] 7
+    }
+} -result {{hm_core extracted, other blocks schematic} {hm_core extracted} {hm_bleed extracted, hm_core, hm_tia, hm_bias schematic} schematic {hm_bias extracted, hm_core, hm_bleed, hm_tia schematic}}
+
+test line-leaf-core-schematic {the core's run of its schematic reads schematic, nodecap too} -setup {
+    set folder [use_cases]
+    set netlists [file join $folder datasheet_core netlists]
+    file rename [file join $netlists hm_core.spice] [file join $netlists hm_core.schematic.spice]
+} -body {
+    lmap line [lsearch -all -inline -glob [document_lines] {*"signoff run tests/cases/datasheet_core_config.toml,*}] {
+        lindex [csv::split [string trim $line]] 7
+    }
+} -result {schematic schematic}
+
 test document-first-line {a comment that names the runs and forbids editing} -setup {
     set folder [use_cases]
 } -body {
@@ -241,6 +394,18 @@ test document-schematic-times {each schematic run with its file time} -setup {
     {   "signoff sim tests/cases/datasheet_config.toml conv s11 noise --schematic --corner slow --samples 0","2026-12-23 09:10 UTC"} \
     {   "signoff sim tests/cases/datasheet_config.toml conv s11 noise --schematic --corner fast --samples 0","2026-12-23 09:10 UTC"}]
 
+test document-every-run {the first line names every run folder, the signoff runs with their dates} -setup {
+    set folder [use_cases]
+} -body {
+    lindex [document_lines] 0
+} -result ".. Generated by make datasheet from the runs in [file join $scratch_root runs datasheet_mixer] (2026-12-23 07:53 UTC),\
+ [file join $scratch_root runs datasheet_core] (2026-12-23 07:53 UTC),\
+ [file join $scratch_root runs datasheet_bleed] (2026-12-23 06:00 UTC),\
+ [file join $scratch_root runs datasheet_tia] (2026-12-23 06:00 UTC),\
+ [file join $scratch_root runs datasheet_bias] (2026-12-23 06:00 UTC),\
+ [file join $scratch_root runs datasheet_schematic_tt], [file join $scratch_root runs datasheet_schematic_slow],\
+ [file join $scratch_root runs datasheet_schematic_fast]. Do not edit; run make datasheet again."
+
 test document-missing-run {a missing schematic run fails} -setup {
     set folder [use_cases]
     file delete -force [file join $folder datasheet_schematic_slow spec values.csv]
@@ -255,6 +420,48 @@ test document-extracted-as-schematic {an extracted run in place of the schematic
 } -body {
     document_lines
 } -returnCodes error -match glob -result {*datasheet_schematic_fast: hm_core was simulated extracted*}
+
+test document-schematic-leaf-extracted {a schematic run with a leaf extracted fails} -setup {
+    set folder [use_cases]
+    extract [file join $folder datasheet_schematic_slow] hm_tia
+} -body {
+    document_lines
+} -returnCodes error -match glob -result {*datasheet_schematic_slow: hm_tia was simulated extracted, not from its schematic}
+
+test document-leaf-missing {a leaf's run folder that is missing fails} -setup {
+    set folder [use_cases]
+    file delete -force [file join $folder datasheet_tia]
+} -body {
+    document_lines
+} -returnCodes error -match glob -result {*datasheet_tia: no such folder, where the signoff run of tests/cases/datasheet_tia_config.toml was expected}
+
+test document-leaf-no-values {a leaf's run without its values fails} -setup {
+    set folder [use_cases]
+    file delete [file join $folder datasheet_bleed spec values.csv]
+} -body {
+    document_lines
+} -returnCodes error -match glob -result {*datasheet_bleed/spec/values.csv: no such file}
+
+test document-leaf-garbled {a leaf's garbled values fail} -setup {
+    set folder [use_cases]
+    append_line [file join $folder datasheet_bias spec values.csv] "vcm,fast,0.50712"
+} -body {
+    document_lines
+} -returnCodes error -match glob -result {*datasheet_bias/spec/values.csv:5: 3 fields where 5 were expected}
+
+test document-leaf-other-row {a leaf's run holding another leaf's row fails} -setup {
+    set folder [use_cases]
+    append_line [file join $folder datasheet_tia spec values.csv] "vcm,tt,0.50174,V,layout"
+} -body {
+    document_lines
+} -returnCodes error -match glob -result {*datasheet_tia: values of vcm, which the limits do not hold}
+
+test document-leaf-no-report {a leaf's folder that signoff run did not leave fails} -setup {
+    set folder [use_cases]
+    file delete [file join $folder datasheet_bias report.json]
+} -body {
+    document_lines
+} -returnCodes error -match glob -result {*datasheet_bias holds no report.json*}
 
 test document-unknown-row {a value of a row that the limits lack fails} -setup {
     set folder [use_cases]
@@ -309,12 +516,6 @@ proc fields {lines first last} {
     return [lmap line $lines {lrange [csv::split [string trim $line]] $first $last}]
 }
 
-proc append_line {path line} {
-    set channel [open $path a]
-    puts $channel $line
-    close $channel
-}
-
 set extracted {hm_core extracted, other blocks schematic}
 
 test tables-noise {the three noise figures at every corner, the null labelled} -setup {
@@ -348,6 +549,12 @@ test tables-noise-schematic {a run with the core's schematic says so} -setup {
 } -body {
     lsort -unique [lmap line [text_lines noise {   "*}] {lindex [csv::split [string trim $line]] end}]
 } -result schematic
+
+test tables-every-block {a run with every block extracted says so} -setup {
+    extract [use_tables] hm_bleed hm_tia hm_bias
+} -body {
+    lsort -unique [lmap line [text_lines noise {   "*}] {lindex [csv::split [string trim $line]] end}]
+} -result {{every block extracted}}
 
 test tables-contributions-sum {contributions that miss the printed F - 1 fail} -setup {
     set folder [use_tables]

@@ -16,7 +16,7 @@ proc read_case {name} {
 
 set core [read_case headroom_core.spice]
 set cells [read_case headroom_cells.spice]
-set devices [headroom::devices $core "$core\n$cells"]
+set devices [headroom::devices "$core\n$cells"]
 set supply [headroom::supply_devices "$core\n$cells"]
 
 # an operating point as the deck prints it, margins in the order of $devices
@@ -52,13 +52,23 @@ test headroom-devices-2 {the deck reads each device's own model} -body {
 
 test headroom-devices-3 {a core whose CS gate net is unlabelled fails} -body {
     set renamed [string map {cs_g n17} $core]
-    headroom::devices $renamed "$renamed\n$cells"
-} -returnCodes error -result {hm_core has no nfet with gate cs_g between cs_d and vss}
+    headroom::devices "$renamed\n$cells"
+} -returnCodes error -result {hm_core has no nfet with gate cs_g on cs_d and vss}
 
-test headroom-devices-4 {a missing servo device fails} -body {
-    set renamed [string map {XMtail XMtl} $cells]
-    headroom::devices $core "$core\n$renamed"
-} -returnCodes error -result {no device xmtail}
+test headroom-devices-4 {a servo tail on another gate net fails} -body {
+    set renamed [string map {{ota_t tbias vss} {ota_t n5 vss}} $cells]
+    headroom::devices "$core\n$renamed"
+} -returnCodes error -result {hm_bias has no nfet with gate tbias on ota_t and vss}
+
+test headroom-devices-5 {every unit of a bleed device split into units is read} -body {
+    set unit "XMbcs1 cs_d vb_bleed s1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5\nXMbcs2 cs_d vb_bleed s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5"
+    set split [regsub -line {^XMbcs .*$} $cells $unit]
+    set found {}
+    foreach {figure path model} [headroom::devices "$core\n$split"] {
+        if {$figure eq "bleed_cs"} { lappend found $path }
+    }
+    set found
+} -result {xdut.xbleed.xmbcs1 xdut.xbleed.xmbcs2}
 
 test headroom-lower-1 {the lower half of CG sets its margin, first half low} -body {
     dict get [headroom::figures [op_file {0.30 0.41 0.8 0.8 0.4 0.4 0.2 0.3 0.3}] $devices] margin_cg_v
@@ -127,16 +137,31 @@ test headroom-garbled-1 {a garbled line fails} -body {
     headroom::figures [file join $cases garbled.txt] $devices
 } -returnCodes error -match glob -result {*not a 'name = value' line*}
 
-test headroom-run-1 {a supplied netlist that holds hm_core is refused} -body {
+test headroom-run-1 {a project without the schematics fails before any simulation} -body {
     set folder [file join $scratch_root run]
     file mkdir $folder
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_HEADER) [file join $cases headroom_cells.spice]
     set ::env(SIGNOFF_NETLIST) [file join $cases headroom_core.spice]
+    set here [pwd]
+    cd $folder
     set status [catch {exec [info nameofexecutable] [file join $root scripts headroom.tcl] 2>@1} output]
+    cd $here
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} { unset ::env($name) }
-    list $status [string match "*holds hm_core*" $output]
-} -result {1 1}
+    list $status [string match "*spice/hm_core.spice*" $output] [file exists [file join $folder headroom.sp]]
+} -result {1 1 0}
+
+test headroom-ports-1 {supplied cells with the schematics' ports pass} -body {
+    headroom::check_ports $cells "$core\n$cells"
+} -result {hm_bleed hm_tia hm_bias}
+
+test headroom-ports-2 {a supplied cell with other ports fails} -body {
+    headroom::check_ports [string map {{hm_bleed vdd cg_d} {hm_bleed vdd cs_d}} $cells] "$core\n$cells"
+} -returnCodes error -result {the supplied hm_bleed has ports {vdd cs_d cs_d vb_bleed} where its schematic has {vdd cg_d cs_d vb_bleed}}
+
+test headroom-ports-3 {a supplied netlist with none of the blocks fails} -body {
+    headroom::check_ports "* empty\n" "$core\n$cells"
+} -returnCodes error -result {the supplied netlist holds none of hm_core, hm_bleed, hm_tia, hm_bias}
 
 cleanupTests
 file delete -force $scratch_root

@@ -104,6 +104,16 @@ test noise-groups-3 {R_B, R_G, the quad and the other blocks} -body {
         [dict get $groups xdut.xbias] $feedback
 } -result {r_b r_g quad bleed bias {xdut.xtia.xrfp xdut.xtia.xrfn}}
 
+test noise-groups-4 {the core's gate bias replicas count with the bias, the cg halves beside them do not} -body {
+    lassign [noise::device_groups $cells] groups
+    list [dict get $groups xdut.xcore.x20] [dict get $groups xdut.xcore.x21] \
+        [dict get $groups xdut.xcore.x22] [dict get $groups xdut.xcore.x0]
+} -result {bias bias bias cg}
+
+test noise-groups-missing-3 {a core without its gate bias replicas fails} -body {
+    noise::device_groups [string map {"X20 vb_cg vb_cg" "X20 vb_cg vb_cx" "X22 csr vb_cs" "X22 csx vb_cs" "X21 rcg_s" "X21 rcg_x"} $cells]
+} -returnCodes error -result {hm_core has no device of the bias group}
+
 test noise-groups-missing-1 {a core without an R_G fails} -body {
     noise::device_groups [string map {"X6 vb_cs cs_g" "X6 vb_cs cs_x"} $cells]
 } -returnCodes error -result {hm_core has no device of the r_g group}

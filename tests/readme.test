@@ -25,7 +25,7 @@ proc read_text {path} {
 test readme-decks-1 {the README lists exactly the decks in benches/} -body {
     set present [lmap path [glob -directory [file join $root benches] *.sp] {file rootname [file tail $path]}]
     list [listed_decks [read_text [file join $root README.md]]] [lsort $present]
-} -result {{conv ipd preshare s11 startup wake} {conv ipd preshare s11 startup wake}}
+} -result {{conv ipd leaves preshare s11 startup wake} {conv ipd leaves preshare s11 startup wake}}
 
 test readme-decks-2 {the row is read in any order} -body {
     listed_decks "| benches/ | ngspice decks: s11, conv |\n"

@@ -45,7 +45,7 @@ proc two_pole_margin {a0 p1 p2} {
     return [list $f [expr {180.0 - (atan($f / $p1) + atan($f / $p2)) * 180.0 / $pi}]]
 }
 
-test split-amplifier-side {XMO and XCC terminals move to the amplifier net} -body {
+test split-amplifier-side {output devices and Miller capacitors move to the amplifier net} -body {
     set text [tian::split_netlist [case tian_split.spice]]
     list [line_of $text XMOP] [lrange [line_of $text XMON] 0 4] [line_of $text XCCN]
 } -result [list \
@@ -74,6 +74,15 @@ test split-probe {both probes sit before .ends of hm_tia only} -body {
     "vtian_n if_n if_n_amp dc 0 ac 0" \
     "itian_n 0 if_n_amp dc 0 ac 0"] \
     "XMOX if_p if_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1"]
+
+test split-extracted {renumbered devices split by their nets} -body {
+    set text [tian::split_netlist [case tian_extracted.spice]]
+    list [lrange [line_of $text X1] 0 1] [lrange [line_of $text X2] 0 3] \
+        [lrange [line_of $text X3] 0 2] [lrange [line_of $text X4] 0 2] \
+        [lrange [line_of $text X5] 0 2] [lrange [line_of $text X6] 0 2] \
+        [line_of $text C0] [line_of $text C1]
+} -result [list {X1 if_p_amp} {X2 vss gn if_n_amp} {X3 zp if_p_amp} {X4 if_n_amp zn} \
+    {X5 bb_p if_p} {X6 bb_p if_p} {C0 if_p vss 12.5f} {C1 zp if_p_amp 0.8f}]
 
 test split-missing-net {an output with no amplifier-side device fails} -body {
     tian::split_netlist [case tian_missing.spice]

@@ -1,5 +1,8 @@
 include = "tests/cases/datasheet_core_limits.toml"
 
+[library]
+cells = ["hm_core"]
+
 [[bench]]
 name = "s11"
 deck = "benches/s11.sp"

@@ -1,5 +1,5 @@
 * core as extracted: renumbered devices, split halves, a load in two units
-.subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs
+.subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr
 X0 cg_d vb_cg cg_s vss sky130_fd_pr__nfet_01v8 ad=13.92 pd=100.64 as=13.92 ps=100.64 w=6 l=0.18 nf=8
 X1 cg_s vb_cg cg_d vss sky130_fd_pr__nfet_01v8 ad=13.92 pd=100.64 as=13.92 ps=100.64 w=6 l=0.18 nf=8
 X2 cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 ad=24.36 pd=174.96 as=24.36 ps=174.96 w=7 l=0.15 nf=12
@@ -21,6 +21,9 @@ X16 cg_d q_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X17 cs_d q_cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X18 vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X19 cg_s rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X20 vb_cg vb_cg rcg_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.18
+X21 rcg_s vss vss sky130_fd_pr__res_high_po_1p41 l=24.5
+X22 csr vb_cs vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15
 C0 cg_s vss 61.2f
 C1 cs_g cg_s 2.1f
 C2 q_cg lo_p 8.4f
@@ -43,7 +46,7 @@ XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 .ends hm_bias
 
 .subckt hurdle_mixer vdd vss rf_in lo_p lo_n if_p if_n ibias en pre
-xcore vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs hm_core
+xcore vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr hm_core
 xbleed vdd cg_d cs_d vb_bleed hm_bleed
 xtia vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia
 xbias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm hm_bias

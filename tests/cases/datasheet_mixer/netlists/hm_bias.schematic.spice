@@ -1,0 +1,1 @@
+* hm_bias

@@ -30,8 +30,7 @@ over process, supply, temperature and mismatch.
 
 ## Key parameters
 
-hm_core (transconductor, loads, coupling capacitors and quad) extracted from its layout, the other
-three blocks as schematics with estimated wire loads, from the signoff run described under Results.
+All four blocks extracted from their layouts, from the signoff run described under Results.
 Minimum and maximum are over the slow (ss, 1.7 V, -40 C) and fast (ff, 1.9 V, 85 C) corners and the
 typical one (tt, 1.8 V, 27 C).
 
@@ -40,18 +39,19 @@ typical one (tt, 1.8 V, 27 C).
 | supply vdd | 1.7 | 1.8 | 1.9 | V |
 | RF input | 400 | | 1000 | MHz |
 | IF | | 10 | | MHz |
-| conversion gain, 433 to 915 MHz | 28.8 | 30.5 | 32.1 | dB |
-| gain flatness, 433 to 915 MHz | | 0.11 | 0.11 | dB |
-| S11, 400 MHz to 1 GHz | | -14.6 | -14.1 | dB |
-| DSB noise-figure estimate at 915 MHz | 4.5 | 5.2 | 5.9 | dB |
+| conversion gain, 433 to 915 MHz | 28.7 | 30.3 | 32.0 | dB |
+| gain flatness, 433 to 915 MHz | | 0.16 | 0.16 | dB |
+| S11, 400 MHz to 1 GHz | | -14.7 | -14.1 | dB |
+| DSB noise-figure estimate at 915 MHz | 4.5 | 5.3 | 5.9 | dB |
 | DSB noise-figure estimate at 433 MHz | 4.9 | 5.6 | 6.2 | dB |
 | wake-up from en_req | | 0.95 | 0.95 | us |
-| IIP3, model, two tones near 915 MHz | -4.4 | -0.4 | -0.4 | dBm |
-| active power, LO running | 12.8 | 14.1 | 15.4 | mW |
-| hm_tia supply current | | 4.47 | | mA |
+| IIP3, model, two tones near 915 MHz | -3.2 | 0.7 | 0.7 | dBm |
+| active power, LO running | 12.1 | 13.6 | 14.9 | mW |
+| hm_tia supply current | | 4.15 | | mA |
 | power-down current | | | 0.02 | uA |
 | bias reference ibias | | 10 | | uA |
 | hm_core area | | 457 x 204 | | um |
+| hm_tia, hm_bias, hm_bleed areas | | 173 x 200, 78 x 99, 97 x 40 | | um |
 
 ## Signal interface
 
@@ -80,66 +80,77 @@ most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs with
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hm_core.toml` (SIGNOFF PASS, ended 2026-12-24
-03:35 UTC) and `signoff run signoff/hurdle_mixer.toml` (SIGNOFF PASS, ended 2026-12-24 03:53 UTC),
-the two runs that `make test` makes, with every planted fault caught. The clean-clone CI run named
-below gave the same verdicts. In the mixer's configuration hm_core is extracted from
-build/layout/hm_core.gds with capacitance only, and hm_bleed, hm_tia and hm_bias are schematics with
-estimated wire loads. The headroom bench reads hm_core's schematic instead, because a C-only
-extraction leaves the operating point unchanged and renumbers the devices. The sequencer acts
-through d_cosim with Verilator in the wake bench, and around the real-number model in Icarus in
-the sequencer bench. The IIP3 row is judged on the model, whose parameters come from block runs of
-the same corner. Its cubic term comes from one transistor two-tone run that sweeps -36, -33 and
--30 dBm per tone after a tones-off window, at the level with the lowest implied IIP3 (-30, -30 and
--36 dBm at tt, slow and fast). The noise figure is a `.noise` estimate,
-double-sideband, with the quad frozen with lo_p high, and is labelled as such. The datasheet,
-doc/datasheet.rst, holds the same figures in its generated tables, with schematic runs beside the
-extracted core, the model's parameters and two-tone response, and the typical curves.
+Every figure below comes from the last `signoff run` on each configuration, the runs that
+`make test` makes: signoff/hurdle_mixer.toml (started 2026-12-24 08:45 UTC, every row passed, and
+three of its four planted faults caught; the fourth was then strengthened, as doc/failures.rst
+records), hm_core.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml (each SIGNOFF PASS, ended
+between 08:46 and 08:54 UTC). The clean-clone CI run named under Use gave the same figures with
+every configuration SIGNOFF PASS. In the mixer's configuration all four blocks are extracted from build/layout/NAME.gds with
+capacitance only, and no block carries a wire-load estimate. The headroom bench reads every block's
+schematic instead, because a C-only extraction leaves the operating point unchanged and renumbers
+the devices. The sequencer acts through d_cosim with Verilator in the wake bench, and around the
+real-number model in Icarus in the sequencer bench. The IIP3 row is judged on the model, whose
+parameters come from block runs of the same corner. Its cubic term comes from one transistor
+two-tone run that sweeps -36, -33 and -30 dBm per tone after a tones-off window, at the level with
+the lowest implied IIP3 (-30, -30 and -36 dBm at tt, slow and fast). The noise figure is a
+`.noise` estimate, double-sideband, with the quad frozen with lo_p high, and is labelled as such.
+The datasheet, doc/datasheet.rst, holds the same figures in its generated tables, with schematic
+runs beside the extracted blocks, the model's parameters and two-tone response, and the typical
+curves.
 
-| row | limit | tt | worst | where | hm_core |
-|---|---|---|---|---|---|
-| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.64 | 28.88 | fast | extracted |
-| conv_gain (conv.gain_min_db) | >= 14 dB | 30.53 | 28.77 | fast | extracted |
-| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.108 | 0.108 | tt | extracted |
-| s11 (s11.s11_max_db) | <= -10 dB | -14.61 | -14.05 | fast | extracted |
-| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.24 | 5.87 | fast | extracted |
-| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.63 | 6.21 | fast | extracted |
-| wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | extracted |
-| ipd (ipd.ipd_ua) | <= 5 uA | | 0.019 | fast | extracted |
-| power (conv.power_mw) | <= 25 mW | 14.14 | | tt | extracted |
-| conv_gain_mismatch, 5 samples | >= 14 dB | | 29.97 | tt | extracted |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.26 | tt | extracted |
-| tia_phase_margin_dm | >= 50 deg | 68.7 | 59.3 | fast | extracted |
-| tia_phase_margin_cm | >= 45 deg | 67.6 | 67.6 | tt | extracted |
-| bias_servo_cs_phase_margin | >= 45 deg | 86.4 | 77.7 | slow | extracted |
-| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 74.2 | 70.4 | slow | extracted |
-| tia_startup (startup.settle_us) | <= 0.75 us | 0.375 | 0.381 | slow | extracted |
-| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 0.22 | 0.22 | tt | extracted |
-| iip3 (model.iip3_dbm) | >= -10 dBm | -0.44 | -4.36 | fast | model, parameters from extracted runs |
-| model_agreement (model.gain_error_db) | <= 1 dB | 0.31 | 0.33 | fast | model against extracted |
-| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.97 | 5.60 | fast | model, parameters from extracted runs |
-| model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.27 | 0.28 | slow | model against extracted |
-| sequencer_bench (seq.failures) | 0 | 0 | | tt | model with hm_seq RTL |
-| sequencer_reset (seq.unknown_outputs) | 0 | 0 | | tt | hm_seq RTL in Icarus |
-| sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns | | 38.22 | ss, -40 C, 1.60 V cells | routed hm_seq |
-| sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns | | 0.204 | ff, -40 C, 1.95 V cells | routed hm_seq |
-| sequencer_route (flow.route_violations) | 0 | | 0 | | routed hm_seq |
-| core_s11, hm_core.toml | <= -10 dB | -14.61 | -14.05 | fast | extracted |
-| tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 4.47 | | tt | hm_tia schematic |
-| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.252 | 0.341 | fast | extracted |
-| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.24 | | tt | extracted, met |
-| iip3_stretch, stretch | >= -6 dBm | -0.44 | -4.36 | fast | model, met |
+The column "hm_core only" gives each row's worst figure in the signoff runs of 2026-12-24 03:35 and
+03:53 UTC, before hm_bleed, hm_tia and hm_bias were drawn, when only hm_core was extracted and the
+other blocks carried estimated wire loads (and the CG and CS replicas still lay in hm_bias).
+
+| row | limit | tt | worst | where | hm_core only | source |
+|---|---|---|---|---|---|---|
+| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.50 | 28.84 | fast | 28.88 | extracted |
+| conv_gain (conv.gain_min_db) | >= 14 dB | 30.34 | 28.69 | fast | 28.77 | extracted |
+| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.158 | 0.164 | fast | 0.108 | extracted |
+| s11 (s11.s11_max_db) | <= -10 dB | -14.65 | -14.08 | fast | -14.05 | extracted |
+| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.26 | 5.88 | fast | 5.87 | extracted |
+| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.61 | 6.20 | fast | 6.21 | extracted |
+| wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | 0.950 | extracted |
+| ipd (ipd.ipd_ua) | <= 5 uA | | 0.020 | fast | 0.019 | extracted |
+| power (conv.power_mw) | <= 25 mW | 13.58 | | tt | 14.14 | extracted |
+| conv_gain_mismatch, 5 samples | >= 14 dB | | 30.23 | tt | 29.97 | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.27 | tt | 5.26 | extracted |
+| tia_phase_margin_dm | >= 50 deg | 65.1 | 56.6 | fast | 59.3 | extracted |
+| tia_phase_margin_cm | >= 45 deg | 75.6 | 74.0 | fast | 67.6 | extracted |
+| bias_servo_cs_phase_margin | >= 45 deg | 81.7 | 73.3 | slow | 77.7 | extracted |
+| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 69.5 | 65.7 | slow | 70.4 | extracted |
+| tia_startup (startup.settle_us) | <= 0.75 us | 0.388 | 0.407 | slow | 0.381 | extracted |
+| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 1.23 | 1.23 | tt | 0.22 | extracted |
+| iip3 (model.iip3_dbm) | >= -10 dBm | 0.69 | -3.16 | fast | -4.36 | model, parameters from extracted runs |
+| model_agreement (model.gain_error_db) | <= 1 dB | 0.37 | 0.38 | fast | 0.33 | model against extracted |
+| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.98 | 5.62 | fast | 5.60 | model, parameters from extracted runs |
+| model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.28 | 0.28 | slow | 0.28 | model against extracted |
+| sequencer_bench (seq.failures) | 0 | 0 | | tt | 0 | model with hm_seq RTL |
+| sequencer_reset (seq.unknown_outputs) | 0 | 0 | | tt | 0 | hm_seq RTL in Icarus |
+| sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns | | 38.22 | ss, -40 C, 1.60 V cells | 38.22 | routed hm_seq |
+| sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns | | 0.204 | ff, -40 C, 1.95 V cells | 0.204 | routed hm_seq |
+| sequencer_route (flow.route_violations) | 0 | | 0 | | 0 | routed hm_seq |
+| core_s11, hm_core.toml | <= -10 dB | -14.60 | -14.03 | fast | -14.05 | hm_core extracted |
+| bleed_match (leaves.bleed_ratio_cs), hm_bleed.toml, project | 0.97 to 1.03 | 1.0012 | 1.0034 | slow | | hm_bleed extracted |
+| tia_transimpedance (leaves.zt_dbohm), hm_tia.toml, project | 67.5 to 71.5 dBohm | 69.68 | 68.63 | fast | | hm_tia extracted |
+| vcm (leaves.vcm_v), hm_bias.toml, project | 0.45 to 0.55 V | 0.502 | 0.476 | slow | | hm_bias extracted |
+| tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 4.15 | | tt | 4.47 | hm_tia schematic |
+| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.241 | 0.327 | fast | 0.341 | extracted |
+| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.26 | | tt | 5.24 | extracted, met |
+| iip3_stretch, stretch | >= -6 dBm | 0.69 | -3.16 | fast | -4.36 | model, met |
 
 The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
-samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks.
+samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks. At slow
+and fast the schematics' multi-finger instances see a slightly different corner shift from the
+extracted fingers (doc/failures.rst, "Kit's corner shift follows the instance's width").
 
 | margin | limit | tt | worst | where |
 |---|---|---|---|---|
-| CG, V_DS - V_DSsat | >= 0.15 V | 0.351 | 0.216 | ss, 85 C, 1.7 V |
-| CS, V_DS - V_DSsat | >= 0.15 V | 0.865 | 0.804 | slow |
-| CG-side bleed, V_SD - V_SDsat | >= 0.15 V | 0.601 | 0.334 | ss, 85 C, 1.7 V |
-| CS-side bleed, V_SD - V_SDsat | >= 0.15 V | 0.505 | 0.266 | ss, 85 C, 1.7 V |
-| bleed servo, lowest of input device, tail and load | >= 0.1 V | 0.201 | 0.126 | slow |
+| CG, V_DS - V_DSsat | >= 0.15 V | 0.347 | 0.217 | ss, 85 C, 1.7 V |
+| CS, V_DS - V_DSsat | >= 0.15 V | 0.861 | 0.803 | slow |
+| CG-side bleed, V_SD - V_SDsat | >= 0.15 V | 0.608 | 0.337 | ss, 85 C, 1.7 V |
+| CS-side bleed, V_SD - V_SDsat | >= 0.15 V | 0.511 | 0.270 | ss, 85 C, 1.7 V |
+| bleed servo, lowest of input device, tail and load | >= 0.1 V | 0.201 | 0.128 | slow |
 
 hm_core.toml also judges the layout: zero DRC errors in Magic's full rules and the kit's KLayout
 deck, an LVS match, and the wiring and bottom-plate capacitance that nodecap reads from the
@@ -153,24 +164,23 @@ nothing and are left out.
 | q_cs | 200 fF | 159 fF |
 | lo_p, lo_n | | 37 fF each |
 
-The mixer draws 14.14 mW at tt with the LO running, against 19.19 mW in the signoff run of
-2026-12-24 00:08 UTC before the IF amplifier was redesigned. hm_tia draws 4.47 mA at tt, against
-7.56 mA then: 1.89 mA in the input pair's tail, 1.25 mA in each output source and 53 uA in the CMFB
-amplifier. Its CMFB is a two-stage amplifier whose second stage is the output sinks, so the outputs
-stay within 1.2 mV of vcm without the 0.4 mA load replica of the amplifier before (operating points
-of the noise bench at the three corners and five crossings, `signoff sim` on this design), and R_F
-is 1.5 kohm, which with the quieter amplifier takes hm_tia's share of F - 1 at the fast corner
-from 0.61 to 0.34 (design review N24).
+The mixer draws 13.58 mW at tt with the LO running, against 19.19 mW in the signoff run of
+2026-12-24 00:08 UTC before the IF amplifier was redesigned. hm_tia draws 4.15 mA at tt (headroom
+bench, schematic), against 7.56 mA then, and against 4.47 mA before its tail and output sources
+were drawn in wide fingers (doc/failures.rst). Its CMFB is a two-stage amplifier whose second stage
+is the output sinks, so the outputs stay within a few mV of vcm without the 0.4 mA load replica of
+the amplifier before, and R_F is 1.5 kohm, which with the quieter amplifier takes hm_tia's share of
+F - 1 at the fast corner from 0.61 to 0.33 (design review N24).
 
 The power-down current is tens of nA per block, most of it in hm_bias. The ipd bench takes the
 largest of three power-down transients, with the LO parked low, parked high and running. With the
 LO running, the quad's gate charge pumps current back into vdd and the total reads -0.07 uA, so the
 parked states set the figure.
 
-At 915 MHz the estimate's F - 1 at tt is 2.34. The CS channel gives 1.66, R_B 0.13, R_L 0.11, the
-bleed sources 0.14, R_G 0.02, the CG residue 0.02, the quad 0.01, R_F 0.09 and the amplifier 0.16.
-At the fast corner F - 1 is 2.86 (CS channel 1.95, R_F 0.13, amplifier 0.21), so hm_tia's share
-is 0.34 against its budget of 0.45, which leaves room for the I/Q mode, where it counts twice. Ccs
+At 915 MHz the estimate's F - 1 at tt is 2.35. The CS channel gives 1.67, R_B 0.13, R_L 0.11, the
+bleed sources 0.14, R_G 0.02, the CG residue 0.02, the quad 0.02, R_F 0.09 and the amplifier 0.15.
+At the fast corner F - 1 is 2.88 (CS channel 1.97, R_F 0.13, amplifier 0.20), so hm_tia's share
+is 0.33 against its budget of 0.45, which leaves room for the I/Q mode, where it counts twice. Ccs
 is three MIM units, which cuts the R_G and CS flicker terms that grow towards 433 MHz. The frozen
 quad shows the TIA a higher source impedance than the running one, so the amplifier term is
 optimistic. With the CS path nulled (the CS gate held at AC ground with R_G still shunted,
@@ -179,23 +189,67 @@ signal current, so that figure is the CS path nulled, not the cancellation alone
 
 Each block's shortest bench was also run at the crossings of the corners by `make crossings`,
 recorded in doc/crossings.rst, and the transistor two-tone sweep by `make twotone`, recorded in
-doc/twotone.rst. Every row of the specification is built and met, and so are both stretch rows
-and the project's own. signoff/pending, which every run prints, holds one row whose reason starts
-with 'tool:': signoff's value table (spec/values.csv) labels every row of the mixer's configuration
-"schematic", while the run's netlists folder holds hm_core extracted from its layout. The
-datasheet takes each row's source from the netlists folder instead.
+doc/twotone.rst. Both records were made before hm_bleed, hm_tia and hm_bias were drawn, with only
+hm_core extracted, and neither has been repeated with all four blocks extracted. Every row of the
+specification is built and met, and so are both stretch rows and the project's own.
+signoff/pending, which every run prints, holds no row.
 
 ## Layout
 
-hm_core is drawn by layout/hm_core.tcl in batch Magic from the kit's device generators, placed and
-wired by explicit coordinates and mirrored about a vertical axis. The C_in array lies at the bottom
-with its bottom plates on rf_in. The CG and CS halves sit on the axis in the order A B B A, under
-the load array (dummy, R_Lcg unit, R_Lcs, R_Lcg unit, dummy). The two output coupling arrays run in
-one mirrored row above, and the quad (layout/hm_quad.tcl) sits on the axis at the top, its eight
-halves in the order A B C D D C B A, with bb_p, bb_n, lo_p and lo_n leaving at the top edge towards
-hm_tia. A vss ring surrounds the core, and vss is the only net that taps the substrate. Every port
-is labelled on metal in the top cell, as are cg_s, cs_g, q_cg and q_cs, which the benches probe.
-Some ports (vb_cs, vb_cg, vdd, vss, cg_d and cs_d) are labelled inside the core, not at its edge.
+Each leaf is drawn by its own script in layout/ in batch Magic, from the kit's device generators
+placed and wired at explicit coordinates, and `make layout` writes build/layout/NAME.gds for each.
+Every port is labelled on metal in the top cell, as are the inner nets that the benches probe.
+hm_tia's ports and hm_bleed's drains sit at cell edges that face the core in the macro's
+floorplan, and the core's and the bias block's ports that reach other blocks are labelled inside
+them until the macro is assembled.
+
+| leaf | size (um) | drawn as |
+|---|---|---|
+| hm_core | 457 x 204 | C_in array, transconductor group with its two replicas, loads, output coupling, quad |
+| hm_bleed | 96.9 x 39.6 | one row of finger and resistor units with the replica on the axis |
+| hm_tia | 173.3 x 199.8 | amplifier on the axis, resistor and capacitor columns mirrored each side |
+| hm_bias | 78.3 x 98.5 | rows of interleaved mirror units, the divider row, the servo capacitor |
+
+hm_core is mirrored about a vertical axis. The C_in array lies at the bottom with its bottom
+plates on rf_in. The CG and CS halves sit on the axis in the order A B B A, and the replica
+fingers that set their gates lie at the two ends of the same group and tap ring, in the
+orientation of the fingers: the CG replica, with its 16 x R_B, left of the outer CG half and the
+CS replica right of the other. The load array (dummy, R_Lcg unit, R_Lcs, R_Lcg unit, dummy) lies
+above, the two output coupling arrays run in one mirrored row over it, and the quad
+(layout/hm_quad.tcl) sits on the axis at the top, its eight halves in the order A B C D D C B A,
+with bb_p, bb_n, lo_p and lo_n leaving at the top edge towards hm_tia. A vss ring surrounds the
+core, and vss is the only net that taps the substrate.
+
+hm_bleed is one row of 41 slots at a 1.5 um pitch, each a pfet_01v8_lvt finger (w = 10 um,
+l = 0.4 um) over its own 0p69 degeneration unit, so the two devices and their degeneration are
+built from equal units in the ratio of their currents (13 CG-side and 24 CS-side units). The
+bleed replica's finger sits on the axis, the CG-side units sum to zero about it and the CS-side
+units lie 1/24 of a slot off it, with dummies at both ends and in the spare slot beside it. A vb_bleed track runs between the
+cg_d and cs_d drain rows, and both drains leave at the top edge on metal4.
+
+hm_tia is mirrored about its axis, p side left. The input pair is a two-dimensional cross of
+four halves, and the first-stage loads, output devices, output sinks and CMFB pair are each
+interleaved A B B A about the axis. XCD lies on the axis at the bottom, between the precharge
+switches and input clamps. The resistors stand in two columns each side, and C_F, the Miller
+capacitors, C_K, C_S and C_M in one column beyond them, so R_F, C_F and the Miller capacitors of
+the two halves mirror each other. bb_p and bb_n leave the bottom edge on metal4 at x = -6 and
++6 um, where the quad's ports lie, and the outputs, bias and controls leave the top edge.
+
+hm_bias places its devices as single-finger units in rows. Each mirror whose ratio sets a current
+is built from equal units, interleaved and mirrored about the middle of its row, with dummies at
+the ends: the ibias mirror (reference, TIA sink and pbias legs), the pbias mirror (reference, CG,
+CS, bleed replica and servo-tail legs), the tbias mirror of the servo tails, and the bleed
+replica's sink. Both servos' input pairs and loads are common-centroid (in1 in2 in2 in1). The
+divider that sets tgt and vcm is 31 equal 1p41 units, 14 : 8 : 9 from dtop, with the upper and
+middle legs split in halves mirrored about the lower leg and a shorted dummy at each end, so a
+linear gradient leaves both ratios alone. vb_cg, vb_cs and csr leave the east edge, which faces
+the core in the macro's floorplan.
+
+| replica | copies | placed | distance |
+|---|---|---|---|
+| bleed replica finger (hm_bleed) | the CG-side and CS-side bleed units | on hm_bleed's axis, in the same row and orientation | 1.5 um to the nearest unit, 0 and 0.06 um to the two centroids |
+| CG replica finger and 16 x R_B (hm_core) | the CG fingers | left end of the transconductor group, inside its tap ring | 2.8 um to the nearest CG finger, 16.5 um to the CG centroid |
+| CS replica finger (hm_core) | the CS fingers | right end of the transconductor group, inside its tap ring | 9.4 um to the nearest CS finger, 16.5 um to the CS centroid |
 
 ![hm_core layout](doc/hm_core_layout.png)
 
@@ -213,7 +267,7 @@ The project needs these tools on PATH, as this machine has them:
 | Icarus Verilog | the real-number model, the sequencer's testbench and its reset test |
 | OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD and Yosys | the flow of hm_seq on sky130hd |
 | tclsh 8.6 with tcllib | measurement scripts, the Tian probe and the unit tests |
-| Magic, netgen, KLayout | the layout of hm_core, its DRC, LVS and extraction |
+| Magic, netgen, KLayout | the layout of the four leaves, their DRC, LVS and extraction |
 | $PYTHON_EXE with the klayout module | the layout plot |
 | gnuplot (Debian's gnuplot-nox, installed by `make plots`) | the datasheet's curves |
 | SKY130 PDK | sky130A under $PDK_ROOT |
@@ -221,7 +275,7 @@ The project needs these tools on PATH, as this machine has them:
 | command | what it does |
 |---|---|
 | `make` | builds build/hm_seq_cosim.so from rtl/ with `ngspice vlnggen`, and the layout |
-| `make layout` | draws hm_core in batch Magic into build/layout/hm_core.gds |
+| `make layout` | draws the four leaves in batch Magic into build/layout/NAME.gds |
 | `make layout-png` | renders doc/hm_core_layout.png from the layout |
 | `make sim` | runs conv and wake at the typical corner and prints their figures |
 | `make unit` | runs the unit tests of the measurement scripts |
@@ -233,29 +287,31 @@ The project needs these tools on PATH, as this machine has them:
 | `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Debian packages that it uses and calls `make test`. On 8 cores the last run of
-`.ci/run` on a clean clone, on 2026-12-24, took 14.7 minutes of wall time (881 s), layout, unit tests
-and the four planted faults of the mixer's configuration included. The model bench is the longest.
-In the signoff run named under Results, which shared the cores with the two-tone sweep of
-`make twotone`, a corner of the model bench took 644 to 688 s of CPU, 446 to 475 s of it the
-transistor two-tone, a corner of wake 311 to 330 s of analysis, the three transients of conv 134 to
-165 s together and the sequencer bench 239 s of CPU at tt. The flow takes about a minute and the
-other benches under half a minute each.
+`.ci/run` installs the Debian packages that it uses and calls `make test`. With all four leaves
+extracted, CI misses the architecture's budget of 25 minutes on 8 cores (the specification aims at
+30): the last run of `.ci/run` on a clean clone, on 2026-12-24, took 63.9 minutes of wall time
+(3836 s) and ended SIGNOFF PASS on every configuration, layout, unit tests and the four planted
+faults of the mixer's configuration included; the mixer's rows alone took 3163 s. Magic extracts every finger as a
+device, so the benches simulate 686 device instances where the schematics have 243. In the
+signoff run named under Results, a corner of the model bench took 1634 to 1759 s of CPU, 1056 to
+1096 s of it the transistor two-tone, a corner of wake 1311 to 1365 s of analysis, the three
+transients of conv 348 to 391 s together and startup 116 to 130 s. The other benches take under a
+minute or two each.
 
 ## Files
 
 | path | contents |
 |---|---|
-| spice/ | hm_core (written to match its layout), hm_bleed, hm_tia, hm_bias and the top level hurdle_mixer |
-| layout/ | the Magic Tcl layout of hm_core and its quad, and the plot script |
+| spice/ | hm_core, hm_bleed, hm_tia and hm_bias, each written to match its layout, and the top level hurdle_mixer |
+| layout/ | the Magic Tcl layout of each leaf, hm_core's quad, the shared drawing procedures and the plot script |
 | rtl/ | hm_seq and its d_cosim wrapper |
 | model/ | hm_mixer_rnm, the timed real-number model, and its tone testbench |
 | tb/ | the self-checking testbench of hm_seq around the model, and the reset test |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of hm_seq |
-| benches/ | ngspice decks: conv, s11, wake, ipd, startup, preshare |
+| benches/ | ngspice decks: conv, s11, wake, ipd, startup, preshare, leaves |
 | scripts/ | Tcl measurements run after the decks, the command benches noise, headroom, stability (Tian probe), nodecap, model, modelnoise, seq and flow, and the plot and datasheet generators |
 | tests/ | tcltest unit tests, inputs in tests/cases/, the planted faults in tests/faults/ |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the configurations of the mixer and of each leaf, and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | twotone/ | the configuration of the two-tone sweep, which CI does not run |
 | doc/ | the datasheet with its plots and generated tables, design review table, design failures, the crossing and two-tone records, and the layout plot |
