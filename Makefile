@@ -73,7 +73,7 @@ datasheet:
 # OpenROAD flow of hm_seq, timed at its slow and fast corners
 flow:
 	mkdir -p $(BUILD)/flow
-	SIGNOFF_DIR=$(BUILD)/flow $(TCLSH) scripts/flow.tcl
+	SIGNOFF_DIR=$(BUILD)/flow $(TCLSH) benches/flow.tcl
 
 # transistor two-tone sweep at tt, slow and fast, recorded in doc/twotone.rst, outside CI
 twotone: $(LAYOUT)

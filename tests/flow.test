@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts flow.tcl]
+source [file join $root benches flow.tcl]
 set cases [file join $root tests cases]
 
 proc case {name} {

@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts headroom.tcl]
+source [file join $root benches headroom.tcl]
 set cases [file join $root tests cases]
 set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] headroom-test-[pid]]
 file mkdir $scratch_root
@@ -145,7 +145,7 @@ test headroom-run-1 {a project without the schematics fails before any simulatio
     set ::env(SIGNOFF_NETLIST) [file join $cases headroom_core.spice]
     set here [pwd]
     cd $folder
-    set status [catch {exec [info nameofexecutable] [file join $root scripts headroom.tcl] 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $root benches headroom.tcl] 2>@1} output]
     cd $here
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} { unset ::env($name) }
     list $status [string match "*spice/hm_core.spice*" $output] [file exists [file join $folder headroom.sp]]

@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts modelnoise.tcl]
+source [file join $root benches modelnoise.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] modelnoise-test-[pid]]
 file mkdir $scratch
 

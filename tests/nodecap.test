@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set argv0 tests
-source [file join $root scripts nodecap.tcl]
+source [file join $root benches nodecap.tcl]
 set cases [file join $root tests cases]
 
 customMatch near {apply {{expected actual} {

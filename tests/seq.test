@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts seq.tcl]
+source [file join $root benches seq.tcl]
 set cases [file join $root tests cases]
 
 customMatch near {apply {{expected actual} {

@@ -21,17 +21,17 @@ cell = ["hm_core", "hm_bleed", "hm_tia", "hm_bias"]
 
 [[bench]]
 name = "headroom"
-command = "tclsh scripts/headroom.tcl"
+command = "tclsh benches/headroom.tcl"
 cell = ["hm_bleed", "hm_tia", "hm_bias"]
 
 [[bench]]
 name = "model"
-command = "tclsh scripts/model.tcl"
+command = "tclsh benches/model.tcl"
 cell = ["hm_core", "hm_bleed", "hm_tia", "hm_bias"]
 
 [[bench]]
 name = "modelnoise"
-command = "tclsh scripts/modelnoise.tcl"
+command = "tclsh benches/modelnoise.tcl"
 cell = ["hm_core", "hm_bleed", "hm_tia", "hm_bias"]
 
 # a row of the project's own

@@ -9,6 +9,6 @@ deck = "benches/s11.sp"
 
 [[bench]]
 name = "nodecap"
-command = "tclsh scripts/nodecap.tcl"
+command = "tclsh benches/nodecap.tcl"
 cell = "hm_core"
 no_corners = "one extracted netlist"

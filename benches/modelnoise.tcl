@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-set script_directory [file dirname [file normalize [info script]]]
-source [file join $script_directory model.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches model.tcl]
 package require math::fourier
 
 namespace eval modelnoise {

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-set here [file dirname [file normalize [info script]]]
-source [file join $here hmmeasure.tcl]
-source [file join $here netlist.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts hmmeasure.tcl]
+source [file join $root scripts netlist.tcl]
 
 # Each node is summed with the nets that its coupling capacitors join it to
 # left out, because wiring in parallel with a coupling capacitor loads nothing.

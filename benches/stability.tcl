@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-set script_directory [file dirname [file normalize [info script]]]
-source [file join $script_directory benchpost.tcl]
-source [file join $script_directory netlist.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts benchpost.tcl]
+source [file join $root scripts netlist.tcl]
 
 # The probe splits if_p and if_n of hm_tia by nets, so that it serves the
 # extracted cell, whose devices are renumbered. Every mosfet diffusion on an
@@ -417,7 +417,7 @@ proc tian::report {figures} {
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     if {[catch {tian::run} message]} {
-        puts stderr "tian: $message"
+        puts stderr "stability: $message"
         exit 1
     }
 }

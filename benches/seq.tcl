@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-set script_directory [file dirname [file normalize [info script]]]
-source [file join $script_directory benchpost.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts benchpost.tcl]
 
 namespace eval seq {
-    variable root [file dirname $script_directory]
+    variable root $::root
     variable bench_top hm_seq_tb
     variable model_parameters {GM_ETA R_F F_POLE EN_RTHZ T_WAKE}
 }

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-set script_directory [file dirname [file normalize [info script]]]
-source [file join $script_directory benchpost.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts benchpost.tcl]
 
 namespace eval flow {
-    variable root [file dirname $script_directory]
+    variable root $::root
     variable corners {slow fast}
     variable stage_path sky130hd/hm_seq/base
 }

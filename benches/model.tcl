@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-set script_directory [file dirname [file normalize [info script]]]
-source [file join $script_directory twotone.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts twotone.tcl]
 
 namespace eval model {
-    variable root [file dirname $::script_directory]
+    variable root $::root
     variable sources {model/hm_mixer_rnm.sv model/hm_mixer_tone_tb.sv}
     variable testbench hm_mixer_tone_tb
     variable enable_time 10e-9

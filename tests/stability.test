@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts tian.tcl]
+source [file join $root benches stability.tcl]
 
 proc case {name} {
     set handle [open [file join $::root tests cases $name]]
@@ -136,7 +136,7 @@ test table-missing {a missing table fails} -body {
 test run-without-environment {the command fails without its environment} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach {name value} $saved { unset ::env($name) }
-    set status [catch {exec tclsh [file join $root scripts tian.tcl] 2>@1} output]
+    set status [catch {exec tclsh [file join $root benches stability.tcl] 2>@1} output]
     foreach {name value} $saved { set ::env($name) $value }
     list $status [string match "*SIGNOFF_NETLIST is not set*" $output]
 } -result {1 1}

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-set script_directory [file dirname [file normalize [info script]]]
-source [file join $script_directory benchpost.tcl]
-source [file join $script_directory netlist.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts benchpost.tcl]
+source [file join $root scripts netlist.tcl]
 
 # Every block comes from its schematic, which LVS holds each layout to: a
 # C-only extraction leaves the operating point unchanged, and the extracted
