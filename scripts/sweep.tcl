@@ -20,41 +20,6 @@ namespace eval sweep {
     variable products {tone_1 tone_1 tone_2 tone_2 lower im3_lower upper im3_upper}
 }
 
-# one level, as the twotone bench
-
-# The floor and the level's tones and products, each as amplitude and phase,
-# so that the sweep can judge the level as the model bench would.
-proc sweep::level_figures {path dbm} {
-    variable products
-    lassign [twotone::windows $path [list $dbm]] floor found
-    set measured [lindex $found 0]
-    set clearance [twotone::clearance $measured $floor]
-    lassign [twotone::output_dbv $measured] tone im3
-    set figures [list level_dbm $dbm tone_dbv $tone im3_dbv $im3 \
-        floor_dbv [twotone::db [tcl::mathfunc::max {*}$floor]] \
-        floor_lower_dbv [twotone::db [lindex $floor 0]] floor_upper_dbv [twotone::db [lindex $floor 1]] \
-        clearance_db $clearance im3_spread_db [twotone::spread $measured] \
-        iip3_dbm [twotone::implied_iip3 $measured $dbm]]
-    foreach {name label} $products {
-        lappend figures ${label}_dbv [twotone::db [twotone::amplitude $measured $name]] \
-            ${label}_phase_rad [lindex [dict get $measured $name] 1]
-    }
-    return $figures
-}
-
-proc sweep::level {} {
-    global env
-    set inputs [post::command_inputs]
-    if {![info exists env(SIGNOFF_LEVEL_DBM)] || $env(SIGNOFF_LEVEL_DBM) eq ""} {
-        error "SIGNOFF_LEVEL_DBM is not set (signoff sim ... --at level_dbm=LEVELS)"
-    }
-    set dbm [hm::number $env(SIGNOFF_LEVEL_DBM)]
-    lassign [twotone::simulate $inputs [dict get $inputs directory] [list $dbm]] path seconds steps
-    set figures [level_figures $path $dbm]
-    lappend figures cpu_s $seconds steps $steps
-    post::print $figures
-}
-
 # the model bench's rules
 
 # One level's figures under twotone::level: verdict cleared (with iip3_dbm
@@ -427,12 +392,8 @@ proc sweep::main {arguments} {
     variable corners
     variable limits
     variable document
-    if {$arguments eq "--level"} {
-        level
-        return
-    }
     if {[llength $arguments]} {
-        error "unknown arguments '$arguments' (only --level is taken, by the bench)"
+        error "unknown arguments '$arguments' (the sweep takes none)"
     }
 
     set defined [crossings::corners $limits]

@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts noise.tcl]
+source [file join $root benches noise.tcl]
 set cases [file join $root tests cases]
 set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] noise-test-[pid]]
 file mkdir $scratch_root
@@ -314,7 +314,7 @@ proc run_command {outputs} {
     set ::env(SIGNOFF_DIR) $run
     set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
     set ::env(SIGNOFF_NETLIST) [file join $::cases noise_cells.spice]
-    set status [catch {exec [info nameofexecutable] [file join $::root scripts noise.tcl] 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $::root benches noise.tcl] 2>@1} output]
     set ::env(PATH) $path
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         unset ::env($name)
@@ -336,7 +336,7 @@ test noise-command-2 {with the IF common mode 60 mV off, the command fails and p
 test noise-command-3 {the command fails without its environment} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach {name value} $saved { unset ::env($name) }
-    set status [catch {exec [info nameofexecutable] [file join $root scripts noise.tcl] 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $root benches noise.tcl] 2>@1} output]
     foreach {name value} $saved { set ::env($name) $value }
     list $status [string match "*SIGNOFF_NETLIST is not set*" $output]
 } -result {1 1}

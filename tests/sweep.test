@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sweep.tcl]
+source [file join $root benches twotone.tcl]
 set cases [file join $root tests cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sweep-test-[pid]]
 file mkdir $scratch
@@ -340,7 +341,7 @@ test sweep-finished-2 {a folder without runs fails} -body {
 
 test sweep-arguments-1 {an unknown argument fails before anything runs} -body {
     sweep::main {--corner tt}
-} -returnCodes error -result {unknown arguments '--corner tt' (only --level is taken, by the bench)}
+} -returnCodes error -result {unknown arguments '--corner tt' (the sweep takes none)}
 
 file delete -force $scratch
 cleanupTests

@@ -16,7 +16,7 @@ as_printed = ["s11_max_db"]
 
 [[bench]]
 name = "noise"
-command = "tclsh scripts/noise.tcl"
+command = "tclsh benches/noise.tcl"
 cell = ["hm_core", "hm_bleed", "hm_tia", "hm_bias"]
 
 [[bench]]
