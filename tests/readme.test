@@ -3,16 +3,20 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# the decks that the files table of the README names
-proc listed_decks {text} {
-    if {![regexp -line {^\| benches/ \| ngspice decks: ([^|]*?) *\|$} $text -> names]} {
+# the decks and the command benches that the files table of the README names
+proc listed_benches {text} {
+    if {![regexp -line {^\| benches/ \| ngspice decks: ([^|;]*?); command benches: ([^|]*?) *\|$} $text -> decks commands]} {
         error "no row for benches/ in the files table"
     }
-    set decks [lmap name [split $names ,] {string trim $name}]
-    if {"" in $decks} {
-        error "an empty deck name in \"$names\""
+    set result {}
+    foreach names [list $decks $commands] {
+        set listed [lmap name [split $names ,] {string trim $name}]
+        if {"" in $listed} {
+            error "an empty bench name in \"$names\""
+        }
+        lappend result [lsort $listed]
     }
-    return [lsort $decks]
+    return $result
 }
 
 proc read_text {path} {
@@ -22,21 +26,23 @@ proc read_text {path} {
     return $text
 }
 
-test readme-decks-1 {the README lists exactly the decks in benches/} -body {
-    set present [lmap path [glob -directory [file join $root benches] *.sp] {file rootname [file tail $path]}]
-    list [listed_decks [read_text [file join $root README.md]]] [lsort $present]
-} -result {{conv ipd leaves preshare s11 startup wake} {conv ipd leaves preshare s11 startup wake}}
+test readme-benches-1 {the README lists exactly the decks and command benches in benches/} -body {
+    set present [lmap extension {sp tcl} {
+        lsort [lmap path [glob -directory [file join $root benches] *.$extension] {file rootname [file tail $path]}]
+    }]
+    list [listed_benches [read_text [file join $root README.md]]] $present
+} -result {{{conv ipd leaves preshare s11 startup wake} {flow headroom model modelnoise nodecap noise seq stability twotone}} {{conv ipd leaves preshare s11 startup wake} {flow headroom model modelnoise nodecap noise seq stability twotone}}}
 
-test readme-decks-2 {the row is read in any order} -body {
-    listed_decks "| benches/ | ngspice decks: s11, conv |\n"
-} -result {conv s11}
+test readme-benches-2 {the row is read in any order} -body {
+    listed_benches "| benches/ | ngspice decks: s11, conv; command benches: seq, noise |\n"
+} -result {{conv s11} {noise seq}}
 
-test readme-decks-3 {a README without the row fails} -body {
-    listed_decks "| scripts/ | Tcl |\n"
+test readme-benches-3 {a README without the row fails} -body {
+    listed_benches "| scripts/ | Tcl |\n"
 } -returnCodes error -result {no row for benches/ in the files table}
 
-test readme-decks-4 {a garbled row fails} -body {
-    listed_decks "| benches/ | ngspice decks: conv,, s11 |\n"
-} -returnCodes error -result {an empty deck name in "conv,, s11"}
+test readme-benches-4 {a garbled row fails} -body {
+    listed_benches "| benches/ | ngspice decks: conv,, s11; command benches: noise |\n"
+} -returnCodes error -result {an empty bench name in "conv,, s11"}
 
 cleanupTests

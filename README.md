@@ -266,7 +266,7 @@ The project needs these tools on PATH, as this machine has them:
 | Verilator | the d_cosim library of hm_seq |
 | Icarus Verilog | the real-number model, the sequencer's testbench and its reset test |
 | OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD and Yosys | the flow of hm_seq on sky130hd |
-| tclsh 8.6 with tcllib | measurement scripts, the Tian probe and the unit tests |
+| tclsh 8.6 with tcllib | command benches, measurement scripts and unit tests |
 | Magic, netgen, KLayout | the layout of the four leaves, their DRC, LVS and extraction |
 | $PYTHON_EXE with the klayout module | the layout plot |
 | gnuplot (Debian's gnuplot-nox, installed by `make plots`) | the datasheet's curves |
@@ -278,7 +278,7 @@ The project needs these tools on PATH, as this machine has them:
 | `make layout` | draws the four leaves in batch Magic into build/layout/NAME.gds |
 | `make layout-png` | renders doc/hm_core_layout.png from the layout |
 | `make sim` | runs conv and wake at the typical corner and prints their figures |
-| `make unit` | runs the unit tests of the measurement scripts |
+| `make unit` | runs the unit tests of the command benches and measurement scripts |
 | `make crossings` | runs each block's shortest bench at the crossings of the corners and writes doc/crossings.rst, outside CI |
 | `make twotone` | runs the transistor two-tone sweep from -42 to -24 dBm per tone at three corners and writes doc/twotone.rst, outside CI |
 | `make flow` | runs the OpenROAD flow of hm_seq in build/flow and prints its slack and routing violations |
@@ -308,8 +308,8 @@ minute or two each.
 | model/ | hm_mixer_rnm, the timed real-number model, and its tone testbench |
 | tb/ | the self-checking testbench of hm_seq around the model, and the reset test |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of hm_seq |
-| benches/ | ngspice decks: conv, s11, wake, ipd, startup, preshare, leaves |
-| scripts/ | Tcl measurements run after the decks, the command benches noise, headroom, stability (Tian probe), nodecap, model, modelnoise, seq and flow, and the plot and datasheet generators |
+| benches/ | ngspice decks: conv, s11, wake, ipd, startup, preshare, leaves; command benches: noise, headroom, stability, nodecap, model, modelnoise, seq, flow, twotone |
+| scripts/ | the measurement, netlist and TOML libraries, the post-processing of the decks, and the crossings, two-tone sweep, plot and datasheet generators |
 | tests/ | tcltest unit tests, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the mixer and of each leaf, and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
