@@ -38,8 +38,8 @@ proc pin {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
-# drc in magic's full rules, then every cell saved and the gds written
-proc finish {cell} {
+# drc in magic's full rules on the loaded cell
+proc drc_report {} {
     select top cell
     drc on
     drc style drc(full)
@@ -52,6 +52,11 @@ proc finish {cell} {
             puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]"
         }
     }
+}
+
+# drc, then every cell saved and the gds written
+proc finish {cell} {
+    drc_report
     writeall force
 
     # Write the GDS from the saved cells. Cells fresh from the generators come out
