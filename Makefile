@@ -14,10 +14,11 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the four drawn leaves, each from its own script in layout/
 LEAVES = hm_core hm_bleed hm_tia hm_bias
 LAYOUT = $(LEAVES:%=$(BUILD)/layout/%.gds)
+MACRO = $(BUILD)/layout/hurdle_mixer.gds $(BUILD)/layout/hurdle_mixer.lef
 
 .PHONY: all unit sim layout layout-png crossings test clean plots datasheet flow twotone
 
-all: $(COSIM) $(LAYOUT)
+all: $(COSIM) $(LAYOUT) $(MACRO)
 
 # d_cosim library
 # vlnggen names its library after the first *.v argument and, given only
@@ -29,7 +30,7 @@ $(COSIM): $(RTL)
 	mv $(BUILD)/hm_seq_cosim/.so $@
 
 # each leaf drawn in batch magic, in a folder of its own for its generated subcells
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(MACRO)
 
 $(BUILD)/layout/hm_core.gds: layout/hm_quad.tcl
 
@@ -40,6 +41,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 		|| { tail -20 magic.log; exit 1; }
 	test -s $(BUILD)/layout/$*/$*.gds || { tail -20 $(BUILD)/layout/$*/magic.log; echo "error: magic wrote no $*.gds"; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
+
+# the macro from the leaves' gds, with its lef abstract
+$(MACRO) &: layout/hurdle_mixer.tcl layout/draw.tcl $(LAYOUT)
+	rm -rf $(BUILD)/layout/hurdle_mixer $(MACRO)
+	mkdir -p $(BUILD)/layout/hurdle_mixer
+	cd $(BUILD)/layout/hurdle_mixer && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/hurdle_mixer.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	for view in gds lef; do \
+		test -s $(BUILD)/layout/hurdle_mixer/hurdle_mixer.$$view || { tail -20 $(BUILD)/layout/hurdle_mixer/magic.log; echo "error: magic wrote no hurdle_mixer.$$view"; exit 1; }; \
+		mv $(BUILD)/layout/hurdle_mixer/hurdle_mixer.$$view $(BUILD)/layout/; \
+	done
 
 layout-png: $(BUILD)/layout/hm_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/hm_core_layout.png
@@ -55,7 +67,7 @@ sim: $(COSIM) $(LAYOUT)
 crossings: $(COSIM) $(LAYOUT)
 	$(TCLSH) scripts/crossings.tcl
 
-test: $(COSIM) $(LAYOUT) unit
+test: $(COSIM) $(LAYOUT) $(MACRO) unit
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
