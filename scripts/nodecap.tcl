@@ -6,13 +6,39 @@ source [file join $here netlist.tcl]
 # Each node is summed with the nets that its coupling capacitors join it to
 # left out, because wiring in parallel with a coupling capacitor loads nothing.
 namespace eval nodecap {
-    variable cell hm_core
     variable nodes {
-        input {{rf_in cg_s} {cs_g}}
-        q_cg {{q_cg} {cg_d}}
-        q_cs {{q_cs} {cs_d}}
-        lo_p {{lo_p} {}}
-        lo_n {{lo_n} {}}
+        hm_core {
+            input {{rf_in cg_s} {cs_g}}
+            q_cg {{q_cg} {cg_d}}
+            q_cs {{q_cs} {cs_d}}
+            lo_p {{lo_p} {}}
+            lo_n {{lo_n} {}}
+        }
+        hurdle_mixer {
+            input {{rf_in xcore_cg_s} {xcore_cs_g}}
+        }
+    }
+
+    # The macro's figures come from its flat extraction. A route is its flat net's
+    # wiring less the same net's wiring in the own extraction of each leaf that it
+    # joins, which leaves the route with its coupling to whatever lies under or
+    # beside it. The input node is read whole, as hm_core reads it, route included.
+    variable routes {
+        hurdle_mixer {
+            bb_p {hm_core hm_tia}
+            bb_n {hm_core hm_tia}
+            lo_p {hm_core}
+            lo_n {hm_core}
+            if_p {hm_tia}
+            if_n {hm_tia}
+            rf_in {hm_core}
+        }
+    }
+    variable pairs {
+        hurdle_mixer {
+            bb {bb_p bb_n}
+            lo {lo_p lo_n}
+        }
     }
 }
 
@@ -53,21 +79,66 @@ proc nodecap::load {capacitors group partners} {
     return $total
 }
 
-proc nodecap::figures {text} {
-    variable cell
+proc nodecap::net_load {text cell net} {
+    lassign [wiring $text $cell] capacitors nets
+    if {$net ni $nets} {
+        error "$cell has no net $net, so its label is lost"
+    }
+    return [load $capacitors [list $net] {}]
+}
+
+# leaves: {leaf text}, each leaf's own extraction, for a cell with routes
+proc nodecap::figures {text {cell hm_core} {leaves {}}} {
     variable nodes
+    variable routes
+    variable pairs
     lassign [wiring $text $cell] capacitors nets
     set figures {}
-    dict for {name definition} $nodes {
+    dict for {name definition} [dict get $nodes $cell] {
         lassign $definition group partners
         foreach net [concat $group $partners] {
             if {$net ni $nets} {
                 error "$cell has no net $net, so its label is lost"
             }
         }
-        lappend figures cap_${name}_ff [expr {1e15 * [load $capacitors $group $partners]}]
+        dict set figures cap_${name}_ff [expr {1e15 * [load $capacitors $group $partners]}]
+    }
+    if {![dict exists $routes $cell]} {
+        return $figures
+    }
+
+    dict for {net joined} [dict get $routes $cell] {
+        set route [net_load $text $cell $net]
+        foreach leaf $joined {
+            if {![dict exists $leaves $leaf]} {
+                error "no extraction of $leaf to take from $net"
+            }
+            set route [expr {$route - [net_load [dict get $leaves $leaf] $leaf $net]}]
+        }
+        dict set figures cap_${net}_ff [expr {1e15 * $route}]
+    }
+    dict for {name pair} [dict get $pairs $cell] {
+        lassign $pair first second
+        set a [dict get $figures cap_${first}_ff]
+        set b [dict get $figures cap_${second}_ff]
+        if {$a + $b <= 0.0} {
+            error "$first and $second carry no route wiring to match"
+        }
+        dict set figures match_${name}_pct [expr {200.0 * abs($a - $b) / ($a + $b)}]
     }
     return $figures
+}
+
+# a leaf's own extraction, by signoff from the leaf's configuration
+proc nodecap::leaf_text {leaf folder} {
+    set log [file join $folder $leaf]
+    if {[catch {exec -ignorestderr signoff extract -j 1 --out $log --to $folder signoff/$leaf.toml $leaf 2>@1} output]} {
+        error "extraction of $leaf failed: [lindex [split [string trim $output] \n] end]"
+    }
+    set channel [open [file join $folder $leaf.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
@@ -75,10 +146,19 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         if {![info exists env(SIGNOFF_NETLIST)]} {
             error "SIGNOFF_NETLIST is not set"
         }
+        set cell [expr {[llength $argv] ? [lindex $argv 0] : "hm_core"}]
         set channel [open $env(SIGNOFF_NETLIST)]
         set text [read $channel]
         close $channel
-        foreach {name value} [nodecap::figures $text] {
+        set leaves {}
+        if {[dict exists $nodecap::routes $cell]} {
+            set folder [file join $env(SIGNOFF_DIR) leaves]
+            file mkdir $folder
+            foreach leaf [lsort -unique [concat {*}[dict values [dict get $nodecap::routes $cell]]]] {
+                dict set leaves $leaf [nodecap::leaf_text $leaf $folder]
+            }
+        }
+        dict for {name value} [nodecap::figures $text $cell $leaves] {
             puts [format "%s = %.4g" $name $value]
         }
     } message]} {

@@ -61,4 +61,35 @@ test nodecap-missing-1 {a netlist without hm_core fails} -body {
     nodecap::figures [regsub {\.subckt hm_core} [case_text] ".subckt other"]
 } -returnCodes error -match glob -result {no .subckt hm_core*}
 
+proc macro_figure {name {leaves {hm_core hm_tia}}} {
+    set channel [open [file join $::cases nodecap_macro.spice]]
+    set text [read $channel]
+    close $channel
+    set own {}
+    foreach leaf $leaves {
+        dict set own $leaf $text
+    }
+    dict get [nodecap::figures $text hurdle_mixer $own] $name
+}
+
+test nodecap-route-1 {bb_p route is the flat net less its wiring in both the core and hm_tia} -body {
+    macro_figure cap_bb_p_ff
+} -match near -result {12 0.01}
+
+test nodecap-route-2 {lo_n route is the flat net less the core's own lo_n} -body {
+    macro_figure cap_lo_n_ff
+} -match near -result {30 0.01}
+
+test nodecap-route-3 {rf_in route, and the whole input node with the route in it} -body {
+    list [format %.2f [macro_figure cap_rf_in_ff]] [format %.2f [macro_figure cap_input_ff]]
+} -result {12.00 322.00}
+
+test nodecap-match-1 {bb routes of 12 and 13 fF differ by 8 % of their mean} -body {
+    macro_figure match_bb_pct
+} -match near -result {8 0.01}
+
+test nodecap-leaf-1 {a route whose leaf was not extracted fails} -body {
+    macro_figure cap_if_p_ff hm_core
+} -returnCodes error -result {no extraction of hm_tia to take from bb_p}
+
 cleanupTests

@@ -1,0 +1,35 @@
+* hurdle_mixer, extracted by Magic, with the own extractions of two leaves
+.subckt hurdle_mixer vdd vss rf_in lo_p lo_n if_p if_n ibias en pre
+X0 xcore_cg_s rf_in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X1 xcore_cs_g xcore_cg_s sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+Cw0 bb_p vss 60f
+Cw1 bb_n bb_p 5f
+Cw2 bb_n vss 65f
+Cw3 bb_p xtia_tail 100f
+Cw4 xtia_tail bb_n 100f
+Cw5 lo_p vss 50f
+Cw6 lo_n vss 49f
+Cw7 lo_p bb_p 2f
+Cw8 if_p vss 30f
+Cw9 if_n vss 31f
+Cw10 rf_in vss 262f
+Cw11 rf_in xcore_cg_s 1.4p
+Cw12 xcore_cg_s vss 60f
+Cw13 xcore_cg_s xcore_cs_g 80f
+.ends
+.subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr
+X0 cg_s rf_in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+Cw0 bb_p vss 50f
+Cw1 bb_p bb_n 5f
+Cw2 bb_n vss 52f
+Cw3 lo_p vss 20f
+Cw4 lo_n vss 19f
+Cw5 rf_in vss 250f
+Cw6 cg_s rf_in 1.4p
+.ends
+.subckt hm_tia vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre
+Cw0 bb_p tail 100f
+Cw1 bb_n tail 100f
+Cw2 if_p vss 26f
+Cw3 if_n vss 27f
+.ends
