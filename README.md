@@ -199,9 +199,9 @@ signoff/pending, which every run prints, holds no row.
 Each leaf is drawn by its own script in layout/ in batch Magic, from the kit's device generators
 placed and wired at explicit coordinates, and `make layout` writes build/layout/NAME.gds for each.
 Every port is labelled on metal in the top cell, as are the inner nets that the benches probe.
-hm_tia's ports and hm_bleed's drains sit at cell edges that face the core in the macro's
-floorplan, and the core's and the bias block's ports that reach other blocks are labelled inside
-them until the macro is assembled.
+hm_tia's bb ports and hm_bleed's drains sit at cell edges that face the core in the macro's
+floorplan, and the core's ports that reach other blocks are labelled inside it, where the macro's
+routes land on them.
 
 | leaf | size (um) | drawn as |
 |---|---|---|
@@ -242,8 +242,8 @@ CS, bleed replica and servo-tail legs), the tbias mirror of the servo tails, and
 replica's sink. Both servos' input pairs and loads are common-centroid (in1 in2 in2 in1). The
 divider that sets tgt and vcm is 31 equal 1p41 units, 14 : 8 : 9 from dtop, with the upper and
 middle legs split in halves mirrored about the lower leg and a shorted dummy at each end, so a
-linear gradient leaves both ratios alone. vb_cg, vb_cs and csr leave the east edge, which faces
-the core in the macro's floorplan.
+linear gradient leaves both ratios alone. vb_cg, vb_cs and csr leave the east edge, which the
+macro mirrors to face hm_tia, beside the strip that takes them down to the core.
 
 | replica | copies | placed | distance |
 |---|---|---|---|
@@ -254,6 +254,48 @@ the core in the macro's floorplan.
 ![hm_core layout](doc/hm_core_layout.png)
 
 The plot is written by `make layout-png` from build/layout/hm_core.gds.
+
+### Macro
+
+layout/hurdle_mixer.tcl places the four leaves from their saved cells and wires them with its own
+straight routes, and `make layout` writes build/layout/hurdle_mixer.gds and its LEF abstract
+(Magic's `lef write -hide`). The macro is 473 x 443.5 um. The core spans the bottom, and hm_tia
+sits over it on the same axis, 10.6 um above, so bb_p and bb_n run straight up on metal4 from the
+quad's entries to hm_tia's bb pins, 12 um apart and 16.1 um long each. hm_bleed, turned by 180
+degrees, sits left of hm_tia with its drains facing down, and hm_bias, mirrored, sits right of it.
+lo_p and lo_n rise from the quad, turn outwards on metal5 under hm_tia, over the bb lines, and
+rise beside hm_tia to the north edge, mirror images of each other of about 326 um. The bleed
+drains and hm_bias's lines to the core come down over the output coupling arrays and reach the
+core's inner pins along the free band beneath them. A metal5 vss ring over a substrate tap runs
+round the edge, with the core's vss bar joined to both sides and hm_tia's top ring to the top,
+and an 8 um metal5 vdd strap across the top feeds every block (7.5 mA in all at tt).
+
+| pin | edge | layer | position (um) |
+|---|---|---|---|
+| vdd | north | metal4 | x 206.5 to 216.5 |
+| vss | north | metal5, the ring | x 256.5 to 266.5 |
+| rf_in | south | metal3 | x 234.5 to 238.5 |
+| lo_p | north | metal4 | x 145.7 to 147.3 |
+| lo_n | north | metal4 | x 325.7 to 327.3 |
+| if_p | north | metal4 | x 193.1 to 193.9 |
+| if_n | north | metal4 | x 279.1 to 279.9 |
+| ibias | east | metal4 | y 404.6 to 405.2 |
+| en | east | metal4 | y 401.6 to 402.2 |
+| pre | east | metal4 | y 345.2 to 345.8 |
+
+signoff/hm_macro.toml judges the macro's DRC (Magic's full rules and the kit's KLayout deck), LVS
+against spice/hurdle_mixer.spice and the leaf netlists, flat extraction and the LEF, and reads
+the routes' wiring from the flat netlist with nodecap. Each route is its flat net less the same
+net in the own extraction of the leaves that it joins, and the input node is read whole, as
+hm_core.toml reads it, with the rf_in route in it.
+
+| node | budget | extracted |
+|---|---|---|
+| bb_p, bb_n, quad to hm_tia | 300 fF each, matched within 10 % | 2.1 fF each, 1.3 % apart |
+| lo_p, lo_n, pin to quad | 300 fF each, matched within 10 % | 35.9 and 36.3 fF, 1.2 % apart |
+| if_p, if_n, hm_tia to pin | 200 fF each | 4.6 and 4.7 fF |
+| rf_in, pin to core | within the core's input node | 4.2 fF |
+| rf_in with cg_s, route included | 700 fF | 385 fF |
 
 ## Use
 
@@ -267,7 +309,7 @@ The project needs these tools on PATH, as this machine has them:
 | Icarus Verilog | the real-number model, the sequencer's testbench and its reset test |
 | OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD and Yosys | the flow of hm_seq on sky130hd |
 | tclsh 8.6 with tcllib | measurement scripts, the Tian probe and the unit tests |
-| Magic, netgen, KLayout | the layout of the four leaves, their DRC, LVS and extraction |
+| Magic, netgen, KLayout | the layout of the four leaves and the macro, their DRC, LVS and extraction |
 | $PYTHON_EXE with the klayout module | the layout plot |
 | gnuplot (Debian's gnuplot-nox, installed by `make plots`) | the datasheet's curves |
 | SKY130 PDK | sky130A under $PDK_ROOT |
@@ -275,7 +317,7 @@ The project needs these tools on PATH, as this machine has them:
 | command | what it does |
 |---|---|
 | `make` | builds build/hm_seq_cosim.so from rtl/ with `ngspice vlnggen`, and the layout |
-| `make layout` | draws the four leaves in batch Magic into build/layout/NAME.gds |
+| `make layout` | draws the four leaves and the macro in batch Magic into build/layout/NAME.gds, and the macro's LEF |
 | `make layout-png` | renders doc/hm_core_layout.png from the layout |
 | `make sim` | runs conv and wake at the typical corner and prints their figures |
 | `make unit` | runs the unit tests of the measurement scripts |
