@@ -58,6 +58,10 @@ proc at {dx} {
     global axis
     return [expr {$axis + $dx}]
 }
+proc bias {x} {
+    global xbias
+    return [expr {$xbias - $x}]
+}
 
 # vss ring
 # 6 um of metal5 over a substrate tap: the core's 3.0 mA comes in at both sides and
@@ -172,7 +176,7 @@ foreach x {-76.0 -60.0 -15.0 15.0 36.0 62.0 76.0} {
 # one east of it.
 set ycontrol [dict create pre [expr {$ytop_band + 1.05}] en [expr {$ytop_band + 2.05}] vcm [expr {$ytop_band + 3.05}]]
 set xcontrol {pre 47.7 en 46.3 vcm 45.6}
-set xbias_pin [dict create vcm [at 185.4] ib_tia [at 187.8] vdd [at 189.4]]
+set xbias_pin [dict create vcm [bias 10.2] ib_tia [bias 7.8] vdd [bias 6.2]]
 foreach net {pre en vcm} {
     set x [at [dict get $xcontrol $net]]
     set y [dict get $ycontrol $net]
@@ -197,7 +201,7 @@ stack 3 4 [expr {$x - 0.5}] [expr {$yvdd1 + 0.3}] [expr {$x + 0.5}] [expr {$yvdd
 via4 [expr {$x - 0.6}] [expr {$yvdd1 + 0.3}] [expr {$x + 0.6}] [expr {$yvdd1 + 1.5}]
 
 # ibias, en and pre
-set xbias_east [expr {$xbias + 0.225}]
+set xbias_east [bias -0.225]
 set ybias_pin {ibias 81.0 en 78.0 pre 21.58}
 set xriser {en 206.0 pre 203.0}
 foreach net {ibias en pre} {
@@ -216,7 +220,7 @@ foreach net {ibias en pre} {
 
 # hm_bias vss
 set y [expr {$ybias + 41.0}]
-rect metal1 [expr {$xbias - 0.4}] [expr {$y - 1.0}] $xr [expr {$y + 1.0}]
+rect metal1 [bias 0.4] [expr {$y - 1.0}] $xr [expr {$y + 1.0}]
 
 # hm_bleed vdd, 0.8 mA
 set yrail [expr {$ybleed + 29.25}]
@@ -263,7 +267,7 @@ dict for {net column} $strip {
         continue
     }
     set y [expr {$ybias + [dict get $ybias_west $net]}]
-    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [at 118.4] [expr {$y + 0.6}]
+    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [bias 77.225] [expr {$y + 0.6}]
     via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     rect metal5 [expr {$x - $half}] [core [expr {$ym - 0.8}]] [expr {$x + $half}] [expr {$y + 0.8}]
 }
@@ -279,8 +283,8 @@ stack 3 4 [at 16.54] [core 139.1] [at 16.94] [core 140.1]
 # rd and vb_bleed
 set yrd 214.7
 set yvb 213.3
-set xrd_bias [at 125.625]
-set xvb_bias [at 179.025]
+set xrd_bias [bias 70.0]
+set xvb_bias [bias 16.6]
 set ybias_bottom [expr {$ybias - 0.225}]
 rect metal3 [expr {$xrd_bias - 0.3}] [expr {$yrd - 0.3}] [expr {$xrd_bias + 0.3}] $ybias_bottom
 rect metal3 [expr {$xbleed + 36.0}] [expr {$yrd - 0.3}] [expr {$xrd_bias + 0.3}] [expr {$yrd + 0.3}]
