@@ -14,10 +14,11 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the four drawn leaves, each from its own script in layout/
 LEAVES = hm_core hm_bleed hm_tia hm_bias
 LAYOUT = $(LEAVES:%=$(BUILD)/layout/%.gds)
+EXTRACTED = $(LEAVES:%=$(BUILD)/layout/%.spice)
 
 .PHONY: all unit sim layout layout-png crossings test clean plots datasheet flow twotone
 
-all: $(COSIM) $(LAYOUT)
+all: $(COSIM) $(LAYOUT) $(EXTRACTED)
 
 # d_cosim library
 # vlnggen names its library after the first *.v argument and, given only
@@ -29,7 +30,7 @@ $(COSIM): $(RTL)
 	mv $(BUILD)/hm_seq_cosim/.so $@
 
 # each leaf drawn in batch magic, in a folder of its own for its generated subcells
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(EXTRACTED)
 
 $(BUILD)/layout/hm_core.gds: layout/hm_quad.tcl
 
@@ -41,6 +42,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	test -s $(BUILD)/layout/$*/$*.gds || { tail -20 $(BUILD)/layout/$*/magic.log; echo "error: magic wrote no $*.gds"; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
 
+# the simulated netlist of each leaf, fingers joined
+$(BUILD)/layout/%.spice: $(BUILD)/layout/%.gds layout/extract.tcl scripts/fingers.tcl scripts/netlist.tcl spice/%.spice
+	rm -rf $(BUILD)/layout/$*/extract
+	mkdir -p $(BUILD)/layout/$*/extract
+	cp $< $(BUILD)/layout/$*/extract/
+	cd $(BUILD)/layout/$*/extract && CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../../layout/extract.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	$(TCLSH) scripts/fingers.tcl $* $(BUILD)/layout/$*/extract/$*_flat.spice spice/$*.spice > $@.part
+	mv $@.part $@
+
 layout-png: $(BUILD)/layout/hm_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/hm_core_layout.png
 
@@ -48,21 +59,21 @@ unit:
 	$(TCLSH) tests/all.tcl
 
 # whole mixer at the typical corner
-sim: $(COSIM) $(LAYOUT)
+sim: $(COSIM) $(LAYOUT) $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) conv wake --corner tt
 
 # each block's shortest bench at the crossings of the corners, outside CI
-crossings: $(COSIM) $(LAYOUT)
+crossings: $(COSIM) $(LAYOUT) $(EXTRACTED)
 	$(TCLSH) scripts/crossings.tcl
 
-test: $(COSIM) $(LAYOUT) unit
+test: $(COSIM) $(LAYOUT) $(EXTRACTED) unit
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
 
 # datasheet plots from the benches' own runs, hm_core extracted
-plots: $(COSIM) $(LAYOUT)
+plots: $(COSIM) $(LAYOUT) $(EXTRACTED)
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
 	$(TCLSH) scripts/plots.tcl
 
@@ -76,5 +87,5 @@ flow:
 	SIGNOFF_DIR=$(BUILD)/flow $(TCLSH) benches/flow.tcl
 
 # transistor two-tone sweep at tt, slow and fast, recorded in doc/twotone.rst, outside CI
-twotone: $(LAYOUT)
+twotone: $(LAYOUT) $(EXTRACTED)
 	$(TCLSH) scripts/sweep.tcl

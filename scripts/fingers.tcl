@@ -1,0 +1,132 @@
+#!/usr/bin/env tclsh
+package require Tcl 8.6
+set here [file dirname [file normalize [info script]]]
+source [file join $here netlist.tcl]
+
+# Magic extracts every finger as a device of its own, which made the benches
+# five times slower than one device with nf fingers and changed the IF swing by
+# 0.05 %. Fingers join only where gate, body, model, l and finger width agree
+# and drain and source are the same two nets in either order.
+namespace eval fingers {
+    variable summed {w ad as pd ps nf}
+}
+
+proc fingers::parameters {words line} {
+    set result {}
+    foreach word $words {
+        set pair [split $word =]
+        if {[llength $pair] != 2 || [lindex $pair 1] eq ""} {
+            error "parameter '$word' is not name=value: $line"
+        }
+        dict set result [string tolower [lindex $pair 0]] [lindex $pair 1]
+    }
+    foreach name {w l} {
+        if {![dict exists $result $name]} {
+            error "mosfet has no $name: $line"
+        }
+    }
+    if {![dict exists $result nf]} {
+        dict set result nf 1
+    }
+    foreach name {ad as pd ps} {
+        if {![dict exists $result $name]} {
+            dict set result $name 0
+        }
+    }
+    return $result
+}
+
+proc fingers::merge {lines} {
+    variable summed
+    set result {}
+    set groups {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [netlist::clean $line]]
+        if {![string match {[xX]*} [lindex $words 0]] || ![regexp {__[np]fet_} [lindex $words 5]]} {
+            lappend result $line
+            continue
+        }
+        lassign $words name drain gate source body model
+        set values [parameters [lrange $words 6 end] $line]
+        set others [dict remove $values {*}$summed l]
+        set finger [expr {[dict get $values w] / [dict get $values nf]}]
+        set key [list $gate $body [lsort [list $drain $source]] $model [dict get $values l] \
+            [format %.4g $finger] [lsort -stride 2 $others]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create name $name drain $drain source $source \
+                index [llength $result] values $values]
+            lappend result ""
+            continue
+        }
+        set total [dict get $groups $key values]
+        foreach parameter $summed {
+            dict set total $parameter [expr {[dict get $total $parameter] + [dict get $values $parameter]}]
+        }
+        dict set groups $key values $total
+    }
+
+    dict for {key group} $groups {
+        lassign $key gate body pair model
+        set values [dict get $group values]
+        set text "[dict get $group name] [dict get $group drain] $gate [dict get $group source] $body $model"
+        foreach parameter {w l nf ad as pd ps} {
+            append text " $parameter=[format %.6g [dict get $values $parameter]]"
+        }
+        dict for {parameter value} [dict remove $values {*}$summed l] {
+            append text " $parameter=$value"
+        }
+        lset result [dict get $group index] $text
+    }
+    return $result
+}
+
+proc fingers::ports {schematic cell} {
+    set cells [netlist::cells $schematic]
+    return [dict get [netlist::cell $cells $cell] ports]
+}
+
+# flat extraction with no subcircuit around it, wrapped in the schematic's ports
+proc fingers::netlist {cell extracted schematic} {
+    set lines {}
+    set nets {}
+    foreach line [netlist::joined $extracted] {
+        set clean [netlist::clean $line]
+        if {$clean eq "" || [string index $clean 0] eq "."} {
+            continue
+        }
+        lappend lines $clean
+        set device [netlist::device [string tolower $clean]]
+        lappend nets {*}[lindex $device 2]
+    }
+    if {![llength $lines]} {
+        error "the extraction of $cell holds no device"
+    }
+    set ports [ports $schematic $cell]
+    foreach port $ports {
+        if {[lsearch -exact $nets [string tolower $port]] < 0} {
+            error "port $port of $cell is on no extracted device"
+        }
+    }
+    return [join [list "* $cell, extracted by Magic with its fingers joined by scripts/fingers.tcl" \
+        ".subckt $cell [join $ports]" {*}[merge $lines] ".ends $cell"] \n]
+}
+
+proc fingers::read {path} {
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: fingers.tcl CELL EXTRACTED SCHEMATIC"
+        exit 2
+    }
+    lassign $argv cell extracted schematic
+    if {[catch {fingers::netlist $cell [fingers::read $extracted] [fingers::read $schematic]} text]} {
+        puts stderr "fingers: $text"
+        exit 1
+    }
+    puts $text
+}
