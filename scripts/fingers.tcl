@@ -4,11 +4,14 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here netlist.tcl]
 
 # Magic extracts every finger as a device of its own, which made the benches
-# five times slower than one device with nf fingers and changed the IF swing by
-# 0.05 %. Fingers join only where gate, body, model, l and finger width agree
-# and drain and source are the same two nets in either order.
+# five times slower than one device for each group of equal fingers. Fingers
+# join only where gate, body, model, l and w agree and drain and source are the
+# same two nets in either order, and the joined device takes m, which ngspice
+# applies to the kit's subcircuits like as many copies. Joining them into one
+# wide device with nf would not do, because the kit's corner shift of the
+# threshold scales with the instance's w.
 namespace eval fingers {
-    variable summed {w ad as pd ps nf}
+    variable areas {ad as pd ps}
 }
 
 proc fingers::parameters {words line} {
@@ -25,9 +28,6 @@ proc fingers::parameters {words line} {
             error "mosfet has no $name: $line"
         }
     }
-    if {![dict exists $result nf]} {
-        dict set result nf 1
-    }
     foreach name {ad as pd ps} {
         if {![dict exists $result $name]} {
             dict set result $name 0
@@ -37,7 +37,7 @@ proc fingers::parameters {words line} {
 }
 
 proc fingers::merge {lines} {
-    variable summed
+    variable areas
     set result {}
     set groups {}
     foreach line $lines {
@@ -48,32 +48,43 @@ proc fingers::merge {lines} {
         }
         lassign $words name drain gate source body model
         set values [parameters [lrange $words 6 end] $line]
-        set others [dict remove $values {*}$summed l]
-        set finger [expr {[dict get $values w] / [dict get $values nf]}]
-        set key [list $gate $body [lsort [list $drain $source]] $model [dict get $values l] \
-            [format %.4g $finger] [lsort -stride 2 $others]]
+        if {[dict exists $values m]} {
+            error "mosfet already has m: $line"
+        }
+        set key [list $gate $body [lsort [list $drain $source]] $model [lsort -stride 2 [dict remove $values {*}$areas]]]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create name $name drain $drain source $source \
-                index [llength $result] values $values]
+                index [llength $result] values $values count 1]
             lappend result ""
             continue
         }
+
+        # a finger drawn the other way round brings its source areas to the drain
+        if {$drain ne [dict get $groups $key drain]} {
+            set values [dict merge $values [dict create ad [dict get $values as] as [dict get $values ad] \
+                pd [dict get $values ps] ps [dict get $values pd]]]
+        }
         set total [dict get $groups $key values]
-        foreach parameter $summed {
+        foreach parameter $areas {
             dict set total $parameter [expr {[dict get $total $parameter] + [dict get $values $parameter]}]
         }
         dict set groups $key values $total
+        dict set groups $key count [expr {[dict get $groups $key count] + 1}]
     }
 
     dict for {key group} $groups {
         lassign $key gate body pair model
         set values [dict get $group values]
+        set count [dict get $group count]
         set text "[dict get $group name] [dict get $group drain] $gate [dict get $group source] $body $model"
-        foreach parameter {w l nf ad as pd ps} {
-            append text " $parameter=[format %.6g [dict get $values $parameter]]"
-        }
-        dict for {parameter value} [dict remove $values {*}$summed l] {
+        dict for {parameter value} [dict remove $values {*}$areas] {
             append text " $parameter=$value"
+        }
+        foreach parameter $areas {
+            append text " $parameter=[format %.6g [expr {[dict get $values $parameter] / $count}]]"
+        }
+        if {$count > 1} {
+            append text " m=$count"
         }
         lset result [dict get $group index] $text
     }
