@@ -9,7 +9,9 @@ source [file join $here netlist.tcl]
 # same two nets in either order, and the joined device takes m, which ngspice
 # applies to the kit's subcircuits like as many copies. Joining them into one
 # wide device with nf would not do, because the kit's corner shift of the
-# threshold scales with the instance's w.
+# threshold scales with the instance's w. The group draws its mismatch once,
+# so mult, which the kit's mismatch term divides by, makes that one draw as
+# wide as the mean of that many fingers.
 namespace eval fingers {
     variable areas {ad as pd ps}
 }
@@ -48,8 +50,8 @@ proc fingers::merge {lines} {
         }
         lassign $words name drain gate source body model
         set values [parameters [lrange $words 6 end] $line]
-        if {[dict exists $values m]} {
-            error "mosfet already has m: $line"
+        if {[dict exists $values m] || [dict exists $values mult]} {
+            error "mosfet already has m or mult: $line"
         }
         set key [list $gate $body [lsort [list $drain $source]] $model [lsort -stride 2 [dict remove $values {*}$areas]]]
         if {![dict exists $groups $key]} {
@@ -84,7 +86,7 @@ proc fingers::merge {lines} {
             append text " $parameter=[format %.6g [expr {[dict get $values $parameter] / $count}]]"
         }
         if {$count > 1} {
-            append text " m=$count"
+            append text " mult=$count m=$count"
         }
         lset result [dict get $group index] $text
     }
