@@ -15,7 +15,7 @@ namespace eval nodecap {
             lo_n {{lo_n} {}}
         }
         hurdle_mixer {
-            input {{rf_in xcore_cg_s} {xcore_cs_g}}
+            input {{rf_in xcore.cg_s} {xcore.cs_g}}
         }
     }
 
@@ -129,13 +129,13 @@ proc nodecap::figures {text {cell hm_core} {leaves {}}} {
     return $figures
 }
 
-# a leaf's own extraction, by signoff from the leaf's configuration
-proc nodecap::leaf_text {leaf folder} {
-    set log [file join $folder $leaf]
-    if {[catch {exec -ignorestderr signoff extract -j 1 --out $log --to $folder signoff/$leaf.toml $leaf 2>@1} output]} {
-        error "extraction of $leaf failed: [lindex [split [string trim $output] \n] end]"
+# a leaf's own extraction, the flat netlist that make layout writes for it
+proc nodecap::leaf_text {leaf} {
+    set path [file join $::root build layout $leaf.spice]
+    if {![file isfile $path]} {
+        error "no extraction of $leaf at $path: run make layout"
     }
-    set channel [open [file join $folder $leaf.spice]]
+    set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
@@ -152,10 +152,8 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         close $channel
         set leaves {}
         if {[dict exists $nodecap::routes $cell]} {
-            set folder [file join $env(SIGNOFF_DIR) leaves]
-            file mkdir $folder
             foreach leaf [lsort -unique [concat {*}[dict values [dict get $nodecap::routes $cell]]]] {
-                dict set leaves $leaf [nodecap::leaf_text $leaf $folder]
+                dict set leaves $leaf [nodecap::leaf_text $leaf]
             }
         }
         dict for {name value} [nodecap::figures $text $cell $leaves] {

@@ -1,7 +1,7 @@
 * hurdle_mixer, extracted by Magic, with the own extractions of two leaves
 .subckt hurdle_mixer vdd vss rf_in lo_p lo_n if_p if_n ibias en pre
-X0 xcore_cg_s rf_in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
-X1 xcore_cs_g xcore_cg_s sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X0 xcore.cg_s rf_in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X1 xcore.cs_g xcore.cg_s sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 Cw0 bb_p vss 60f
 Cw1 bb_n bb_p 5f
 Cw2 bb_n vss 65f
@@ -13,9 +13,9 @@ Cw7 lo_p bb_p 2f
 Cw8 if_p vss 30f
 Cw9 if_n vss 31f
 Cw10 rf_in vss 262f
-Cw11 rf_in xcore_cg_s 1.4p
-Cw12 xcore_cg_s vss 60f
-Cw13 xcore_cg_s xcore_cs_g 80f
+Cw11 rf_in xcore.cg_s 1.4p
+Cw12 xcore.cg_s vss 60f
+Cw13 xcore.cg_s xcore.cs_g 80f
 .ends
 .subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr
 X0 cg_s rf_in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
