@@ -297,6 +297,24 @@ rect metal2 [expr {$xbleed + 34.2}] [expr {$yvb - 0.3}] [expr {$xbleed + 34.8}] 
 stack 1 2 [expr {$xbleed + 34.37}] [expr {$ybleed - 5.55}] [expr {$xbleed + 34.63}] [expr {$ybleed - 5.25}]
 rect metal1 [expr {$xbleed + 32.5}] [expr {$ybleed - 5.6}] [expr {$xbleed + 34.8}] [expr {$ybleed - 5.2}]
 
+# inner nets named for the benches
+set ymid [expr {($ycore_top + $ytia_bottom) / 2.0}]
+pin bb_p metal4 [at -6.5] $ymid [at -5.5] [expr {$ymid + 0.5}]
+pin bb_n metal4 [at 5.5] $ymid [at 6.5] [expr {$ymid + 0.5}]
+foreach net {cg_d cs_d} x [list $xcg $xcs] {
+    pin $net metal4 [expr {$x - 1.0}] [expr {$ydrain + 1.0}] [expr {$x + 1.0}] [expr {$ydrain + 1.5}]
+}
+foreach net {vb_cg vb_cs csr} {
+    lassign [dict get $channel $net] y1 y2
+    set xi [at [dict get $inner $net]]
+    pin $net metal4 [expr {$xi - 0.6}] [core $y1] $xi [core $y2]
+}
+set y [dict get $ycontrol vcm]
+pin vcm metal2 [at 50.0] [expr {$y - 0.2}] [at 50.4] [expr {$y + 0.2}]
+pin ib_tia metal3 [at 10.0] [expr {$yib - 0.3}] [at 10.4] [expr {$yib + 0.3}]
+pin rd metal3 [expr {$xbleed + 40.0}] [expr {$yrd - 0.3}] [expr {$xbleed + 40.4}] [expr {$yrd + 0.3}]
+pin vb_bleed metal2 [expr {$xbleed + 40.0}] [expr {$yvb - 0.3}] [expr {$xbleed + 40.4}] [expr {$yvb + 0.3}]
+
 # The gds is written before the drc run. Written after it, the res_high_po cells
 # lose their rpm layer and extract as res_generic_po.
 gds write hurdle_mixer.gds
