@@ -1,5 +1,5 @@
 hurdle-mixer conversion gain, 433 674 915 MHz RF, LO 10 MHz below
-.include $ROOT/spice/hurdle_mixer.spice
+.include $ROOT/spice/hurdle_mixer_sim.spice
 
 .param frf=433e6 flo={frf-10e6} tlo={1/flo} tedge=100p
 .param vrf=6.3246m

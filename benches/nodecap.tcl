@@ -34,6 +34,25 @@ namespace eval nodecap {
             rf_in {hm_core}
         }
     }
+
+    # the other lines between leaves, read the same way for the wire estimates
+    # of the simulation top
+    variable wires {
+        hurdle_mixer {
+            cg_d {hm_core hm_bleed}
+            cs_d {hm_core hm_bleed}
+            vb_cg {hm_core hm_bias}
+            vb_cs {hm_core hm_bias}
+            csr {hm_core hm_bias}
+            vb_bleed {hm_bleed hm_bias}
+            rd {hm_bleed hm_bias}
+            ib_tia {hm_tia hm_bias}
+            vcm {hm_tia hm_bias}
+            en {hm_tia hm_bias}
+            pre {hm_tia hm_bias}
+            ibias {hm_bias}
+        }
+    }
     variable pairs {
         hurdle_mixer {
             bb {bb_p bb_n}
@@ -91,6 +110,7 @@ proc nodecap::net_load {text cell net} {
 proc nodecap::figures {text {cell hm_core} {leaves {}}} {
     variable nodes
     variable routes
+    variable wires
     variable pairs
     lassign [wiring $text $cell] capacitors nets
     set figures {}
@@ -107,7 +127,11 @@ proc nodecap::figures {text {cell hm_core} {leaves {}}} {
         return $figures
     }
 
-    dict for {net joined} [dict get $routes $cell] {
+    set lines [dict get $routes $cell]
+    if {[dict exists $wires $cell]} {
+        set lines [dict merge $lines [dict get $wires $cell]]
+    }
+    dict for {net joined} $lines {
         set route [net_load $text $cell $net]
         foreach leaf $joined {
             if {![dict exists $leaves $leaf]} {
@@ -152,7 +176,11 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         close $channel
         set leaves {}
         if {[dict exists $nodecap::routes $cell]} {
-            foreach leaf [lsort -unique [concat {*}[dict values [dict get $nodecap::routes $cell]]]] {
+            set joined [dict values [dict get $nodecap::routes $cell]]
+            if {[dict exists $nodecap::wires $cell]} {
+                lappend joined {*}[dict values [dict get $nodecap::wires $cell]]
+            }
+            foreach leaf [lsort -unique [concat {*}$joined]] {
                 dict set leaves $leaf [nodecap::leaf_text $leaf]
             }
         }

@@ -1,5 +1,5 @@
 hurdle-mixer vcm during precharge with a second, powered-down hm_tia on the same pre and vcm
-.include $ROOT/spice/hurdle_mixer.spice
+.include $ROOT/spice/hurdle_mixer_sim.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,5 +1,5 @@
 hurdle-mixer input match, quad frozen in each lo state
-.include $ROOT/spice/hurdle_mixer.spice
+.include $ROOT/spice/hurdle_mixer_sim.spice
 
 * signoff replaces the blocks that are cells of its configuration, so hm_core.toml
 * takes the extracted core and these schematics for the rest

@@ -1,5 +1,5 @@
 tia start-up from vdd, from ground and after a common-mode step at bb
-.include $ROOT/spice/hurdle_mixer.spice
+.include $ROOT/spice/hurdle_mixer_sim.spice
 
 * supply and wake-up sequence
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 hurdle-mixer wake-up from power-down with hm_seq, 433 MHz rf, 423 MHz lo
-.include $ROOT/spice/hurdle_mixer.spice
+.include $ROOT/spice/hurdle_mixer_sim.spice
 
 .param tlo={1/423e6} tedge=100p
 .param treq=100.2n

@@ -122,12 +122,13 @@ proc post::command_inputs {} {
         netlist [file normalize $env(SIGNOFF_NETLIST)]]
 }
 
-# The project's top level, or "" when the cells already hold it.
+# The project's simulation top, with the wiring between the blocks, or "" when
+# the cells already hold the top level.
 proc post::top_level {text root {top hurdle_mixer}} {
     if {[regexp -nocase -line "^\\s*\\.subckt\\s+$top\\s" $text]} {
         return ""
     }
-    set path [file join $root spice $top.spice]
+    set path [file join $root spice ${top}_sim.spice]
     if {![file isfile $path]} {
         error "missing $path"
     }

@@ -61,7 +61,10 @@ test nodecap-missing-1 {a netlist without hm_core fails} -body {
     nodecap::figures [regsub {\.subckt hm_core} [case_text] ".subckt other"]
 } -returnCodes error -match glob -result {no .subckt hm_core*}
 
-proc macro_figure {name {leaves {hm_core hm_tia}}} {
+# the case holds one wire between leaves, vcm
+set nodecap::wires {hurdle_mixer {vcm {hm_tia hm_bias}}}
+
+proc macro_figure {name {leaves {hm_core hm_tia hm_bias}}} {
     set channel [open [file join $::cases nodecap_macro.spice]]
     set text [read $channel]
     close $channel
@@ -87,6 +90,17 @@ test nodecap-route-3 {rf_in route, and the whole input node with the route in it
 test nodecap-match-1 {bb routes of 12 and 13 fF differ by 8 % of their mean} -body {
     macro_figure match_bb_pct
 } -match near -result {8 0.01}
+
+test nodecap-wire-1 {vcm is the flat net less its wiring in hm_tia and hm_bias} -body {
+    macro_figure cap_vcm_ff
+} -match near -result {7 0.01}
+
+test nodecap-wire-2 {a wire whose label is lost in the macro fails} -body {
+    set nodecap::wires {hurdle_mixer {vcm {hm_tia hm_bias} rd {hm_bleed hm_bias}}}
+    macro_figure cap_vcm_ff
+} -returnCodes error -result {hurdle_mixer has no net rd, so its label is lost} -cleanup {
+    set nodecap::wires {hurdle_mixer {vcm {hm_tia hm_bias}}}
+}
 
 test nodecap-leaf-1 {a route whose leaf was not extracted fails} -body {
     macro_figure cap_if_p_ff hm_core

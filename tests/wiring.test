@@ -52,14 +52,28 @@ proc deck_blocks {text} {
     return [lsort -stride 2 -index 0 $result]
 }
 
-proc top_blocks {} {
-    set cells [netlist::cells [read_text [file join $::root spice hurdle_mixer.spice]]]
-    set result {}
+proc top_blocks {{file hurdle_mixer.spice}} {
+    sim_split [read_text [file join $::root spice $file]] blocks
+}
+
+# The simulation top split into its block instances, as {cell nodes}, and the
+# rest, as {kind nodes}.
+proc sim_split {text part} {
+    set cells [netlist::cells $text]
+    set blocks {}
+    set rest {}
     foreach device [dict get [netlist::cell $cells hurdle_mixer] devices] {
         lassign $device name kind nodes model
-        lappend result $model $nodes
+        if {$kind eq "instance"} {
+            lappend blocks $model $nodes
+        } else {
+            lappend rest $kind $nodes
+        }
     }
-    return [lsort -stride 2 -index 0 $result]
+    if {$part eq "blocks"} {
+        return [lsort -stride 2 -index 0 $blocks]
+    }
+    return $rest
 }
 
 proc deck_of {name} {
@@ -83,5 +97,34 @@ test wiring-swapped {two swapped nets are told apart} -body {
 test wiring-meter {a meter in a net joins its two sides, a grounded 0 V source does not} -body {
     deck_blocks "t\nvmeter a b 0\nvlow c 0 0\nx1 b c hm_one\n.control\nx2 a hm_two\n.endc\n"
 } -result {hm_one {a c}}
+
+test wiring-sim-1 {the simulation top has the blocks of the top level, wired alike} -body {
+    expr {[top_blocks hurdle_mixer_sim.spice] eq [top_blocks]}
+} -result 1
+
+test wiring-sim-2 {the simulation top adds only capacitors to vss} -body {
+    set odd {}
+    foreach {kind nodes} [sim_split [read_text [file join $root spice hurdle_mixer_sim.spice]] rest] {
+        if {$kind ne "capacitor" || [lindex $nodes 1] ne "vss"} {
+            lappend odd $kind $nodes
+        }
+    }
+    set odd
+} -result {}
+
+test wiring-sim-3 {the top level, which LVS reads, has no ideal element} -body {
+    sim_split [read_text [file join $root spice hurdle_mixer.spice]] rest
+} -result {}
+
+test wiring-sim-4 {a simulation top with two nets swapped is told apart, either way round} -body {
+    set text [read_text [file join $root spice hurdle_mixer_sim.spice]]
+    set swapped [string map {{ib_tia vcm en pre hm_tia} {vcm ib_tia en pre hm_tia}} $text]
+    list [expr {[sim_split $swapped blocks] eq [top_blocks]}] \
+        [expr {[top_blocks] eq [sim_split $swapped blocks]}] [string equal $swapped $text]
+} -result {0 0 0}
+
+test wiring-sim-5 {a resistor in the simulation top is reported} -body {
+    sim_split ".subckt hurdle_mixer vdd vss\nx1 vdd vss hm_one\nrw vdd vss 1k\n.ends\n" rest
+} -result {resistor {vdd vss}}
 
 cleanupTests

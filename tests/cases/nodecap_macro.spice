@@ -16,6 +16,8 @@ Cw10 rf_in vss 262f
 Cw11 rf_in xcore.cg_s 1.4p
 Cw12 xcore.cg_s vss 60f
 Cw13 xcore.cg_s xcore.cs_g 80f
+Cw14 vcm vss 20f
+Cw15 vcm en 3f
 .ends
 .subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr
 X0 cg_s rf_in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
@@ -32,4 +34,9 @@ Cw0 bb_p tail 100f
 Cw1 bb_n tail 100f
 Cw2 if_p vss 26f
 Cw3 if_n vss 27f
+Cw4 vcm vss 9f
+.ends
+.subckt hm_bias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr
+Cw0 vcm vss 5f
+Cw1 vcm en 2f
 .ends
