@@ -344,14 +344,14 @@ minute or two each.
 
 | path | contents |
 |---|---|
-| spice/ | hm_core, hm_bleed, hm_tia and hm_bias, each written to match its layout, and the top level hurdle_mixer |
-| layout/ | the Magic Tcl layout of each leaf, hm_core's quad, the shared drawing procedures and the plot script |
+| spice/ | hm_core, hm_bleed, hm_tia and hm_bias, each written to match its layout, the top level hurdle_mixer (the macro's LVS schematic) and hurdle_mixer_sim, the same top level with the routes' capacitances for simulation |
+| layout/ | the Magic Tcl layout of each leaf and of the macro, hm_core's quad, the shared drawing procedures, the flat extraction and the plot script |
 | rtl/ | hm_seq and its d_cosim wrapper |
 | model/ | hm_mixer_rnm, the timed real-number model, and its tone testbench |
 | tb/ | the self-checking testbench of hm_seq around the model, and the reset test |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of hm_seq |
-| benches/ | ngspice decks: conv, s11, wake, ipd, startup, preshare, leaves; command benches: noise, headroom, stability, nodecap, model, modelnoise, seq, flow, twotone |
-| scripts/ | the measurement, netlist and TOML libraries, the post-processing of the decks, and the crossings, two-tone sweep, plot and datasheet generators |
+| benches/ | ngspice decks: conv, s11, wake, ipd, startup, preshare, leaves, macro; command benches: noise, headroom, stability, nodecap, model, modelnoise, seq, flow, twotone |
+| scripts/ | the measurement, netlist and TOML libraries, the joining of extracted fingers, the post-processing of the decks, and the crossings, two-tone sweep, plot and datasheet generators |
 | tests/ | tcltest unit tests, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the mixer and of each leaf, and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
