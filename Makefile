@@ -64,8 +64,9 @@ $(BUILD)/layout/%.spice: $(BUILD)/layout/%.gds layout/extract.tcl scripts/finger
 	$(TCLSH) scripts/fingers.tcl $* $(BUILD)/layout/$*/extract/$*_flat.spice spice/$*.spice > $@.part
 	mv $@.part $@
 
-layout-png: $(BUILD)/layout/hm_core.gds
-	$(PYTHON_EXE) layout/render.py $< doc/hm_core_layout.png
+layout-png: $(BUILD)/layout/hm_core.gds $(BUILD)/layout/hurdle_mixer.gds
+	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/hurdle_mixer.gds doc/hurdle_mixer_layout.png
+	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/hm_core.gds doc/hm_core_layout.png
 
 unit:
 	$(TCLSH) tests/all.tcl
