@@ -328,6 +328,19 @@ with the tones far down for the numerical floor.
      - Failing case
      - Fix
      - Covered by
+   * - N21
+     - With the wiring between blocks as capacitors in spice/hurdle_mixer.spice, the macro's LVS
+       would meet ideal elements in its schematic and fail, and a deck of the macro that included
+       that file would define hurdle_mixer beside the extracted macro and simulate the schematic.
+     - spice/hurdle_mixer.spice holds only the four block instances and is the macro's LVS
+       schematic. The route capacitances, read by nodecap from the macro's flat extraction, are
+       capacitors to vss in spice/hurdle_mixer_sim.spice, which defines the same subcircuit and is
+       what the decks and command benches of the mixer's configuration include. benches/macro.sp,
+       the deck of the macro's configuration, includes neither file, so hurdle_mixer can only come
+       from the macro's extraction.
+     - The macro configuration's LVS and its row conv_gain_macro on the flat extracted macro, and
+       the unit tests that hold the simulation top's instances equal to the top level's in both
+       orders, allow it only capacitors to vss and keep the top level free of ideal elements.
    * - N23
      - The fit asked both IM3 products to grow 18 +/- 3 dB from -36 to -30 dBm. At the fast corner
        they are a cubic and higher orders of different phase that partly cancel. They grew

@@ -518,3 +518,28 @@ Narrow vias and a wide fill under the drawing rules
    with its enclosure, and the metal1 that joins hm_tia's bias diode and CMFB tail gates to the
    ib_tia band, drawn as one 4.6 um block, took the 0.28 um spacing of wide metal1 (met1.3b) to
    the devices' columns. Fix: 0.28 um via2 stacks, and the fill split into one strip a device.
+
+Assembling the macro
+--------------------
+
+Benches five times slower on the extracted leaves than on the schematics
+   With all four leaves drawn, Magic's extraction gave 686 devices where the schematics have 243,
+   and clean-clone CI took 73 minutes against a budget of 25. A 0.3 us conversion run at 915 MHz
+   took 84 s of analysis against 15 s on the schematics. Fix: make layout extracts each leaf and
+   the macro flat in Magic itself (wiring capacitance only, as before) and joins the fingers that
+   share gate, body, model, w and l and lie between the same two nets into one device. The first
+   join made one wide device of nf fingers, which moved a 2 um pair's current by 1.8 % at ss,
+   because the kit's corner shift of the threshold scales with the instance's w. The join now
+   gives the fingers' own w with m and mult, which reproduces the per-finger extraction (the same
+   IF swing and step count) in a tenth of the time. mult keeps the group's single mismatch draw
+   as narrow as the mean of its fingers.
+
+Resistors lost their rpm layer in the macro
+   A DRC check run in Magic before `gds write` left every res_high_po cell without its rpm layer,
+   and LVS read them as res_generic_po. Reading the leaves back from their GDS did the same. Fix:
+   the macro places the leaves from their saved cells and writes its GDS before its DRC check.
+
+Routes named after a leaf's net in the flat extraction
+   In the macro's own flat extraction the lines between blocks took the name of one leaf's net
+   (xcore.bb_p, xtia.vcm), so nodecap found no bb_p. Fix: the macro labels each line between
+   blocks on its own route, and Magic names the net after the top cell's label.
