@@ -1,0 +1,1 @@
+* hurdle_mixer, extracted flat by Magic

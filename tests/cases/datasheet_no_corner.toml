@@ -1,0 +1,2 @@
+kind = "analog"
+kit = "sky130"
