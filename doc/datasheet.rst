@@ -191,9 +191,17 @@ Every figure below comes from the last `signoff run` on each configuration, and 
 written by `make datasheet`. In the mixer's configuration all four blocks are extracted from their
 layouts with capacitance only. The RF rows also give schematic runs of all four blocks, so the
 cost of the layout shows beside each figure. Each leaf's own configuration adds one table, with
-that leaf extracted and the others as schematics. The source column is taken from the netlists
-that each run simulated. The headroom rows read every block's schematic, since a
+that leaf extracted and the others as schematics. The macro's configuration adds the last table,
+whose route capacitances are read from the flat extraction of the whole macro and whose conversion
+gain is simulated on that extraction, routes included. The source column is taken from the
+netlists that each run simulated. The headroom rows read every block's schematic, since a
 capacitance-only extraction leaves the operating point unchanged and renumbers the devices.
+
+The benches simulate each leaf's own flat Magic extraction, in which scripts/fingers.tcl joins
+equal parallel fingers into one device with m and mult. The decks of the mixer's configuration,
+of kind models, include spice/hurdle_mixer_sim.spice, the top level with each route between the
+blocks as a capacitor to vss sized from the macro's extraction. spice/hurdle_mixer.spice holds
+the same four instances and no ideal element, and is the macro's LVS schematic.
 
 .. include:: characteristics.rst
 
@@ -390,3 +398,58 @@ interleaved units.
    :alt: layout of hm_core
 
 The plot is written by `make layout-png` from build/layout/hm_core.gds.
+
+Macro
+~~~~~
+
+layout/hurdle_mixer.tcl places the four leaves from their saved cells and joins them with its own
+straight routes, and `make layout` writes build/layout/hurdle_mixer.gds with its LEF abstract. The
+macro measures 473 um by 443.5 um. hm_core spans the bottom, and hm_tia sits over it on the same
+vertical axis, 10.6 um above. hm_bleed, turned by 180 degrees, sits left of hm_tia with its drains
+facing down at the core. hm_bias is mirrored and sits right of hm_tia, level with its upper half,
+so that its lines to the core leave on the side towards hm_tia. The bleed drains and hm_bias's
+lines come down over the output coupling arrays and reach the core's inner pins along the free
+band beneath them.
+
+bb_p and bb_n run side by side straight up on metal4 from the quad to hm_tia's bb pins, 12 um
+apart and 16.1 um long each. lo_p and lo_n rise from the quad, turn outwards on metal5 under
+hm_tia and over the bb lines, and rise beside hm_tia to the north edge. They are mirror images of
+each other about the axis, about 326 um long each. Other lines keep beyond Magic's 8 um coupling
+halo of the two risers, so both see the same neighbours, except hm_tia's controls, which cross
+lo_n on metal2 and metal3. The macro's table under Electrical characteristics gives each route's
+extracted capacitance and how far each pair lies apart.
+
+A vss ring of 6 um of metal5 over a substrate tap runs round the edge. The core's vss bar joins it
+on both sides, and hm_tia's top ring joins it at the top. An 8 um metal5 vdd strap across the top
+feeds every block. Every pin lies on an edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Pin
+     - Edge
+     - Layer
+   * - vdd
+     - north
+     - metal4
+   * - vss
+     - north
+     - metal5, the ring
+   * - rf_in
+     - south
+     - metal3
+   * - lo_p, lo_n
+     - north
+     - metal4
+   * - if_p, if_n
+     - north
+     - metal4
+   * - ibias, en, pre
+     - east
+     - metal4
+
+.. image:: hurdle_mixer_layout.png
+   :alt: layout of the hurdle_mixer macro
+
+The plot is written by `make layout-png` from build/layout/hurdle_mixer.gds.
