@@ -297,6 +297,22 @@ hm_core.toml reads it, with the rf_in route in it.
 | rf_in, pin to core | within the core's input node | 4.2 fF |
 | rf_in with cg_s, route included | 700 fF | 385 fF |
 
+![hurdle_mixer layout](doc/hurdle_mixer_layout.png)
+
+The plot is written by `make layout-png` from build/layout/hurdle_mixer.gds.
+
+Every bench simulates netlists that `make layout` extracts itself. layout/extract.tcl extracts
+each leaf and the macro flat in Magic, with wiring capacitance and no resistance, and
+scripts/fingers.tcl joins the equal fingers of each device into one instance with m and mult,
+which ngspice simulates exactly as that many fingers in a tenth of the time. Each configuration
+names that netlist as the cell's extracted view, and signoff matches it against the schematic.
+The mixer's configuration lists the leaves, so the routes between them reach its benches as the
+capacitors to vss of spice/hurdle_mixer_sim.spice, each sized from the macro's flat extraction,
+while spice/hurdle_mixer.spice, with no ideal element, is the macro's LVS schematic. The macro's
+own conversion-gain row simulates the whole macro extracted flat (benches/macro.sp) and read
+30.28, 31.71 and 28.60 dB at tt, slow and fast in the signoff run of signoff/hm_macro.toml that
+ended at 15:49 UTC on 2026-12-24.
+
 ## Use
 
 The project needs these tools on PATH, as this machine has them:
