@@ -79,8 +79,19 @@ sim: $(COSIM) $(LAYOUT) $(EXTRACTED)
 crossings: $(COSIM) $(LAYOUT) $(EXTRACTED)
 	$(TCLSH) scripts/crossings.tcl
 
+# every configuration at once, each into its own log, printed in turn
 test: $(COSIM) $(LAYOUT) $(MACRO) $(EXTRACTED) unit
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	rm -rf $(BUILD)/test
+	mkdir -p $(BUILD)/test
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ $(SIGNOFF) run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.rc; } & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat $(BUILD)/test/$$name.log || status=1; \
+		test "$$(cat $(BUILD)/test/$$name.rc)" = 0 || { echo "error: signoff run $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -543,3 +543,14 @@ Routes named after a leaf's net in the flat extraction
    In the macro's own flat extraction the lines between blocks took the name of one leaf's net
    (xcore.bb_p, xtia.vcm), so nodecap found no bb_p. Fix: the macro labels each line between
    blocks on its own route, and Magic names the net after the top cell's label.
+
+Route capacitance on the LO lines lifted the two-tone floor
+   With the routes of spice/hurdle_mixer_sim.spice in place, the model bench failed at tt: at
+   -36 dBm the lower product lay 68 deg off both signs of a cubic. Floor runs of the first 0.6 us
+   of the two-tone deck, tones off, read the 9 and 12 MHz bins at -144 dBV at slow without the
+   routes and at -103 and -99 dBV with them. The 36 fF on each LO line alone gave -114 and
+   -107 dBV, every other route alone -144 dBV, so the floor is the integration error of the LO
+   edges, which the guard is there to catch. Gear integration brought slow back to -144 dBV but
+   left tt at -109 and -100 dBV, and a maximum step of a fortieth of the LO period made tt worse
+   (-88 dBV). Fix: the two-tone deck runs at a reltol of 1e-5, which reads -128 and -124 dBV at
+   tt and -144 dBV at slow, at twice the time of that transient.

@@ -381,7 +381,11 @@ proc twotone::sources {levels} {
 
 # At a twentieth of the rf period the integration error leaves spurs about
 # 100 dB below 1 V in every 1 MHz bin, within 8 dB of the products at -36 dBm,
-# so the two-tone takes half that step; it costs a fifth more steps.
+# so the two-tone takes half that step; it costs a fifth more steps. With the
+# LO lines' route capacitance the tones-off floor rose from -138 to -100 dBV at
+# tt and to -99 dBV at slow, within 11 dB of the products at -36 dBm. A
+# reltol of 1e-5 takes it back under -120 dBV and costs twice the time; gear at
+# 1e-4 was cheaper but left -100 dBV at tt.
 proc twotone::deck {header netlist top levels} {
     variable tones
     if {![llength $levels]} {
@@ -390,7 +394,7 @@ proc twotone::deck {header netlist top levels} {
     set step [blocks::max_step [tcl::mathfunc::max {*}$tones] 40]
     return [blocks::transient_deck \
         "hurdle-mixer two-tone at 915 and 916 MHz, tones off then [join $levels {, }] dBm a tone, LO 905 MHz" \
-        $header $netlist $top ".options reltol=1e-4" [sources $levels] [format %.6g [stop [llength $levels]]] \
+        $header $netlist $top ".options reltol=1e-5" [sources $levels] [format %.6g [stop [llength $levels]]] \
         $step twotone]
 }
 

@@ -343,7 +343,7 @@ The project needs these tools on PATH, as this machine has them:
 | `make plots` | draws the two-tone plot from the last signoff run, then runs conv, s11, noise and wake at three corners and draws the other PNGs in doc/ |
 | `make plots PLOT_STEPS=twotone` | draws only the two-tone plot, doc/twotone.png, from the last signoff run and the logs of `make twotone` |
 | `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests, then `signoff run` on every configuration in signoff/, all at once, each log printed in turn |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`. With all four leaves
 extracted, CI misses the architecture's budget of 25 minutes on 8 cores (the specification aims at
