@@ -129,6 +129,12 @@ proc fingers::netlist {cell extracted schematic} {
             error "port $port of $cell is on no extracted device"
         }
     }
+    # A cell with no substrate tap of its own leaves Magic's VSUBS floating. In the
+    # macro the substrate is vss, and a floating VSUBS moved the transient
+    # fallback's operating point of hm_bleed's bench by 1.4 %.
+    if {[lsearch -exact $nets vsubs] >= 0 && [lsearch -exact [string tolower $ports] vsubs] < 0} {
+        set lines [lmap line $lines {regsub -all {(\s)VSUBS(?=\s|$)} $line {\10}}]
+    }
     return [join [list "* $cell, extracted by Magic with its fingers joined by scripts/fingers.tcl" \
         ".subckt $cell [join $ports]" {*}[merge $lines] ".ends $cell"] \n]
 }
