@@ -534,6 +534,14 @@ Benches five times slower on the extracted leaves than on the schematics
    IF swing and step count) in a tenth of the time. mult keeps the group's single mismatch draw
    as narrow as the mean of its fingers.
 
+hm_bleed's substrate floated in its own extraction
+   The first netlists from make layout left Magic's VSUBS of hm_bleed, which has no substrate tap,
+   as a floating net with 0.33 pF to vdd. hm_bleed's bench reaches its operating point only by
+   ngspice's transient fallback, and bleed_match read 1.0148 at tt against 1.0012 from signoff's
+   extraction, which ties the untied substrate to ground. Every device and capacitor of the two
+   netlists agreed. Fix: scripts/fingers.tcl ties a VSUBS that is no port to ground, which reads
+   1.0012 again.
+
 Resistors lost their rpm layer in the macro
    A DRC check run in Magic before `gds write` left every res_high_po cell without its rpm layer,
    and LVS read them as res_generic_po. Reading the leaves back from their GDS did the same. Fix:
