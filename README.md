@@ -81,63 +81,64 @@ most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs with
 ## Results
 
 Every figure below comes from the last `signoff run` on each configuration, the runs that
-`make test` makes: signoff/hurdle_mixer.toml (started 2026-12-24 08:45 UTC, every row passed, and
-three of its four planted faults caught; the fourth was then strengthened, as doc/failures.rst
-records), hm_core.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml (each SIGNOFF PASS, ended
-between 08:46 and 08:54 UTC). The clean-clone CI run named under Use gave the same figures with
-every configuration SIGNOFF PASS. In the mixer's configuration all four blocks are extracted from build/layout/NAME.gds with
-capacitance only, and no block carries a wire-load estimate. The headroom bench reads every block's
-schematic instead, because a C-only extraction leaves the operating point unchanged and renumbers
-the devices. The sequencer acts through d_cosim with Verilator in the wake bench, and around the
-real-number model in Icarus in the sequencer bench. The IIP3 row is judged on the model, whose
-parameters come from block runs of the same corner. Its cubic term comes from one transistor
-two-tone run that sweeps -36, -33 and -30 dBm per tone after a tones-off window, at the level with
-the lowest implied IIP3 (-30, -30 and -36 dBm at tt, slow and fast). The noise figure is a
-`.noise` estimate, double-sideband, with the quad frozen with lo_p high, and is labelled as such.
-The datasheet, doc/datasheet.rst, holds the same figures in its generated tables, with schematic
-runs beside the extracted blocks, the model's parameters and two-tone response, and the typical
-curves.
+`make test` made at once from 17:08 UTC on 2026-12-24: signoff/hurdle_mixer.toml, hm_core.toml,
+hm_macro.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml, each SIGNOFF PASS, with the four
+planted faults of the mixer's configuration and the one of hm_core's caught. In the mixer's
+configuration all four blocks are simulated from their own flat Magic extractions with
+capacitance only and equal fingers joined (see Macro under Layout), and the routes between them
+are the capacitors of spice/hurdle_mixer_sim.spice, sized from the macro's extraction. The
+headroom bench reads every block's schematic instead, because a C-only extraction leaves the
+operating point unchanged and renumbers the devices. The sequencer acts through d_cosim with
+Verilator in the wake bench, and around the real-number model in Icarus in the sequencer bench.
+The IIP3 row is judged on the model, whose parameters come from block runs of the same corner. Its
+cubic term comes from one transistor two-tone run that sweeps -36, -33 and -30 dBm per tone after
+a tones-off window, at the level with the lowest implied IIP3 (-30, -30 and -36 dBm at tt, slow
+and fast). The noise figure is a `.noise` estimate, double-sideband, with the quad frozen with
+lo_p high, and is labelled as such. The datasheet, doc/datasheet.rst, holds the same figures in
+its generated tables, with schematic runs beside the extracted blocks, the model's parameters and
+two-tone response, and the typical curves.
 
-The column "hm_core only" gives each row's worst figure in the signoff runs of 2026-12-24 03:35 and
-03:53 UTC, before hm_bleed, hm_tia and hm_bias were drawn, when only hm_core was extracted and the
-other blocks carried estimated wire loads (and the CG and CS replicas still lay in hm_bias).
+The column "before the routes" gives each row's worst figure in the signoff runs of 2026-12-24
+08:45 UTC, with every leaf extracted finger by finger by signoff and no route between blocks
+simulated. The macro's own row, conv_gain_macro of hm_macro.toml, read 30.26 dB at tt and
+28.60 dB at fast, its worst, on the whole macro extracted flat.
 
-| row | limit | tt | worst | where | hm_core only | source |
+| row | limit | tt | worst | where | before the routes | source |
 |---|---|---|---|---|---|---|
-| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.50 | 28.84 | fast | 28.88 | extracted |
-| conv_gain (conv.gain_min_db) | >= 14 dB | 30.34 | 28.69 | fast | 28.77 | extracted |
-| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.158 | 0.164 | fast | 0.108 | extracted |
-| s11 (s11.s11_max_db) | <= -10 dB | -14.65 | -14.08 | fast | -14.05 | extracted |
-| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.26 | 5.88 | fast | 5.87 | extracted |
-| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.61 | 6.20 | fast | 6.21 | extracted |
+| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.46 | 28.80 | fast | 28.84 | extracted |
+| conv_gain (conv.gain_min_db) | >= 14 dB | 30.28 | 28.59 | fast | 28.69 | extracted |
+| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.186 | 0.210 | fast | 0.164 | extracted |
+| s11 (s11.s11_max_db) | <= -10 dB | -14.65 | -14.07 | fast | -14.08 | extracted |
+| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.24 | 5.87 | fast | 5.88 | extracted |
+| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.60 | 6.19 | fast | 6.20 | extracted |
 | wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | 0.950 | extracted |
-| ipd (ipd.ipd_ua) | <= 5 uA | | 0.020 | fast | 0.019 | extracted |
-| power (conv.power_mw) | <= 25 mW | 13.58 | | tt | 14.14 | extracted |
-| conv_gain_mismatch, 5 samples | >= 14 dB | | 30.23 | tt | 29.97 | extracted |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB | | 5.27 | tt | 5.26 | extracted |
-| tia_phase_margin_dm | >= 50 deg | 65.1 | 56.6 | fast | 59.3 | extracted |
-| tia_phase_margin_cm | >= 45 deg | 75.6 | 74.0 | fast | 67.6 | extracted |
-| bias_servo_cs_phase_margin | >= 45 deg | 81.7 | 73.3 | slow | 77.7 | extracted |
-| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 69.5 | 65.7 | slow | 70.4 | extracted |
-| tia_startup (startup.settle_us) | <= 0.75 us | 0.388 | 0.407 | slow | 0.381 | extracted |
-| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 1.23 | 1.23 | tt | 0.22 | extracted |
-| iip3 (model.iip3_dbm) | >= -10 dBm | 0.69 | -3.16 | fast | -4.36 | model, parameters from extracted runs |
-| model_agreement (model.gain_error_db) | <= 1 dB | 0.37 | 0.38 | fast | 0.33 | model against extracted |
-| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.98 | 5.62 | fast | 5.60 | model, parameters from extracted runs |
+| ipd (ipd.ipd_ua) | <= 5 uA |  | 0.020 | fast | 0.020 | extracted |
+| power (conv.power_mw) | <= 25 mW | 13.58 |  | tt | 13.58 | extracted |
+| conv_gain_mismatch, 5 samples | >= 14 dB |  | 30.12 | tt | 30.23 | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB |  | 5.26 | tt | 5.27 | extracted |
+| tia_phase_margin_dm | >= 50 deg | 65.0 | 56.5 | fast | 56.6 | extracted |
+| tia_phase_margin_cm | >= 45 deg | 75.8 | 74.1 | fast | 74.0 | extracted |
+| bias_servo_cs_phase_margin | >= 45 deg | 79.5 | 70.7 | slow | 73.3 | extracted |
+| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 65.8 | 61.7 | slow | 65.7 | extracted |
+| tia_startup (startup.settle_us) | <= 0.75 us | 0.390 | 0.408 | slow | 0.407 | extracted |
+| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 1.23 | 1.23 | tt | 1.23 | extracted |
+| iip3 (model.iip3_dbm) | >= -10 dBm | 0.46 | -3.64 | fast | -3.16 | model, parameters from extracted runs |
+| model_agreement (model.gain_error_db) | <= 1 dB | 0.37 | 0.38 | fast | 0.38 | model against extracted |
+| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.97 | 5.60 | fast | 5.62 | model, parameters from extracted runs |
 | model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.28 | 0.28 | slow | 0.28 | model against extracted |
-| sequencer_bench (seq.failures) | 0 | 0 | | tt | 0 | model with hm_seq RTL |
-| sequencer_reset (seq.unknown_outputs) | 0 | 0 | | tt | 0 | hm_seq RTL in Icarus |
-| sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns | | 38.22 | ss, -40 C, 1.60 V cells | 38.22 | routed hm_seq |
-| sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns | | 0.204 | ff, -40 C, 1.95 V cells | 0.204 | routed hm_seq |
-| sequencer_route (flow.route_violations) | 0 | | 0 | | 0 | routed hm_seq |
-| core_s11, hm_core.toml | <= -10 dB | -14.60 | -14.03 | fast | -14.05 | hm_core extracted |
-| bleed_match (leaves.bleed_ratio_cs), hm_bleed.toml, project | 0.97 to 1.03 | 1.0012 | 1.0034 | slow | | hm_bleed extracted |
-| tia_transimpedance (leaves.zt_dbohm), hm_tia.toml, project | 67.5 to 71.5 dBohm | 69.68 | 68.63 | fast | | hm_tia extracted |
-| vcm (leaves.vcm_v), hm_bias.toml, project | 0.45 to 0.55 V | 0.502 | 0.476 | slow | | hm_bias extracted |
-| tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 4.15 | | tt | 4.47 | hm_tia schematic |
-| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.241 | 0.327 | fast | 0.341 | extracted |
-| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.26 | | tt | 5.24 | extracted, met |
-| iip3_stretch, stretch | >= -6 dBm | 0.69 | -3.16 | fast | -4.36 | model, met |
+| sequencer_bench (seq.failures) | 0 | 0 |  | tt | 0 | model with hm_seq RTL |
+| sequencer_reset (seq.unknown_outputs) | 0 | 0 |  | tt | 0 | hm_seq RTL in Icarus |
+| sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns |  | 38.22 | ss, -40 C, 1.60 V cells | 38.22 | routed hm_seq |
+| sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns |  | 0.204 | ff, -40 C, 1.95 V cells | 0.204 | routed hm_seq |
+| sequencer_route (flow.route_violations) | 0 |  | 0 |  | 0 | routed hm_seq |
+| core_s11, hm_core.toml | <= -10 dB | -14.60 | -14.03 | fast | -14.03 | hm_core extracted |
+| bleed_match (leaves.bleed_ratio_cs), hm_bleed.toml, project | 0.97 to 1.03 | 1.0012 | 1.0034 | slow | 1.0034 | hm_bleed extracted |
+| tia_transimpedance (leaves.zt_dbohm), hm_tia.toml, project | 67.5 to 71.5 dBohm | 69.68 | 70.44 | slow | 70.44 | hm_tia extracted |
+| vcm (leaves.vcm_v), hm_bias.toml, project | 0.45 to 0.55 V | 0.502 | 0.528 | fast | 0.528 | hm_bias extracted |
+| tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 4.15 |  | tt | 4.15 | hm_tia schematic |
+| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.242 | 0.330 | fast | 0.327 | extracted |
+| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.24 |  | tt | 5.26 | extracted, met |
+| iip3_stretch, stretch | >= -6 dBm | 0.46 | -3.64 | fast | -3.16 | model, met |
 
 The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
 samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks. At slow
@@ -177,9 +178,9 @@ largest of three power-down transients, with the LO parked low, parked high and 
 LO running, the quad's gate charge pumps current back into vdd and the total reads -0.07 uA, so the
 parked states set the figure.
 
-At 915 MHz the estimate's F - 1 at tt is 2.35. The CS channel gives 1.67, R_B 0.13, R_L 0.11, the
+At 915 MHz the estimate's F - 1 at tt is 2.34. The CS channel gives 1.65, R_B 0.13, R_L 0.11, the
 bleed sources 0.14, R_G 0.02, the CG residue 0.02, the quad 0.02, R_F 0.09 and the amplifier 0.15.
-At the fast corner F - 1 is 2.88 (CS channel 1.97, R_F 0.13, amplifier 0.20), so hm_tia's share
+At the fast corner F - 1 is 2.87 (CS channel 1.95, R_F 0.13, amplifier 0.20), so hm_tia's share
 is 0.33 against its budget of 0.45, which leaves room for the I/Q mode, where it counts twice. Ccs
 is three MIM units, which cuts the R_G and CS flicker terms that grow towards 433 MHz. The frozen
 quad shows the TIA a higher source impedance than the running one, so the amplifier term is
@@ -310,8 +311,8 @@ The mixer's configuration lists the leaves, so the routes between them reach its
 capacitors to vss of spice/hurdle_mixer_sim.spice, each sized from the macro's flat extraction,
 while spice/hurdle_mixer.spice, with no ideal element, is the macro's LVS schematic. The macro's
 own conversion-gain row simulates the whole macro extracted flat (benches/macro.sp) and read
-30.28, 31.71 and 28.60 dB at tt, slow and fast in the signoff run of signoff/hm_macro.toml that
-ended at 15:49 UTC on 2026-12-24.
+30.26, 31.71 and 28.60 dB at tt, slow and fast in the signoff run of signoff/hm_macro.toml named
+under Results.
 
 ## Use
 
@@ -345,16 +346,15 @@ The project needs these tools on PATH, as this machine has them:
 | `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/, all at once, each log printed in turn |
 
-`.ci/run` installs the Debian packages that it uses and calls `make test`. With all four leaves
-extracted, CI misses the architecture's budget of 25 minutes on 8 cores (the specification aims at
-30): the last run of `.ci/run` on a clean clone, on 2026-12-24, took 63.9 minutes of wall time
-(3836 s) and ended SIGNOFF PASS on every configuration, layout, unit tests and the four planted
-faults of the mixer's configuration included; the mixer's rows alone took 3163 s. Magic extracts every finger as a
-device, so the benches simulate 686 device instances where the schematics have 243. In the
-signoff run named under Results, a corner of the model bench took 1634 to 1759 s of CPU, 1056 to
-1096 s of it the transistor two-tone, a corner of wake 1311 to 1365 s of analysis, the three
-transients of conv 348 to 391 s together and startup 116 to 130 s. The other benches take under a
-minute or two each.
+`.ci/run` installs the Debian packages that it uses and calls `make test`, which runs every
+configuration at once and prints each log in turn. The benches simulate
+each leaf's own extraction with its equal fingers joined, 238 instances where Magic's
+extraction has 686. In the `make test` run named under Results, which took 1087 s with the layout
+already built, the mixer's configuration took 800 s for its rows and 225 s for its faults, while
+the other five configurations ran beside it. A corner of the model bench took 646 to 659 s of
+CPU, 500 to 533 s of it the transistor two-tone at a reltol of 1e-5, a corner of wake about 210 s
+of analysis, the three transients of conv 105 to 125 s together and startup 15 s. The other
+benches take under a minute each.
 
 ## Files
 
