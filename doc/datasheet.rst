@@ -239,6 +239,11 @@ lie beyond the mixer's own supply range.
 Typical curves
 --------------
 
+The curves were last drawn by `make plots` for the leaner IF amplifier, committed at 04:14 UTC on
+2026-12-24, from bench runs with hm_core extracted and the other blocks as schematics, before
+hm_bleed, hm_tia and hm_bias were drawn and the macro assembled. They have not been drawn again
+since, and the tables above give the figures of the drawn macro.
+
 .. image:: gain.png
    :alt: conversion gain against RF frequency at three corners
 
