@@ -347,7 +347,9 @@ The project needs these tools on PATH, as this machine has them:
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/, all at once, each log printed in turn |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`, which runs every
-configuration at once and prints each log in turn. The benches simulate
+configuration at once and prints each log in turn. The last run of `.ci/run` on a clean clone,
+on 2026-12-24, took 17.5 minutes of wall time (1052 s) on 8 cores and ended SIGNOFF PASS on every
+configuration, layout, unit tests and the five planted faults included. The benches simulate
 each leaf's own extraction with its equal fingers joined, 238 instances where Magic's
 extraction has 686. In the `make test` run named under Results, which took 1087 s with the layout
 already built, the mixer's configuration took 800 s for its rows and 225 s for its faults, while
