@@ -16,19 +16,28 @@ vlop lop_src 0 pulse({lomode==1 ? vdd : 0} {lomode==0 ? 0 : vdd} 0 {tedge} {tedg
 vlon lon_src 0 pulse({lomode==1 ? 0 : vdd} {lomode==0 ? vdd : 0} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlop lop_src lo_p 50
 rlon lon_src lo_n 50
+* the Q lo runs as the I lo does, a quarter period later, since it may also be left running
+vloqp loqp_src 0 pulse({lomode==1 ? vdd : 0} {lomode==0 ? 0 : vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqn loqn_src 0 pulse({lomode==1 ? 0 : vdd} {lomode==0 ? vdd : 0} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rloqp loqp_src lo_qp 50
+rloqn loqn_src lo_qn 50
+ven_q en_q 0 0
 
-* the top level wired here with one supply tap for each block
+* the top level wired here with one supply tap for each kind of block, both amplifiers on one
 vtap_core vdd vdd_core 0
 vtap_bleed vdd vdd_bleed 0
 vtap_tia vdd vdd_tia 0
 vtap_bias vdd vdd_bias 0
-xcore vdd_core vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr hm_core
+xcore vdd_core vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr lo_qp lo_qn bb_qp bb_qn hm_core
 xbleed vdd_bleed cg_d cs_d vb_bleed rd hm_bleed
 xtia vdd_tia vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia
-xbias vdd_bias vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr hm_bias
+xtia_q vdd_tia vss bb_qp bb_qn if_qp if_qn ib_tia_q vcm en_q pre hm_tia
+xbias vdd_bias vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr en_q ib_tia_q hm_bias
 
 rload if_p if_n 10k
 cload if_p if_n 2p
+rload_q if_qp if_qn 10k
+cload_q if_qp if_qn 2p
 
 .control
 set num_threads=1

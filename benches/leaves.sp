@@ -14,18 +14,24 @@ rrf rf_in 0 50
 vlop lop_src 0 {vdd}
 rlop lop_src lo_p 50
 rlon lo_n 0 50
+rloqp lo_qp 0 50
+rloqn lo_qn 0 50
+ven_q en_q 0 0
 
 * the top level wired here with a meter in each bleed drain
 vmeter_cg cg_d cg_bleed 0
 vmeter_cs cs_d cs_bleed 0
 vmeter_rd rd rd_bleed 0
-xcore vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr hm_core
+xcore vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr lo_qp lo_qn bb_qp bb_qn hm_core
 xbleed vdd cg_bleed cs_bleed vb_bleed rd_bleed hm_bleed
 xtia vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia
-xbias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr hm_bias
+xtia_q vdd vss bb_qp bb_qn if_qp if_qn ib_tia_q vcm en_q pre hm_tia
+xbias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr en_q ib_tia_q hm_bias
 
 rload if_p if_n 10k
 cload if_p if_n 2p
+rload_q if_qp if_qn 10k
+cload_q if_qp if_qn 2p
 
 * differential test current into bb_p and out of bb_n
 itest bb_n bb_p dc 0 ac 1

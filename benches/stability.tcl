@@ -267,7 +267,14 @@ rrf rf_in 0 50
 iibias 0 ibias dc 10u pwl(0 10u 1u 10u 1.01u 10.5u)
 rload if_p if_n 10k
 cload if_p if_n 2p
-xmix vdd 0 rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+xmix vdd 0 rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q hurdle_mixer
+
+* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp lo_qp 0 50
+rloqn lo_qn 0 50
+venq en_q 0 0
+rload_q if_qp if_qn 10k
+cload_q if_qp if_qn 2p
 
 * The ibias step also lifts vb_cg, and cg_s carries that through Ccs onto cs_g and
 * back through R_G into vb_cs, so its overshoot is feedforward and not the loop's.

@@ -12,7 +12,14 @@ vpre_off pre_off 0 0
 vlo lo_high 0 {vdd}
 
 * copy 1 starts with every hm_tia node at vdd
-xhigh vdd 0 rf_high lo_p_high lo_n_high if_p_high if_n_high ibias_high en pre hurdle_mixer
+xhigh vdd 0 rf_high lo_p_high lo_n_high if_p_high if_n_high ibias_high en pre lo_qp_high lo_qn_high if_qp_high if_qn_high en_q_high hurdle_mixer
+
+* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp_high lo_qp_high 0 50
+rloqn_high lo_qn_high 0 50
+venq_high en_q_high 0 0
+rload_q_high if_qp_high if_qn_high 10k
+cload_q_high if_qp_high if_qn_high 2p
 rrf_high rf_high 0 50
 rlop_high lo_high lo_p_high 50
 rlon_high lo_n_high 0 50
@@ -21,7 +28,14 @@ rload_high if_p_high if_n_high 10k
 cload_high if_p_high if_n_high 2p
 
 * copy 2 starts with every node at ground
-xlow vdd 0 rf_low lo_p_low lo_n_low if_p_low if_n_low ibias_low en pre hurdle_mixer
+xlow vdd 0 rf_low lo_p_low lo_n_low if_p_low if_n_low ibias_low en pre lo_qp_low lo_qn_low if_qp_low if_qn_low en_q_low hurdle_mixer
+
+* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp_low lo_qp_low 0 50
+rloqn_low lo_qn_low 0 50
+venq_low en_q_low 0 0
+rload_q_low if_qp_low if_qn_low 10k
+cload_q_low if_qp_low if_qn_low 2p
 rrf_low rf_low 0 50
 rlop_low lo_high lo_p_low 50
 rlon_low lo_n_low 0 50
@@ -30,7 +44,14 @@ rload_low if_p_low if_n_low 10k
 cload_low if_p_low if_n_low 2p
 
 * copy 3 runs enabled and takes the step
-xstep vdd 0 rf_step lo_p_step lo_n_step if_p_step if_n_step ibias_step en_on pre_off hurdle_mixer
+xstep vdd 0 rf_step lo_p_step lo_n_step if_p_step if_n_step ibias_step en_on pre_off lo_qp_step lo_qn_step if_qp_step if_qn_step en_q_step hurdle_mixer
+
+* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp_step lo_qp_step 0 50
+rloqn_step lo_qn_step 0 50
+venq_step en_q_step 0 0
+rload_q_step if_qp_step if_qn_step 10k
+cload_q_step if_qp_step if_qn_step 2p
 rrf_step rf_step 0 50
 rlop_step lo_high lo_p_step 50
 rlon_step lo_n_step 0 50

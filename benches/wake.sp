@@ -35,14 +35,28 @@ rlop_ref lop_src lo_p_ref 50
 rlon_ref lon_src lo_n_ref 50
 
 * woken by the sequencer
-xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q hurdle_mixer
+
+* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp lo_qp 0 50
+rloqn lo_qn 0 50
+venq en_q 0 0
+rload_q if_qp if_qn 10k
+cload_q if_qp if_qn 2p
 rload if_p if_n 10k
 cload if_p if_n 2p
 
 * the same netlist powered up from its operating point, for the final gain
 ven_ref en_ref 0 {dvdd}
 vpre_ref pre_ref 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
-xref vdd vss rf_ref lo_p_ref lo_n_ref if_p_ref if_n_ref ibias_ref en_ref pre_ref hurdle_mixer
+xref vdd vss rf_ref lo_p_ref lo_n_ref if_p_ref if_n_ref ibias_ref en_ref pre_ref lo_qp_ref lo_qn_ref if_qp_ref if_qn_ref en_q_ref hurdle_mixer
+
+* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp_ref lo_qp_ref 0 50
+rloqn_ref lo_qn_ref 0 50
+venq_ref en_q_ref 0 0
+rload_q_ref if_qp_ref if_qn_ref 10k
+cload_q_ref if_qp_ref if_qn_ref 2p
 rload_ref if_p_ref if_n_ref 10k
 cload_ref if_p_ref if_n_ref 2p
 

@@ -1,4 +1,4 @@
-.subckt hm_bias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr
+.subckt hm_bias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr en_q ib_tia_q
 
 * junction areas: ad = as = 0.29 w, pd = ps = 2 (w + 0.29 nf)
 
@@ -79,8 +79,13 @@ XMin2 vb_bleed tgt ota_t vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8
 XMld1 ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMld2 vb_bleed ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* tia bias sink
-XMtia ib_tia ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* tia bias sinks, one for each amplifier, since a powered-down hm_tia pulls its line to vdd
+* The series switch keeps the Q sink from drawing its 20 uA through the clamps in IF mode; the I
+* sink has the same switch on en so that the two lines stay alike.
+XMtia ib_tia ibias tia_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMtias tia_s en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 1 mV at 20 uA
+XMtiaq ib_tia_q ibias tiaq_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMtiaqs tiaq_s en_q vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamps
 XMoffref ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,6 +95,7 @@ XMoffcs vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMoffcg vb_cg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffbl vb_bleed en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMofftia ib_tia en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMofftiaq ib_tia_q en_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffvcm vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends hm_bias

@@ -1,4 +1,4 @@
-.subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr
+.subckt hm_core vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr lo_qp lo_qn bb_qp bb_qn
 
 * input dc block, bottom plates on rf_in
 XCin1 cg_s rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 17 x 1.84 pF keeps s11 inside the band edge
@@ -62,7 +62,10 @@ XCqcs5 cs_d q_cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCqcs6 cs_d q_cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCqcs7 cs_d q_cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* passive quad, each switch in two halves placed a b c d d c b a
+* passive quads, I on lo_p and lo_n, Q on lo_qp and lo_qn, each switch in two halves, the two
+* quads interleaved about one axis so that their centroids coincide and each q node sees both
+* alike. In IF mode lo_qp and lo_qn sit at 0 and the Q quad only adds its junctions to q_cg and
+* q_cs; with four 25 % phases one switch of each q node conducts at a time.
 XMqa1 q_cg lo_p bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64   $ about 12 ohm on per switch at 1.1 V drive
 XMqa2 q_cg lo_p bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 XMqb1 q_cg lo_n bb_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
@@ -71,5 +74,14 @@ XMqc1 q_cs lo_p bb_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 a
 XMqc2 q_cs lo_p bb_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 XMqd1 q_cs lo_n bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 XMqd2 q_cs lo_n bb_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+
+XMqe1 q_cg lo_qp bb_qp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64   $ the Q quad copies the I quad's switches
+XMqe2 q_cg lo_qp bb_qp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqf1 q_cg lo_qn bb_qn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqf2 q_cg lo_qn bb_qn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqg1 q_cs lo_qp bb_qn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqg2 q_cs lo_qp bb_qn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqh1 q_cs lo_qn bb_qp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XMqh2 q_cs lo_qn bb_qp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
 .ends hm_core

@@ -2,13 +2,14 @@
 * The macro's routes as capacitors to vss, each the flat extraction of the drawn
 * macro less the same net in the leaves' own extractions (nodecap.cap_NET_ff of
 * the hm_macro signoff run of 2026-12-24). LVS takes hurdle_mixer.spice, which
-* has the same four instances and no ideal element.
-.subckt hurdle_mixer vdd vss rf_in lo_p lo_n if_p if_n ibias en pre
+* has the same five instances and no ideal element.
+.subckt hurdle_mixer vdd vss rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q
 
-xcore vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr hm_core
+xcore vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr lo_qp lo_qn bb_qp bb_qn hm_core
 xbleed vdd cg_d cs_d vb_bleed rd hm_bleed
 xtia vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia
-xbias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr hm_bias
+xtia_q vdd vss bb_qp bb_qn if_qp if_qn ib_tia_q vcm en_q pre hm_tia
+xbias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr en_q ib_tia_q hm_bias
 
 * signal routes
 cw_rf_in rf_in vss 4.2f        $ cap_rf_in_ff
@@ -18,6 +19,13 @@ cw_bb_p bb_p vss 2.106f        $ cap_bb_p_ff
 cw_bb_n bb_n vss 2.134f        $ cap_bb_n_ff
 cw_if_p if_p vss 4.598f        $ cap_if_p_ff
 cw_if_n if_n vss 4.676f        $ cap_if_n_ff
+* Q path, estimates copied from the I path until the macro is drawn with it
+cw_lo_qp lo_qp vss 35.9f       $ estimate, as lo_p
+cw_lo_qn lo_qn vss 36.32f      $ estimate, as lo_n
+cw_bb_qp bb_qp vss 2.106f      $ estimate, as bb_p
+cw_bb_qn bb_qn vss 2.134f      $ estimate, as bb_n
+cw_if_qp if_qp vss 4.598f      $ estimate, as if_p
+cw_if_qn if_qn vss 4.676f      $ estimate, as if_n
 
 * bleed drains
 cw_cg_d cg_d vss 24.32f        $ cap_cg_d_ff
@@ -30,8 +38,10 @@ cw_csr csr vss 52.01f          $ cap_csr_ff
 cw_vb_bleed vb_bleed vss 41.51f  $ cap_vb_bleed_ff
 cw_rd rd vss 38.46f            $ cap_rd_ff
 cw_ib_tia ib_tia vss 27.1f     $ cap_ib_tia_ff
+cw_ib_tia_q ib_tia_q vss 27.1f   $ estimate, as ib_tia
 cw_vcm vcm vss 20.05f          $ cap_vcm_ff
 cw_en en vss 28.22f            $ cap_en_ff
+cw_en_q en_q vss 28.22f        $ estimate, as en
 cw_pre pre vss 29.44f          $ cap_pre_ff
 cw_ibias ibias vss 4.41f       $ cap_ibias_ff
 

@@ -127,4 +127,31 @@ test wiring-sim-5 {a resistor in the simulation top is reported} -body {
     sim_split ".subckt hurdle_mixer vdd vss\nx1 vdd vss hm_one\nrw vdd vss 1k\n.ends\n" rest
 } -result {resistor {vdd vss}}
 
+# The precharge deck's reference is the simulation top less the Q amplifier and
+# its output routes, so that the two differ by that amplifier alone.
+proc alone_devices {text cell} {
+    set result {}
+    foreach device [dict get [netlist::cell [netlist::cells $text] $cell] devices] {
+        lassign $device name kind nodes model
+        if {$name eq "xtia_q" || ($kind eq "capacitor" && [lindex $nodes 0] in {if_qp if_qn})} {
+            continue
+        }
+        lappend result $device
+    }
+    return [lsort $result]
+}
+
+test wiring-alone-1 {the precharge reference is the simulation top without the Q amplifier} -body {
+    set deck [read_text [file join $root benches preshare.sp]]
+    set top [read_text [file join $root spice hurdle_mixer_sim.spice]]
+    expr {[alone_devices $deck hurdle_mixer_alone] eq [alone_devices $top hurdle_mixer]}
+} -result 1
+
+test wiring-alone-2 {a reference with one route changed is told apart} -body {
+    set deck [string map {{cw_vcm vcm vss 20.05f} {cw_vcm vcm vss 30f}} \
+        [read_text [file join $root benches preshare.sp]]]
+    set top [read_text [file join $root spice hurdle_mixer_sim.spice]]
+    expr {[alone_devices $deck hurdle_mixer_alone] eq [alone_devices $top hurdle_mixer]}
+} -result 0
+
 cleanupTests
