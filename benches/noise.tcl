@@ -8,8 +8,9 @@ namespace eval noise {
 
 # figures
 
-# Contributions to F - 1 at one rf frequency, each name ending in $suffix.
-proc noise::shares {f_rf s_source source sums s_tia s_feedback s_amplifier suffix} {
+# Contributions to F - 1 at one rf frequency, each name ending in $suffix. The
+# TIA's densities count $weight times, 2 for the I/Q mode's three-level waveform.
+proc noise::shares {f_rf s_source source sums s_tia s_feedback s_amplifier suffix {weight 1.0}} {
     variable front_groups
     set shares {}
     set counted 0.0
@@ -18,7 +19,7 @@ proc noise::shares {f_rf s_source source sums s_tia s_feedback s_amplifier suffi
         set counted [expr {$counted + $share}]
         lappend shares f1_$group$suffix $share
     }
-    set tia_scale [expr {1.0 / (8.0 / acos(-1) ** 2 * $s_source)}]
+    set tia_scale [expr {$weight / (8.0 / acos(-1) ** 2 * $s_source)}]
     lappend shares f1_other$suffix [expr {$f_rf - 1.0 - $counted}]
     lappend shares tia_at_rf_left_out$suffix [expr {[power_of $sums tia] / $source}]
     lappend shares f1_tia_feedback$suffix [expr {$s_feedback * $tia_scale}]
@@ -27,7 +28,7 @@ proc noise::shares {f_rf s_source source sums s_tia s_feedback s_amplifier suffi
     if {$suffix eq ""} {
         lappend shares i_tia_pa_rthz [expr {sqrt($s_tia) * 1e12}]
     }
-    lappend shares f_minus_1$suffix [expr {[hm::f_dsb $f_rf $s_tia $s_source] - 1.0}]
+    lappend shares f_minus_1$suffix [expr {[hm::f_dsb $f_rf [expr {$weight * $s_tia}] $s_source] - 1.0}]
     return $shares
 }
 
@@ -58,6 +59,35 @@ proc noise::figures {directory text} {
         lassign [front_end [{*}$path noise_rf_915_nulled.txt] $z_nulled $groups] f_nulled s_nulled
         lappend figures nf_dsb_915_nulled_db [hm::nf_dsb_db $f_nulled $s_tia $s_nulled]
     }
+    return [concat $figures $shares]
+}
+
+# Each path of the I/Q mode at 915 MHz with the quad frozen in one quarter
+# state, the I path with lo_p high and the Q path with lo_qp high. Its shares
+# end in _iq_i and _iq_q, and the higher of the two paths is the figure.
+proc noise::iq_figures {directory text} {
+    lassign [device_groups $text] groups feedback
+    set path [list file join $directory]
+
+    set figures {}
+    set shares {}
+    set estimates {}
+    set tia_terms {}
+    foreach name {i q} {
+        check_iq_common_mode [{*}$path noise_op_iq_$name.txt]
+        set z_if [magnitude [{*}$path z_if_10_iq_$name.txt]]
+        lassign [tia [{*}$path noise_if_10_iq_$name.txt] $z_if $groups $feedback] s_tia s_feedback s_amplifier
+        set z_bb [magnitude [{*}$path z_bb_915_iq_$name.txt]]
+        lassign [front_end [{*}$path noise_rf_915_iq_$name.txt] $z_bb $groups] f_rf s_source source sums
+
+        set estimate [expr {10.0 * log10([f_dsb_iq $f_rf $s_tia $s_source])}]
+        lappend figures nf_dsb_iq_${name}_915_db $estimate
+        lappend estimates $estimate
+        set path_shares [shares $f_rf $s_source $source $sums $s_tia $s_feedback $s_amplifier _iq_$name 2.0]
+        lappend tia_terms [dict get $path_shares f1_tia_iq_$name]
+        lappend shares {*}$path_shares
+    }
+    lappend figures nf_dsb_iq_915_db [hm::worst $estimates] f1_tia_iq [hm::worst $tia_terms]
     return [concat $figures $shares]
 }
 
@@ -129,6 +159,7 @@ proc noise::run {} {
     post::write_file $nulled [nulled_netlist $text]
     post::write_file [file join $directory noise.sp] [deck [dict get $inputs header] $plain $top_file 0]
     post::write_file [file join $directory noise_nulled.sp] [deck [dict get $inputs header] $nulled $top_file 1]
+    post::write_file [file join $directory noise_iq.sp] [iq_deck [dict get $inputs header] $plain $top_file]
     post::spiceinit $directory
 
     cd $directory
@@ -137,7 +168,12 @@ proc noise::run {} {
     }
     post::ngspice noise.sp noise.log
     post::ngspice noise_nulled.sp noise_nulled.log
-    post::print [figures $directory $netlist_text]
+    post::ngspice noise_iq.sp noise_iq.log
+    set figures [figures $directory $netlist_text]
+    set iq_figures [iq_figures $directory $netlist_text]
+    post::print $figures
+    puts "I/Q mode: DSB estimates with the quad frozen in one quarter state, I path with lo_p high, Q path with lo_qp high"
+    post::print $iq_figures
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

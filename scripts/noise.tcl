@@ -88,6 +88,26 @@ proc noise::check_common_mode {path} {
     return [post::check_operating_point [hm::read_assignments $path] $path]
 }
 
+# The I/Q decks print the other path's common mode as other_cm, which must
+# sit as close to vcm.
+proc noise::check_iq_common_mode {path} {
+    set entries [hm::read_assignments $path]
+    post::check_operating_point $entries $path
+    if {![dict exists $entries other_cm]} {
+        error "$path: no other_cm"
+    }
+    return [post::check_operating_point [dict replace $entries if_cm [dict get $entries other_cm]] "$path, other path"]
+}
+
+# three-level commutation
+
+# Each path's waveform is three-level (+1, 0, -1, 0), whose fundamental is
+# 2 sqrt(2)/pi, so the TIA's density weighs twice what it does behind the
+# square wave's 4/pi.
+proc noise::f_dsb_iq {f_rf s_tia s_source} {
+    return [hm::f_dsb $f_rf [expr {2.0 * $s_tia}] $s_source]
+}
+
 # grouping by nets
 
 # hm_core's devices are grouped by the nets they sit on, the other blocks as
@@ -148,8 +168,9 @@ proc noise::core_groups {core} {
     dict set result cg [netlist::mosfets $core vb_cg {cg_d}]
     set quad {}
     foreach net {q_cg q_cs} {
-        foreach name [netlist::mosfets $core lo_p $net *nfet_01v8_lvt*] { lappend quad $name }
-        foreach name [netlist::mosfets $core lo_n $net *nfet_01v8_lvt*] { lappend quad $name }
+        foreach lo {lo_p lo_n lo_qp lo_qn} {
+            foreach name [netlist::mosfets $core $lo $net *nfet_01v8_lvt*] { lappend quad $name }
+        }
     }
     dict set result quad [lsort -unique $quad]
 
@@ -254,7 +275,6 @@ proc noise::tia {path transimpedance groups feedback} {
 # decks
 
 proc noise::deck {header netlist top nulled} {
-    set include_top [expr {$top eq "" ? "" : ".include $top"}]
     if {$nulled} {
         set title "noise estimate of hurdle-mixer with the cs gate at ac ground, quad frozen with lo_p high"
         set runs {
@@ -306,22 +326,68 @@ print mag(z_if) > z_if_10.txt
 }
         set op noise_op.txt
     }
-    return [string map [list @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top \
-        @OP@ $op @RUNS@ $runs] {@TITLE@
-.include @HEADER@
-.include @NETLIST@
-@TOP@
+    set control [string map [list @OP@ $op] {op
+let if_cm = (v(if_p) + v(if_n))/2
+let vcm = v(xdut.vcm)
+print if_cm vcm > @OP@
+}]
+    variable if_mode_drive
+    return [deck_text $title $header $netlist $top $if_mode_drive $control$runs]
+}
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-iref 0 ibias 10u
-ven en 0 {dvdd}
-vpre pre 0 0
+# I/Q mode with both amplifiers on, the quad frozen with lo_p high for the I
+# path and with lo_qp high for the Q path, the other three phases low.
+proc noise::iq_deck {header netlist top} {
+    variable iq_drive
+    set title "noise estimate of hurdle-mixer in I/Q mode, quad frozen in one quarter state with lo_p or lo_qp high"
+    set control ""
+    foreach path {i q} label {I Q} quarter {1 2} test {itest itest_q} idle {itest_q itest} \
+            bb {{xdut.bb_p, xdut.bb_n} {xdut.bb_qp, xdut.bb_qn}} \
+            output {{if_p, if_n} {if_qp, if_qn}} other {{if_qp if_qn} {if_p if_n}} {
+        lassign [split $output ,] output_p output_n
+        lassign $other other_p other_n
+        append control [string map [list @PATH@ $path @LABEL@ $label @QUARTER@ $quarter @TEST@ $test @IDLE@ $idle \
+            @BB@ $bb @OUTPUT@ $output @IFP@ [string trim $output_p] @IFN@ [string trim $output_n] \
+            @OTHERP@ $other_p @OTHERN@ $other_n] {
+* @LABEL@ path, quarter state @QUARTER@
+* drop the other path's plots, or this path's noise run is not named noise1
+destroy all
+alterparam quarter=@QUARTER@
+reset
+alter vrf ac=1
+alter @TEST@ ac=0
+alter @IDLE@ ac=0
+op
+let if_cm = (v(@IFP@) + v(@IFN@))/2
+let other_cm = (v(@OTHERP@) + v(@OTHERN@))/2
+let vcm = v(xdut.vcm)
+print if_cm other_cm vcm > noise_op_iq_@PATH@.txt
 
-* source resistor at 290 K at every corner, as the noise figure is defined
-vrf rf_src 0 dc 0 ac 1
-rrf rf_src rf_in 50 temp=16.85
+noise v(@BB@) vrf lin 1 915e6 915e6 1
+setplot noise1
+print all > noise_rf_915_iq_@PATH@.txt
+destroy all
+noise v(@OUTPUT@) vrf lin 1 10e6 10e6 1
+setplot noise1
+print all > noise_if_10_iq_@PATH@.txt
+destroy all
 
+alter vrf ac=0
+alter @TEST@ ac=1
+ac lin 1 915e6 915e6
+let z_bb = v(@BB@)/2
+print mag(z_bb) > z_bb_915_iq_@PATH@.txt
+ac lin 1 10e6 10e6
+let z_if = v(@OUTPUT@)/2
+print mag(z_if) > z_if_10_iq_@PATH@.txt
+}]
+    }
+    return [deck_text $title $header $netlist $top $iq_drive $control]
+}
+
+# The Q path held off as in every IF-mode deck: its lo at 0 through 50 ohm and
+# its amplifier powered down.
+set noise::if_mode_drive {
 vlop lop_src 0 {vdd}
 vlon lon_src 0 0
 rlop lop_src lo_p 50
@@ -341,14 +407,56 @@ cload if_p if_n 2p
 
 * differential test current into bb, off except in the transimpedance runs
 itest xdut.bb_n xdut.bb_p dc 0 ac 0
+}
+
+set noise::iq_drive {
+.param quarter=1
+vlop lop_src 0 {vdd*(quarter==1)}
+vloqp loqp_src 0 {vdd*(quarter==2)}
+vlon lon_src 0 0
+vloqn loqn_src 0 0
+rlop lop_src lo_p 50
+rloqp loqp_src lo_qp 50
+rlon lon_src lo_n 50
+rloqn loqn_src lo_qn 50
+venq en_q 0 {dvdd}
+
+xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q hurdle_mixer
+
+rload if_p if_n 10k
+cload if_p if_n 2p
+rload_q if_qp if_qn 10k
+cload_q if_qp if_qn 2p
+
+* differential test currents into each path's bb, off except in the transimpedance runs
+itest xdut.bb_n xdut.bb_p dc 0 ac 0
+itest_q xdut.bb_qn xdut.bb_qp dc 0 ac 0
+}
+
+proc noise::deck_text {title header netlist top drive control} {
+    set include_top [expr {$top eq "" ? "" : ".include $top"}]
+    return [string map [list @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top \
+        @DRIVE@ [string trim $drive \n] @CONTROL@ [string trim $control \n]] {@TITLE@
+.include @HEADER@
+.include @NETLIST@
+@TOP@
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref 0 ibias 10u
+ven en 0 {dvdd}
+vpre pre 0 0
+
+* source resistor at 290 K at every corner, as the noise figure is defined
+vrf rf_src 0 dc 0 ac 1
+rrf rf_src rf_in 50 temp=16.85
+
+@DRIVE@
 
 .control
 set num_threads=1
-op
-let if_cm = (v(if_p) + v(if_n))/2
-let vcm = v(xdut.vcm)
-print if_cm vcm > @OP@
-@RUNS@
+@CONTROL@
+
 rusage time
 .endc
 .end

@@ -52,6 +52,40 @@ test s11-missing-1 {a missing file fails} -body {
     s11::figures [file join $scratch_root nowhere]
 } -returnCodes error -match glob -result {*no such file}
 
+# s11 in the I/Q quarter states
+
+test s11-quarter-1 {the highest s11 of the four quarter states, listed first} -body {
+    s11::quarter_figures [folder_with s11_quarters.txt "1 2.0 -3.0 -10.8\n2 1.0 4.0 -13.1\n3 0.0 0.0 -12.9\n4 -1.0 2.0 -13.0\n"]
+} -result {s11_iq_max_db -10.8}
+
+test s11-quarter-2 {the highest s11 of the four quarter states, listed last} -body {
+    s11::quarter_figures [folder_with s11_quarters.txt "1 2.0 -3.0 -13.1\n2 1.0 4.0 -12.9\n3 0.0 0.0 -13.0\n4 -1.0 2.0 -10.8\n"]
+} -result {s11_iq_max_db -10.8}
+
+test s11-quarter-3 {a Q common mode 60 mV above vcm in quarter state 2 gives no figure} -body {
+    s11::quarter_figures [folder_with s11_quarters.txt "1 2.0 -3.0 -13.1\n2 1.0 60.0 -12.9\n3 0.0 0.0 -13.0\n4 -1.0 2.0 -10.8\n"]
+} -returnCodes error -match glob -result {s11 in quarter state 2: Q common mode is 60 mV from vcm*}
+
+test s11-quarter-4 {an I common mode 55 mV below vcm in quarter state 4 gives no figure} -body {
+    s11::quarter_figures [folder_with s11_quarters.txt "1 2.0 -3.0 -13.1\n2 1.0 4.0 -12.9\n3 0.0 0.0 -13.0\n4 -55.0 2.0 -10.8\n"]
+} -returnCodes error -match glob -result {s11 in quarter state 4: I common mode is -55 mV from vcm*}
+
+test s11-quarter-5 {a quarter state missing fails} -body {
+    s11::quarter_figures [folder_with s11_quarters.txt "1 2.0 -3.0 -13.1\n2 1.0 4.0 -12.9\n4 -1.0 2.0 -10.8\n"]
+} -returnCodes error -match glob -result {*quarter states 1, 2, 4 where 1, 2, 3, 4 were expected}
+
+test s11-quarter-6 {the IF mode's three columns fail} -body {
+    s11::quarter_figures [folder_with s11_quarters.txt "1 5.0 -14.2\n0 -8.0 -14.0\n"]
+} -returnCodes error -match glob -result {*3 columns where quarter, two common-mode errors and s11 were expected}
+
+test s11-quarter-7 {a garbled line fails} -body {
+    s11::quarter_figures [folder_with s11_quarters.txt "1 2.0 -3.0 -13.1\n2 1.0 &cm_q -12.9\n3 0.0 0.0 -13.0\n4 -1.0 2.0 -10.8\n"]
+} -returnCodes error -match glob -result {*is not a number}
+
+test s11-quarter-8 {a missing file fails} -body {
+    s11::quarter_figures [folder_with s11_states.txt "1 12.0 -11.5\n0 -8.0 -14.2\n"]
+} -returnCodes error -match glob -result {*s11_quarters.txt: no such file}
+
 # wake idle guard
 
 test wake-idle-1 {en and pre low at the operating point pass} -body {

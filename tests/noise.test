@@ -76,7 +76,24 @@ proc noise_folder {{cm 0.5} {cm_nulled 0.5}} {
     write_lines [file join $folder z_if_10.txt] [list "mag(z_if) = 1000.0"]
     write_lines [file join $folder noise_op.txt] [list "if_cm = $cm" "vcm = 0.5"]
     write_lines [file join $folder noise_op_nulled.txt] [list "if_cm = $cm_nulled" "vcm = 0.5"]
+    iq_files $folder
     return $folder
+}
+
+# The I/Q mode's runs for both paths, each as the IF mode's at 915 MHz with
+# its own TIA's R_F at $feedback V/rtHz on the output.
+proc iq_files {folder {i_feedback 3e-9} {q_feedback 3e-9} {other_cm 0.5}} {
+    foreach name {i q} feedback [list $i_feedback $q_feedback] tia {xtia xtia_q} {
+        write_lines [file join $folder noise_rf_915_iq_$name.txt] [front_lines 1e-9]
+        write_lines [file join $folder noise_if_10_iq_$name.txt] [list \
+            "frequency = 1e+07" \
+            "onoise_r.xdut.$tia.xrfp.x0.rbody = $feedback" \
+            "onoise.m.xdut.$tia.xmip.msky130_fd_pr__pfet_01v8_lvt = 1e-9" \
+            "onoise_spectrum = [expr {hypot($feedback, 1e-9)}]"]
+        write_lines [file join $folder z_bb_915_iq_$name.txt] [list "mag(z_bb) = 10.0"]
+        write_lines [file join $folder z_if_10_iq_$name.txt] [list "mag(z_if) = 1000.0"]
+        write_lines [file join $folder noise_op_iq_$name.txt] [list "if_cm = 0.5" "other_cm = $other_cm" "vcm = 0.5"]
+    }
 }
 
 proc figure {figures name} {
@@ -102,7 +119,13 @@ test noise-groups-3 {R_B, R_G, the quad and the other blocks} -body {
     list [dict get $groups xdut.xcore.x7] [dict get $groups xdut.xcore.x6] \
         [dict get $groups xdut.xcore.x13] [dict get $groups xdut.xbleed] \
         [dict get $groups xdut.xbias] $feedback
-} -result {r_b r_g quad bleed bias {xdut.xtia.xrfp xdut.xtia.xrfn}}
+} -result {r_b r_g quad bleed bias {xdut.xtia.xrfp xdut.xtia.xrfn xdut.xtia_q.xrfp xdut.xtia_q.xrfn}}
+
+test noise-groups-5 {the Q quad's switches count with the quad, the Q amplifier with the TIA} -body {
+    lassign [noise::device_groups $cells] groups
+    list [dict get $groups xdut.xcore.x23] [dict get $groups xdut.xcore.x24] \
+        [dict get $groups xdut.xcore.x25] [dict get $groups xdut.xcore.x26] [dict get $groups xdut.xtia_q]
+} -result {quad quad quad quad tia}
 
 test noise-groups-4 {the core's gate bias replicas count with the bias, the cg halves beside them do not} -body {
     lassign [noise::device_groups $cells] groups
@@ -264,6 +287,94 @@ test noise-cm-4 {a missing vcm fails} -body {
     noise::figures $folder $cells
 } -returnCodes error -match glob -result {*no vcm}
 
+# I/Q mode
+
+# The three-level waveform doubles the TIA term of the IF mode's
+# noise-formula-1: F = 3.76 + 2e-23 / (0.8106 * 1e-20).
+test noise-iq-1 {each path's TIA term counts twice what it does in the IF mode} -body {
+    set figures [noise::figures [noise_folder] $cells]
+    set iq [noise::iq_figures [noise_folder] $cells]
+    list [format %.7f [figure $figures f1_tia]] [format %.7f [figure $iq f1_tia_iq_i]] \
+        [format %.7f [figure $iq f1_tia_iq_q]] [format %.7f [figure $iq f_minus_1_iq_i]]
+} -result {0.0012337 0.0024674 0.0024674 2.7624674}
+
+test noise-iq-2 {the estimate of each path and the higher of the two} -body {
+    set iq [noise::iq_figures [noise_folder] $cells]
+    list [format %.5f [figure $iq nf_dsb_iq_i_915_db]] [format %.5f [figure $iq nf_dsb_iq_915_db]] \
+        [format %.4f [figure $iq f1_cs_channel_iq_q]]
+} -result {5.75473 5.75473 2.0000}
+
+# R_F alone at 470 ohm behind the three-level waveform gives
+# F - 1 = pi^2 R_s / (2 eta^2 R_F), twice the square wave's 0.3633.
+test noise-iq-3 {R_F alone at 470 ohm gives F - 1 = 0.73 in the I/Q mode} -body {
+    set folder [feedback_only_folder]
+    set four_kt [expr {4 * 1.380649e-23 * 290}]
+    set source [expr {sqrt($four_kt * 0.85 ** 2 / 50.0) * 10.0}]
+    set feedback [expr {sqrt($four_kt / 470.0) * 1000.0}]
+    foreach name {i q} tia {xtia xtia_q} {
+        write_lines [file join $folder noise_rf_915_iq_$name.txt] [list "onoise_rrf = $source" "onoise_spectrum = $source"]
+        write_lines [file join $folder noise_if_10_iq_$name.txt] [list \
+            "onoise_r.xdut.$tia.xrfp.x0.rbody = $feedback" \
+            "onoise_r.xdut.$tia.xrfn.x0.rbody = $feedback" \
+            "onoise_spectrum = [expr {$feedback * sqrt(2.0)}]"]
+    }
+    set iq [noise::iq_figures $folder $cells]
+    list [format %.4f [figure $iq f_minus_1_iq_i]] [format %.4f [figure $iq f1_tia_feedback_iq_q]] \
+        [format %.4f [figure $iq f1_tia_amplifier_iq_q]]
+} -match glob -result {0.7266 0.7266 0.0000}
+
+# R_F at 3 and 6 nV/rtHz and the amplifier at 1 nV/rtHz on the output, with
+# 1 kohm of transimpedance, give TIA terms of 2 x 10e-24 / 0.8106e-20 and
+# 2 x 37e-24 / 0.8106e-20.
+test noise-iq-4 {the worse Q path is the figure} -body {
+    set folder [noise_folder]
+    iq_files $folder 3e-9 6e-9
+    set iq [noise::iq_figures $folder $cells]
+    list [format %.6f [figure $iq f1_tia_iq]] [format %.6f [figure $iq f1_tia_feedback_iq_q]] \
+        [format %.4f [figure $iq nf_dsb_iq_915_db]] [format %.4f [figure $iq nf_dsb_iq_i_915_db]]
+} -result {0.009129 0.008883 5.7624 5.7547}
+
+test noise-iq-5 {the worse I path is the figure} -body {
+    set folder [noise_folder]
+    iq_files $folder 6e-9 3e-9
+    set iq [noise::iq_figures $folder $cells]
+    list [format %.6f [figure $iq f1_tia_iq]] [format %.6f [figure $iq f1_tia_feedback_iq_i]] \
+        [format %.4f [figure $iq nf_dsb_iq_915_db]] [format %.4f [figure $iq nf_dsb_iq_q_915_db]]
+} -result {0.009129 0.008883 5.7624 5.7547}
+
+test noise-iq-cm-1 {the other path's common mode 60 mV above vcm gives no figure} -body {
+    set folder [noise_folder]
+    iq_files $folder 3e-9 3e-9 0.56
+    noise::iq_figures $folder $cells
+} -returnCodes error -match glob -result {*noise_op_iq_i.txt, other path: IF common mode is 60 mV from vcm*}
+
+test noise-iq-cm-2 {an operating point without the other path's common mode fails} -body {
+    set folder [noise_folder]
+    write_lines [file join $folder noise_op_iq_q.txt] [list "if_cm = 0.5" "vcm = 0.5"]
+    noise::iq_figures $folder $cells
+} -returnCodes error -match glob -result {*noise_op_iq_q.txt: no other_cm}
+
+test noise-iq-missing-1 {a missing Q path run fails} -body {
+    set folder [noise_folder]
+    file delete [file join $folder noise_if_10_iq_q.txt]
+    noise::iq_figures $folder $cells
+} -returnCodes error -match glob -result {*noise_if_10_iq_q.txt: no such file}
+
+test noise-iq-garbled-1 {a garbled transimpedance fails} -body {
+    set folder [noise_folder]
+    file copy -force [file join $::cases garbled.txt] [file join $folder z_bb_915_iq_i.txt]
+    noise::iq_figures $folder $cells
+} -returnCodes error -match glob -result {*not a 'name = value' line*}
+
+test noise-iq-deck-1 {the I/Q deck freezes lo_p for I and lo_qp for Q, both amplifiers on} -body {
+    set deck [noise::iq_deck header.spice netlist.spice top.spice]
+    list [regexp -line {^vlop lop_src 0 \{vdd\*\(quarter==1\)\}$} $deck] \
+        [regexp -line {^vloqp loqp_src 0 \{vdd\*\(quarter==2\)\}$} $deck] \
+        [regexp -line {^vlon lon_src 0 0$} $deck] [regexp -line {^vloqn loqn_src 0 0$} $deck] \
+        [regexp -line {^venq en_q 0 \{dvdd\}$} $deck] [regexp -all -line {^alterparam quarter=[12]$} $deck] \
+        [regexp -line {^noise v\(xdut.bb_qp, xdut.bb_qn\) vrf} $deck]
+} -result {1 1 1 1 1 2 1}
+
 # nulled netlist
 
 test noise-null-1 {every mim between cs_g and cg_s is returned to vss, nothing else moves} -body {
@@ -325,8 +436,9 @@ proc run_command {outputs} {
 test noise-command-1 {the command prints the figures of a good run} -body {
     lassign [run_command [noise_folder]] status output
     list $status [regexp -line {^nf_dsb_915_db = 5.75} $output] [regexp -line {^nf_dsb_915_nulled_db = } $output] \
-        [regexp -line {^f1_r_g_433 = } $output]
-} -result {0 1 1 1}
+        [regexp -line {^f1_r_g_433 = } $output] [regexp -line {^nf_dsb_iq_915_db = 5.75} $output] \
+        [regexp -line {^I/Q mode: .*quad frozen in one quarter state} $output]
+} -result {0 1 1 1 1 1}
 
 test noise-command-2 {with the IF common mode 60 mV off, the command fails and prints no figure} -body {
     lassign [run_command [noise_folder 0.56]] status output
