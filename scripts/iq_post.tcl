@@ -29,20 +29,20 @@ proc iq::phasor {trace frequency from to} {
     set samples [hm::resample $trace $start $step $count]
 
     set pi [expr {acos(-1.0)}]
-    set in_phase 0.0
-    set quadrature 0.0
+    set cosine_sum 0.0
+    set sine_sum 0.0
     set k 0
     foreach sample $samples {
         set angle [expr {2.0 * $pi * $frequency * ($start + $k * $step)}]
-        set in_phase [expr {$in_phase + $sample * cos($angle)}]
-        set quadrature [expr {$quadrature + $sample * sin($angle)}]
+        set cosine_sum [expr {$cosine_sum + $sample * cos($angle)}]
+        set sine_sum [expr {$sine_sum + $sample * sin($angle)}]
         incr k
     }
-    set amplitude [expr {2.0 * hypot($in_phase, $quadrature) / $count}]
+    set amplitude [expr {2.0 * hypot($cosine_sum, $sine_sum) / $count}]
     if {$amplitude <= 0} {
         error "no tone at $frequency Hz"
     }
-    return [list $amplitude [expr {atan2(-$quadrature, $in_phase) * 180.0 / $pi}]]
+    return [list $amplitude [expr {atan2(-$sine_sum, $cosine_sum) * 180.0 / $pi}]]
 }
 
 proc iq::wrap_degrees {angle} {
