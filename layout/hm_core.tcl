@@ -293,8 +293,8 @@ rect metal4 -13.0 [expr {$yq - 3.0}] [expr {$xcg + 0.5}] [expr {$yq - 1.0}]
 rect metal4 [expr {$xcg - 0.5}] [expr {$yq - 3.0}] [expr {$xcg + 0.5}] [expr {$ycg + 0.5}]
 pin cg_d metal4 -13.0 [expr {$yq - 5.0}] -10.5 [expr {$yq - 4.0}] 8
 
-# quad ports on the edge facing hm_tia
-foreach {net index} {lo_p 4 lo_n 5 bb_p 6 bb_n 7} {
+# quad ports on the edge facing the amplifiers, the Q pair on the Q side
+foreach {net index} {lo_p 4 lo_n 5 bb_p 6 bb_n 7 lo_qp 13 lo_qn 14 bb_qp 15 bb_qn 16} {
     lassign [dict get $quad $net] layer px py
     pin $net metal4 [expr {$px - 0.4}] [expr {$py - 0.8}] [expr {$px + 0.4}] $py $index
 }

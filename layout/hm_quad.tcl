@@ -1,6 +1,6 @@
 namespace eval hm_quad {
     variable width 446.0
-    variable height 50.4
+    variable height 56.0
     variable axis 223.0
 
     # half switches abut on their guard rings
@@ -15,15 +15,36 @@ namespace eval hm_quad {
         d {q_cs lo_n bb_p}
     }
 
+    variable q_order {e f g h h g f e}
+    variable q_nets {
+        e {q_cg lo_qp bb_qp}
+        f {q_cg lo_qn bb_qn}
+        g {q_cs lo_qp bb_qn}
+        h {q_cs lo_qn bb_qp}
+    }
+
     # bus rows, bottom and top edge of each
-    # The lo rows lie between the bb rows, so each lo line has one bb neighbour.
+    # The four lo rows lie together between the bb rows, so every gate stub
+    # crosses all four and only the outer two have a bb neighbour.
     variable bus {
-        q_cg {33.2 34.2}
-        q_cs {34.6 35.6}
+        q_cg {33.1 33.7}
+        q_cs {35.0 35.6}
         bb_p {44.4 45.4}
-        lo_p {45.8 46.8}
-        lo_n {47.2 48.2}
-        bb_n {48.6 49.6}
+        bb_qp {45.8 46.8}
+        lo_p {47.2 48.2}
+        lo_n {48.6 49.6}
+        lo_qp {50.0 51.0}
+        lo_qn {51.4 52.4}
+        bb_n {52.8 53.8}
+        bb_qn {54.2 55.2}
+    }
+
+    # entries from the top edge, by offset from the axis
+    # Each bb pair's entries lie 12 um apart like hm_tia's bb pins, so the two
+    # lines of a pair reach their amplifier with one length.
+    variable entries {
+        bb_p -20.0 bb_n -8.0 lo_p -4.5 lo_n -1.5
+        lo_qp 1.5 lo_qn 4.5 bb_qp 8.0 bb_qn 20.0
     }
 
     variable origin {0 0}
@@ -80,7 +101,11 @@ proc hm_quad::via {layer x net {half_width 0.15} {half_height 0.3}} {
 
 # one half switch centred at (x, y), mirrored when side is -1
 proc hm_quad::half {name x y side q lo bb} {
-    set mos_params {w 6 l 0.15 nf 8 guard 1}
+    # Source metal covers the upper 80 % of each strip and drain metal the lower
+    # 80 %. That takes 0.6 fF of drain to source coupling off each half, which
+    # q_cg and q_cs need with sixteen halves, for about 1 % more on-resistance in
+    # the local interconnect.
+    set mos_params {w 6 l 0.15 nf 8 guard 1 viasrc -80 viadrn +80}
     device sky130_fd_pr__nfet_01v8_lvt $name $mos_params $x $y \
         [expr {$side < 0 ? "mirror" : ""}]
 
@@ -103,20 +128,21 @@ proc hm_quad::half {name x y side q lo bb} {
     rect m2 [expr {$x - 1.60}] [expr {$y - 2.7}] [expr {$x + 1.60}] [expr {$y - 1.3}]
 
     # gate stub to the lo rows, source stub to the bb rows
-    # Both stubs of every half run to the upper row of their pair, so lo_p and lo_n
-    # (and bb_p and bb_n) carry equal lengths and equal crossings.
+    # Every gate stub runs to the top lo row and every source stub to the top bb
+    # row, so the four lo lines (and the four bb lines) carry equal lengths and
+    # equal crossings.
     set gate_x [expr {$x - $side * 0.96}]
     rect via1 [expr {$gate_x - 0.13}] [expr {$y + 3.19}] [expr {$gate_x + 0.13}] [expr {$y + 3.45}]
-    rect m2 [expr {$gate_x - 0.25}] [expr {$y + 3.16}] [expr {$gate_x + 0.25}] [lindex [bus_span lo_n] 1]
+    rect m2 [expr {$gate_x - 0.25}] [expr {$y + 3.16}] [expr {$gate_x + 0.25}] [lindex [bus_span lo_qn] 1]
     via via2 $gate_x $lo
 
     set source_x [expr {$x + $side * 0.96}]
-    rect m2 [expr {$source_x - 0.25}] [expr {$y + 1.3}] [expr {$source_x + 0.25}] [lindex [bus_span bb_n] 1]
+    rect m2 [expr {$source_x - 0.25}] [expr {$y + 1.3}] [expr {$source_x + 0.25}] [lindex [bus_span bb_qn] 1]
     via via2 $source_x $bb
 
     # drain stub down to its q row
     rect m2 [expr {$x - 0.25}] [lindex [bus_span $q] 0] [expr {$x + 0.25}] [expr {$y - 1.3}]
-    via via2 $x $q
+    via via2 $x $q 0.15 0.2
 }
 
 proc hm_quad::draw {x y} {
@@ -128,6 +154,9 @@ proc hm_quad::draw {x y} {
     variable array_y
     variable order
     variable nets
+    variable q_order
+    variable q_nets
+    variable entries
     variable origin
     set origin [list $x $y]
     set saved_units [units]
@@ -145,38 +174,53 @@ proc hm_quad::draw {x y} {
     rect m4 [expr {$axis - 5.5}] 0 [expr {$axis - 4.5}] 2.0
     rect m4 [expr {$axis + 4.5}] 0 [expr {$axis + 5.5}] 2.0
 
-    # quad, a b c d d c b a
-    # Every second half is mirrored, so the gate jumpers face each other in pairs
-    # and neither lo line runs beside a source strip of another half.
+    # both quads in one row, a e b f c g d h h d g c f b e a
+    # I and Q alternate and each half meets its twin mirrored about the axis, so
+    # both quads are common-centroid about it and only the middle pair is of one
+    # quad. Every second half is mirrored, so the gate jumpers face each other in
+    # pairs and no lo line runs beside a source strip of another half.
+    set row {}
+    foreach i_kind [lrange $order 0 3] q_kind [lrange $q_order 0 3] {
+        lappend row $i_kind $q_kind
+    }
+    foreach i_kind [lrange $order 4 7] q_kind [lrange $q_order 4 7] {
+        lappend row $q_kind $i_kind
+    }
+    set all_nets [dict merge $nets $q_nets]
+    set count [expr {[llength $row] / 2}]
+    set seen {}
     set index 0
-    foreach kind $order {
-        set center [expr {$axis + ($index - 3.5) * $pitch}]
+    foreach kind $row {
+        set center [expr {$axis + ($index - ($count - 0.5)) * $pitch}]
         set side [expr {$index % 2 == 0 ? 1 : -1}]
-        lassign [dict get $nets $kind] q lo bb
-        half "mq${kind}[expr {$index < 4 ? 1 : 2}]" $center $row_y $side $q $lo $bb
+        lassign [dict get $all_nets $kind] q lo bb
+        dict incr seen $kind
+        half "mq${kind}[dict get $seen $kind]" $center $row_y $side $q $lo $bb
         incr index
     }
+    set row_half [expr {($count - 0.5) * $pitch}]
 
     # bus rows
-    foreach net {bb_p bb_n lo_p lo_n} {
+    foreach net {bb_p bb_qp lo_p lo_n lo_qp lo_qn bb_n bb_qn} {
         lassign [bus_span $net] bottom top
-        rect m3 [expr {$axis - 19.0}] $bottom [expr {$axis + 19.0}] $top
+        rect m3 [expr {$axis - $row_half - 1.2}] $bottom [expr {$axis + $row_half + 1.2}] $top
     }
     lassign [bus_span q_cg] bottom top
-    rect m3 [expr {$axis - 3.5 * $pitch - 0.4}] $bottom [expr {$axis + 3.5 * $pitch + 0.4}] $top
+    rect m3 [expr {$axis - $row_half - 0.4}] $bottom [expr {$axis + $row_half + 0.4}] $top
+    set inner_half [expr {($count / 2 - 0.5) * $pitch}]
     lassign [bus_span q_cs] bottom top
-    rect m3 [expr {$axis - 1.5 * $pitch - 0.4}] $bottom [expr {$axis + 1.5 * $pitch + 0.4}] $top
+    rect m3 [expr {$axis - $inner_half - 0.4}] $bottom [expr {$axis + $inner_half + 0.4}] $top
 
     # q rows down to the bottom-plate strips
     set strip_bottom [expr {$array_y + 31.36}]
     rect m4 [expr {$axis - 5.5}] $strip_bottom [expr {$axis - 4.5}] [lindex [bus_span q_cg] 1]
-    via via3 [expr {$axis - 5.0}] q_cg 0.3 0.3
+    via via3 [expr {$axis - 5.0}] q_cg 0.3 0.2
     rect m4 [expr {$axis + 4.5}] $strip_bottom [expr {$axis + 5.5}] [lindex [bus_span q_cs] 1]
-    via via3 [expr {$axis + 5.0}] q_cs 0.3 0.3
+    via via3 [expr {$axis + 5.0}] q_cs 0.3 0.2
 
     # entries from the top edge
-    # Each entry runs on to the lower row of its pair, so both entries of a pair have one length.
-    set entries [dict create bb_p -6.0 bb_n 6.0 lo_p -2.0 lo_n 2.0]
+    # Each entry runs on to the lowest row of its kind, so all four lo entries
+    # have one length, and all four bb entries another.
     dict for {net offset} $entries {
         set entry_x [expr {$axis + $offset}]
         set lower [expr {[string match lo_* $net] ? "lo_p" : "bb_p"}]
@@ -185,7 +229,7 @@ proc hm_quad::draw {x y} {
     }
 
     # guard rings to vss along the top and bottom rows and the outer sides
-    set ring [expr {4 * $pitch}]
+    set ring [expr {$count * $pitch}]
     set left [expr {$axis - $ring}]
     set right [expr {$axis + $ring}]
     foreach sign {1 -1} {
