@@ -15,7 +15,7 @@ proc ongrid {value} {
 set trunk {}
 set reach {}
 set x 3.0
-foreach net {ibias en pre vss vdd pbias ib_tia en_b dtop vcm tbias snk cs_t ota_t ota_b cs_d1 ota_d vb_bleed} {
+foreach net {ibias en pre vss vdd pbias ib_tia en_b dtop vcm tbias snk cs_t ota_t ota_b cs_d1 ota_d vb_bleed ib_tia_q en_q} {
     dict set trunk $net $x
     set x [expr {$x + 0.8}]
 }
@@ -216,21 +216,27 @@ set units {
     {Moffp 1 0.15 vdd pbias en top}
     {Moffbl 2 0.15 vdd vb_bleed en top}
     {Mofftia 2 0.15 vdd ib_tia en top}
+    {Mofftiaq 2 0.15 vdd ib_tia_q en_q top}
     {Menp 1 0.15 vdd en_b en top}
     {Mdiv1 10 0.5 vdd dtop en_b top}
     {Mdiv2 10 0.5 vdd dtop en_b top}
 }
-row $pfet 2.0 70.8 0.47 $units {vdd 68.3 pbias 67.6 vb_bleed 66.9 ib_tia 66.2 en_b 65.5 dtop 64.8}
+row $pfet 2.0 70.8 0.47 $units {vdd 68.3 pbias 67.6 vb_bleed 66.9 ib_tia 66.2 en_b 65.5 dtop 64.8 ib_tia_q 64.1}
 
-# reference mirror, ref in the middle, then the nmos clamps and the enable inverter nmos
+# reference mirror, ref in the middle and both tia sinks about it, then their
+# enable switches, the nmos clamps and the enable inverter nmos
 set units {
     {Mdr1 2 1 vss vss "" top}
-    {Mtia1 2 1 vss ib_tia ibias top}
+    {Mtiaq1 2 1 tiaq_s ib_tia_q ibias top}
+    {Mtia1 2 1 tia_s ib_tia ibias top}
     {Mnp1 2 1 vss pbias ibias top}
     {Mref 2 1 vss ibias ibias top}
     {Mnp2 2 1 vss pbias ibias top}
-    {Mtia2 2 1 vss ib_tia ibias top}
+    {Mtia2 2 1 tia_s ib_tia ibias top}
+    {Mtiaq2 2 1 tiaq_s ib_tia_q ibias top}
     {Mdr2 2 1 vss vss "" top}
+    {Mtias 4 0.15 vss tia_s en top}
+    {Mtiaqs 4 0.15 vss tiaq_s en_q top}
     {Menn 0.5 0.15 vss en_b en top}
     {Moffref 1 0.15 vss ibias en_b top}
     {Mofftb 1 0.15 vss tbias en_b top}
@@ -238,14 +244,14 @@ set units {
     {Moffcg 1 0.15 vss vb_cg en_b top}
     {Moffvcm 2 0.15 vss vcm en_b top}
 }
-row $nfet 2.0 83.2 0.42 $units {vss 80.6 ibias 79.9 pbias 79.2 ib_tia 78.5 en_b 77.8 tbias 77.1 vb_cs 76.4 vb_cg 75.7 vcm 75.0}
+row $nfet 2.0 85.3 0.42 $units {vss 82.7 ibias 82.0 pbias 81.3 ib_tia 80.6 ib_tia_q 79.9 tia_s 79.2 tiaq_s 78.5 en_b 77.8 tbias 77.1 vb_cs 76.4 vb_cg 75.7 vcm 75.0}
 
 # well and taps
 rect nwell 1.5 37.0 48.0 72.5
 foreach y {38.0 46.7 59.6} {
     stripe n 1.8 47.7 $y
 }
-foreach y {11.3 73.8 86.4} {
+foreach y {11.3 73.8 89.0} {
     stripe p 0.0 40.0 $y
 }
 stripe p 0.0 63.0 22.8
@@ -254,7 +260,7 @@ stripe p 0.0 63.0 22.8
 # The upper and middle legs (14 and 8 units) are split in halves mirrored
 # about the lower leg's 9 units, so every leg is centred on the row and a
 # linear gradient leaves both ratios alone.
-set ydiv 91.3
+set ydiv 93.9
 set xdiv 32.945
 set pitch 1.89
 place sky130_fd_pr__res_high_po_1p41 Rdiv $xdiv $ydiv {l 0.74 nx 33 guard 0}
@@ -356,7 +362,7 @@ proc drop {net y} {
 foreach y {38.0 46.7 59.6} {
     drop vdd $y
 }
-foreach y {11.3 22.8 73.8 86.4} {
+foreach y {11.3 22.8 73.8 89.0} {
     drop vss $y
 }
 
@@ -387,7 +393,7 @@ contact $xres [expr {$ycsr + 5.75}]
 bus csr [expr {$ycsr + 5.75}] [expr {$xres - 0.2}] [expr {$xres + 0.2}]
 
 # substrate ring on vss
-set yring 97.2
+set yring 99.8
 foreach {layer g inset} {psd 0.5 0 psc 0.2 0.2 li 0.4 0.1 mcon 0.2 0.2 metal1 0.4 0} {
     set x1 [expr {0.0 - $g + $inset}]
     set x2 [expr {$xring + $g - $inset}]
@@ -406,13 +412,13 @@ set south -0.625
 set west -0.625
 set east [expr {$xring + 0.625}]
 set index {}
-foreach net {vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr} {
+foreach net {vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr en_q ib_tia_q} {
     dict set index $net [expr {[dict size $index] + 1}]
 }
 
 rect metal1 30.0 $south 32.0 0.0
 pin vss metal1 30.0 $south 32.0 [expr {$south + 0.4}] [dict get $index vss]
-foreach net {vdd ib_tia vcm} {
+foreach net {vdd ib_tia vcm ib_tia_q} {
     extend $net [expr {$north - 0.2}]
     set x [dict get $trunk $net]
     pin $net metal3 [expr {$x - 0.2}] [expr {$north - 0.4}] [expr {$x + 0.2}] $north [dict get $index $net]
@@ -422,7 +428,7 @@ foreach net {vb_bleed rd} {
     set x [dict get $trunk $net]
     pin $net metal3 [expr {$x - 0.2}] $south [expr {$x + 0.2}] [expr {$south + 0.4}] [dict get $index $net]
 }
-foreach {net y} {ibias 81.0 en 78.0 pre 21.58} {
+foreach {net y} {ibias 81.0 en 78.0 pre 21.58 en_q 84.0} {
     set x [dict get $trunk $net]
     stack 3 4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal4 $west [expr {$y - 0.3}] $x [expr {$y + 0.3}]
