@@ -23,14 +23,22 @@ namespace eval nodecap {
     # wiring less the same net's wiring in the own extraction of each leaf that it
     # joins, which leaves the route with its coupling to whatever lies under or
     # beside it. The input node is read whole, as hm_core reads it, route included.
+    # A leaf is named once for each instance on the net, with the leaf's own name
+    # for the net where it differs ({hm_tia bb_p} for the Q amplifier's input).
     variable routes {
         hurdle_mixer {
             bb_p {hm_core hm_tia}
             bb_n {hm_core hm_tia}
+            bb_qp {hm_core {hm_tia bb_p}}
+            bb_qn {hm_core {hm_tia bb_n}}
             lo_p {hm_core}
             lo_n {hm_core}
+            lo_qp {hm_core}
+            lo_qn {hm_core}
             if_p {hm_tia}
             if_n {hm_tia}
+            if_qp {{hm_tia if_p}}
+            if_qn {{hm_tia if_n}}
             rf_in {hm_core}
         }
     }
@@ -47,9 +55,11 @@ namespace eval nodecap {
             vb_bleed {hm_bleed hm_bias}
             rd {hm_bleed hm_bias}
             ib_tia {hm_tia hm_bias}
-            vcm {hm_tia hm_bias}
+            ib_tia_q {{hm_tia ib_tia} hm_bias}
+            vcm {hm_tia hm_tia hm_bias}
             en {hm_tia hm_bias}
-            pre {hm_tia hm_bias}
+            en_q {{hm_tia en} hm_bias}
+            pre {hm_tia hm_tia hm_bias}
             ibias {hm_bias}
         }
     }
@@ -57,6 +67,14 @@ namespace eval nodecap {
         hurdle_mixer {
             bb {bb_p bb_n}
             lo {lo_p lo_n}
+            bb_q {bb_qp bb_qn}
+        }
+    }
+
+    # lines read whole in the flat extraction, pin to gate, for their spread
+    variable spreads {
+        hurdle_mixer {
+            lo {lo_p lo_n lo_qp lo_qn}
         }
     }
 }
@@ -112,6 +130,7 @@ proc nodecap::figures {text {cell hm_core} {leaves {}}} {
     variable routes
     variable wires
     variable pairs
+    variable spreads
     lassign [wiring $text $cell] capacitors nets
     set figures {}
     dict for {name definition} [dict get $nodes $cell] {
@@ -134,10 +153,14 @@ proc nodecap::figures {text {cell hm_core} {leaves {}}} {
     dict for {net joined} $lines {
         set route [net_load $text $cell $net]
         foreach leaf $joined {
+            lassign $leaf leaf own
+            if {$own eq ""} {
+                set own $net
+            }
             if {![dict exists $leaves $leaf]} {
                 error "no extraction of $leaf to take from $net"
             }
-            set route [expr {$route - [net_load [dict get $leaves $leaf] $leaf $net]}]
+            set route [expr {$route - [net_load [dict get $leaves $leaf] $leaf $own]}]
         }
         dict set figures cap_${net}_ff [expr {1e15 * $route}]
     }
@@ -149,6 +172,16 @@ proc nodecap::figures {text {cell hm_core} {leaves {}}} {
             error "$first and $second carry no route wiring to match"
         }
         dict set figures match_${name}_pct [expr {200.0 * abs($a - $b) / ($a + $b)}]
+    }
+    dict for {name group} [dict get $spreads $cell] {
+        set values {}
+        foreach net $group {
+            set value [expr {1e15 * [net_load $text $cell $net]}]
+            dict set figures ${net}_line_ff $value
+            lappend values $value
+        }
+        dict set figures spread_${name}_ff \
+            [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     }
     return $figures
 }
@@ -180,7 +213,13 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
             if {[dict exists $nodecap::wires $cell]} {
                 lappend joined {*}[dict values [dict get $nodecap::wires $cell]]
             }
-            foreach leaf [lsort -unique [concat {*}$joined]] {
+            set names {}
+            foreach group $joined {
+                foreach leaf $group {
+                    lappend names [lindex $leaf 0]
+                }
+            }
+            foreach leaf [lsort -unique $names] {
                 dict set leaves $leaf [nodecap::leaf_text $leaf]
             }
         }
