@@ -23,7 +23,14 @@ vlon lon_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlop lop_src lo_p 50
 rlon lon_src lo_n 50
 
-xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre hurdle_mixer
+xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q hurdle_mixer
+
+* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp lo_qp 0 50
+rloqn lo_qn 0 50
+venq en_q 0 0
+rload_q if_qp if_qn 10k
+cload_q if_qp if_qn 2p
 
 * if load
 rload if_p if_n 10k

@@ -32,36 +32,35 @@ xtia vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia
 xbias vdd vss ibias en pre vb_cg vb_cs vb_bleed ib_tia vcm rd csr en_q ib_tia_q hm_bias
 
 * signal routes
-cw_rf_in rf_in vss 4.2f        $ cap_rf_in_ff
-cw_lo_p lo_p vss 35.9f         $ cap_lo_p_ff
-cw_lo_n lo_n vss 36.32f        $ cap_lo_n_ff
-cw_bb_p bb_p vss 2.106f        $ cap_bb_p_ff
-cw_bb_n bb_n vss 2.134f        $ cap_bb_n_ff
-cw_if_p if_p vss 4.598f        $ cap_if_p_ff
-cw_if_n if_n vss 4.676f        $ cap_if_n_ff
-* Q path, estimates copied from the I path until the macro is drawn with it
-cw_lo_qp lo_qp vss 35.9f       $ estimate, as lo_p
-cw_lo_qn lo_qn vss 36.32f      $ estimate, as lo_n
-cw_bb_qp bb_qp vss 2.106f      $ estimate, as bb_p
-cw_bb_qn bb_qn vss 2.134f      $ estimate, as bb_n
+cw_rf_in rf_in vss 4.2f         $ cap_rf_in_ff
+cw_lo_p lo_p vss 25.43f         $ cap_lo_p_ff
+cw_lo_n lo_n vss 27.39f         $ cap_lo_n_ff
+cw_lo_qp lo_qp vss 27.39f       $ cap_lo_qp_ff
+cw_lo_qn lo_qn vss 25.43f       $ cap_lo_qn_ff
+cw_bb_p bb_p vss 12.32f         $ cap_bb_p_ff
+cw_bb_n bb_n vss 11.55f         $ cap_bb_n_ff
+cw_bb_qp bb_qp vss 11.56f       $ cap_bb_qp_ff
+cw_bb_qn bb_qn vss 12.39f       $ cap_bb_qn_ff
+cw_if_p if_p vss 4.9f           $ cap_if_p_ff
+cw_if_n if_n vss 4.536f         $ cap_if_n_ff
 
 * bleed drains
-cw_cg_d cg_d vss 24.32f        $ cap_cg_d_ff
-cw_cs_d cs_d vss 63.35f        $ cap_cs_d_ff
+cw_cg_d cg_d vss 22.42f         $ cap_cg_d_ff
+cw_cs_d cs_d vss 65.39f         $ cap_cs_d_ff
 
 * bias and control lines
-cw_vb_cg vb_cg vss 55.23f      $ cap_vb_cg_ff
-cw_vb_cs vb_cs vss 64.56f      $ cap_vb_cs_ff
-cw_csr csr vss 52.01f          $ cap_csr_ff
-cw_vb_bleed vb_bleed vss 41.51f  $ cap_vb_bleed_ff
-cw_rd rd vss 38.46f            $ cap_rd_ff
-cw_ib_tia ib_tia vss 27.1f     $ cap_ib_tia_ff
-cw_ib_tia_q ib_tia_q vss 27.1f   $ estimate, as ib_tia
-cw_vcm vcm vss 20.05f          $ cap_vcm_ff
-cw_en en vss 28.22f            $ cap_en_ff
-cw_en_q en_q vss 28.22f        $ estimate, as en
-cw_pre pre vss 29.44f          $ cap_pre_ff
-cw_ibias ibias vss 4.41f       $ cap_ibias_ff
+cw_vb_cg vb_cg vss 67.61f       $ cap_vb_cg_ff
+cw_vb_cs vb_cs vss 80.34f       $ cap_vb_cs_ff
+cw_csr csr vss 64.87f           $ cap_csr_ff
+cw_vb_bleed vb_bleed vss 69.94f $ cap_vb_bleed_ff
+cw_rd rd vss 58.22f             $ cap_rd_ff
+cw_ib_tia ib_tia vss 68.03f     $ cap_ib_tia_ff
+cw_ib_tia_q ib_tia_q vss 28.95f $ cap_ib_tia_q_ff
+cw_vcm vcm vss 62.45f           $ cap_vcm_ff
+cw_en en vss 70.86f             $ cap_en_ff
+cw_en_q en_q vss 35.72f         $ cap_en_q_ff
+cw_pre pre vss 72.37f           $ cap_pre_ff
+cw_ibias ibias vss 2.665f       $ cap_ibias_ff
 .ends hurdle_mixer_alone
 
 iref_alone 0 ibias_alone 10u

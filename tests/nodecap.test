@@ -75,6 +75,20 @@ proc macro_figure {name {leaves {hm_core hm_tia hm_bias}}} {
     dict get [nodecap::figures $text hurdle_mixer $own] $name
 }
 
+# the macro case with one line of the flat netlist replaced
+proc macro_text_figure {name from to} {
+    set channel [open [file join $::cases nodecap_macro.spice]]
+    set text [read $channel]
+    close $channel
+    set own {}
+    foreach leaf {hm_core hm_tia hm_bias} {
+        dict set own $leaf $text
+    }
+    set index [string first $from $text]
+    set flat [string replace $text $index [expr {$index + [string length $from] - 1}] $to]
+    dict get [nodecap::figures $flat hurdle_mixer $own] $name
+}
+
 test nodecap-route-1 {bb_p route is the flat net less its wiring in both the core and hm_tia} -body {
     macro_figure cap_bb_p_ff
 } -match near -result {12 0.01}
@@ -101,6 +115,34 @@ test nodecap-wire-2 {a wire whose label is lost in the macro fails} -body {
 } -returnCodes error -result {hurdle_mixer has no net rd, so its label is lost} -cleanup {
     set nodecap::wires {hurdle_mixer {vcm {hm_tia hm_bias}}}
 }
+
+test nodecap-route-4 {bb_qp route takes the Q amplifier's own bb_p from hm_tia's extraction} -body {
+    list [format %.2f [macro_figure cap_bb_qp_ff]] [format %.2f [macro_figure cap_bb_qn_ff]]
+} -result {15.00 14.00}
+
+test nodecap-route-5 {if_qp and if_qn routes less hm_tia's own if_p and if_n} -body {
+    list [format %.2f [macro_figure cap_if_qp_ff]] [format %.2f [macro_figure cap_if_qn_ff]]
+} -result {7.00 8.00}
+
+test nodecap-match-2 {bb_q routes of 15 and 14 fF differ by 6.9 % of their mean} -body {
+    macro_figure match_bb_q_pct
+} -match near -result {6.897 0.001}
+
+test nodecap-spread-1 {each lo line is read whole, pin to gate, core's share included} -body {
+    lmap net {lo_p lo_n lo_qp lo_qn} {format %.2f [macro_figure ${net}_line_ff]}
+} -result {52.00 49.00 55.00 47.00}
+
+test nodecap-spread-2 {spread of 55 fF on lo_qp over 47 fF on lo_qn, largest before smallest} -body {
+    macro_figure spread_lo_ff
+} -match near -result {8 0.01}
+
+test nodecap-spread-3 {spread with the smallest line first, 42 fF on lo_p under 55 fF on lo_qp} -body {
+    macro_text_figure spread_lo_ff {Cw5 lo_p vss 50f} {Cw5 lo_p vss 40f}
+} -match near -result {13 0.01}
+
+test nodecap-spread-4 {a lo line whose label is lost fails} -body {
+    macro_text_figure spread_lo_ff {Cw21 lo_qn vss 47f} {Cw21 lo_qx vss 47f}
+} -returnCodes error -result {hurdle_mixer has no net lo_qn, so its label is lost}
 
 test nodecap-leaf-1 {a route whose leaf was not extracted fails} -body {
     macro_figure cap_if_p_ff hm_core

@@ -148,8 +148,8 @@ test wiring-alone-1 {the precharge reference is the simulation top without the Q
 } -result 1
 
 test wiring-alone-2 {a reference with one route changed is told apart} -body {
-    set deck [string map {{cw_vcm vcm vss 20.05f} {cw_vcm vcm vss 30f}} \
-        [read_text [file join $root benches preshare.sp]]]
+    set deck [regsub -line {^(cw_vcm vcm vss) \S+} \
+        [read_text [file join $root benches preshare.sp]] {\1 999f}]
     set top [read_text [file join $root spice hurdle_mixer_sim.spice]]
     expr {[alone_devices $deck hurdle_mixer_alone] eq [alone_devices $top hurdle_mixer]}
 } -result 0
