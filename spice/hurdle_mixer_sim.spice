@@ -1,8 +1,9 @@
 * hurdle-mixer top level for simulation, with the wiring between the blocks
 * The macro's routes as capacitors to vss, each the flat extraction of the drawn
 * macro less the same net in the leaves' own extractions (nodecap.cap_NET_ff of
-* the hm_macro signoff run of 2026-12-24). LVS takes hurdle_mixer.spice, which
-* has the same five instances and no ideal element.
+* the hm_macro signoff run of 2026-12-24 20:05 UTC, both quads and amplifiers
+* drawn). LVS takes hurdle_mixer.spice, which has the same five instances and no
+* ideal element.
 .subckt hurdle_mixer vdd vss rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q
 
 xcore vdd vss rf_in lo_p lo_n bb_p bb_n cg_d cs_d vb_cg vb_cs csr lo_qp lo_qn bb_qp bb_qn hm_core
