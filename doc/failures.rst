@@ -562,3 +562,41 @@ Route capacitance on the LO lines lifted the two-tone floor
    left tt at -109 and -100 dBV, and a maximum step of a fortieth of the LO period made tt worse
    (-88 dBV). Fix: the two-tone deck runs at a reltol of 1e-5, which reads -128 and -124 dBV at
    tt and -144 dBV at slow, at twice the time of that transient.
+
+I/Q mode
+--------
+
+The route capacitors moved vcm's precharge by tens of millivolts
+   Bench preshare first compared the mixer in IF mode with the same blocks wired in the deck
+   without the Q amplifier, and read 29.5 mV at tt on the schematics against 20 mV. Vcm's
+   precharge transient rings (0.57 V at 150 ns, 0.19 V at 225 ns), and the reference lacked the
+   route capacitors of the simulation top. With the same capacitors in the reference the shift
+   was 0.20 mV. Fix: the reference is the simulation top less the Q amplifier and its output
+   routes, held to it by a unit test.
+
+The Q quad shorted to vss
+   The guard ring's half-width was taken as half the halves on a side times the pitch, so the vss
+   tie bar ran through the device row of the merged quads and LVS read every gate and source on
+   vss. Fix: the half-width is the halves on a side times the pitch.
+
+Sixteen half switches on q_cg took it past its budget
+   With the Q quad the row held eight halves on each q node where it had held four, each with
+   about 8 fF of drain-to-source coupling in its fingers, and q_cg read 204.1 fF against 200. Fix:
+   source metal covers the upper 80 % of each strip and drain metal the lower 80 %, which took
+   4.7 fF off for about 1 % more on-resistance in the local interconnect, and the q rows are
+   0.6 um wide at 1.3 um spacing, 2.2 fF less. q_cg reads 197.2 fF and q_cs 195.3 fF. Cover
+   of 70 % left fingers unconnected and failed LVS.
+
+Nested bb pairs 20 % apart
+   In the first macro with two amplifiers the outer line of each bb pair had more exposed edge
+   and rd and vb_bleed ran just under it, so bb_p and bb_n differed by 23.6 % and bb_qp and bb_qn
+   by 20.9 %. Fix: the pair's two turns are 1.5 um apart rather than 2.5, and the channel is 2 um
+   taller so that rd and vb_bleed pass 4 um below the turns (6.5 % and 6.9 %).
+
+vb_bleed doubled over the core's ring
+   Lowered onto metal2 across the core's metal1 ring, vb_bleed read 102 fF. Fix: it runs just
+   above the core's top edge and reads 69.9 fF, against 41.5 fF on a route about 190 um shorter.
+
+A second .noise after reset lost its plot
+   In the noise deck that runs the I path and then the Q path, the second `.noise` after `reset`
+   was not named noise1, so `setplot noise1` failed. Fix: `destroy all` before each path's runs.
