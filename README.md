@@ -58,23 +58,31 @@ typical one (tt, 1.8 V, 27 C).
 | signal | direction | domain | description |
 |---|---|---|---|
 | rf_in | input | RF | single-ended, 50 ohm, DC-blocked on chip |
-| lo_p, lo_n | input | LO | complementary 0 to vdd square waves, 50 % duty cycle |
-| if_p, if_n | output | IF | differential IF at vcm (about 0.28 vdd), load 10 kohm and 2 pF across the pair |
+| lo_p, lo_n | input | LO | IF mode: complementary 0 to vdd square waves, 50 % duty cycle; I/Q mode: the 0 and 180 deg phases, 25 % duty cycle |
+| lo_qp, lo_qn | input | LO | I/Q mode: the 90 and 270 deg phases, 25 % duty cycle; held at 0 in IF mode |
+| if_p, if_n | output | IF | differential IF (I path in I/Q mode) at vcm (about 0.28 vdd), load 10 kohm and 2 pF across the pair |
+| if_qp, if_qn | output | IF | Q path's differential IF at vcm, same load; held at vss while en_q is low |
 | ibias | input | bias | 10 uA reference current sunk by the macro, not counted in the vdd current |
 | en | input | vdd | bias_en of hm_seq, low is power-down |
 | pre | input | vdd | pre of hm_seq, high holds the TIA inputs at vcm and speeds the bleed servo |
+| en_q | input | vdd | en_q of hm_seq, high enables the Q amplifier and its bias line |
 | vdd, vss | supply | | 1.7 V to 1.9 V |
 
 hm_seq runs on a 20 MHz clock. It synchronises en_req in two flip-flops, raises bias_en and pre
 together, releases pre after 8 clocks (400 ns) and raises ready 8 clocks later, so ready rises at
-most 950 ns after en_req. A fall of en_req or rst_n drops all three outputs within three clocks.
+most 950 ns after en_req. A fall of en_req or rst_n drops all its outputs within three clocks.
+iq_req is synchronised in the same way and selects the mode, and en_q is bias_en with the
+synchronised mode. A change of mode while awake is a new wake-up: ready falls, pre rises again so
+both amplifiers precharge, and ready rises within 950 ns of the change.
 
 | port | direction | description |
 |---|---|---|
 | clk | input | 20 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | en_req | input | wake-up request, asynchronous |
+| iq_req | input | I/Q mode request, asynchronous |
 | bias_en | output | en of the macro |
+| en_q | output | en_q of the macro |
 | pre | output | pre of the macro |
 | ready | output | gain is settled |
 
@@ -216,9 +224,14 @@ plates on rf_in. The CG and CS halves sit on the axis in the order A B B A, and 
 fingers that set their gates lie at the two ends of the same group and tap ring, in the
 orientation of the fingers: the CG replica, with its 16 x R_B, left of the outer CG half and the
 CS replica right of the other. The load array (dummy, R_Lcg unit, R_Lcs, R_Lcg unit, dummy) lies
-above, the two output coupling arrays run in one mirrored row over it, and the quad
-(layout/hm_quad.tcl) sits on the axis at the top, its eight halves in the order A B C D D C B A,
-with bb_p, bb_n, lo_p and lo_n leaving at the top edge towards hm_tia. A vss ring surrounds the
+above, the two output coupling arrays run in one mirrored row over it, and the two quads
+(layout/hm_quad.tcl) sit on the axis at the top as one row of sixteen halves, A E B F C G D H H D
+G C F B E A, where A to D are the I switches and E to H the Q switches. I and Q alternate and each
+half's twin lies mirrored about the axis, so both quads are common-centroid about the same axis
+and q_cg (the outer four halves each side) and q_cs (the middle eight) see both alike. Every gate
+stub runs to the top LO row, so the four LO lines meet the same crossings. bb_p, bb_n and the LO
+lines leave at the top edge towards the I amplifier, and bb_qp and bb_qn east of them towards the
+Q amplifier. A vss ring surrounds the
 core, and vss is the only net that taps the substrate.
 
 hm_bleed is one row of 41 slots at a 1.5 um pitch, each a pfet_01v8_lvt finger (w = 10 um,
@@ -260,29 +273,26 @@ The plot is written by `make layout-png` from build/layout/hm_core.gds.
 
 layout/hurdle_mixer.tcl places the four leaves from their saved cells and wires them with its own
 straight routes, and `make layout` writes build/layout/hurdle_mixer.gds and its LEF abstract
-(Magic's `lef write -hide`). The macro is 473 x 443.5 um. The core spans the bottom, and hm_tia
-sits over it on the same axis, 10.6 um above, so bb_p and bb_n run straight up on metal4 from the
-quad's entries to hm_tia's bb pins, 12 um apart and 16.1 um long each. hm_bleed, turned by 180
-degrees, sits left of hm_tia with its drains facing down, and hm_bias, mirrored, sits right of it.
-lo_p and lo_n rise from the quad, turn outwards on metal5 under hm_tia, over the bb lines, and
-rise beside hm_tia to the north edge, mirror images of each other of about 326 um. The bleed
-drains and hm_bias's lines to the core come down over the output coupling arrays and reach the
-core's inner pins along the free band beneath them. A metal5 vss ring over a substrate tap runs
-round the edge, with the core's vss bar joined to both sides and hm_tia's top ring to the top,
-and an 8 um metal5 vdd strap across the top feeds every block (7.5 mA in all at tt).
+(Magic's `lef write -hide`). The macro is 607 x 455.6 um (0.277 mm2). The core spans the bottom
+with its axis at x = 297 um, and the two amplifiers sit over it side by side, the I amplifier west
+(x 115.3 to 288.5 um) and the Q amplifier east (x 305.5 to 478.8 um), 17 um apart. Each bb pair
+leaves the quad towards its own amplifier, its two lines of equal length with their entries 12 um
+apart like the amplifier's pins. The four LO lines run straight down the gap between the
+amplifiers from their pins to the quad, side by side. hm_bleed, turned by 180 degrees, sits west of
+the I amplifier with its drains facing down, and hm_bias, mirrored, sits at the top east, its
+lines to the core coming down east of the Q amplifier. The control lines run on metal3 tracks
+above the amplifiers. A metal5 vss ring over a substrate tap runs round the edge, and a 12 um vdd
+strap across the top feeds every block (about 11.5 mA in I/Q mode at tt).
 
 | pin | edge | layer | position (um) |
 |---|---|---|---|
-| vdd | north | metal4 | x 206.5 to 216.5 |
-| vss | north | metal5, the ring | x 256.5 to 266.5 |
-| rf_in | south | metal3 | x 234.5 to 238.5 |
-| lo_p | north | metal4 | x 145.7 to 147.3 |
-| lo_n | north | metal4 | x 325.7 to 327.3 |
-| if_p | north | metal4 | x 193.1 to 193.9 |
-| if_n | north | metal4 | x 279.1 to 279.9 |
-| ibias | east | metal4 | y 404.6 to 405.2 |
-| en | east | metal4 | y 401.6 to 402.2 |
-| pre | east | metal4 | y 345.2 to 345.8 |
+| vdd | north | metal4 | x 271 to 283 |
+| vss | north | metal5, the ring | x 311 to 323 |
+| rf_in | south | metal3 | x 295 to 299 |
+| lo_p, lo_n, lo_qp, lo_qn | north | metal4 | x 292.5, 295.5, 298.5, 301.5 |
+| if_p, if_n | north | metal4 | x 158.9, 244.9 |
+| if_qp, if_qn | north | metal4 | x 349.1, 435.1 |
+| ibias, en, pre, en_q | east | metal4 | y 409.95, 406.95, 350.53, 412.95 |
 
 signoff/hm_macro.toml judges the macro's DRC (Magic's full rules and the kit's KLayout deck), LVS
 against spice/hurdle_mixer.spice and the leaf netlists, flat extraction and the LEF, and reads
@@ -292,11 +302,18 @@ hm_core.toml reads it, with the rf_in route in it.
 
 | node | budget | extracted |
 |---|---|---|
-| bb_p, bb_n, quad to hm_tia | 300 fF each, matched within 10 % | 2.1 fF each, 1.3 % apart |
-| lo_p, lo_n, pin to quad | 300 fF each, matched within 10 % | 35.9 and 36.3 fF, 1.2 % apart |
-| if_p, if_n, hm_tia to pin | 200 fF each | 4.6 and 4.7 fF |
+| bb_p, bb_n, quad to the I amplifier | 300 fF each, matched within 10 % | 12.32 and 11.55 fF, 6.5 % apart |
+| bb_qp, bb_qn, quad to the Q amplifier | 300 fF each, matched within 10 % | 11.56 and 12.39 fF, 6.9 % apart |
+| lo_p, lo_n, pin to quad | 300 fF each, matched within 10 % | 25.43 and 27.39 fF, 7.4 % apart |
+| lo_qp, lo_qn, pin to quad | 300 fF each | 27.39 and 25.43 fF |
+| the four LO lines, pin to gate | within 40 fF of each other | 76.64 to 79.17 fF, 2.54 fF apart |
+| if_p, if_n, I amplifier to pin | 200 fF each | 4.90 and 4.54 fF |
+| if_qp, if_qn, Q amplifier to pin | 200 fF each | 4.91 and 5.28 fF |
 | rf_in, pin to core | within the core's input node | 4.2 fF |
 | rf_in with cg_s, route included | 700 fF | 385 fF |
+
+The four LO lines are matched because each drives about 0.3 pF of gate through 50 ohm, so 0.12 pF
+between two of them would skew them by 6 ps, 2 deg at 905 MHz.
 
 ![hurdle_mixer layout](doc/hurdle_mixer_layout.png)
 
