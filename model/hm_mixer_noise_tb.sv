@@ -28,7 +28,8 @@ module hm_mixer_noise_tb #(
 
   real    rf;
   logic   lo_p, lo_n, en;
-  real    if_diff;
+  logic   lo_qp = 1'b0, lo_qn = 1'b0, en_q = 1'b0;
+  real    if_diff, if_q_diff;
   real    t, sum;
   integer out, count, written;
   integer half = 0;
@@ -45,7 +46,8 @@ module hm_mixer_noise_tb #(
     .GM_ETA(GM_ETA), .A3(A3), .QUAD_GAIN(QUAD_GAIN), .R_F(R_F), .F_POLE(F_POLE), .EN_RTHZ(EN_RTHZ),
     .T_WAKE(T_WAKE), .V_CLIP(V_CLIP), .T_STEP(T_STEP), .SEED(SEED)
   ) dut (
-    .rf(rf), .lo_p(lo_p), .lo_n(lo_n), .en(en), .if_diff(if_diff)
+    .rf(rf), .lo_p(lo_p), .lo_n(lo_n), .en(en), .lo_qp(lo_qp), .lo_qn(lo_qn), .en_q(en_q),
+    .if_diff(if_diff), .if_q_diff(if_q_diff)
   );
 
   function real uniform();

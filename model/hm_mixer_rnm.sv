@@ -16,7 +16,11 @@ module hm_mixer_rnm #(
   input  logic lo_p,
   input  logic lo_n,
   input  logic en,
-  output real  if_diff
+  input  logic lo_qp,
+  input  logic lo_qn,
+  input  logic en_q,
+  output real  if_diff,
+  output real  if_q_diff
 );
 
   localparam real PI = 3.14159265358979;
@@ -34,9 +38,20 @@ module hm_mixer_rnm #(
   real    lo_sign, lo_area, lo_time;
   integer seed = SEED;
 
+  // The Q path draws its noise from a generator of its own, so that the I
+  // output's sequence is the same whether the Q path runs or not.
+  real    i_q, y_q;
+  real    en_q_time;
+  real    lo_q_sign, lo_q_area, lo_q_time;
+  integer seed_q = SEED + 1;
+
   // uniform draw in (0, 1) from the seeded 32-bit generator
   function real uniform();
     return ($itor($random(seed)) + 2147483648.5) / 4294967296.0;
+  endfunction
+
+  function real uniform_q();
+    return ($itor($random(seed_q)) + 2147483648.5) / 4294967296.0;
   endfunction
 
   // Box-Muller, one gaussian draw per step
@@ -47,14 +62,31 @@ module hm_mixer_rnm #(
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
   endfunction
 
+  function real gaussian_q();
+    real u1, u2;
+    u1 = uniform_q();
+    u2 = uniform_q();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+  endfunction
+
+  // With four phases at 25 % each sign is three-level, +1, 0, -1, 0.
   function real lo_state();
     return (lo_p && !lo_n) ? 1.0 : (lo_n && !lo_p) ? -1.0 : 0.0;
+  endfunction
+
+  function real lo_q_state();
+    return (lo_qp && !lo_qn) ? 1.0 : (lo_qn && !lo_qp) ? -1.0 : 0.0;
   endfunction
 
   // area under the lo sign since the last step
   function void lo_integrate();
     lo_area = lo_area + lo_sign * ($realtime * PS - lo_time);
     lo_time = $realtime * PS;
+  endfunction
+
+  function void lo_q_integrate();
+    lo_q_area = lo_q_area + lo_q_sign * ($realtime * PS - lo_q_time);
+    lo_q_time = $realtime * PS;
   endfunction
 
   function automatic real clip(input real x);
@@ -71,9 +103,17 @@ module hm_mixer_rnm #(
     lo_sign = lo_state();
     lo_area = 0.0;
     lo_time = 0.0;
+    y_q = 0.0;
+    if_q_diff = 0.0;
+    en_q_time = 0.0;
+    lo_q_sign = lo_q_state();
+    lo_q_area = 0.0;
+    lo_q_time = 0.0;
   end
 
   always @(posedge en) en_time = $realtime * PS;
+
+  always @(posedge en_q) en_q_time = $realtime * PS;
 
   // An lo edge that falls between steps would otherwise move to the next
   // step, and that timing error mixes the tones into spurs at the IM3
@@ -81,6 +121,11 @@ module hm_mixer_rnm #(
   always @(lo_p or lo_n) begin
     lo_integrate();
     lo_sign = lo_state();
+  end
+
+  always @(lo_qp or lo_qn) begin
+    lo_q_integrate();
+    lo_q_sign = lo_q_state();
   end
 
   always #(T_STEP / PS) begin
@@ -100,6 +145,20 @@ module hm_mixer_rnm #(
       y = 0.0;
       if_diff = 0.0;
     end
+
+    // Q path from the same current, held until t_wake after en and en_q
+    if (en_q === 1'b1 && en === 1'b1 && $realtime * PS - en_q_time >= T_WAKE
+        && $realtime * PS - en_time >= T_WAKE) begin
+      lo_q_integrate();
+      i_q = QUAD_GAIN * (i * lo_q_area / T_STEP + SIGMA * gaussian_q());
+      y_q = y_q + ALPHA * (2.0 * R_F * i_q - y_q);
+      if_q_diff = clip(y_q);
+    end else begin
+      lo_q_time = $realtime * PS;
+      y_q = 0.0;
+      if_q_diff = 0.0;
+    end
+    lo_q_area = 0.0;
   end
 
 endmodule
