@@ -10,15 +10,16 @@ vdvdd dvdd 0 {dvdd}
 iref 0 ibias 10u
 iref_ref 0 ibias_ref 10u
 
-* 20 MHz clock, en_req just after the edge at 100 ns
+* 20 MHz clock, en_req just after the edge at 100 ns, IF mode
 vclk clk 0 pulse(0 {dvdd} 0 100p 100p {25n-100p} 50n)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {dvdd})
 vreq en_req 0 pwl(0 0 {treq} 0 {treq+100p} {dvdd})
+viq iq_req 0 0
 
 * sequencer through d_cosim, vectors most significant bit first
-aseq_in [en_req rst_n clk] [en_req_d rst_n_d clk_d] seq_in
-aseq [en_req_d rst_n_d clk_d] [ready_d pre_d en_d] seq
-aseq_out [ready_d pre_d en_d] [ready pre en] seq_out
+aseq_in [iq_req en_req rst_n clk] [iq_req_d en_req_d rst_n_d clk_d] seq_in
+aseq [iq_req_d en_req_d rst_n_d clk_d] [en_q_d ready_d pre_d en_d] seq
+aseq_out [en_q_d ready_d pre_d en_d] [en_q ready pre en] seq_out
 .model seq_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p)
 .model seq d_cosim(simulation="$ROOT/build/hm_seq_cosim.so" delay=100p)
 .model seq_out dac_bridge(out_low=0 out_high={dvdd} out_undef=0 input_load=1f t_rise=100p t_fall=100p)
@@ -37,10 +38,9 @@ rlon_ref lon_src lo_n_ref 50
 * woken by the sequencer
 xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q hurdle_mixer
 
-* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+* Q path in IF mode: its lo held at 0 through 50 ohm, en_q low from the sequencer
 rloqp lo_qp 0 50
 rloqn lo_qn 0 50
-venq en_q 0 0
 rload_q if_qp if_qn 10k
 cload_q if_qp if_qn 2p
 rload if_p if_n 10k
