@@ -57,7 +57,11 @@ proc model::simulate {directory name parameters {testbench ""} {sources ""}} {
     } finally {
         cd $here
     }
-    if {[llength $columns] != 2} {
+    if {[dict exists $parameters IQ] && [dict get $parameters IQ]} {
+        if {[llength $columns] != 3} {
+            error "$name.txt: [llength $columns] columns where time, if_diff and if_q_diff were expected"
+        }
+    } elseif {[llength $columns] != 2} {
         error "$name.txt: [llength $columns] columns where time and if_diff were expected"
     }
     return [list $columns [expr {[post::cpu_seconds children] - $before}]]
@@ -99,6 +103,41 @@ proc model::gain {directory measured a3} {
         [list $::blocks::rf_frequency 0] [list $pin 0]] trace from to seconds
     set amplitude [hm::tone_amplitude $trace $post::if_frequency $from $to]
     return [list [hm::gain_db $amplitude $post::rf_available] $seconds]
+}
+
+# The model's I and Q gains in I/Q mode at 915 MHz and -40 dBm, with its
+# noise on, which returns {gain_i gain_q cpu_s}.
+proc model::iq_gain {directory measured a3} {
+    set pin [expr {[dict get $measured pin_factor] * $post::rf_available}]
+    set parameters [parameters $measured $a3 1]
+    dict set parameters IQ 1
+    lassign [tones $directory model_gain_iq $parameters [list $::blocks::rf_frequency 0] [list $pin 0]] \
+        trace from to seconds
+    lassign $trace times in_phase quadrature
+    set gains {}
+    foreach values [list $in_phase $quadrature] {
+        set amplitude [hm::tone_amplitude [list $times $values] $post::if_frequency $from $to]
+        lappend gains [hm::gain_db $amplitude $post::rf_available]
+    }
+    return [list {*}$gains $seconds]
+}
+
+# The larger magnitude of the model's gain less the transistors', over the
+# I and Q outputs.
+proc model::iq_error {model_gains transistor_gains} {
+    if {[llength $model_gains] != 2 || [llength $transistor_gains] != 2} {
+        error "two gains each expected, I and Q"
+    }
+    set errors {}
+    foreach model $model_gains transistor $transistor_gains {
+        foreach {name gain} [list model $model transistor $transistor] {
+            if {![hm::is_finite $gain]} {
+                error "$name gain '$gain' is not a number"
+            }
+        }
+        lappend errors [expr {abs($model - $transistor)}]
+    }
+    return [tcl::mathfunc::max {*}$errors]
 }
 
 # The model's own two-tone at one level, which returns {products cpu_s peak},
@@ -147,6 +186,12 @@ proc model::run {} {
     set fit_dbm [dict get $fit fit_dbm]
     lassign [gain $directory $measured $a3] gain_db model_seconds
 
+    # I/Q mode, the transistors and the model
+    set iq [blocks::iq_parameters $inputs $directory]
+    set transistor_iq [list [dict get $iq gain_i_db] [dict get $iq gain_q_db]]
+    lassign [iq_gain $directory $measured $a3] gain_iq_db gain_q_db seconds
+    set model_seconds [expr {$model_seconds + $seconds}]
+
     # the model's own two-tone at every swept level and at the strong one
     set model_figures {}
     foreach result [dict get $fit levels] {
@@ -170,6 +215,7 @@ proc model::run {} {
     set difference [expr {$gain_db - $transistor_gain}]
     set cpu [dict get $measured cpu_s]
     dict set cpu twotone [dict get $fit cpu_s]
+    dict set cpu iq [dict get $iq cpu_s]
     dict set cpu model $model_seconds
 
     set figures [list \
@@ -178,6 +224,11 @@ proc model::run {} {
         gain_error_db [expr {abs($difference)}] \
         gain_difference_db $difference \
         transistor_gain_db $transistor_gain \
+        gain_error_iq_db [iq_error [list $gain_iq_db $gain_q_db] $transistor_iq] \
+        gain_iq_db $gain_iq_db \
+        gain_q_db $gain_q_db \
+        transistor_gain_iq_db [lindex $transistor_iq 0] \
+        transistor_gain_q_db [lindex $transistor_iq 1] \
         a3 $a3 \
         transistor_iip3_dbm [dict get $fit iip3_dbm] \
         {*}$transistor_figures \
@@ -207,6 +258,7 @@ proc model::run {} {
         lappend figures steps_$name $count
     }
     lappend figures steps_twotone [dict get $fit steps]
+    lappend figures steps_iq [dict get $iq steps]
     foreach note $notes {
         puts "note: $note"
     }

@@ -18,7 +18,8 @@ module hm_mixer_tone_tb #(
   parameter real V_2      = 0.0,
   parameter real T_EN     = 10.0e-9,
   parameter real T_STOP   = 2.0e-6,
-  parameter real T_SAMPLE = 100.0e-12
+  parameter real T_SAMPLE = 100.0e-12,
+  parameter int  IQ       = 0           // four lo phases at 25 %, both paths on, Q written too
 );
 
   localparam real PI = 3.14159265358979;
@@ -26,17 +27,20 @@ module hm_mixer_tone_tb #(
 
   real  rf;
   logic lo_p, lo_n, en;
-  real  if_diff;
+  logic lo_qp, lo_qn, en_q;
+  real  if_diff, if_q_diff;
   real  t;
   integer out;
   integer half = 0;
+  integer quarter = 0;
   string path;
 
   hm_mixer_rnm #(
     .GM_ETA(GM_ETA), .A3(A3), .QUAD_GAIN(QUAD_GAIN), .R_F(R_F), .F_POLE(F_POLE), .EN_RTHZ(EN_RTHZ),
     .T_WAKE(T_WAKE), .V_CLIP(V_CLIP), .T_STEP(T_STEP), .SEED(SEED)
   ) dut (
-    .rf(rf), .lo_p(lo_p), .lo_n(lo_n), .en(en), .if_diff(if_diff)
+    .rf(rf), .lo_p(lo_p), .lo_n(lo_n), .en(en), .lo_qp(lo_qp), .lo_qn(lo_qn), .en_q(en_q),
+    .if_diff(if_diff), .if_q_diff(if_q_diff)
   );
 
   // The rf moves half a step away from the model's own steps, so the model
@@ -55,17 +59,33 @@ module hm_mixer_tone_tb #(
   initial begin
     lo_p = 1'b1;
     lo_n = 1'b0;
-    forever begin
-      half = half + 1;
-      #(half / (2.0 * F_LO) / PS - $realtime);
-      lo_p = !lo_p;
-      lo_n = !lo_p;
+    lo_qp = 1'b0;
+    lo_qn = 1'b0;
+    if (IQ == 0) begin
+      forever begin
+        half = half + 1;
+        #(half / (2.0 * F_LO) / PS - $realtime);
+        lo_p = !lo_p;
+        lo_n = !lo_p;
+      end
+    end else begin
+      // lo_p, lo_qp, lo_n, lo_qn high in turn for a quarter period each
+      forever begin
+        quarter = quarter + 1;
+        #(quarter / (4.0 * F_LO) / PS - $realtime);
+        lo_p = (quarter % 4 == 0);
+        lo_qp = (quarter % 4 == 1);
+        lo_n = (quarter % 4 == 2);
+        lo_qn = (quarter % 4 == 3);
+      end
     end
   end
 
   initial begin
     en = 1'b0;
+    en_q = 1'b0;
     #(T_EN / PS) en = 1'b1;
+    en_q = (IQ != 0);
   end
 
   // samples a quarter step after the model's
@@ -78,7 +98,10 @@ module hm_mixer_tone_tb #(
     end
     #(T_STEP / 4.0 / PS);
     while ($realtime * PS < T_STOP + T_SAMPLE) begin
-      $fdisplay(out, "%.9e %.9e", $realtime * PS, if_diff);
+      if (IQ == 0)
+        $fdisplay(out, "%.9e %.9e", $realtime * PS, if_diff);
+      else
+        $fdisplay(out, "%.9e %.9e %.9e", $realtime * PS, if_diff, if_q_diff);
       #(T_SAMPLE / PS);
     end
     $fclose(out);

@@ -20,6 +20,10 @@ namespace eval blocks {
     variable wake_stop 1.5e-6
     variable tail_periods 4
 
+    # I/Q mode powered up, both outputs over the run's last 0.2 us
+    variable iq_stop 0.5e-6
+    variable iq_window {0.3e-6 0.5e-6}
+
     # quad with the lo running, driven by a current at q_cg and q_cs
     variable quad_stop 0.4e-6
     variable quad_window {0.2e-6 0.4e-6}
@@ -193,20 +197,52 @@ print bb > quad_915.txt
     return [string map [list $marker "\n$extra\nrusage time\n"] $deck]
 }
 
+# The lo and the Q path of each mode. In I/Q mode en_q comes with the sources.
+proc blocks::mode_text {mode} {
+    switch -- $mode {
+        if {
+            return [list {vlop lop_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlon lon_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlop lop_src lo_p 50
+rlon lon_src lo_n 50} {* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
+rloqp lo_qp 0 50
+rloqn lo_qn 0 50
+venq en_q 0 0} {save v(if_p) v(if_n) v(xdut.vcm) v(en)} {let enable = v(en)
+wrdata @NAME@_if.txt ifd ifcm vcm enable}]
+        }
+        iq {
+            return [list {* four phases, each high for a quarter period at half amplitude
+vlop lop_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/4-tedge} {tlo})
+vloqp loqp_src 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})
+vlon lon_src 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+vloqn loqn_src 0 pulse(0 {vdd} {3*tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})
+rlop lop_src lo_p 50
+rlon lon_src lo_n 50
+rloqp loqp_src lo_qp 50
+rloqn loqn_src lo_qn 50} {} {save v(if_p) v(if_n) v(if_qp) v(if_qn) v(xdut.vcm)} {let ifqd = v(if_qp) - v(if_qn)
+let ifqcm = (v(if_qp) + v(if_qn))/2
+wrdata @NAME@_if.txt ifd ifcm vcm ifqd ifqcm}]
+        }
+        default {
+            error "mode must be if or iq, not \"$mode\""
+        }
+    }
+}
+
 # A transient of the four blocks from 50 ohm sources, 100 ps LO edges and the
 # IF load. sources holds the en, pre and rf source lines (rf_src to 0).
-proc blocks::transient_deck {title header netlist top options sources stop step name} {
+proc blocks::transient_deck {title header netlist top options sources stop step name {mode if}} {
     variable lo_frequency
     set include_top [expr {$top eq "" ? "" : ".include $top"}]
     set step [format %.4g $step]
-    set deck [string map [list @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top \
-        @OPTIONS@ $options @SOURCES@ $sources @LO@ $lo_frequency @STEP@ $step @STOP@ $stop @NAME@ $name] {@TITLE@
+    lassign [mode_text $mode] lo q_path save outputs
+    set deck [string map [list @LO@ $lo @Q_PATH@ $q_path @SAVE@ $save @OUTPUTS@ $outputs] {@TITLE@
 .include @HEADER@
 .include @NETLIST@
 @TOP@
 @OPTIONS@
 
-.param tlo={1/@LO@} tedge=100p
+.param tlo={1/@FREQUENCY@} tedge=100p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -215,17 +251,11 @@ iref 0 ibias 10u
 @SOURCES@
 rrf rf_src rf_in 50
 
-vlop lop_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlon lon_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-rlop lop_src lo_p 50
-rlon lon_src lo_n 50
+@LO@
 
 xdut vdd vss rf_in lo_p lo_n if_p if_n ibias en pre lo_qp lo_qn if_qp if_qn en_q hurdle_mixer
 
-* Q path in IF mode: its lo held at 0 through 50 ohm, its amplifier powered down
-rloqp lo_qp 0 50
-rloqn lo_qn 0 50
-venq en_q 0 0
+@Q_PATH@
 rload_q if_qp if_qn 10k
 cload_q if_qp if_qn 2p
 
@@ -234,19 +264,20 @@ cload if_p if_n 2p
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(xdut.vcm) v(en)
+@SAVE@
 tran @STEP@ @STOP@ 0 @STEP@
 let ifd = v(if_p) - v(if_n)
 let ifcm = (v(if_p) + v(if_n))/2
 let vcm = v(xdut.vcm)
-let enable = v(en)
-wrdata @NAME@_if.txt ifd ifcm vcm enable
+@OUTPUTS@
 let steps = length(time)
 print steps
 rusage time
 .endc
 .end
 }]
+    set deck [string map [list @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist @TOP@ $include_top \
+        @OPTIONS@ $options @SOURCES@ $sources @FREQUENCY@ $lo_frequency @STEP@ $step @STOP@ $stop @NAME@ $name] $deck]
     regsub -all {\n{3,}} $deck "\n\n" deck
     return $deck
 }
@@ -294,6 +325,42 @@ proc blocks::wake_deck {header netlist top} {
         "vpre pre 0 pwl(0 0 $on 0 {$on+100p} {dvdd} $off {dvdd} {$off+100p} 0)"]
     return [tone_deck $header $netlist $top \
         "hurdle-mixer wake-up of the analog blocks, 915 MHz at -40 dBm, LO 905 MHz" $enable $wake_stop wake]
+}
+
+# Both paths powered up in I/Q mode, a -40 dBm tone at 915 MHz.
+proc blocks::iq_deck {header netlist top} {
+    variable powered_up
+    variable rf_frequency
+    variable iq_stop
+    set sources [join [list {*}$powered_up "venq en_q 0 {dvdd}" [rf_source -40]] \n]
+    return [transient_deck "hurdle-mixer I/Q-mode gain at 915 MHz, -40 dBm, LO 905 MHz in four phases, powered up" \
+        $header $netlist $top "" $sources $iq_stop [max_step $rf_frequency] iq iq]
+}
+
+# The I and Q gains of the I/Q run.
+proc blocks::iq_gains {path} {
+    variable iq_window
+    lassign $iq_window from to
+    set traces [hm::read_traces $path]
+    if {[llength $traces] != 5} {
+        error "$path: [llength $traces] vectors where ifd, ifcm, vcm, ifqd and ifqcm were expected"
+    }
+    lassign $traces difference common vcm q_difference q_common
+    set gains {}
+    foreach trace [list $difference $q_difference] trace_common [list $common $q_common] name {I Q} {
+        post::check_common_mode $trace_common $vcm $from $to "I/Q run, $name output"
+        lappend gains [hm::gain_db [hm::tone_amplitude $trace $post::if_frequency $from $to] $post::rf_available]
+    }
+    return $gains
+}
+
+proc blocks::iq_parameters {inputs directory} {
+    set header [dict get $inputs header]
+    set netlist [dict get $inputs netlist]
+    lassign [netlists $inputs] top text
+    lassign [simulate $directory iq [iq_deck $header $netlist $top] iq_if.txt] seconds count
+    lassign [iq_gains [file join $directory iq_if.txt]] gain_i gain_q
+    return [dict create gain_i_db $gain_i gain_q_db $gain_q cpu_s $seconds steps $count]
 }
 
 # A current from q_cs into q_cg, through the hm_core instance of the top level.

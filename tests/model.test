@@ -11,6 +11,19 @@ customMatch near {apply {{expected actual} {
     expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
 }}}
 
+customMatch near4 {apply {{expected actual} {
+    set tolerance [lindex $expected end]
+    if {[llength $actual] != [llength $expected] - 1} {
+        return 0
+    }
+    foreach value [lrange $expected 0 end-1] figure $actual {
+        if {![string is double -strict $figure] || abs($figure - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
 set pi [expr {acos(-1.0)}]
 set measured [dict create GM_ETA 10e-3 QUAD_GAIN 1.0 R_F 1000.0 F_POLE 50e6 EN_RTHZ 0.0 T_WAKE 200e-9 V_CLIP 0.0 \
     pin_factor 1.0]
@@ -120,6 +133,129 @@ test model-levels-1 {the model's tones and products at two levels 6 dB apart} -b
 } -cleanup {
     set model::window 0.5e-6
 } -result 1
+
+# I/Q mode
+
+# Each path sees a three-level lo whose fundamental is 2 sqrt(2)/pi, so the
+# tone of model-gain-1 falls to 26.48 mV on both outputs.
+set iq_parameters [model::parameters $measured 0.0 0]
+dict set iq_parameters IQ 1
+lassign [model::tones $scratch iq $iq_parameters {915e6 0} {3e-3 0}] iq_trace iq_from iq_to
+lassign $iq_trace iq_times iq_in_phase iq_quadrature
+
+proc phase_deg {times values from to} {
+    set pi [expr {acos(-1.0)}]
+    set real 0.0
+    set imaginary 0.0
+    foreach time $times value $values {
+        if {$time >= $from && $time < $to} {
+            set real [expr {$real + $value * cos(2.0 * $pi * 10e6 * $time)}]
+            set imaginary [expr {$imaginary - $value * sin(2.0 * $pi * 10e6 * $time)}]
+        }
+    }
+    return [expr {atan2($imaginary, $real) * 180.0 / $pi}]
+}
+
+test model-iq-1 {the I and Q amplitudes of a known tone} -body {
+    list [hm::tone_amplitude [list $iq_times $iq_in_phase] 10e6 $iq_from $iq_to] \
+        [hm::tone_amplitude [list $iq_times $iq_quadrature] 10e6 $iq_from $iq_to]
+} -match near4 -result {0.026484 0.026484 0.0003}
+
+# rf above the lo, so the output of the later lo phase leads
+test model-iq-2 {Q leads I by 90 deg} -body {
+    set difference [expr {[phase_deg $iq_times $iq_quadrature $iq_from $iq_to]
+        - [phase_deg $iq_times $iq_in_phase $iq_from $iq_to]}]
+    expr {$difference - 360.0 * round($difference / 360.0)}
+} -match near -result {90.0 1.0}
+
+test model-iq-3 {the Q output is held at zero until T_WAKE after en_q} -body {
+    set held {}
+    foreach time $iq_times value $iq_quadrature {
+        if {$time < $model::enable_time + 200e-9 - 1e-12} {
+            lappend held [expr {abs($value)}]
+        }
+    }
+    list [expr {[llength $held] > 1000}] [tcl::mathfunc::max {*}$held]
+} -result {1 0.0}
+
+test model-iq-4 {the I/Q gains of the gain run lie 3 dB below the IF gain} -body {
+    lassign [model::iq_gain $scratch $measured 0.0] gain_i gain_q
+    lassign [model::gain $scratch $measured 0.0] gain
+    list [expr {$gain_i - $gain}] [expr {$gain_q - $gain}]
+} -match near4 -result {-3.0103 -3.0103 0.05}
+
+test model-iq-5 {the worse output sets the I/Q error, in both orders} -body {
+    list [model::iq_error {20.0 21.0} {20.4 20.3}] [model::iq_error {21.0 20.0} {20.3 20.4}]
+} -match near4 -result {0.7 0.7 1e-9}
+
+test model-iq-6 {a model gain above or below the transistors' counts alike} -body {
+    list [model::iq_error {19.2 20.0} {20.0 20.0}] [model::iq_error {20.8 20.0} {20.0 20.0}]
+} -match near4 -result {0.8 0.8 1e-9}
+
+test model-iq-7 {a missing Q gain fails} -body {
+    model::iq_error {20.0} {20.0 20.0}
+} -returnCodes error -result {two gains each expected, I and Q}
+
+test model-iq-8 {a garbled gain fails} -body {
+    model::iq_error {20.0 nan} {20.0 20.0}
+} -returnCodes error -result {model gain 'nan' is not a number}
+
+test model-iq-9 {an I/Q run that writes no Q column fails} -body {
+    model::simulate $scratch iq_short [dict create IQ 1 T_STOP 50e-9] hm_mixer_tone_tb \
+        {model/hm_mixer_rnm.sv tests/cases/hm_mixer_tone_if_only_tb.sv}
+} -returnCodes error -result {iq_short.txt: 2 columns where time, if_diff and if_q_diff were expected}
+
+# the transistor run in I/Q mode
+
+proc write_wrdata {path stop step functions} {
+    set channel [open $path w]
+    for {set k 0} {$k * $step <= $stop * (1 + 1e-12)} {incr k} {
+        set t [expr {$k * $step}]
+        set fields {}
+        foreach function $functions {
+            lappend fields $t [apply [list t $function] $t]
+        }
+        puts $channel [join $fields " "]
+    }
+    close $channel
+}
+
+# I at 31.623 mV and Q at 10 mV give 20 dB and 10 dB on the -40 dBm source.
+proc iq_run {i_amplitude q_amplitude {q_common 0.5}} {
+    set path [file join $::scratch iq_if.txt]
+    write_wrdata $path 0.5e-6 0.5e-9 [list \
+        "expr {$i_amplitude * cos(2.0 * acos(-1.0) * 10e6 * \$t)}" {expr 0.5} {expr 0.5} \
+        "expr {$q_amplitude * sin(2.0 * acos(-1.0) * 10e6 * \$t)}" "expr $q_common"]
+    return $path
+}
+
+test model-iqrun-1 {I and Q gains of a known pair of tones, in their order} -body {
+    concat [blocks::iq_gains [iq_run 0.031623 0.01]] [blocks::iq_gains [iq_run 0.01 0.031623]]
+} -match near4 -result {20.0 10.0 10.0 20.0 0.01}
+
+test model-iqrun-2 {a Q output far from vcm gives no figure} -body {
+    blocks::iq_gains [iq_run 0.031623 0.01 0.3]
+} -returnCodes error -match glob -result {I/Q run, Q output: IF common mode is -200 mV from vcm*}
+
+test model-iqrun-3 {a run without the Q vectors fails} -body {
+    set path [file join $scratch iq_if.txt]
+    write_wrdata $path 0.5e-6 0.5e-9 {{expr 0.0} {expr 0.5} {expr 0.5}}
+    blocks::iq_gains $path
+} -returnCodes error -match glob -result {*3 vectors where ifd, ifcm, vcm, ifqd and ifqcm were expected}
+
+test model-iqrun-4 {a missing run fails} -body {
+    blocks::iq_gains [file join $scratch missing_if.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test model-iqrun-5 {four phases a quarter period apart, each high for a quarter period, both paths on} -body {
+    set deck [blocks::iq_deck header.spice cells.spice ""]
+    list [regexp -all -line -inline {^vlo\S* \S+ 0 pulse\(0 \{vdd\} \S+ .*$} $deck] \
+        [regexp -all -line {^ven\S* \S+ 0 \{dvdd\}$} $deck] [lindex [regexp -line -inline {^tran .*$} $deck] 0]
+} -result {{{vlop lop_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/4-tedge} {tlo})} {vloqp loqp_src 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})} {vlon lon_src 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/4-tedge} {tlo})} {vloqn loqn_src 0 pulse(0 {vdd} {3*tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})}} 2 {tran 5.464e-11 0.5e-6 0 5.464e-11}}
+
+test model-iqrun-6 {an unknown mode fails} -body {
+    blocks::transient_deck title h n "" "" "" 1e-6 1e-10 run iq_only
+} -returnCodes error -result {mode must be if or iq, not "iq_only"}
 
 # failures
 
