@@ -6,6 +6,7 @@ namespace eval flow {
     variable root $::root
     variable corners {slow fast}
     variable stage_path sky130hd/hm_seq/base
+    variable ports {clk input rst_n input en_req input iq_req input bias_en output pre output ready output en_q output}
 }
 
 # reading the reports
@@ -65,6 +66,44 @@ proc flow::route_violations {report log} {
     return $count
 }
 
+# the routed netlist
+
+proc flow::netlist_ports {path} {
+    set text [hm::read_text $path]
+    if {![regexp {module hm_seq\s*\(} $text]} {
+        error "$path: no module hm_seq"
+    }
+    set result {}
+    foreach {line direction name} [regexp -all -line -inline {^\s*(input|output)\s+(\S+)\s*;} $text] {
+        dict set result $name $direction
+    }
+    return $result
+}
+
+# A port that synthesis removed, or an output left on a tie cell, means logic
+# that was optimised away, which slack alone would not show.
+proc flow::check_ports {path} {
+    variable ports
+    set found [netlist_ports $path]
+    dict for {name direction} $ports {
+        if {![dict exists $found $name]} {
+            error "$path: the routed hm_seq has no port $name"
+        }
+        if {[dict get $found $name] ne $direction} {
+            error "$path: port $name is an [dict get $found $name], not an $direction"
+        }
+    }
+    set text [hm::read_text $path]
+    foreach {instance pins} [regexp -all -inline {sky130_fd_sc_hd__conb_1\s+\S+\s*\(([^;]*)\);} $text] {
+        foreach {connection pin net} [regexp -all -inline {\.(HI|LO)\(\s*(\S+?)\s*\)} $pins] {
+            if {[dict exists $ports $net] && [dict get $ports $net] eq "output"} {
+                error "$path: output $net is tied $pin"
+            }
+        }
+    }
+    return [dict size $found]
+}
+
 # running
 
 proc flow::liberty {config corner} {
@@ -106,6 +145,7 @@ proc flow::run {} {
         error "the flow failed ($message), see [file join $directory flow.log]"
     }
     set results [file join $directory results $stage_path]
+    check_ports [file join $results 6_final.v]
 
     set slacks {}
     foreach corner $corners {

@@ -72,6 +72,20 @@ proc seq::bench_result {text} {
     return [list $failures $lines]
 }
 
+# The bench's counts of I/Q periods checked and of changes of mode that
+# restarted a wake-up.
+proc seq::mode_counts {text} {
+    set result {}
+    foreach name {iq_periods restarts} {
+        set value [count $text $name]
+        if {$value == 0} {
+            error "the bench gives $name = 0, so the I/Q mode went unchecked"
+        }
+        lappend result $name $value
+    }
+    return $result
+}
+
 proc seq::reset_result {text} {
     finished $text "the reset test"
     if {[count $text samples] == 0} {
@@ -108,6 +122,7 @@ proc seq::run {} {
     set text [simulate seq_bench $bench_top \
         [list [file join $root tb hm_seq_tb.sv] $rtl [file join $root model hm_mixer_rnm.sv]] $parameters]
     lassign [bench_result $text] failures lines
+    set counts [mode_counts $text]
     set reset_text [simulate seq_reset hm_seq_reset_tb [list [file join $root tb hm_seq_reset_tb.sv] $rtl] {}]
     set unknown [reset_result $reset_text]
 
@@ -116,6 +131,9 @@ proc seq::run {} {
     }
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"
+    dict for {name value} $counts {
+        puts "$name = $value"
+    }
     puts [format "t_wake_ns = %.6g" [expr {[dict get $blocks T_WAKE] * 1e9}]]
     puts [format "cpu_s = %.1f" [post::cpu_seconds]]
 }

@@ -92,4 +92,26 @@ test flow-route-4.6 {log without the router's count} -body {
     flow::route_violations [case flow_route_clean.rpt] [case garbled.txt]
 } -returnCodes error -match glob -result {*gave no count of violations}
 
+# the routed netlist
+
+test flow-ports-5.1 {every port of the sequencer survives the flow} -body {
+    flow::check_ports [case flow_final.v]
+} -result 8
+
+test flow-ports-5.2 {a port removed by synthesis} -body {
+    flow::check_ports [case flow_final_no_en_q.v]
+} -returnCodes error -match glob -result {*the routed hm_seq has no port en_q}
+
+test flow-ports-5.3 {an output left on a tie cell} -body {
+    flow::check_ports [case flow_final_tied.v]
+} -returnCodes error -match glob -result {*output en_q is tied LO}
+
+test flow-ports-5.4 {a netlist of another module} -body {
+    flow::check_ports [case flow_timing_slow.rpt]
+} -returnCodes error -match glob -result {*no module hm_seq}
+
+test flow-ports-5.5 {missing netlist} -body {
+    flow::check_ports [case flow_final_missing.v]
+} -returnCodes error -match glob -result {*no such file}
+
 cleanupTests

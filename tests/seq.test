@@ -82,6 +82,18 @@ test seq-bench-2.7 {missing log} -body {
     seq::bench_result [case seq_bench_missing.log]
 } -returnCodes error -match glob -result {*no such file}
 
+test seq-bench-2.8 {clean run with the I/Q mode} -body {
+    list [lindex [seq::bench_result [case seq_bench_iq_pass.log]] 0] [seq::mode_counts [case seq_bench_iq_pass.log]]
+} -result {0 {iq_periods 42 restarts 7}}
+
+test seq-bench-2.9 {a log from before the I/Q mode} -body {
+    seq::mode_counts [case seq_bench_pass.log]
+} -returnCodes error -result {0 lines 'iq_periods = N' where one was expected}
+
+test seq-bench-2.10 {no I/Q period checked} -body {
+    seq::mode_counts [string map {{iq_periods = 42} {iq_periods = 0}} [case seq_bench_iq_pass.log]]
+} -returnCodes error -result {the bench gives iq_periods = 0, so the I/Q mode went unchecked}
+
 # reset test logs
 
 test seq-reset-3.1 {clean reset} -body {
