@@ -3,9 +3,10 @@ hurdle-mixer I/Q-mode wake-up with hm_seq, from power-down and from a change of 
 
 .param tlo={1/423e6} tedge=100p
 .param treq=100.2n
-* iq_req falls near 2 us and rises near 3.2 us, each crossing half way an
-* eighth of an lo period after lo_p rose, where the two lo sets agree
-.param tif={846*tlo+tlo/8-50p} tiq={1354*tlo+tlo/8-50p}
+* iq_req falls near 1.3 us and rises near 2.35 us, 2 ns before a clock edge,
+* each crossing half way an eighth of an lo period after lo_p rose, where the
+* two lo sets agree
+.param tif={549*tlo+tlo/8-50p} tiq={993*tlo+tlo/8-50p}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -83,7 +84,7 @@ let en_q_at_op = v(en_q)
 echo "$&en_at_op $&pre_at_op $&en_q_at_op" > wake_iq_op.txt
 
 * maximum step a twentieth of the rf period
-tran 115p 4.8u 0 115p
+tran 115p 4u 0 115p
 let ifd = v(if_p) - v(if_n)
 let ifcm = (v(if_p) + v(if_n))/2
 let ifqd = v(if_qp) - v(if_qn)

@@ -8,7 +8,7 @@ namespace eval wake {
     # en and pre at the operating point, before the sequencer acts
     variable idle_limit 0.01
     # the I/Q deck's powered-up instance, over its last microsecond
-    variable iq_reference_window {3.8e-6 4.8e-6}
+    variable iq_reference_window {3.0e-6 4.0e-6}
 }
 
 # Bridges that start high would wake the macro before the request, so the run
