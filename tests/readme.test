@@ -31,7 +31,7 @@ test readme-benches-1 {the README lists exactly the decks and command benches in
         lsort [lmap path [glob -directory [file join $root benches] *.$extension] {file rootname [file tail $path]}]
     }]
     list [listed_benches [read_text [file join $root README.md]]] $present
-} -result {{{conv ipd iq leaves macro preshare s11 startup wake wake_iq} {flow headroom model modelnoise nodecap noise seq stability twotone}} {{conv ipd iq leaves macro preshare s11 startup wake wake_iq} {flow headroom model modelnoise nodecap noise seq stability twotone}}}
+} -result {{{conv ipd iq leaves macro macro_iq preshare s11 startup wake wake_iq} {flow headroom model modelnoise nodecap noise seq stability twotone}} {{conv ipd iq leaves macro macro_iq preshare s11 startup wake wake_iq} {flow headroom model modelnoise nodecap noise seq stability twotone}}}
 
 test readme-benches-2 {the row is read in any order} -body {
     listed_benches "| benches/ | ngspice decks: s11, conv; command benches: seq, noise |\n"

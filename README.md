@@ -385,7 +385,7 @@ benches take under a minute each.
 | model/ | hm_mixer_rnm, the timed real-number model, and its tone testbench |
 | tb/ | the self-checking testbench of hm_seq around the model, and the reset test |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of hm_seq |
-| benches/ | ngspice decks: conv, iq, s11, wake, wake_iq, ipd, startup, preshare, leaves, macro; command benches: noise, headroom, stability, nodecap, model, modelnoise, seq, flow, twotone |
+| benches/ | ngspice decks: conv, iq, s11, wake, wake_iq, ipd, startup, preshare, leaves, macro, macro_iq; command benches: noise, headroom, stability, nodecap, model, modelnoise, seq, flow, twotone |
 | scripts/ | the measurement, netlist and TOML libraries, the joining of extracted fingers, the post-processing of the decks, and the crossings, two-tone sweep, plot and datasheet generators |
 | tests/ | tcltest unit tests, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the mixer and of each leaf, and the pending list |
