@@ -72,8 +72,10 @@ hm_seq runs on a 20 MHz clock. It synchronises en_req in two flip-flops, raises 
 together, releases pre after 8 clocks (400 ns) and raises ready 8 clocks later, so ready rises at
 most 950 ns after en_req. A fall of en_req or rst_n drops all its outputs within three clocks.
 iq_req is synchronised in the same way and selects the mode, and en_q is bias_en with the
-synchronised mode. A change of mode while awake is a new wake-up: ready falls, pre rises again so
-both amplifiers precharge, and ready rises within 950 ns of the change.
+synchronised mode. A change of mode while bias_en is high, in precharge, in settling or when
+ready, is a new wake-up: ready falls, pre rises again so both amplifiers precharge, and ready rises
+within 950 ns of the change. A change in settling would otherwise give the Q amplifier less than
+its wake time before ready. A change while asleep only sets the mode.
 
 | port | direction | description |
 |---|---|---|
