@@ -52,6 +52,28 @@ proc headroom::devices {text} {
     return $result
 }
 
+# The one hm_tia of the top level whose en is the top level's en: the IF path's
+# amplifier, which the operating point runs while en_q holds the other off.
+proc headroom::enabled_amplifier {cells} {
+    variable top
+    set ports [dict get [netlist::cell $cells hm_tia] ports]
+    set position [lsearch -exact $ports en]
+    if {$position < 0} {
+        error "hm_tia has no port en"
+    }
+    set found {}
+    foreach device [dict get [netlist::cell $cells $top] devices] {
+        lassign $device name kind nodes model
+        if {$kind eq "instance" && [string tolower $model] eq "hm_tia" && [lindex $nodes $position] eq "en"} {
+            lappend found [string tolower $name]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$top has [llength $found] instances of hm_tia on en where one was expected"
+    }
+    return [lindex $found 0]
+}
+
 # hm_tia's mosfets with a diffusion on vdd, as {path model} pairs. Their drain
 # currents add up to what hm_tia draws from vdd at the operating point, since no
 # gate draws current; a resistor that ends on vdd would carry current that the
@@ -59,7 +81,7 @@ proc headroom::devices {text} {
 proc headroom::supply_devices {cells_text} {
     variable top
     set cells [netlist::cells $cells_text]
-    set instance [netlist::instance $cells $top hm_tia]
+    set instance [enabled_amplifier $cells]
     set result {}
     foreach device [dict get [netlist::cell $cells hm_tia] devices] {
         lassign $device name kind nodes model

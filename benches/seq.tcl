@@ -6,6 +6,9 @@ namespace eval seq {
     variable root $::root
     variable bench_top hm_seq_tb
     variable model_parameters {GM_ETA R_F F_POLE EN_RTHZ T_WAKE}
+    # The bench judges timing and gain against model instances of the same step, and the
+    # model integrates the lo over each step, so 20 ps serves where the two-tone needs 5 ps.
+    variable time_step 20e-12
 }
 
 # bench parameters from the block runs
@@ -37,6 +40,7 @@ proc seq::bench_parameters {blocks} {
         lappend result [format "-P%s.%s=%.9g" $bench_top $name [dict get $blocks $name]]
     }
     lappend result [format "-P%s.RF_AMPLITUDE=%.9g" $bench_top [rf_amplitude [dict get $blocks pin_factor]]]
+    lappend result [format "-P%s.T_STEP=%.9g" $bench_top $seq::time_step]
     return $result
 }
 

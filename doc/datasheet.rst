@@ -14,6 +14,11 @@ resistors can grow within the headroom at 1.7 V. The two drain currents pass thr
 nfet_01v8_lvt quad into the virtual ground of a two-stage Miller fully differential transimpedance
 amplifier (TIA) with resistive-sense common-mode feedback.
 
+In its I/Q mode a second quad shares the transconductor and feeds a second TIA, as in the BLIXER
+topology, and a four-phase 25 % LO gives the receiver the quadrature outputs that it needs for
+image rejection at a 10 MHz IF. The IF mode is the default and meets every figure below with the
+second path attached and powered down.
+
 Block diagram
 -------------
 
@@ -42,7 +47,7 @@ Block diagram
    * - hm_core
      - spice/hm_core.spice, layout/hm_core.tcl
      - C_in, R_B, CG and CS devices, CS gate coupling and R_G, two R_L, two output coupling
-       arrays, the quad. Drawn as one common-centroid layout.
+       arrays, the I and Q quads. Drawn as one common-centroid layout.
    * - hm_bleed
      - spice/hm_bleed.spice
      - two source-degenerated PMOS bleeding sources
@@ -51,11 +56,11 @@ Block diagram
      - two-stage Miller fully differential TIA, R_F and C_F, a two-stage CMFB whose second
        stage is the output sinks, input precharge and power-down clamps. The precharge switches
        and the CMFB reference gate reach vcm only while en is high, so a powered-down TIA leaves a
-       shared vcm alone.
+       shared vcm alone. The macro holds two, one for each path.
    * - hm_bias
      - spice/hm_bias.spice
      - mirrors from ibias, vcm reference, CS and bleed servos that hold the drop across R_L,
-       power-down switches
+       a bias line for each TIA with its own power-down switch
    * - hm_seq
      - rtl/hm_seq.sv
      - wake-up sequencer on a 20 MHz clock
@@ -81,11 +86,22 @@ Pins
    * - lo_p, lo_n
      - input
      - LO
-     - complementary square waves from 0 to vdd, 50 % duty cycle, driven from 50 ohm
+     - IF mode: complementary square waves from 0 to vdd, 50 % duty cycle. I/Q mode: the 0 and
+       180 deg phases, 25 % duty cycle. Driven from 50 ohm.
+   * - lo_qp, lo_qn
+     - input
+     - LO
+     - I/Q mode: the 90 and 270 deg phases, 25 % duty cycle, driven from 50 ohm. Held at 0 in IF
+       mode.
    * - if_p, if_n
      - output
      - IF
-     - differential IF at vcm (about 0.28 vdd), load 10 kohm and 2 pF across the pair
+     - differential IF (the I path in I/Q mode) at vcm (about 0.28 vdd), load 10 kohm and 2 pF
+       across the pair
+   * - if_qp, if_qn
+     - output
+     - IF
+     - the Q path's differential IF at vcm, the same load, held at vss while en_q is low
    * - ibias
      - input
      - bias
@@ -98,6 +114,10 @@ Pins
      - input
      - vdd
      - from pre of hm_seq, high holds the TIA inputs at vcm and speeds the bleed servo
+   * - en_q
+     - input
+     - vdd
+     - from en_q of hm_seq, high enables the Q path's TIA and its bias line
    * - vdd, vss
      - supply
      -
@@ -121,9 +141,15 @@ hm_seq has these ports.
    * - en_req
      - input
      - wake-up request, asynchronous to clk
+   * - iq_req
+     - input
+     - I/Q mode request, asynchronous to clk
    * - bias_en
      - output
      - drives en of the macro
+   * - en_q
+     - output
+     - drives en_q of the macro, bias_en and the synchronised iq_req
    * - pre
      - output
      - drives pre of the macro

@@ -515,6 +515,30 @@ proc plots::draw {} {
     check_image $path
 }
 
+# both IF outputs of the I/Q bench at tt, from the last signoff run of the mixer
+proc plots::draw_iq {} {
+    set folder build/signoff/hurdle_mixer/spec/iq/tt
+    set trace [file join $folder iq_915.txt]
+    if {![file isfile $trace]} {
+        error "missing $trace, run signoff on signoff/hurdle_mixer.toml first"
+    }
+    set log [hm::read_text [file join $folder post.log]]
+    foreach name {gain_i_915_db gain_q_915_db phase_error_915_deg} {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $log -> figures($name)]} {
+            error "no $name in [file join $folder post.log]"
+        }
+    }
+    set path [image iq]
+    gnuplot iq [list \
+        iq_data $trace \
+        xfrom 0.5 xto 0.7 \
+        output $path \
+        title [format "I/Q mode, 915 MHz RF, four 25 %% LO phases: I %.2f dB, Q %.2f dB, phase error %.2f deg" \
+            $figures(gain_i_915_db) $figures(gain_q_915_db) $figures(phase_error_915_deg)] \
+        run "bench iq at tt, leaves extracted, last signoff run of hurdle_mixer.toml, plots.tcl iq"]
+    check_image $path
+}
+
 # Steps and options from the command line, or from PLOT_STEPS, which make
 # passes on from its own command line.
 proc plots::main {arguments} {
@@ -524,7 +548,7 @@ proc plots::main {arguments} {
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            run - draw - twotone {
+            run - draw - twotone - iq {
                 lappend steps $word
             }
             --model {
@@ -535,7 +559,7 @@ proc plots::main {arguments} {
                 dict set model_runs $corner $folder
             }
             default {
-                error "unknown step \"$word\", expected run, draw or twotone"
+                error "unknown step \"$word\", expected run, draw, twotone or iq"
             }
         }
     }
@@ -548,6 +572,7 @@ proc plots::main {arguments} {
             run { simulate_all }
             draw { draw }
             twotone { draw_twotone }
+            iq { draw_iq }
         }
     }
 }

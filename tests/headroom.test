@@ -108,10 +108,21 @@ test headroom-supply-4 {an hm_tia with nothing on vdd fails} -body {
     headroom::supply_devices "$core\n[string map {{ vdd vdd sky130} { vdx vdx sky130}} $cells]"
 } -returnCodes error -result {hm_tia has no mosfet on vdd}
 
-test headroom-supply-8 {a top level with two hm_tia fails, since one sum would miss the other} -body {
+test headroom-supply-8 {two hm_tia on the same en fail, since one sum would miss the other} -body {
     set second "xtia2 vdd vss bb_p bb_n if_p if_n ib_tia vcm en pre hm_tia\nxbias vdd"
     headroom::supply_devices "$core\n[string map [list {xbias vdd} $second] $cells]"
-} -returnCodes error -result {hurdle_mixer has 2 instances of hm_tia where one was expected}
+} -returnCodes error -result {hurdle_mixer has 2 instances of hm_tia on en where one was expected}
+
+test headroom-supply-9 {of two hm_tia the one on en is summed, whichever comes first} -body {
+    set after "xtia_q vdd vss bb_qp bb_qn if_qp if_qn ib_tia_q vcm en_q pre hm_tia\nxbias vdd"
+    set before "xtia_q vdd vss bb_qp bb_qn if_qp if_qn ib_tia_q vcm en_q pre hm_tia\nxtia vdd"
+    list [lindex [headroom::supply_devices "$core\n[string map [list {xbias vdd} $after] $cells]"] 0] \
+        [lindex [headroom::supply_devices "$core\n[string map [list {xtia vdd} $before] $cells]"] 0]
+} -result {xdut.xtia.xmt xdut.xtia.xmt}
+
+test headroom-supply-10 {no hm_tia on en fails} -body {
+    headroom::supply_devices "$core\n[string map {{ vcm en pre hm_tia} { vcm en_q pre hm_tia}} $cells]"
+} -returnCodes error -result {hurdle_mixer has 0 instances of hm_tia on en where one was expected}
 
 test headroom-supply-5 {the figure is read as printed} -body {
     dict get [headroom::figures [op_file {0.4 0.4 0.8 0.8 0.4 0.4 0.2 0.3 0.3} 0.5 5.43] $devices] tia_supply_ma

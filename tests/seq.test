@@ -25,7 +25,7 @@ test seq-parameters-1.1 {rf amplitude at the pin} -body {
 
 test seq-parameters-1.2 {every model parameter reaches the bench} -body {
     seq::bench_parameters $blocks
-} -result {-Phm_seq_tb.GM_ETA=0.0171 -Phm_seq_tb.R_F=1240 -Phm_seq_tb.F_POLE=56000000 -Phm_seq_tb.EN_RTHZ=8.5e-10 -Phm_seq_tb.T_WAKE=6.3e-07 -Phm_seq_tb.RF_AMPLITUDE=0.00284607}
+} -result {-Phm_seq_tb.GM_ETA=0.0171 -Phm_seq_tb.R_F=1240 -Phm_seq_tb.F_POLE=56000000 -Phm_seq_tb.EN_RTHZ=8.5e-10 -Phm_seq_tb.T_WAKE=6.3e-07 -Phm_seq_tb.RF_AMPLITUDE=0.00284607 -Phm_seq_tb.T_STEP=2e-11}
 
 test seq-parameters-1.3 {a noiseless model is allowed} -body {
     lindex [seq::bench_parameters [dict replace $blocks EN_RTHZ 0.0]] 3

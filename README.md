@@ -362,6 +362,7 @@ The project needs these tools on PATH, as this machine has them:
 | `make flow` | runs the OpenROAD flow of hm_seq in build/flow and prints its slack and routing violations |
 | `make plots` | draws the two-tone plot from the last signoff run, then runs conv, s11, noise and wake at three corners and draws the other PNGs in doc/ |
 | `make plots PLOT_STEPS=twotone` | draws only the two-tone plot, doc/twotone.png, from the last signoff run and the logs of `make twotone` |
+| `make plots PLOT_STEPS=iq` | draws both IF outputs of the I/Q bench at tt, doc/iq.png, from the last signoff run of the mixer |
 | `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/, all at once, each log printed in turn |
 
