@@ -73,6 +73,9 @@ proc model::parameters {measured a3 noise} {
     foreach name {GM_ETA QUAD_GAIN R_F F_POLE T_WAKE V_CLIP} {
         dict set result $name [dict get $measured $name]
     }
+    if {[dict exists $measured QUAD_GAIN_IQ]} {
+        dict set result QUAD_GAIN_IQ [dict get $measured QUAD_GAIN_IQ]
+    }
     dict set result EN_RTHZ [expr {$noise ? [dict get $measured EN_RTHZ] : 0.0}]
     dict set result A3 $a3
     dict set result SEED $seed
@@ -187,7 +190,8 @@ proc model::run {} {
     lassign [gain $directory $measured $a3] gain_db model_seconds
 
     # I/Q mode, the transistors and the model
-    set iq [blocks::iq_parameters $inputs $directory]
+    set iq [blocks::iq_parameters $inputs $directory $measured]
+    dict set measured QUAD_GAIN_IQ [dict get $iq QUAD_GAIN_IQ]
     set transistor_iq [list [dict get $iq gain_i_db] [dict get $iq gain_q_db]]
     lassign [iq_gain $directory $measured $a3] gain_iq_db gain_q_db seconds
     set model_seconds [expr {$model_seconds + $seconds}]
@@ -236,6 +240,7 @@ proc model::run {} {
         gm_eta_ms [expr {1e3 * [dict get $measured GM_ETA]}] \
         quad_gain [dict get $measured QUAD_GAIN] \
         quad_gain_db [expr {20.0 * log10([dict get $measured QUAD_GAIN])}] \
+        quad_gain_iq [dict get $measured QUAD_GAIN_IQ] \
         r_f_ohm [dict get $measured R_F] \
         f_pole_mhz [expr {1e-6 * [dict get $measured F_POLE]}] \
         en_nv_rthz [expr {1e9 * [dict get $measured EN_RTHZ]}] \

@@ -600,3 +600,31 @@ vb_bleed doubled over the core's ring
 A second .noise after reset lost its plot
    In the noise deck that runs the I path and then the Q path, the second `.noise` after `reset`
    was not named noise1, so `setplot noise1` failed. Fix: `destroy all` before each path's runs.
+
+A change of mode while waking left the Q amplifier too little time
+   With a change of mode in precharge or settling only setting the mode, en_q rose mid-sequence
+   and ready came on schedule, as little as 400 ns after the Q amplifier was enabled against a
+   wake time of up to 600 ns in the model. Fix: any change of mode while bias_en is high
+   restarts the wake-up, so ready comes at most 950 ns after the change.
+
+The sequencer bench raced its own restart
+   The per-clock deadline check ran in the same time slot as the handler that takes the time of
+   a mode request, and reported ready late three times. Fix: the per-clock checks run 2 ps after
+   the edge.
+
+Two sequencers in one deck crashed ngspice
+   A second d_cosim instance, even from a second copy of the library, ended ngspice with a
+   segmentation fault. Fix: the I/Q wake-up has a deck of its own with one sequenced instance.
+
+Headroom found two amplifiers
+   The headroom bench took the one hm_tia of the top level for the supply current and stopped at
+   two. Fix: it sums the amplifier whose en is the top level's en, the IF path's.
+
+CI took 42 minutes with the I/Q rows
+   The first make test with both modes took 2512 s against 30 minutes. Every bench ran about
+   twice as slow as alone (conv at tt 247 s of analysis against 112 s alone), the sequencer bench
+   had grown to 641 s of CPU from 186 s with the model at 5 ps steps over 61 us, the I/Q wake deck
+   took about 800 s a corner, and the planted logic fault reruns the sequencer bench after the
+   rows. Fix: the sequencer bench runs the model at 20 ps steps (109 s of simulation against
+   about 450 s), since it judges timing and gain against instances of the same step, and the two
+   I/Q wake-up rows run at tt, where ready is set by the sequencer's count.

@@ -4,6 +4,7 @@ module hm_mixer_rnm #(
   parameter real GM_ETA  = 17.0e-3,  // A/V, current into each quad side per volt at rf_in
   parameter real A3      = 0.0,      // 1/V^2, signed, referred to rf_in
   parameter real QUAD_GAIN = 1.0,    // running quad's IF current over an ideal square wave's
+  parameter real QUAD_GAIN_IQ = 1.0, // the same with four 25 % phases, over an ideal three-level wave's
   parameter real R_F     = 1.25e3,   // ohm, TIA transimpedance to the differential output
   parameter real F_POLE  = 55.0e6,   // Hz, TIA's first-order IF pole
   parameter real EN_RTHZ = 0.0,      // V/rtHz at rf_in, one-sided, double-sideband, added noise only
@@ -33,7 +34,7 @@ module hm_mixer_rnm #(
   localparam real ALPHA = 1.0 - $exp(-2.0 * PI * F_POLE * T_STEP);
   localparam real SIGMA = GM_ETA * 2.0 * $sqrt(2.0) / PI * EN_RTHZ * $sqrt(1.0 / (2.0 * T_STEP));
 
-  real    i, i_lo, y;
+  real    i, i_lo, y, quad_gain;
   real    en_time;
   real    lo_sign, lo_area, lo_time;
   integer seed = SEED;
@@ -134,7 +135,9 @@ module hm_mixer_rnm #(
 
     // quad, commutated by the sign of the lo, and the added noise
     lo_integrate();
-    i_lo = QUAD_GAIN * (i * lo_area / T_STEP + SIGMA * gaussian());
+    // en_q marks the four-phase lo, whose shorter phases lose less in the edges
+    quad_gain = (en_q === 1'b1) ? QUAD_GAIN_IQ : QUAD_GAIN;
+    i_lo = quad_gain * (i * lo_area / T_STEP + SIGMA * gaussian());
     lo_area = 0.0;
 
     // TIA, 2 R_F i through one pole; held at zero until t_wake after en
@@ -150,7 +153,7 @@ module hm_mixer_rnm #(
     if (en_q === 1'b1 && en === 1'b1 && $realtime * PS - en_q_time >= T_WAKE
         && $realtime * PS - en_time >= T_WAKE) begin
       lo_q_integrate();
-      i_q = QUAD_GAIN * (i * lo_q_area / T_STEP + SIGMA * gaussian_q());
+      i_q = QUAD_GAIN_IQ * (i * lo_q_area / T_STEP + SIGMA * gaussian_q());
       y_q = y_q + ALPHA * (2.0 * R_F * i_q - y_q);
       if_q_diff = clip(y_q);
     end else begin

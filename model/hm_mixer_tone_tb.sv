@@ -4,6 +4,7 @@ module hm_mixer_tone_tb #(
   parameter real GM_ETA   = 17.0e-3,
   parameter real A3       = 0.0,
   parameter real QUAD_GAIN = 1.0,
+  parameter real QUAD_GAIN_IQ = 1.0,
   parameter real R_F      = 1.25e3,
   parameter real F_POLE   = 55.0e6,
   parameter real EN_RTHZ  = 0.0,
@@ -36,7 +37,7 @@ module hm_mixer_tone_tb #(
   string path;
 
   hm_mixer_rnm #(
-    .GM_ETA(GM_ETA), .A3(A3), .QUAD_GAIN(QUAD_GAIN), .R_F(R_F), .F_POLE(F_POLE), .EN_RTHZ(EN_RTHZ),
+    .GM_ETA(GM_ETA), .A3(A3), .QUAD_GAIN(QUAD_GAIN), .QUAD_GAIN_IQ(QUAD_GAIN_IQ), .R_F(R_F), .F_POLE(F_POLE), .EN_RTHZ(EN_RTHZ),
     .T_WAKE(T_WAKE), .V_CLIP(V_CLIP), .T_STEP(T_STEP), .SEED(SEED)
   ) dut (
     .rf(rf), .lo_p(lo_p), .lo_n(lo_n), .en(en), .lo_qp(lo_qp), .lo_qn(lo_qn), .en_q(en_q),

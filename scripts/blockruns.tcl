@@ -354,13 +354,40 @@ proc blocks::iq_gains {path} {
     return $gains
 }
 
-proc blocks::iq_parameters {inputs directory} {
+# The I/Q run, and the quads' loss with the four phases against an ideal
+# three-level wave, the mean of the two paths, for the model's QUAD_GAIN_IQ.
+proc blocks::iq_parameters {inputs directory measured} {
     set header [dict get $inputs header]
     set netlist [dict get $inputs netlist]
     lassign [netlists $inputs] top text
     lassign [simulate $directory iq [iq_deck $header $netlist $top] iq_if.txt] seconds count
     lassign [iq_gains [file join $directory iq_if.txt]] gain_i gain_q
-    return [dict create gain_i_db $gain_i gain_q_db $gain_q cpu_s $seconds steps $count]
+
+    lassign [quad_drive $directory $measured] frozen amplitude z_if
+    set deck [quad_deck $header $netlist $top [core_instance $text] $amplitude iq]
+    lassign [simulate $directory quad_iq $deck quad_iq_if.txt] quad_seconds quad_count
+    lassign [quad_iq_amplitudes [file join $directory quad_iq_if.txt]] running_i running_q
+    set gain [expr {([quad_gain $running_i $frozen $z_if $amplitude 2sqrt2/pi] \
+        + [quad_gain $running_q $frozen $z_if $amplitude 2sqrt2/pi]) / 2.0}]
+    return [dict create gain_i_db $gain_i gain_q_db $gain_q QUAD_GAIN_IQ $gain \
+        cpu_s [expr {$seconds + $quad_seconds}] steps [expr {$count + $quad_count}]]
+}
+
+# The I and Q amplitudes of the quads' run in four phases.
+proc blocks::quad_iq_amplitudes {path} {
+    variable quad_window
+    lassign $quad_window from to
+    set traces [hm::read_traces $path]
+    if {[llength $traces] != 5} {
+        error "$path: [llength $traces] vectors where ifd, ifcm, vcm, ifqd and ifqcm were expected"
+    }
+    lassign $traces difference common vcm q_difference q_common
+    set amplitudes {}
+    foreach trace [list $difference $q_difference] trace_common [list $common $q_common] name {I Q} {
+        post::check_common_mode $trace_common $vcm $from $to "quad run in four phases, $name output"
+        lappend amplitudes [hm::tone_amplitude $trace $post::if_frequency $from $to]
+    }
+    return $amplitudes
 }
 
 # A current from q_cs into q_cg, through the hm_core instance of the top level.
@@ -368,14 +395,20 @@ proc blocks::quad_source {core value} {
     return "iquad xdut.$core.q_cs xdut.$core.q_cg $value"
 }
 
-proc blocks::quad_deck {header netlist top core amplitude} {
+proc blocks::quad_deck {header netlist top core amplitude {mode if}} {
     variable powered_up
     variable rf_frequency
     variable quad_stop
-    set sources [join [list {*}$powered_up "vrf rf_src 0 0" \
-        [quad_source $core [format "sin(0 %.6g %.6g)" $amplitude $rf_frequency]]] \n]
-    return [transient_deck "hurdle-mixer quad with the LO running, a 915 MHz current at q_cg and q_cs, LO 905 MHz" \
-        $header $netlist $top "" $sources $quad_stop [max_step $rf_frequency] quad]
+    set lines [list {*}$powered_up "vrf rf_src 0 0" \
+        [quad_source $core [format "sin(0 %.6g %.6g)" $amplitude $rf_frequency]]]
+    set name quad
+    set title "hurdle-mixer quad with the LO running, a 915 MHz current at q_cg and q_cs, LO 905 MHz"
+    if {$mode eq "iq"} {
+        lappend lines "venq en_q 0 {dvdd}"
+        set name quad_iq
+        set title "hurdle-mixer quads with the LO in four phases, a 915 MHz current at q_cg and q_cs, LO 905 MHz"
+    }
+    return [transient_deck $title $header $netlist $top "" [join $lines \n] $quad_stop [max_step $rf_frequency] $name $mode]
 }
 
 # The drive rises exponentially from span_db below the current whose linear
@@ -468,7 +501,7 @@ proc blocks::wake_time {path logic_high reference} {
 # quad's current into bb for the same drive and the TIA's transimpedance at
 # the IF. The loss in the lo edges, the overlap or gap at the crossing and the
 # switches' resistance all show in it.
-proc blocks::quad_gain {running frozen transimpedance amplitude} {
+proc blocks::quad_gain {running frozen transimpedance amplitude {fundamental 4/pi}} {
     foreach {name value} [list running $running "frozen current" $frozen transimpedance $transimpedance \
             "drive amplitude" $amplitude] {
         if {![hm::is_finite $value] || $value <= 0} {
@@ -476,7 +509,12 @@ proc blocks::quad_gain {running frozen transimpedance amplitude} {
         }
     }
     set pi [expr {acos(-1.0)}]
-    return [expr {$running / (2.0 / $pi * $transimpedance * $frozen * $amplitude)}]
+    switch -- $fundamental {
+        4/pi { set harmonic [expr {4.0 / $pi}] }
+        2sqrt2/pi { set harmonic [expr {2.0 * sqrt(2.0) / $pi}] }
+        default { error "quad gain: no commutating wave '$fundamental', expected 4/pi or 2sqrt2/pi" }
+    }
+    return [expr {$running / ($harmonic / 2.0 * $transimpedance * $frozen * $amplitude)}]
 }
 
 proc blocks::quad_amplitude {path} {
@@ -662,6 +700,17 @@ proc blocks::parameters {inputs directory} {
     return $result
 }
 
+# The frozen quad's current into bb per unit of drive, the drive that gives the
+# current of the -40 dBm tone, and the TIA's transimpedance at the IF, from the
+# small-signal runs in the folder.
+proc blocks::quad_drive {directory result} {
+    set path [list file join $directory]
+    set frozen [expr {[positive [{*}$path quad_915.txt] bb] / [noise::magnitude [{*}$path z_bb_915.txt]]}]
+    set signal [expr {2.0 * [dict get $result GM_ETA] * [dict get $result pin_factor] * $post::rf_available}]
+    set amplitude [expr {$signal / $frozen}]
+    return [list $frozen $amplitude [noise::magnitude [{*}$path z_if_10.txt]]]
+}
+
 # The quad's loss with the lo running and the TIA's clip, added to the
 # parameters of the runs above.
 proc blocks::quad_and_swing {inputs directory result} {
@@ -673,14 +722,11 @@ proc blocks::quad_and_swing {inputs directory result} {
     set path [list file join $directory]
 
     # quad with the lo running, at the current of the -40 dBm tone
-    set frozen [expr {[positive [{*}$path quad_915.txt] bb] / [noise::magnitude [{*}$path z_bb_915.txt]]}]
-    set signal [expr {2.0 * [dict get $result GM_ETA] * [dict get $result pin_factor] * $post::rf_available}]
-    set amplitude [expr {$signal / $frozen}]
+    lassign [quad_drive $directory $result] frozen amplitude z_if
     set deck [quad_deck $header $netlist $top [core_instance $text] $amplitude]
     lassign [simulate $directory quad $deck quad_if.txt] seconds count
     dict set cpu quad $seconds
     dict set steps quad $count
-    set z_if [noise::magnitude [{*}$path z_if_10.txt]]
     dict set result QUAD_GAIN [quad_gain [quad_amplitude [{*}$path quad_if.txt]] $frozen $z_if $amplitude]
 
     # TIA swing with the quad frozen
