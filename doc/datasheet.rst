@@ -227,7 +227,7 @@ The benches simulate each leaf's own flat Magic extraction, in which scripts/fin
 equal parallel fingers into one device with m and mult. The decks of the mixer's configuration,
 of kind models, include spice/hurdle_mixer_sim.spice, the top level with each route between the
 blocks as a capacitor to vss sized from the macro's extraction. spice/hurdle_mixer.spice holds
-the same four instances and no ideal element, and is the macro's LVS schematic.
+the same five instances and no ideal element, and is the macro's LVS schematic.
 
 .. include:: characteristics.rst
 
@@ -261,6 +261,130 @@ the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V Liberty corners, each alone, with a 
 lie beyond the mixer's own supply range.
 
 .. include:: sequencer_table.rst
+
+I/Q mode
+--------
+
+In I/Q mode the Q quad, on lo_qp and lo_qn, takes its inputs from the same q_cg and q_cs nodes as
+the I quad and feeds a second hm_tia, enabled by en_q. The four LO phases are each high for a
+quarter period, so exactly one switch pair conducts from each q node at any time and the two paths
+never share the transconductor's current. Each path is commutated by a three-level wave
+(+1, 0, -1, 0), whose fundamental is 2 sqrt(2)/pi against the square wave's 4/pi, so each path's
+gain lies about 3 dB below the IF mode's. In IF mode lo_qp and lo_qn are held at 0, en_q is low,
+and the Q amplifier is powered down with its bb, its outputs and its bias line clamped, and its
+precharge switches open so that it leaves the shared vcm alone.
+
+.. list-table:: LO phases in I/Q mode, each from 50 ohm with 100 ps edges
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Pin
+     - Phase
+     - High
+   * - lo_p
+     - 0 deg
+     - from 0 to T/4, measured at half amplitude
+   * - lo_qp
+     - 90 deg
+     - from T/4 to T/2
+   * - lo_n
+     - 180 deg
+     - from T/2 to 3T/4
+   * - lo_qn
+     - 270 deg
+     - from 3T/4 to T
+
+hm_seq selects the mode with iq_req, synchronised like en_req, and drives en_q with bias_en and the
+synchronised mode. A change of mode while bias_en is high is a new wake-up: ready falls, pre rises
+again so that both amplifiers precharge, and ready rises at most 950 ns after the change.
+
+The rows below are the project's own for this mode, from the make test run of 2026-12-24 at
+20:55 UTC, with all four leaves extracted and the routes of the simulation top, except the macro's
+rows, which simulate the whole macro extracted flat. The gain and phase of both outputs come from
+one transient by DFT over the whole IF periods from 0.3 to 0.7 us, and the image rejection is
+computed from the two, IRR = (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2) with g the amplitude
+ratio and e the phase error. The noise figure is a .noise estimate, double-sideband, with the quad
+frozen in one quarter state (lo_p high for I, lo_qp high for Q), F = F_rf + S_tia / ((4 / pi^2)
+S_src), and is labelled so wherever it is quoted.
+
+.. list-table:: I/Q mode, worst over tt, slow and fast unless a corner is named
+   :header-rows: 1
+   :widths: 44 16 14 26
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - conversion gain of each path, 433 and 915 MHz (iq_conv_gain)
+     - >= 14 dB
+     - 26.13 dB
+     - fast (27.65 at tt)
+   * - S11, 400 MHz to 1 GHz, quad frozen in each quarter state (iq_s11)
+     - <= -10 dB
+     - -14.08 dB
+     - fast
+   * - DSB noise-figure estimate of each path at 915 MHz, quad frozen (iq_nf_dsb)
+     - <= 7 dB
+     - 6.24 dB
+     - fast (5.56 at tt)
+   * - TIA's share of F - 1 in that estimate (iq_tia_noise)
+     - <= 0.9
+     - 0.658
+     - fast
+   * - I/Q gain imbalance at 915 MHz (iq_gain_imbalance)
+     - <= 0.3 dB
+     - 0.062 dB
+     - tt
+   * - the same over 5 mismatch samples (iq_gain_imbalance_mismatch)
+     - <= 0.3 dB
+     - 0.259 dB
+     - tt, sample 1
+   * - I/Q phase error at 915 MHz (iq_phase_error)
+     - <= 2 deg
+     - 0.180 deg
+     - tt
+   * - the same over 5 mismatch samples (iq_phase_error_mismatch)
+     - <= 2 deg
+     - 0.382 deg
+     - tt, sample 4
+   * - image rejection implied at 915 MHz (iq_image_rejection)
+     - >= 30 dB
+     - 48.2 dB
+     - tt
+   * - the same over 5 mismatch samples (iq_image_rejection_mismatch)
+     - >= 30 dB
+     - 36.4 dB
+     - tt, sample 1
+   * - active power, both amplifiers on (iq_power)
+     - <= 25 mW
+     - 20.42 mW
+     - tt
+   * - wake-up in I/Q mode from power-down (wakeup_iq)
+     - <= 1.5 us
+     - 0.950 us
+     - tt
+   * - wake-up from a change of mode, IF to I/Q while ready (wakeup_mode_change)
+     - <= 1.5 us
+     - 0.902 us
+     - tt
+   * - flat macro, conversion gain of each path (conv_gain_macro_iq)
+     - >= 14 dB
+     - 26.12 dB
+     - fast
+   * - flat macro, I/Q gain imbalance and phase error at 915 MHz
+     - <= 0.3 dB, <= 2 deg
+     - 0.025 dB, 0.010 deg
+     - fast, slow
+
+Mismatch sets the balance: without it the two paths are copies, and the routes of the simulation
+top leave 0.06 dB and 0.18 deg at tt, while over 5 mismatch samples the worst imbalance is 0.26 dB
+and the worst phase error 0.38 deg, an image rejection of 36.4 dB at the worst sample. The four LO
+lines of the drawn macro lie within 2.5 fF of each other, pin to gate.
+
+.. image:: iq.png
+   :alt: both IF outputs in I/Q mode at 915 MHz
+
+The plot is written by `make plots PLOT_STEPS=iq` from the iq bench of the last signoff run at tt.
 
 Typical curves
 --------------
@@ -413,16 +537,20 @@ placed and wired at explicit coordinates. hm_core is mirrored about a vertical a
 halves sit on the axis in the order A B B A, so both centroids fall on it and a linear gradient
 moves the two transconductances together, and the CG and CS replicas that set their gates lie at
 the two ends of the same group. The load array (dummy, R_Lcg unit, R_Lcs, R_Lcg unit, dummy) lies
-above them, the output coupling arrays in a mirrored row above that, and the quad's eight halves
-in the order A B C D D C B A at the top, where bb_p, bb_n, lo_p and lo_n leave towards hm_tia. The
-C_in array lies at the bottom with its bottom plates on rf_in. A vss ring surrounds the core, and
-vss is the only net that taps the substrate. The core measures 457 um by 204 um.
+above them, the output coupling arrays in a mirrored row above that, and the two quads at the top
+as one row of sixteen halves, A E B F C G D H H D G C F B E A, where A to D are the I switches and
+E to H the Q switches. I and Q alternate and each half's twin lies mirrored about the axis, so both
+quads are common-centroid about the same axis and each q node sees both alike. bb_p, bb_n and the
+four LO lines leave at the top towards the I amplifier, and bb_qp and bb_qn east of them towards
+the Q amplifier. The C_in array lies at the bottom with its bottom plates on rf_in. A vss ring
+surrounds the core, and vss is the only net that taps the substrate. The core measures 457.3 um by
+209.3 um.
 
 hm_bleed (96.9 um by 39.6 um) is one row of equal finger and degeneration units with the bleed
 replica on its axis. hm_tia (173.3 um by 199.8 um) has its amplifier on its axis, with the input
 pair, loads, output devices and CMFB pair interleaved about it and R_F, C_F and the Miller
 capacitors mirrored in columns each side, and bb_p and bb_n leave its bottom edge where the quad's
-ports lie. hm_bias (78.3 um by 98.5 um) builds its mirrors and its tgt and vcm divider from equal
+ports lie. hm_bias (78.3 um by 101.1 um) builds its mirrors and its tgt and vcm divider from equal
 interleaved units.
 
 .. image:: hm_core_layout.png
@@ -435,24 +563,22 @@ Macro
 
 layout/hurdle_mixer.tcl places the four leaves from their saved cells and joins them with its own
 straight routes, and `make layout` writes build/layout/hurdle_mixer.gds with its LEF abstract. The
-macro measures 473 um by 443.5 um. hm_core spans the bottom, and hm_tia sits over it on the same
-vertical axis, 10.6 um above. hm_bleed, turned by 180 degrees, sits left of hm_tia with its drains
-facing down at the core. hm_bias is mirrored and sits right of hm_tia, level with its upper half,
-so that its lines to the core leave on the side towards hm_tia. The bleed drains and hm_bias's
-lines come down over the output coupling arrays and reach the core's inner pins along the free
-band beneath them.
+macro measures 607 um by 455.6 um. hm_core spans the bottom, and the two amplifiers sit over it
+side by side, the I amplifier west and the Q amplifier east, 17 um apart. hm_bleed, turned by 180
+degrees, sits west of the I amplifier with its drains facing down at the core, and hm_bias,
+mirrored, sits at the top east, its lines to the core coming down east of the Q amplifier. The
+control lines run on metal3 tracks above the amplifiers.
 
-bb_p and bb_n run side by side straight up on metal4 from the quad to hm_tia's bb pins, 12 um
-apart and 16.1 um long each. lo_p and lo_n rise from the quad, turn outwards on metal5 under
-hm_tia and over the bb lines, and rise beside hm_tia to the north edge. They are mirror images of
-each other about the axis, about 326 um long each. Other lines keep beyond Magic's 8 um coupling
-halo of the two risers, so both see the same neighbours, except hm_tia's controls, which cross
-lo_n on metal2 and metal3. The macro's table under Electrical characteristics gives each route's
-extracted capacitance and how far each pair lies apart.
+Each bb pair leaves the quad towards its own amplifier, its two lines of equal length with their
+entries 12 um apart like the amplifier's pins. The four LO lines run straight down the gap between
+the amplifiers from their pins at the north edge to the quad, side by side, and within the core
+every gate stub runs to the top LO row, so each line meets the same crossings. Pin to gate the
+four lines lie within 2.5 fF of each other in the flat extraction. The macro's table under
+Electrical characteristics gives each route's extracted capacitance and how far each pair lies
+apart.
 
-A vss ring of 6 um of metal5 over a substrate tap runs round the edge. The core's vss bar joins it
-on both sides, and hm_tia's top ring joins it at the top. An 8 um metal5 vdd strap across the top
-feeds every block. Every pin lies on an edge.
+A vss ring of metal5 over a substrate tap runs round the edge, and a 12 um vdd strap across the top
+feeds every block, about 11.5 mA in I/Q mode at tt. Every pin lies on an edge.
 
 .. list-table::
    :header-rows: 1
@@ -470,13 +596,13 @@ feeds every block. Every pin lies on an edge.
    * - rf_in
      - south
      - metal3
-   * - lo_p, lo_n
+   * - lo_p, lo_n, lo_qp, lo_qn
      - north
      - metal4
-   * - if_p, if_n
+   * - if_p, if_n, if_qp, if_qn
      - north
      - metal4
-   * - ibias, en, pre
+   * - ibias, en, pre, en_q
      - east
      - metal4
 

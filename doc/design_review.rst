@@ -393,3 +393,59 @@ with the tones far down for the numerical floor.
        the transistor two-tone took 393 to 424 s of CPU a corner and the whole model bench 591 to
        615 s. The README gives the wall time of the last clean-clone run of .ci/run.
      - The model bench's cpu_s and cpu_twotone_s, and the README's CI time.
+
+I/Q mode
+--------
+
+The I/Q mode adds a second quad and a second hm_tia to the macro. Its plan was reviewed against the
+IF mode's rows and the new ones, and each case below was shown by hand before the circuit was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - N18
+     - In IF mode the Q amplifier is powered down with its bb clamped to vss while pre, shared,
+       is high. Had its precharge switches closed, about 0.6 kohm would have loaded vcm's
+       2.9 kohm source, taken vcm from 0.52 V to about 0.1 V for the whole precharge and
+       precharged the I amplifier 0.43 V off.
+     - hm_tia precharges only while its own en is high (the fix of the third round, kept), so the
+       Q amplifier's precharge switches stay open in IF mode.
+     - Bench preshare now wakes the mixer in IF mode with its own Q path attached and powered
+       down, beside the simulation top less the Q amplifier and its output routes, with the
+       same routes, which a unit test holds to the simulation top. Row precharge_vcm (at most
+       20 mV of difference during pre) at every corner. The routes alone move vcm's ringing
+       precharge transient by 29.5 mV, so a reference without them cannot stand in.
+   * - N19
+     - hm_tia pulls its ib_tia line to vdd in power-down, so a shared line would have switched
+       the I amplifier off in IF mode, and in I/Q mode two diodes on one 20 uA sink would have
+       halved both amplifiers' bias.
+     - hm_bias has a sink for each amplifier (ib_tia and ib_tia_q), each with an enable switch in
+       series and its own clamp to vdd, so the Q sink draws nothing in IF mode. The two sinks
+       are interleaved about the ibias reference.
+     - Every row of both modes, with the Q amplifier powered down in the IF-mode benches and on in
+       the I/Q ones.
+   * - N20
+     - With the amplifier of the second round, the I/Q estimate doubled the TIA's share of
+       F - 1 at fast to 1.22 and two amplifiers drew 32.8 mW.
+     - The leaner amplifier of the fourth round (4.15 mA at tt, its share 0.33 of F - 1 at fast)
+       is the Q amplifier too. No change to the CS device was needed.
+     - Rows iq_nf_dsb (at most 7 dB, each path frozen in one quarter state) and iq_tia_noise
+       (at most 0.9) at every corner, and iq_power (at most 25 mW at tt).
+   * - N22
+     - Nothing held the Q LO lines to the I lines. 0.3 pF more on one line than another skews it
+       by 15 ps through 50 ohm, 4.9 deg at 905 MHz.
+     - The four LO lines run side by side down the gap between the amplifiers to the quad, and
+       every gate stub runs to the top LO row, so each line meets the same crossings. The
+       simulation top sizes each line's route on its own from the flat extraction.
+     - Row spread_lo of hm_macro.toml (the four lines, pin to gate, within 40 fF of each other)
+       from the flat extraction, and the flat macro's own I/Q rows, conv_gain_macro_iq,
+       iq_gain_imbalance_macro and iq_phase_error_macro, beside the mixer's phase-error rows.
+
+Each I/Q balance row is run at every corner and again over 5 mismatch samples at tt, because
+signoff draws samples at the typical corner only.

@@ -162,6 +162,43 @@ test blocks-quad-1 {the running quad's IF against the ideal square wave's} -body
     blocks::quad_gain [expr {0.9 * $ideal}] 1.9 1200.0 60e-6
 } -match near -result {0.9 1e-12}
 
+# A three-level wave passes sqrt(2)/pi of the frozen current, so the same IF
+# reads sqrt(2) less against it.
+test blocks-quad-1.1 {the four-phase quads' IF against the ideal three-level wave's} -body {
+    set ideal [expr {sqrt(2.0) / $pi * 1200.0 * 1.9 * 60e-6}]
+    set three_level [blocks::quad_gain [expr {0.95 * $ideal}] 1.9 1200.0 60e-6 2sqrt2/pi]
+    set square [blocks::quad_gain [expr {0.95 * $ideal}] 1.9 1200.0 60e-6]
+    list [expr {abs($three_level - 0.95) < 1e-12}] [expr {abs($square - 0.95 / sqrt(2.0)) < 1e-12}]
+} -result {1 1}
+
+test blocks-quad-1.2 {an unknown commutating wave fails} -body {
+    blocks::quad_gain 1e-3 1.9 1200.0 60e-6 square
+} -returnCodes error -result {quad gain: no commutating wave 'square', expected 4/pi or 2sqrt2/pi}
+
+test blocks-quad-4 {the four-phase run's I and Q amplitudes, a five-vector file} -body {
+    set path [file join [scratch] quad_iq_if.txt]
+    set channel [open $path w]
+    for {set k 0} {$k <= 1600} {incr k} {
+        set t [expr {$k * 0.25e-9}]
+        puts $channel [list $t [expr {0.06 * sin(2.0 * $pi * 10e6 * $t)}] $t 0.52 $t 0.52 \
+            $t [expr {0.03 * cos(2.0 * $pi * 10e6 * $t)}] $t 0.52]
+    }
+    close $channel
+    lassign [blocks::quad_iq_amplitudes $path] in_phase quadrature
+    list [expr {abs($in_phase - 0.06) < 1e-4}] [expr {abs($quadrature - 0.03) < 1e-4}]
+} -result {1 1}
+
+test blocks-quad-5 {a four-phase run without the Q path fails} -body {
+    set path [file join [scratch] quad_iq_short.txt]
+    set channel [open $path w]
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 4e-9}]
+        puts $channel [list $t 0.0 $t 0.52 $t 0.52]
+    }
+    close $channel
+    blocks::quad_iq_amplitudes $path
+} -returnCodes error -match glob -result {*3 vectors where ifd, ifcm, vcm, ifqd and ifqcm were expected}
+
 test blocks-quad-2 {a running IF of zero fails} -body {
     blocks::quad_gain 0.0 1.9 1200.0 60e-6
 } -returnCodes error -result {quad gain: running '0.0' is not positive}

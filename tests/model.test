@@ -168,6 +168,19 @@ test model-iq-2 {Q leads I by 90 deg} -body {
     expr {$difference - 360.0 * round($difference / 360.0)}
 } -match near -result {90.0 1.0}
 
+# QUAD_GAIN_IQ takes the place of QUAD_GAIN on both paths in I/Q mode only,
+# so 0.8 of it moves both tones of model-iq-1 by 0.8 and the IF mode not at all.
+test model-iq-2.1 {the four-phase quad gain scales both I/Q outputs and leaves the IF mode} -body {
+    set scaled [dict replace $iq_parameters QUAD_GAIN_IQ 0.8]
+    lassign [model::tones $scratch iq_scaled $scaled {915e6 0} {3e-3 0}] trace from to
+    lassign $trace times in_phase quadrature
+    set if_only [dict remove [dict replace $scaled QUAD_GAIN 1.0] IQ]
+    lassign [model::tones $scratch if_scaled $if_only {915e6 0} {3e-3 0}] if_trace
+    list [format %.4f [expr {[hm::tone_amplitude [list $times $in_phase] 10e6 $from $to] / 0.026484}]] \
+        [format %.4f [expr {[hm::tone_amplitude [list $times $quadrature] 10e6 $from $to] / 0.026484}]] \
+        [format %.3f [expr {[hm::tone_amplitude $if_trace 10e6 $from $to] / 0.026484 / sqrt(2.0)}]]
+} -result {0.8000 0.8000 1.000}
+
 test model-iq-3 {the Q output is held at zero until T_WAKE after en_q} -body {
     set held {}
     foreach time $iq_times value $iq_quadrature {

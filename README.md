@@ -6,7 +6,9 @@ receiver, built as an analog hard macro in SKY130. It takes a single-ended 50 oh
 common-source balun transconductor with PMOS current bleeding feeds a passive nfet_01v8_lvt quad,
 whose currents go into the virtual ground of a two-stage Miller fully differential transimpedance
 amplifier. A bias block with power-down and precharge, driven by a small SystemVerilog sequencer,
-brings the macro from power-down to full gain in under 1 us.
+brings the macro from power-down to full gain in under 1 us. In its I/Q mode a second quad shares
+the transconductor and feeds a second amplifier, and a four-phase 25 % LO gives the quadrature
+outputs that the receiver needs for image rejection at a 10 MHz IF.
 
 ```
                  vdd                    vdd
@@ -16,11 +18,14 @@ brings the macro from power-down to full gain in under 1 us.
  rf_in --C_in--+--CG (vb_cg)----cg_d--C--+               +---------------+
  50 ohm        |                         +-- quad ------>| hm_tia        |--> if_p
               R_B     +--CS (vb_cs)--cs_d--C--+  (lvt)   | R_F || C_F    |--> if_n
-               |      |                       bb_p, bb_n | RS-CMFB, pre  |
-              vss   C_cs, R_G                lo_p lo_n   +---------------+
+               |      |                   |   bb_p, bb_n | RS-CMFB, pre  |
+              vss   C_cs, R_G             |  lo_p lo_n   +---------------+
+                                          |
+                                          +-- Q quad --->| hm_tia (en_q) |--> if_qp, if_qn
+                                             lo_qp lo_qn  bb_qp, bb_qn
 
- ibias (10 uA) --> hm_bias --> vb_cg, vb_cs, vb_bleed, ib_tia, vcm
- clk, en_req --> hm_seq --> en (bias_en), pre, ready
+ ibias (10 uA) --> hm_bias --> vb_cg, vb_cs, vb_bleed, ib_tia, ib_tia_q, vcm
+ clk, en_req, iq_req --> hm_seq --> en (bias_en), en_q, pre, ready
 ```
 
 The CG device sets the 50 ohm match and the CS device senses the same input node, so the CG
@@ -47,11 +52,16 @@ typical one (tt, 1.8 V, 27 C).
 | wake-up from en_req | | 0.95 | 0.95 | us |
 | IIP3, model, two tones near 915 MHz | -3.2 | 0.7 | 0.7 | dBm |
 | active power, LO running | 12.1 | 13.6 | 14.9 | mW |
-| hm_tia supply current | | 4.15 | | mA |
+| hm_tia supply current | | 3.98 | | mA |
+| I/Q mode: conversion gain of each path, 433 and 915 MHz | 26.1 | 27.6 | 29.0 | dB |
+| I/Q mode: image rejection at 915 MHz, 5 mismatch samples at tt | 36.4 | | | dB |
+| I/Q mode: DSB noise-figure estimate at 915 MHz, each path | 4.8 | 5.6 | 6.2 | dB |
+| I/Q mode: active power, both amplifiers on | | 20.4 | | mW |
 | power-down current | | | 0.02 | uA |
 | bias reference ibias | | 10 | | uA |
-| hm_core area | | 457 x 204 | | um |
-| hm_tia, hm_bias, hm_bleed areas | | 173 x 200, 78 x 99, 97 x 40 | | um |
+| macro area | | 607 x 455.6 | | um |
+| hm_core area | | 457 x 209 | | um |
+| hm_tia, hm_bias, hm_bleed areas | | 173 x 200, 78 x 101, 97 x 40 | | um |
 
 ## Signal interface
 
@@ -216,10 +226,10 @@ routes land on them.
 
 | leaf | size (um) | drawn as |
 |---|---|---|
-| hm_core | 457 x 204 | C_in array, transconductor group with its two replicas, loads, output coupling, quad |
+| hm_core | 457.3 x 209.3 | C_in array, transconductor group with its two replicas, loads, output coupling, both quads |
 | hm_bleed | 96.9 x 39.6 | one row of finger and resistor units with the replica on the axis |
 | hm_tia | 173.3 x 199.8 | amplifier on the axis, resistor and capacitor columns mirrored each side |
-| hm_bias | 78.3 x 98.5 | rows of interleaved mirror units, the divider row, the servo capacitor |
+| hm_bias | 78.3 x 101.1 | rows of interleaved mirror units, the divider row, the servo capacitor |
 
 hm_core is mirrored about a vertical axis. The C_in array lies at the bottom with its bottom
 plates on rf_in. The CG and CS halves sit on the axis in the order A B B A, and the replica
@@ -253,7 +263,7 @@ the two halves mirror each other. bb_p and bb_n leave the bottom edge on metal4 
 
 hm_bias places its devices as single-finger units in rows. Each mirror whose ratio sets a current
 is built from equal units, interleaved and mirrored about the middle of its row, with dummies at
-the ends: the ibias mirror (reference, TIA sink and pbias legs), the pbias mirror (reference, CG,
+the ends: the ibias mirror (reference, the two TIA sinks about it and the pbias legs), the pbias mirror (reference, CG,
 CS, bleed replica and servo-tail legs), the tbias mirror of the servo tails, and the bleed
 replica's sink. Both servos' input pairs and loads are common-centroid (in1 in2 in2 in1). The
 divider that sets tgt and vcm is 31 equal 1p41 units, 14 : 8 : 9 from dtop, with the upper and
