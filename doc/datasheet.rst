@@ -298,8 +298,8 @@ hm_seq selects the mode with iq_req, synchronised like en_req, and drives en_q w
 synchronised mode. A change of mode while bias_en is high is a new wake-up: ready falls, pre rises
 again so that both amplifiers precharge, and ready rises at most 950 ns after the change.
 
-The rows below are the project's own for this mode, from the make test run of 2026-12-24 at
-20:55 UTC, with all four leaves extracted and the routes of the simulation top, except the macro's
+The rows below are the project's own for this mode, from the signoff runs that `.ci/run` made on a
+clean clone from 22:13 UTC on 2026-12-24, with all four leaves extracted and the routes of the simulation top, except the macro's
 rows, which simulate the whole macro extracted flat. The gain and phase of both outputs come from
 one transient by DFT over the whole IF periods from 0.3 to 0.7 us, and the image rejection is
 computed from the two, IRR = (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2) with g the amplitude
@@ -341,8 +341,8 @@ S_src), and is labelled so wherever it is quoted.
      - tt, sample 1
    * - I/Q phase error at 915 MHz (iq_phase_error)
      - <= 2 deg
-     - 0.180 deg
-     - tt
+     - 0.193 deg
+     - slow (0.180 at tt)
    * - the same over 5 mismatch samples (iq_phase_error_mismatch)
      - <= 2 deg
      - 0.382 deg
@@ -366,6 +366,10 @@ S_src), and is labelled so wherever it is quoted.
    * - wake-up from a change of mode, IF to I/Q while ready (wakeup_mode_change)
      - <= 1.5 us
      - 0.902 us
+     - tt
+   * - the model's I/Q gain against the transistors' (model_agreement_iq)
+     - <= 1 dB
+     - 0.42 dB
      - tt
    * - flat macro, conversion gain of each path (conv_gain_macro_iq)
      - >= 14 dB
@@ -510,7 +514,11 @@ noise bench's method, as (F - 1) k 290 K R_s at rf_in. T_WAKE is the end of the 
 that is more than 0.5 dB from the powered-up gain, after an enable with the sequencer's 400 ns
 precharge. QUAD_GAIN is the running quad's loss in its 100 ps LO edges and on-resistance: a
 block run drives the quad, LO running, by a 915 MHz current between q_cs and q_cg into the real
-hm_tia and compares the IF with the frozen quad's current at the same drive. V_CLIP comes from a
+hm_tia and compares the IF with the frozen quad's current at the same drive. QUAD_GAIN_IQ is the
+same loss with the four 25 % phases and both amplifiers on, against an ideal three-level wave, the
+mean of the two paths (0.94 at tt against QUAD_GAIN's 0.87), and the model uses it on both paths
+while en_q is high. A 0.5 us transient of the transistor mixer in I/Q mode gives the
+model_agreement_iq row, 0.36 to 0.42 dB over the corners. V_CLIP comes from a
 block run that drives hm_tia, with the frozen quad as its source, by a 10 MHz current rising by
 20 dB over 30 periods. The bench compares the model's conversion gain at 915 MHz and -40 dBm with
 a 1 us transient of the transistor mixer, which gives the model_agreement row. In the signoff run

@@ -44,16 +44,16 @@ typical one (tt, 1.8 V, 27 C).
 | supply vdd | 1.7 | 1.8 | 1.9 | V |
 | RF input | 400 | | 1000 | MHz |
 | IF | | 10 | | MHz |
-| conversion gain, 433 to 915 MHz | 28.7 | 30.3 | 32.0 | dB |
-| gain flatness, 433 to 915 MHz | | 0.16 | 0.16 | dB |
+| conversion gain, 433 to 915 MHz | 28.4 | 30.2 | 31.8 | dB |
+| gain flatness, 433 to 915 MHz | | 0.27 | 0.28 | dB |
 | S11, 400 MHz to 1 GHz | | -14.7 | -14.1 | dB |
 | DSB noise-figure estimate at 915 MHz | 4.5 | 5.3 | 5.9 | dB |
 | DSB noise-figure estimate at 433 MHz | 4.9 | 5.6 | 6.2 | dB |
 | wake-up from en_req | | 0.95 | 0.95 | us |
-| IIP3, model, two tones near 915 MHz | -3.2 | 0.7 | 0.7 | dBm |
-| active power, LO running | 12.1 | 13.6 | 14.9 | mW |
+| IIP3, model, two tones near 915 MHz | -3.4 | 1.4 | 1.4 | dBm |
+| active power, LO running | 11.8 | 13.3 | 14.6 | mW |
 | hm_tia supply current | | 3.98 | | mA |
-| I/Q mode: conversion gain of each path, 433 and 915 MHz | 26.1 | 27.6 | 29.0 | dB |
+| I/Q mode: conversion gain of each path, 433 and 915 MHz | 26.1 | 27.7 | 29.1 | dB |
 | I/Q mode: image rejection at 915 MHz, 5 mismatch samples at tt | 36.4 | | | dB |
 | I/Q mode: DSB noise-figure estimate at 915 MHz, each path | 4.8 | 5.6 | 6.2 | dB |
 | I/Q mode: active power, both amplifiers on | | 20.4 | | mW |
@@ -101,9 +101,9 @@ its wake time before ready. A change while asleep only sets the mode.
 ## Results
 
 Every figure below comes from the last `signoff run` on each configuration, the runs that
-`make test` made at once from 17:08 UTC on 2026-12-24: signoff/hurdle_mixer.toml, hm_core.toml,
-hm_macro.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml, each SIGNOFF PASS, with the four
-planted faults of the mixer's configuration and the one of hm_core's caught. In the mixer's
+`.ci/run` made at once on a clean clone from 22:13 UTC on 2026-12-24: signoff/hurdle_mixer.toml,
+hm_core.toml, hm_macro.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml, each SIGNOFF PASS, with
+the four planted faults of the mixer's configuration and the one of hm_core's caught. In the mixer's
 configuration all four blocks are simulated from their own flat Magic extractions with
 capacitance only and equal fingers joined (see Macro under Layout), and the routes between them
 are the capacitors of spice/hurdle_mixer_sim.spice, sized from the macro's extraction. The
@@ -114,51 +114,70 @@ The IIP3 row is judged on the model, whose parameters come from block runs of th
 cubic term comes from one transistor two-tone run that sweeps -36, -33 and -30 dBm per tone after
 a tones-off window, at the level with the lowest implied IIP3 (-30, -30 and -36 dBm at tt, slow
 and fast). The noise figure is a `.noise` estimate, double-sideband, with the quad frozen with
-lo_p high, and is labelled as such. The datasheet, doc/datasheet.rst, holds the same figures in
+lo_p high in IF mode and in one quarter state in I/Q mode (lo_p high for I, lo_qp high for Q), and
+is labelled as such. The datasheet, doc/datasheet.rst, holds the same figures in
 its generated tables, with schematic runs beside the extracted blocks, the model's parameters and
 two-tone response, and the typical curves.
 
-The column "before the routes" gives each row's worst figure in the signoff runs of 2026-12-24
-08:45 UTC, with every leaf extracted finger by finger by signoff and no route between blocks
-simulated. The macro's own row, conv_gain_macro of hm_macro.toml, read 30.26 dB at tt and
-28.60 dB at fast, its worst, on the whole macro extracted flat.
+The column "before the I/Q path" gives each row's worst figure in the make test run of 2026-12-24
+17:08 UTC, before the Q quad, the second amplifier and the I/Q rows were added, and "new" marks a
+row that did not exist then. The IF-mode rows run with the Q path attached and powered down.
 
-| row | limit | tt | worst | where | before the routes | source |
+| row | limit | tt | worst | where | before the I/Q path | source |
 |---|---|---|---|---|---|---|
-| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.46 | 28.80 | fast | 28.84 | extracted |
-| conv_gain (conv.gain_min_db) | >= 14 dB | 30.28 | 28.59 | fast | 28.69 | extracted |
-| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.186 | 0.210 | fast | 0.164 | extracted |
-| s11 (s11.s11_max_db) | <= -10 dB | -14.65 | -14.07 | fast | -14.08 | extracted |
-| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.24 | 5.87 | fast | 5.88 | extracted |
-| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.60 | 6.19 | fast | 6.20 | extracted |
+| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.36 | 28.67 | fast | 28.80 | extracted |
+| conv_gain (conv.gain_min_db) | >= 14 dB | 30.08 | 28.40 | fast | 28.59 | extracted |
+| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.269 | 0.284 | slow | 0.210 | extracted |
+| s11 (s11.s11_max_db) | <= -10 dB | -14.66 | -14.08 | fast | -14.07 | extracted |
+| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.26 | 5.89 | fast | 5.87 | extracted |
+| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.60 | 6.19 | fast | 6.19 | extracted |
 | wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | 0.950 | extracted |
 | ipd (ipd.ipd_ua) | <= 5 uA |  | 0.020 | fast | 0.020 | extracted |
-| power (conv.power_mw) | <= 25 mW | 13.58 |  | tt | 13.58 | extracted |
-| conv_gain_mismatch, 5 samples | >= 14 dB |  | 30.12 | tt | 30.23 | extracted |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB |  | 5.26 | tt | 5.27 | extracted |
-| tia_phase_margin_dm | >= 50 deg | 65.0 | 56.5 | fast | 56.6 | extracted |
-| tia_phase_margin_cm | >= 45 deg | 75.8 | 74.1 | fast | 74.0 | extracted |
-| bias_servo_cs_phase_margin | >= 45 deg | 79.5 | 70.7 | slow | 73.3 | extracted |
-| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 65.8 | 61.7 | slow | 65.7 | extracted |
-| tia_startup (startup.settle_us) | <= 0.75 us | 0.390 | 0.408 | slow | 0.407 | extracted |
-| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 1.23 | 1.23 | tt | 1.23 | extracted |
-| iip3 (model.iip3_dbm) | >= -10 dBm | 0.46 | -3.64 | fast | -3.16 | model, parameters from extracted runs |
-| model_agreement (model.gain_error_db) | <= 1 dB | 0.37 | 0.38 | fast | 0.38 | model against extracted |
-| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.97 | 5.60 | fast | 5.62 | model, parameters from extracted runs |
+| power (conv.power_mw) | <= 25 mW | 13.26 |  | tt | 13.58 | extracted |
+| conv_gain_mismatch, 5 samples | >= 14 dB |  | 29.68 | tt | 30.12 | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB |  | 5.26 | tt | 5.26 | extracted |
+| tia_phase_margin_dm | >= 50 deg | 63.2 | 55.1 | fast | 56.5 | extracted |
+| tia_phase_margin_cm | >= 45 deg | 81.2 | 78.8 | fast | 74.1 | extracted |
+| bias_servo_cs_phase_margin | >= 45 deg | 79.2 | 70.4 | slow | 70.7 | extracted |
+| bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 64.2 | 60.0 | slow | 61.7 | extracted |
+| tia_startup (startup.settle_us) | <= 0.75 us | 0.400 | 0.412 | slow | 0.408 | extracted |
+| precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 1.32 | 1.32 | tt | 1.23 | extracted |
+| iip3 (model.iip3_dbm) | >= -10 dBm | 1.42 | -3.44 | fast | -3.64 | model, parameters from extracted runs |
+| model_agreement (model.gain_error_db) | <= 1 dB | 0.39 | 0.42 | fast | 0.38 | model against extracted |
+| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.98 | 5.62 | fast | 5.60 | model, parameters from extracted runs |
 | model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.28 | 0.28 | slow | 0.28 | model against extracted |
 | sequencer_bench (seq.failures) | 0 | 0 |  | tt | 0 | model with hm_seq RTL |
 | sequencer_reset (seq.unknown_outputs) | 0 | 0 |  | tt | 0 | hm_seq RTL in Icarus |
-| sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns |  | 38.22 | ss, -40 C, 1.60 V cells | 38.22 | routed hm_seq |
-| sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns |  | 0.204 | ff, -40 C, 1.95 V cells | 0.204 | routed hm_seq |
+| sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns |  | 38.16 | ss, -40 C, 1.60 V cells | 38.22 | routed hm_seq |
+| sequencer_hold_slack (flow.hold_slack_ns) | >= 0 ns |  | 0.207 | ff, -40 C, 1.95 V cells | 0.204 | routed hm_seq |
 | sequencer_route (flow.route_violations) | 0 |  | 0 |  | 0 | routed hm_seq |
-| core_s11, hm_core.toml | <= -10 dB | -14.60 | -14.03 | fast | -14.03 | hm_core extracted |
+| core_s11, hm_core.toml | <= -10 dB | -14.61 | -14.04 | fast | -14.03 | hm_core extracted |
 | bleed_match (leaves.bleed_ratio_cs), hm_bleed.toml, project | 0.97 to 1.03 | 1.0012 | 1.0034 | slow | 1.0034 | hm_bleed extracted |
 | tia_transimpedance (leaves.zt_dbohm), hm_tia.toml, project | 67.5 to 71.5 dBohm | 69.68 | 70.44 | slow | 70.44 | hm_tia extracted |
 | vcm (leaves.vcm_v), hm_bias.toml, project | 0.45 to 0.55 V | 0.502 | 0.528 | fast | 0.528 | hm_bias extracted |
-| tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 4.15 |  | tt | 4.15 | hm_tia schematic |
-| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.242 | 0.330 | fast | 0.327 | extracted |
-| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.24 |  | tt | 5.26 | extracted, met |
-| iip3_stretch, stretch | >= -6 dBm | 0.46 | -3.64 | fast | -3.16 | model, met |
+| tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 3.98 |  | tt | 4.15 | hm_tia schematic |
+| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.241 | 0.329 | fast | 0.330 | extracted |
+| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.26 |  | tt | 5.24 | extracted, met |
+| iip3_stretch, stretch | >= -6 dBm | 1.42 | -3.45 | fast | -3.64 | model, met |
+| iq_conv_gain (iq.gain_min_db), project | >= 14 dB | 27.65 | 26.13 | fast | new | extracted |
+| iq_s11 (s11.s11_iq_max_db), project | <= -10 dB | -14.66 | -14.08 | fast | new | extracted |
+| iq_nf_dsb (noise.nf_dsb_iq_915_db), project, estimate, quad frozen in a quarter state | <= 7 dB | 5.56 | 6.24 | fast | new | extracted |
+| iq_tia_noise (noise.f1_tia_iq), project | <= 0.9 | 0.482 | 0.658 | fast | new | extracted |
+| iq_gain_imbalance (iq.imbalance_915_db), project | <= 0.3 dB | 0.062 | 0.062 | tt | new | extracted |
+| iq_gain_imbalance_mismatch, 5 samples, project | <= 0.3 dB |  | 0.259 | tt | new | extracted |
+| iq_phase_error (iq.phase_error_915_deg), project | <= 2 deg | 0.180 | 0.193 | slow | new | extracted |
+| iq_phase_error_mismatch, 5 samples, project | <= 2 deg |  | 0.382 | tt | new | extracted |
+| iq_image_rejection (iq.irr_915_db), project | >= 30 dB | 48.2 | 48.2 | tt | new | extracted |
+| iq_image_rejection_mismatch, 5 samples, project | >= 30 dB |  | 36.4 | tt | new | extracted |
+| iq_power (iq.power_mw), project | <= 25 mW | 20.42 |  | tt | new | extracted |
+| wakeup_iq (wake_iq.wake_iq_us), project | <= 1.5 us | 0.950 |  | tt | new | extracted |
+| wakeup_mode_change (wake_iq.wake_mode_change_us), project | <= 1.5 us | 0.902 |  | tt | new | extracted |
+| model_agreement_iq (model.gain_error_iq_db), project | <= 1 dB | 0.42 | 0.42 | tt | new | model against extracted |
+| conv_gain_macro (conv.gain_min_db), hm_macro.toml | >= 14 dB | 30.08 | 28.38 | fast | 28.60 | macro extracted flat |
+| conv_gain_macro_iq (iq.gain_min_db), hm_macro.toml, project | >= 14 dB | 27.68 | 26.12 | fast | new | macro extracted flat |
+| iq_gain_imbalance_macro, hm_macro.toml, project | <= 0.3 dB | 0.020 | 0.025 | fast | new | macro extracted flat |
+| iq_phase_error_macro, hm_macro.toml, project | <= 2 deg | 0.001 | 0.010 | slow | new | macro extracted flat |
+| spread_lo (nodecap.spread_lo_ff), hm_macro.toml, project | <= 40 fF | 2.54 |  | tt | new | macro extracted flat |
 
 The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
 samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks. At slow
@@ -181,13 +200,14 @@ nothing and are left out.
 | node | budget | extracted |
 |---|---|---|
 | rf_in with cg_s | 700 fF | 381 fF |
-| q_cg | 200 fF | 160 fF |
-| q_cs | 200 fF | 159 fF |
-| lo_p, lo_n | | 37 fF each |
+| q_cg | 200 fF | 197 fF |
+| q_cs | 200 fF | 195 fF |
+| lo_p, lo_n | | 51.5 and 51.8 fF |
 
-The mixer draws 13.58 mW at tt with the LO running, against 19.19 mW in the signoff run of
-2026-12-24 00:08 UTC before the IF amplifier was redesigned. hm_tia draws 4.15 mA at tt (headroom
-bench, schematic), against 7.56 mA then, and against 4.47 mA before its tail and output sources
+The mixer draws 13.26 mW at tt with the LO running in IF mode and 20.42 mW in I/Q mode, against
+19.19 mW in the signoff run of 2026-12-24 00:08 UTC before the IF amplifier was redesigned. hm_tia
+draws 3.98 mA at tt (headroom bench, schematic), 4.15 mA before its bias sink gained the enable
+switch in series, against 7.56 mA then, and against 4.47 mA before its tail and output sources
 were drawn in wide fingers (doc/failures.rst). Its CMFB is a two-stage amplifier whose second stage
 is the output sinks, so the outputs stay within a few mV of vcm without the 0.4 mA load replica of
 the amplifier before, and R_F is 1.5 kohm, which with the quieter amplifier takes hm_tia's share of
@@ -339,9 +359,9 @@ names that netlist as the cell's extracted view, and signoff matches it against 
 The mixer's configuration lists the leaves, so the routes between them reach its benches as the
 capacitors to vss of spice/hurdle_mixer_sim.spice, each sized from the macro's flat extraction,
 while spice/hurdle_mixer.spice, with no ideal element, is the macro's LVS schematic. The macro's
-own conversion-gain row simulates the whole macro extracted flat (benches/macro.sp) and read
-30.26, 31.71 and 28.60 dB at tt, slow and fast in the signoff run of signoff/hm_macro.toml named
-under Results.
+own conversion-gain rows simulate the whole macro extracted flat (benches/macro.sp and, in I/Q
+mode, benches/macro_iq.sp) and read 30.08, 31.52 and 28.38 dB in IF mode and 27.68, 29.06 and
+26.12 dB in I/Q mode at tt, slow and fast in the signoff run named under Results.
 
 ## Use
 
@@ -378,15 +398,17 @@ The project needs these tools on PATH, as this machine has them:
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`, which runs every
 configuration at once and prints each log in turn. The last run of `.ci/run` on a clean clone,
-on 2026-12-24, took 17.5 minutes of wall time (1052 s) on 8 cores and ended SIGNOFF PASS on every
-configuration, layout, unit tests and the five planted faults included. The benches simulate
-each leaf's own extraction with its equal fingers joined, 238 instances where Magic's
-extraction has 686. In the `make test` run named under Results, which took 1087 s with the layout
-already built, the mixer's configuration took 800 s for its rows and 225 s for its faults, while
-the other five configurations ran beside it. A corner of the model bench took 646 to 659 s of
-CPU, 500 to 533 s of it the transistor two-tone at a reltol of 1e-5, a corner of wake about 210 s
-of analysis, the three transients of conv 105 to 125 s together and startup 15 s. The other
-benches take under a minute each.
+from 22:13 UTC on 2026-12-24, took 36.6 minutes of wall time (2198 s) on 8 cores and ended SIGNOFF
+PASS on every configuration, layout, unit tests and the five planted faults included. That is over
+the 30 minutes that CI is allowed with the I/Q rows, and is open. The run before the I/Q path took
+17.5 minutes (1052 s). In the last run the mixer's configuration took 1736 s for its rows and 303 s
+for its faults, while the other five configurations ran beside it for their first eight minutes.
+A corner of the model bench took 1146 to 1271 s of CPU, 851 to 895 s of it the transistor
+two-tone at a reltol of 1e-5, the I/Q wake deck 828 s of analysis at tt, and the sequencer bench
+303 s. The I/Q wake deck's runs are queued after every other row of the configuration, so they
+started about 1040 s into the rows and set their end. With all benches running at once each takes
+about twice its time alone (conv at tt 247 s of analysis against 112 s alone). The benches
+simulate each leaf's own extraction with its equal fingers joined.
 
 ## Files
 
