@@ -98,12 +98,30 @@ test flow-ports-5.1 {every port of the sequencer survives the flow} -body {
     flow::check_ports [case flow_final.v]
 } -result 8
 
+# the routed netlist of flow-ports-5.1 with one edit, written to a scratch file
+proc edited_netlist {name edits} {
+    set channel [open [case flow_final.v]]
+    set text [read $channel]
+    close $channel
+    set edited [string map $edits $text]
+    if {$edited eq $text} {
+        error "the edits left flow_final.v unchanged"
+    }
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] flow-test-[pid]]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $edited
+    close $channel
+    return $path
+}
+
 test flow-ports-5.2 {a port removed by synthesis} -body {
-    flow::check_ports [case flow_final_no_en_q.v]
+    flow::check_ports [edited_netlist no_en_q.v [list "    en_q,\n" "" " output en_q;\n" ""]]
 } -returnCodes error -match glob -result {*the routed hm_seq has no port en_q}
 
 test flow-ports-5.3 {an output left on a tie cell} -body {
-    flow::check_ports [case flow_final_tied.v]
+    flow::check_ports [edited_netlist tied_en_q.v [list ".X(en_q));" ".X(net5_out));\n sky130_fd_sc_hd__conb_1 tie_en_q (.LO(en_q));"]]
 } -returnCodes error -match glob -result {*output en_q is tied LO}
 
 test flow-ports-5.4 {a netlist of another module} -body {
@@ -114,4 +132,5 @@ test flow-ports-5.5 {missing netlist} -body {
     flow::check_ports [case flow_final_missing.v]
 } -returnCodes error -match glob -result {*no such file}
 
+file delete -force [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] flow-test-[pid]]
 cleanupTests
