@@ -188,10 +188,11 @@ proc hm::resample {trace start step count} {
     return $samples
 }
 
-# Amplitude of the tone at bin $cycles of a window holding exactly that many
-# periods. The resample is at least 64 points a period and never coarser than
-# the trace itself, so RF and LO residue on the trace does not alias.
-proc hm::window_amplitude {trace frequency start cycles} {
+# Amplitude and phase in degrees, as A cos(w t + phi) on the trace's own time
+# axis, of the tone in a window holding exactly $cycles periods. The resample is
+# at least 64 points a period and never coarser than the trace itself, so RF and
+# LO residue on the trace does not alias.
+proc hm::window_phasor {trace frequency start cycles} {
     set times [lindex $trace 0]
     set duration [expr {$cycles / double($frequency)}]
     set first [lsearch -bisect -real -sorted $times $start]
@@ -205,15 +206,21 @@ proc hm::window_amplitude {trace frequency start cycles} {
     set imaginary 0.0
     set k 0
     foreach sample $samples {
-        set phase [expr {2.0 * $pi * $cycles * $k / $count}]
+        set phase [expr {2.0 * $pi * $frequency * ($start + $k * $step)}]
         set real [expr {$real + $sample * cos($phase)}]
         set imaginary [expr {$imaginary + $sample * sin($phase)}]
         incr k
     }
-    return [expr {2.0 * hypot($real, $imaginary) / $count}]
+    return [list [expr {2.0 * hypot($real, $imaginary) / $count}] \
+        [expr {atan2(-$imaginary, $real) * 180.0 / $pi}]]
 }
 
-proc hm::tone_amplitude {trace frequency from to} {
+proc hm::window_amplitude {trace frequency start cycles} {
+    return [lindex [window_phasor $trace $frequency $start $cycles] 0]
+}
+
+# The tone over the whole periods between from and to that end at to.
+proc hm::tone_phasor {trace frequency from to} {
     if {$frequency <= 0} {
         error "frequency must be positive, not $frequency"
     }
@@ -222,7 +229,11 @@ proc hm::tone_amplitude {trace frequency from to} {
         error "less than one period of $frequency Hz between $from and $to"
     }
     set start [expr {$to - $cycles / double($frequency)}]
-    return [window_amplitude $trace $frequency $start $cycles]
+    return [window_phasor $trace $frequency $start $cycles]
+}
+
+proc hm::tone_amplitude {trace frequency from to} {
+    return [lindex [tone_phasor $trace $frequency $from $to] 0]
 }
 
 proc hm::period_amplitudes {trace frequency from to} {

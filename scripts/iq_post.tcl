@@ -9,40 +9,13 @@ namespace eval iq {
     variable quadrature 90.0
 }
 
-# Amplitude and phase in degrees of the tone at $frequency, as A cos(w t + phi)
-# on the trace's own time axis, over the whole periods that end at $to.
+# Amplitude and phase of the tone, failing where there is none.
 proc iq::phasor {trace frequency from to} {
-    if {$frequency <= 0} {
-        error "frequency must be positive, not $frequency"
-    }
-    set cycles [expr {int(floor(($to - $from) * $frequency * (1.0 + 1e-9)))}]
-    if {$cycles < 1} {
-        error "less than one period of $frequency Hz between $from and $to"
-    }
-    set start [expr {$to - $cycles / double($frequency)}]
-
-    set times [lindex $trace 0]
-    set first [lsearch -bisect -real -sorted $times $start]
-    set last [lsearch -bisect -real -sorted $times $to]
-    set count [expr {max(64 * $cycles, $last - $first + 1)}]
-    set step [expr {($to - $start) / $count}]
-    set samples [hm::resample $trace $start $step $count]
-
-    set pi [expr {acos(-1.0)}]
-    set cosine_sum 0.0
-    set sine_sum 0.0
-    set k 0
-    foreach sample $samples {
-        set angle [expr {2.0 * $pi * $frequency * ($start + $k * $step)}]
-        set cosine_sum [expr {$cosine_sum + $sample * cos($angle)}]
-        set sine_sum [expr {$sine_sum + $sample * sin($angle)}]
-        incr k
-    }
-    set amplitude [expr {2.0 * hypot($cosine_sum, $sine_sum) / $count}]
-    if {$amplitude <= 0} {
+    set phasor [hm::tone_phasor $trace $frequency $from $to]
+    if {[lindex $phasor 0] <= 0} {
         error "no tone at $frequency Hz"
     }
-    return [list $amplitude [expr {atan2(-$sine_sum, $cosine_sum) * 180.0 / $pi}]]
+    return $phasor
 }
 
 proc iq::wrap_degrees {angle} {

@@ -153,6 +153,15 @@ test tone-1.2 {second harmonic does not leak into the fundamental} -body {
     lmap frequency {10e6 20e6} {format %.3f [hm::tone_amplitude $trace $frequency 0 1e-6]}
 } -result {0.200 0.300}
 
+# A cos(w t + phi) reads phi on the trace's own time axis, whatever window is
+# taken, so a window that starts mid-period does not move it.
+test tone-1.4 {phase of a leading and a lagging tone, window off the period grid} -body {
+    lmap phase {30.0 -75.0} {
+        set trace [make_trace [make_times 1.0e-6 0.25e-9] [list expr "0.1 * cos(2.0 * acos(-1.0) * 10e6 * \$t + $phase * acos(-1.0) / 180.0)"]]
+        format %.2f [lindex [hm::tone_phasor $trace 10e6 0.137e-6 0.987e-6] 1]
+    }
+} -result {30.00 -75.00}
+
 test tone-1.3 {whole periods are taken back from the end of the window} -body {
     set trace [make_trace [make_times 1.0e-6 0.5e-9] {
         expr {($t < 0.5e-6 ? 0.1 : 0.2) * sin(2.0 * acos(-1.0) * 10e6 * $t)}

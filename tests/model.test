@@ -144,16 +144,7 @@ lassign [model::tones $scratch iq $iq_parameters {915e6 0} {3e-3 0}] iq_trace iq
 lassign $iq_trace iq_times iq_in_phase iq_quadrature
 
 proc phase_deg {times values from to} {
-    set pi [expr {acos(-1.0)}]
-    set real 0.0
-    set imaginary 0.0
-    foreach time $times value $values {
-        if {$time >= $from && $time < $to} {
-            set real [expr {$real + $value * cos(2.0 * $pi * 10e6 * $time)}]
-            set imaginary [expr {$imaginary - $value * sin(2.0 * $pi * 10e6 * $time)}]
-        }
-    }
-    return [expr {atan2($imaginary, $real) * 180.0 / $pi}]
+    lindex [hm::tone_phasor [list $times $values] 10e6 $from $to] 1
 }
 
 test model-iq-1 {the I and Q amplitudes of a known tone} -body {
