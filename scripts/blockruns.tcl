@@ -337,26 +337,35 @@ proc blocks::iq_deck {header netlist top} {
         $header $netlist $top "" $sources $iq_stop [max_step $rf_frequency] iq iq]
 }
 
-# The I and Q gains of the I/Q run.
-proc blocks::iq_gains {path} {
-    variable iq_window
-    lassign $iq_window from to
+# The I and Q amplitudes of a run in four phases over its window, each output's
+# common mode checked against vcm.
+proc blocks::iq_amplitudes {path window what} {
+    lassign $window from to
     set traces [hm::read_traces $path]
     if {[llength $traces] != 5} {
         error "$path: [llength $traces] vectors where ifd, ifcm, vcm, ifqd and ifqcm were expected"
     }
     lassign $traces difference common vcm q_difference q_common
-    set gains {}
+    set amplitudes {}
     foreach trace [list $difference $q_difference] trace_common [list $common $q_common] name {I Q} {
-        post::check_common_mode $trace_common $vcm $from $to "I/Q run, $name output"
-        lappend gains [hm::gain_db [hm::tone_amplitude $trace $post::if_frequency $from $to] $post::rf_available]
+        post::check_common_mode $trace_common $vcm $from $to "$what, $name output"
+        lappend amplitudes [hm::tone_amplitude $trace $post::if_frequency $from $to]
     }
-    return $gains
+    return $amplitudes
+}
+
+# The I and Q gains of the I/Q run.
+proc blocks::iq_gains {path} {
+    variable iq_window
+    lmap amplitude [iq_amplitudes $path $iq_window "I/Q run"] {
+        hm::gain_db $amplitude $post::rf_available
+    }
 }
 
 # The I/Q run, and the quads' loss with the four phases against an ideal
 # three-level wave, the mean of the two paths, for the model's QUAD_GAIN_IQ.
 proc blocks::iq_parameters {inputs directory measured} {
+    variable quad_window
     set header [dict get $inputs header]
     set netlist [dict get $inputs netlist]
     lassign [netlists $inputs] top text
@@ -366,28 +375,11 @@ proc blocks::iq_parameters {inputs directory measured} {
     lassign [quad_drive $directory $measured] frozen amplitude z_if
     set deck [quad_deck $header $netlist $top [core_instance $text] $amplitude iq]
     lassign [simulate $directory quad_iq $deck quad_iq_if.txt] quad_seconds quad_count
-    lassign [quad_iq_amplitudes [file join $directory quad_iq_if.txt]] running_i running_q
+    lassign [iq_amplitudes [file join $directory quad_iq_if.txt] $quad_window "quad run in four phases"] running_i running_q
     set gain [expr {([quad_gain $running_i $frozen $z_if $amplitude 2sqrt2/pi] \
         + [quad_gain $running_q $frozen $z_if $amplitude 2sqrt2/pi]) / 2.0}]
     return [dict create gain_i_db $gain_i gain_q_db $gain_q QUAD_GAIN_IQ $gain \
         cpu_s [expr {$seconds + $quad_seconds}] steps [expr {$count + $quad_count}]]
-}
-
-# The I and Q amplitudes of the quads' run in four phases.
-proc blocks::quad_iq_amplitudes {path} {
-    variable quad_window
-    lassign $quad_window from to
-    set traces [hm::read_traces $path]
-    if {[llength $traces] != 5} {
-        error "$path: [llength $traces] vectors where ifd, ifcm, vcm, ifqd and ifqcm were expected"
-    }
-    lassign $traces difference common vcm q_difference q_common
-    set amplitudes {}
-    foreach trace [list $difference $q_difference] trace_common [list $common $q_common] name {I Q} {
-        post::check_common_mode $trace_common $vcm $from $to "quad run in four phases, $name output"
-        lappend amplitudes [hm::tone_amplitude $trace $post::if_frequency $from $to]
-    }
-    return $amplitudes
 }
 
 # A current from q_cs into q_cg, through the hm_core instance of the top level.

@@ -184,7 +184,7 @@ test blocks-quad-4 {the four-phase run's I and Q amplitudes, a five-vector file}
             $t [expr {0.03 * cos(2.0 * $pi * 10e6 * $t)}] $t 0.52]
     }
     close $channel
-    lassign [blocks::quad_iq_amplitudes $path] in_phase quadrature
+    lassign [blocks::iq_amplitudes $path {0.2e-6 0.4e-6} "quad run"] in_phase quadrature
     list [expr {abs($in_phase - 0.06) < 1e-4}] [expr {abs($quadrature - 0.03) < 1e-4}]
 } -result {1 1}
 
@@ -196,7 +196,7 @@ test blocks-quad-5 {a four-phase run without the Q path fails} -body {
         puts $channel [list $t 0.0 $t 0.52 $t 0.52]
     }
     close $channel
-    blocks::quad_iq_amplitudes $path
+    blocks::iq_amplitudes $path {0.2e-6 0.4e-6} "quad run"
 } -returnCodes error -match glob -result {*3 vectors where ifd, ifcm, vcm, ifqd and ifqcm were expected}
 
 test blocks-quad-2 {a running IF of zero fails} -body {
