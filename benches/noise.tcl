@@ -172,7 +172,7 @@ proc noise::run {} {
     set figures [figures $directory $netlist_text]
     set iq_figures [iq_figures $directory $netlist_text]
     post::print $figures
-    puts "I/Q mode: DSB estimates with the quad frozen in one quarter state, I path with lo_p high, Q path with lo_qp high"
+    puts "note: I/Q mode: DSB estimates with the quad frozen in one quarter state, I path with lo_p high, Q path with lo_qp high"
     post::print $iq_figures
 }
 

@@ -751,11 +751,6 @@ proc datasheet::read_log {path} {
             lappend notes [string trim $note]
             continue
         }
-        # the noise bench labels its I/Q-mode estimates in a line of their own
-        if {[regexp {^(I/Q mode: .+)$} $line -> note]} {
-            lappend notes [string trim $note]
-            continue
-        }
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![hm::is_finite $value]} {
             error "$path:$number: not a 'name = value' line: $line"
         }

@@ -73,7 +73,8 @@ proc hm::read_columns {path} {
 }
 
 # lines 'name = value', as ngspice's print writes them, into a dict keyed by
-# the lower-case name
+# the lower-case name. A command bench's 'note: ' lines label its figures and
+# are passed over.
 proc hm::read_assignments {path} {
     set text [read_text $path]
 
@@ -81,7 +82,7 @@ proc hm::read_assignments {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[string trim $line] eq ""} {
+        if {[string trim $line] eq "" || [string match "note: *" $line]} {
             continue
         }
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![is_finite $value]} {

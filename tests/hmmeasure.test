@@ -344,6 +344,17 @@ test assign-1.3 {a nan fails} -body {
     hm::read_assignments [assignment_file "if_cm = nan\n"]
 } -returnCodes error -match glob -result {*:1: not a 'name = value' line*}
 
+test assign-1.6 {a note line is passed over, a label without note: still fails} -body {
+    set entries [hm::read_assignments [assignment_file "a = 1\nnote: I/Q mode: quad frozen\nb = 2\n"]]
+    list [dict keys $entries] \
+        [catch {hm::read_assignments [assignment_file "a = 1\nI/Q mode: quad frozen\n"]} message] \
+        [string match {*:2: not a 'name = value' line*} $message]
+} -result {{a b} 1 1}
+
+test assign-1.7 {a file of notes alone fails} -body {
+    hm::read_assignments [assignment_file "note: nothing measured\n"]
+} -returnCodes error -match glob -result {*: no data}
+
 test assign-1.4 {an empty file fails} -body {
     hm::read_assignments [assignment_file ""]
 } -returnCodes error -match glob -result {*: no data}

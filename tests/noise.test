@@ -437,7 +437,7 @@ test noise-command-1 {the command prints the figures of a good run} -body {
     lassign [run_command [noise_folder]] status output
     list $status [regexp -line {^nf_dsb_915_db = 5.75} $output] [regexp -line {^nf_dsb_915_nulled_db = } $output] \
         [regexp -line {^f1_r_g_433 = } $output] [regexp -line {^nf_dsb_iq_915_db = 5.75} $output] \
-        [regexp -line {^I/Q mode: .*quad frozen in one quarter state} $output]
+        [regexp -line {^note: I/Q mode: .*quad frozen in one quarter state} $output]
 } -result {0 1 1 1 1 1}
 
 test noise-command-2 {with the IF common mode 60 mV off, the command fails and prints no figure} -body {
