@@ -46,7 +46,7 @@ module hm_mixer_rnm #(
   real    lo_q_sign, lo_q_area, lo_q_time;
   integer seed_q = SEED + 1;
 
-  // uniform draw in (0, 1) from the seeded 32-bit generator
+  // uniform draw in (0, 1) from the seeded 32-bit generators
   function real uniform();
     return ($itor($random(seed)) + 2147483648.5) / 4294967296.0;
   endfunction
@@ -55,28 +55,28 @@ module hm_mixer_rnm #(
     return ($itor($random(seed_q)) + 2147483648.5) / 4294967296.0;
   endfunction
 
-  // Box-Muller, one gaussian draw per step
+  // Box-Muller, one gaussian draw per step and path
+  function automatic real box_muller(input real u1, input real u2);
+    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+  endfunction
+
   function real gaussian();
     real u1, u2;
     u1 = uniform();
     u2 = uniform();
-    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    return box_muller(u1, u2);
   endfunction
 
   function real gaussian_q();
     real u1, u2;
     u1 = uniform_q();
     u2 = uniform_q();
-    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    return box_muller(u1, u2);
   endfunction
 
   // With four phases at 25 % each sign is three-level, +1, 0, -1, 0.
-  function real lo_state();
-    return (lo_p && !lo_n) ? 1.0 : (lo_n && !lo_p) ? -1.0 : 0.0;
-  endfunction
-
-  function real lo_q_state();
-    return (lo_qp && !lo_qn) ? 1.0 : (lo_qn && !lo_qp) ? -1.0 : 0.0;
+  function automatic real lo_state(input logic positive, input logic negative);
+    return (positive && !negative) ? 1.0 : (negative && !positive) ? -1.0 : 0.0;
   endfunction
 
   // area under the lo sign since the last step
@@ -101,13 +101,13 @@ module hm_mixer_rnm #(
     y = 0.0;
     if_diff = 0.0;
     en_time = 0.0;
-    lo_sign = lo_state();
+    lo_sign = lo_state(lo_p, lo_n);
     lo_area = 0.0;
     lo_time = 0.0;
     y_q = 0.0;
     if_q_diff = 0.0;
     en_q_time = 0.0;
-    lo_q_sign = lo_q_state();
+    lo_q_sign = lo_state(lo_qp, lo_qn);
     lo_q_area = 0.0;
     lo_q_time = 0.0;
   end
@@ -121,12 +121,12 @@ module hm_mixer_rnm #(
   // frequencies some 65 dB below them. The sign is averaged over each step.
   always @(lo_p or lo_n) begin
     lo_integrate();
-    lo_sign = lo_state();
+    lo_sign = lo_state(lo_p, lo_n);
   end
 
   always @(lo_qp or lo_qn) begin
     lo_q_integrate();
-    lo_q_sign = lo_q_state();
+    lo_q_sign = lo_state(lo_qp, lo_qn);
   end
 
   always #(T_STEP / PS) begin
