@@ -628,3 +628,17 @@ CI took 42 minutes with the I/Q rows
    rows. Fix: the sequencer bench runs the model at 20 ps steps (109 s of simulation against
    about 450 s), since it judges timing and gain against instances of the same step, and the two
    I/Q wake-up rows run at tt, where ready is set by the sequencer's count.
+
+The model read the I/Q gain more than 1 dB low
+   The model's Q output first used QUAD_GAIN, the running quad's loss against a square wave,
+   for the three-level waveforms too, and row model_agreement_iq read 1.03 dB at tt and 1.16 dB
+   at fast against 1 dB: the 25 % phases lose less in their edges than the 50 % ones. Fix: a
+   block run drives the quads in four phases as the IF quad run drives one quad, and its loss
+   against an ideal three-level wave, 0.94 at tt against QUAD_GAIN's 0.87, is QUAD_GAIN_IQ, which
+   the model uses on both paths while en_q is high (0.36 to 0.42 dB over the corners).
+
+The datasheet stopped on the noise bench's I/Q label
+   The noise bench printed its label for the I/Q estimates as a bare line, which the readers of
+   its log rejected as not 'name = value', so `make datasheet` and the noise plot stopped. Fix:
+   the label is a 'note: ' line, as the model bench prints its notes, and the shared reader of
+   'name = value' lines passes note lines over.
