@@ -299,7 +299,7 @@ synchronised mode. A change of mode while bias_en is high is a new wake-up: read
 again so that both amplifiers precharge, and ready rises at most 950 ns after the change.
 
 The rows below are the project's own for this mode, from the signoff runs that `.ci/run` made on a
-clean clone from 22:13 UTC on 2026-12-24, with all four leaves extracted and the routes of the simulation top, except the macro's
+clean clone from 23:26 UTC on 2026-12-24, with all four leaves extracted and the routes of the simulation top, except the macro's
 rows, which simulate the whole macro extracted flat. The gain and phase of both outputs come from
 one transient by DFT over the whole IF periods from 0.3 to 0.7 us, and the image rejection is
 computed from the two, IRR = (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2) with g the amplitude
@@ -341,8 +341,8 @@ S_src), and is labelled so wherever it is quoted.
      - tt, sample 1
    * - I/Q phase error at 915 MHz (iq_phase_error)
      - <= 2 deg
-     - 0.193 deg
-     - slow (0.180 at tt)
+     - 0.180 deg
+     - tt
    * - the same over 5 mismatch samples (iq_phase_error_mismatch)
      - <= 2 deg
      - 0.382 deg
@@ -518,7 +518,7 @@ hm_tia and compares the IF with the frozen quad's current at the same drive. QUA
 same loss with the four 25 % phases and both amplifiers on, against an ideal three-level wave, the
 mean of the two paths (0.94 at tt against QUAD_GAIN's 0.87), and the model uses it on both paths
 while en_q is high. A 0.5 us transient of the transistor mixer in I/Q mode gives the
-model_agreement_iq row, 0.36 to 0.42 dB over the corners. V_CLIP comes from a
+model_agreement_iq row, 0.35 to 0.42 dB over the corners. V_CLIP comes from a
 block run that drives hm_tia, with the frozen quad as its source, by a 10 MHz current rising by
 20 dB over 30 periods. The bench compares the model's conversion gain at 915 MHz and -40 dBm with
 a 1 us transient of the transistor mixer, which gives the model_agreement row. In the signoff run

@@ -627,7 +627,10 @@ CI took 42 minutes with the I/Q rows
    took about 800 s a corner, and the planted logic fault reruns the sequencer bench after the
    rows. Fix: the sequencer bench runs the model at 20 ps steps (109 s of simulation against
    about 450 s), since it judges timing and gain against instances of the same step, and the two
-   I/Q wake-up rows run at tt, where ready is set by the sequencer's count.
+   I/Q wake-up rows run at tt, where ready is set by the sequencer's count. That run still took
+   36.6 minutes, because the I/Q wake deck's runs, the longest after the model bench's, were
+   queued behind every other row and started about 1040 s in. The rows of the I/Q wake-up now
+   come first among the project's rows, and the next clean-clone run took 29.8 minutes.
 
 The model read the I/Q gain more than 1 dB low
    The model's Q output first used QUAD_GAIN, the running quad's loss against a square wave,
@@ -635,7 +638,8 @@ The model read the I/Q gain more than 1 dB low
    at fast against 1 dB: the 25 % phases lose less in their edges than the 50 % ones. Fix: a
    block run drives the quads in four phases as the IF quad run drives one quad, and its loss
    against an ideal three-level wave, 0.94 at tt against QUAD_GAIN's 0.87, is QUAD_GAIN_IQ, which
-   the model uses on both paths while en_q is high (0.36 to 0.42 dB over the corners).
+   the model uses on both paths while en_q is high (0.35 to 0.42 dB over the corners in the
+   clean-clone run of 23:26 UTC).
 
 The datasheet stopped on the noise bench's I/Q label
    The noise bench printed its label for the I/Q estimates as a bare line, which the readers of

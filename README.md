@@ -101,7 +101,7 @@ its wake time before ready. A change while asleep only sets the mode.
 ## Results
 
 Every figure below comes from the last `signoff run` on each configuration, the runs that
-`.ci/run` made at once on a clean clone from 22:13 UTC on 2026-12-24: signoff/hurdle_mixer.toml,
+`.ci/run` made at once on a clean clone from 23:26 UTC on 2026-12-24: signoff/hurdle_mixer.toml,
 hm_core.toml, hm_macro.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml, each SIGNOFF PASS, with
 the four planted faults of the mixer's configuration and the one of hm_core's caught. In the mixer's
 configuration all four blocks are simulated from their own flat Magic extractions with
@@ -135,14 +135,14 @@ row that did not exist then. The IF-mode rows run with the Q path attached and p
 | ipd (ipd.ipd_ua) | <= 5 uA |  | 0.020 | fast | 0.020 | extracted |
 | power (conv.power_mw) | <= 25 mW | 13.26 |  | tt | 13.58 | extracted |
 | conv_gain_mismatch, 5 samples | >= 14 dB |  | 29.68 | tt | 30.12 | extracted |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB |  | 5.26 | tt | 5.26 | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB |  | 5.27 | tt | 5.26 | extracted |
 | tia_phase_margin_dm | >= 50 deg | 63.2 | 55.1 | fast | 56.5 | extracted |
 | tia_phase_margin_cm | >= 45 deg | 81.2 | 78.8 | fast | 74.1 | extracted |
 | bias_servo_cs_phase_margin | >= 45 deg | 79.2 | 70.4 | slow | 70.7 | extracted |
 | bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 64.2 | 60.0 | slow | 61.7 | extracted |
 | tia_startup (startup.settle_us) | <= 0.75 us | 0.400 | 0.412 | slow | 0.408 | extracted |
 | precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 1.32 | 1.32 | tt | 1.23 | extracted |
-| iip3 (model.iip3_dbm) | >= -10 dBm | 1.42 | -3.44 | fast | -3.64 | model, parameters from extracted runs |
+| iip3 (model.iip3_dbm) | >= -10 dBm | 1.43 | -3.45 | fast | -3.64 | model, parameters from extracted runs |
 | model_agreement (model.gain_error_db) | <= 1 dB | 0.39 | 0.42 | fast | 0.38 | model against extracted |
 | model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.98 | 5.62 | fast | 5.60 | model, parameters from extracted runs |
 | model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.28 | 0.28 | slow | 0.28 | model against extracted |
@@ -158,14 +158,14 @@ row that did not exist then. The IF-mode rows run with the Q path attached and p
 | tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 3.98 |  | tt | 4.15 | hm_tia schematic |
 | tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.241 | 0.329 | fast | 0.330 | extracted |
 | nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.26 |  | tt | 5.24 | extracted, met |
-| iip3_stretch, stretch | >= -6 dBm | 1.42 | -3.45 | fast | -3.64 | model, met |
+| iip3_stretch, stretch | >= -6 dBm | 1.43 | -3.45 | fast | -3.64 | model, met |
 | iq_conv_gain (iq.gain_min_db), project | >= 14 dB | 27.65 | 26.13 | fast | new | extracted |
 | iq_s11 (s11.s11_iq_max_db), project | <= -10 dB | -14.66 | -14.08 | fast | new | extracted |
 | iq_nf_dsb (noise.nf_dsb_iq_915_db), project, estimate, quad frozen in a quarter state | <= 7 dB | 5.56 | 6.24 | fast | new | extracted |
 | iq_tia_noise (noise.f1_tia_iq), project | <= 0.9 | 0.482 | 0.658 | fast | new | extracted |
 | iq_gain_imbalance (iq.imbalance_915_db), project | <= 0.3 dB | 0.062 | 0.062 | tt | new | extracted |
 | iq_gain_imbalance_mismatch, 5 samples, project | <= 0.3 dB |  | 0.259 | tt | new | extracted |
-| iq_phase_error (iq.phase_error_915_deg), project | <= 2 deg | 0.180 | 0.193 | slow | new | extracted |
+| iq_phase_error (iq.phase_error_915_deg), project | <= 2 deg | 0.180 | 0.180 | tt | new | extracted |
 | iq_phase_error_mismatch, 5 samples, project | <= 2 deg |  | 0.382 | tt | new | extracted |
 | iq_image_rejection (iq.irr_915_db), project | >= 30 dB | 48.2 | 48.2 | tt | new | extracted |
 | iq_image_rejection_mismatch, 5 samples, project | >= 30 dB |  | 36.4 | tt | new | extracted |
@@ -398,17 +398,18 @@ The project needs these tools on PATH, as this machine has them:
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`, which runs every
 configuration at once and prints each log in turn. The last run of `.ci/run` on a clean clone,
-from 22:13 UTC on 2026-12-24, took 36.6 minutes of wall time (2198 s) on 8 cores and ended SIGNOFF
-PASS on every configuration, layout, unit tests and the five planted faults included. That is over
-the 30 minutes that CI is allowed with the I/Q rows, and is open. The run before the I/Q path took
-17.5 minutes (1052 s). In the last run the mixer's configuration took 1736 s for its rows and 303 s
-for its faults, while the other five configurations ran beside it for their first eight minutes.
-A corner of the model bench took 1146 to 1271 s of CPU, 851 to 895 s of it the transistor
-two-tone at a reltol of 1e-5, the I/Q wake deck 828 s of analysis at tt, and the sequencer bench
-303 s. The I/Q wake deck's runs are queued after every other row of the configuration, so they
-started about 1040 s into the rows and set their end. With all benches running at once each takes
-about twice its time alone (conv at tt 247 s of analysis against 112 s alone). The benches
-simulate each leaf's own extraction with its equal fingers joined.
+from 23:26 UTC on 2026-12-24, took 29.8 minutes of wall time (1785 s) on 8 cores and ended SIGNOFF
+PASS on every configuration, layout, unit tests and the five planted faults included. That is
+within the 30 minutes that CI is allowed with the I/Q rows, with little room. The run before the
+I/Q path took 17.5 minutes (1052 s), and the first with it 36.6 minutes, when the I/Q wake-up
+rows came last among the mixer's rows, so that their runs started about 1040 s in. They now come
+first among the project's rows. In the last run the mixer's configuration took 1343 s for its
+rows and 285 s for its faults, while the other five configurations ran beside it for their first
+eight minutes. A corner of the model bench took 1057 to 1161 s of CPU, most of it the transistor
+two-tone at a reltol of 1e-5, the I/Q wake deck 769 s of analysis at tt, and the sequencer bench
+292 s. With all benches running at once each takes about twice its time alone (conv at tt 247 s
+of analysis against 112 s alone). The benches simulate each leaf's own extraction with its equal
+fingers joined.
 
 ## Files
 
