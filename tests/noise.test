@@ -375,6 +375,44 @@ test noise-iq-deck-1 {the I/Q deck freezes lo_p for I and lo_qp for Q, both ampl
         [regexp -line {^noise v\(xdut.bb_qp, xdut.bb_qn\) vrf} $deck]
 } -result {1 1 1 1 1 2 1}
 
+# known answer through ngspice
+
+# The bench's own source lines and its first front-end run, sensed at rf_in,
+# with a 50 ohm load at the circuit temperature T in place of the mixer. The
+# source is meant at 290 K, so F = 1 + T / 290 K, read by the bench's own code.
+proc source_known_answer {celsius} {
+    set deck [noise::deck header.spice netlist.spice "" 0]
+    set source [regexp -all -inline -line {^(?:vrf|rrf) .*$} $deck]
+    if {[llength $source] != 2} {
+        error "the deck has no single vrf and rrf line: $source"
+    }
+    if {![regexp {\n(noise v\(xdut.bb_p, xdut.bb_n\) vrf lin 1 915e6 915e6 1\n.*?\ndestroy all)\n} $deck -> run]} {
+        error "the deck has no 915 MHz front-end run"
+    }
+    set run [string map {"v(xdut.bb_p, xdut.bb_n)" "v(rf_in)"} $run]
+    set folder [scratch]
+    write_lines [file join $folder source.sp] [list \
+        "known answer of the noise bench's source at $celsius C" ".temp $celsius" {*}$source \
+        "rload rf_in 0 50" ".control" "set num_threads=1" $run ".endc" ".end"]
+    set here [pwd]
+    cd $folder
+    set status [catch {post::ngspice source.sp source.log} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+    lassign [noise::front_end [file join $folder noise_rf_915.txt] 1.0 {}] f_rf
+    return [expr {$f_rf / (1.0 + ($celsius + 273.15) / 290.0)}]
+}
+
+test noise-source-1 {the source at 290 K against a load at 27 C, through ngspice, gives F = 1 + 300.15 / 290} -body {
+    source_known_answer 27
+} -match near -result {1.0 0.001}
+
+test noise-source-2 {the same at -40 C gives F = 1 + 233.15 / 290} -body {
+    source_known_answer -40
+} -match near -result {1.0 0.001}
+
 # nulled netlist
 
 test noise-null-1 {every mim between cs_g and cg_s is returned to vss, nothing else moves} -body {
