@@ -6,8 +6,10 @@ source [file join $script_directory netlist.tcl]
 namespace eval noise {
     variable top hurdle_mixer
     variable dut xdut
-    # source resistor of the deck, at 290 K
+    # source resistor of the deck, at the circuit temperature, its noise
+    # scaled to 290 K by front_end
     variable source_device rrf
+    variable reference_temperature 290.0
 }
 
 # reading ngspice's print files
@@ -248,16 +250,28 @@ proc noise::paths_power {powers paths} {
 
 # The front end's noise factor and its source part, both of i_p - i_n. The
 # TIA's own noise at the rf frequency is left out, because the running quad
-# moves it away from the IF; its IF noise is S_tia.
+# moves it away from the IF; its IF noise is S_tia. The source makes the
+# noise of source_temp_k, which the run prints, and is scaled to 290 K.
 proc noise::front_end {path transimpedance groups} {
+    variable reference_temperature
+    set entries [hm::read_assignments $path]
+    if {![dict exists $entries source_temp_k]} {
+        error "$path: no source_temp_k"
+    }
+    set temperature [dict get $entries source_temp_k]
+    if {![string is double -strict $temperature] || $temperature <= 0} {
+        error "$path: source temperature $temperature K is not positive"
+    }
     lassign [spectrum $path] total powers
     set sums [group_powers $groups $powers]
     set source [power_of $sums source]
     if {$source <= 0} {
         error "$path: the source makes no noise"
     }
-    set total [expr {$total - [power_of $sums tia]}]
-    return [list [expr {$total / $source}] [expr {$source / $transimpedance ** 2}] $source $sums]
+    set scaled [expr {$source * $reference_temperature / $temperature}]
+    set total [expr {$total - [power_of $sums tia] - $source + $scaled}]
+    dict set sums source $scaled
+    return [list [expr {$total / $scaled}] [expr {$scaled / $transimpedance ** 2}] $scaled $sums]
 }
 
 # S_tia counts the TIA's own devices only, sensed at the IF output.
@@ -274,15 +288,23 @@ proc noise::tia {path transimpedance groups feedback} {
 
 # decks
 
+# One noise run at the rf frequency, printed with the source's temperature.
+proc noise::front_run {sensed frequency file} {
+    variable source_device
+    return [string map [list @SENSED@ $sensed @FREQUENCY@ $frequency @FILE@ $file @SOURCE@ $source_device] \
+        {noise v(@SENSED@) vrf lin 1 @FREQUENCY@ @FREQUENCY@ 1
+setplot noise1
+let source_temp_k = @@SOURCE@[temp] + 273.15
+print all > @FILE@
+destroy all}]
+}
+
 proc noise::deck {header netlist top nulled} {
     if {$nulled} {
         set title "noise estimate of hurdle-mixer with the cs gate at ac ground, quad frozen with lo_p high"
         set runs {
 * front end at 915 MHz, sensed as v(bb_p, bb_n)
-noise v(xdut.bb_p, xdut.bb_n) vrf lin 1 915e6 915e6 1
-setplot noise1
-print all > noise_rf_915_nulled.txt
-destroy all
+@NULLED915@
 
 * transimpedance from i_p - i_n at bb, 2 A of it for 1 A of test current
 alter vrf ac=0
@@ -296,14 +318,8 @@ print mag(z_bb) > z_bb_915_nulled.txt
         set title "noise estimate of hurdle-mixer, quad frozen with lo_p high"
         set runs {
 * front end at 915 and 433 MHz, sensed as v(bb_p, bb_n)
-noise v(xdut.bb_p, xdut.bb_n) vrf lin 1 915e6 915e6 1
-setplot noise1
-print all > noise_rf_915.txt
-destroy all
-noise v(xdut.bb_p, xdut.bb_n) vrf lin 1 433e6 433e6 1
-setplot noise1
-print all > noise_rf_433.txt
-destroy all
+@RF915@
+@RF433@
 
 * tia devices at 10 MHz, sensed at the output
 noise v(if_p, if_n) vrf lin 1 10e6 10e6 1
@@ -326,6 +342,9 @@ print mag(z_if) > z_if_10.txt
 }
         set op noise_op.txt
     }
+    set bb "xdut.bb_p, xdut.bb_n"
+    set runs [string map [list @NULLED915@ [front_run $bb 915e6 noise_rf_915_nulled.txt] \
+        @RF915@ [front_run $bb 915e6 noise_rf_915.txt] @RF433@ [front_run $bb 433e6 noise_rf_433.txt]] $runs]
     set control [string map [list @OP@ $op] {op
 let if_cm = (v(if_p) + v(if_n))/2
 let vcm = v(xdut.vcm)
@@ -348,7 +367,7 @@ proc noise::iq_deck {header netlist top} {
         lassign $other other_p other_n
         append control [string map [list @PATH@ $path @LABEL@ $label @QUARTER@ $quarter @TEST@ $test @IDLE@ $idle \
             @BB@ $bb @OUTPUT@ $output @IFP@ [string trim $output_p] @IFN@ [string trim $output_n] \
-            @OTHERP@ $other_p @OTHERN@ $other_n] {
+            @OTHERP@ $other_p @OTHERN@ $other_n @FRONT@ [front_run $bb 915e6 noise_rf_915_iq_$path.txt]] {
 * @LABEL@ path, quarter state @QUARTER@
 * drop the other path's plots, or this path's noise run is not named noise1
 destroy all
@@ -363,10 +382,7 @@ let other_cm = (v(@OTHERP@) + v(@OTHERN@))/2
 let vcm = v(xdut.vcm)
 print if_cm other_cm vcm > noise_op_iq_@PATH@.txt
 
-noise v(@BB@) vrf lin 1 915e6 915e6 1
-setplot noise1
-print all > noise_rf_915_iq_@PATH@.txt
-destroy all
+@FRONT@
 noise v(@OUTPUT@) vrf lin 1 10e6 10e6 1
 setplot noise1
 print all > noise_if_10_iq_@PATH@.txt
@@ -447,9 +463,12 @@ iref 0 ibias 10u
 ven en 0 {dvdd}
 vpre pre 0 0
 
-* source resistor at 290 K at every corner, as the noise figure is defined
+* source resistor at the circuit temperature, its noise scaled to 290 K in
+* the script, as the noise figure is defined: ngspice 45 gives a resistor
+* written with temp=16.85 the noise of 317 K (300.15 K plus 16.85) at every
+* corner
 vrf rf_src 0 dc 0 ac 1
-rrf rf_src rf_in 50 temp=16.85
+rrf rf_src rf_in 50
 
 @DRIVE@
 

@@ -21,6 +21,12 @@ namespace eval plots {
     # last signoff run
     variable model_runs {}
 
+    # a signoff run whose folder holds every bench and corner, read in place
+    # of the runs of make plots where set
+    variable signoff_run ""
+    variable mixer_run build/signoff/hurdle_mixer
+    variable leaves {hm_core hm_bleed hm_tia hm_bias}
+
     # contributions to F - 1 as the noise bench prints them, front end first
     variable noise_parts {
         f1_cs_channel    "CS channel"
@@ -41,6 +47,10 @@ namespace eval plots {
 
 proc plots::run_folder {bench corner} {
     variable out
+    variable signoff_run
+    if {$signoff_run ne ""} {
+        return $signoff_run
+    }
     return [file join $out ${bench}_$corner]
 }
 
@@ -77,15 +87,17 @@ proc plots::simulate_all {} {
     }
 }
 
-# The labels say "hm_core extracted", so a run that simulated its schematic
-# is refused rather than drawn under that label.
-proc plots::check_extracted {bench corner} {
+# The labels say which cells are extracted, so a run that simulated one of
+# them from its schematic is refused rather than drawn under that label.
+proc plots::check_extracted {bench corner {cells hm_core}} {
     set netlists [file join [run_folder $bench $corner] netlists]
-    if {![file isfile [file join $netlists hm_core.spice]]} {
-        error "$bench at $corner: no extracted hm_core in $netlists"
-    }
-    if {[file exists [file join $netlists hm_core.schematic.spice]]} {
-        error "$bench at $corner: hm_core was simulated from its schematic"
+    foreach cell $cells {
+        if {![file isfile [file join $netlists $cell.spice]]} {
+            error "$bench at $corner: no extracted $cell in $netlists"
+        }
+        if {[file exists [file join $netlists $cell.schematic.spice]]} {
+            error "$bench at $corner: $cell was simulated from its schematic"
+        }
     }
 }
 
@@ -199,9 +211,9 @@ proc plots::s11_rows {} {
 }
 
 # The parts must add up to the printed F - 1, or the log was not read right.
-proc plots::noise_shares {corner} {
+proc plots::noise_shares {corner {cells hm_core}} {
     variable noise_parts
-    check_extracted noise $corner
+    check_extracted noise $corner $cells
     set path [data_file noise $corner command.log]
     set figures [hm::read_assignments $path]
     set shares {}
@@ -226,13 +238,13 @@ proc plots::noise_shares {corner} {
     return [list $shares $total [dict get $figures nf_dsb_915_db]]
 }
 
-proc plots::noise_rows {} {
+proc plots::noise_rows {{cells hm_core}} {
     variable corners
     variable noise_parts
     set columns {}
     set totals {}
     foreach corner $corners {
-        lassign [noise_shares $corner] shares total nf
+        lassign [noise_shares $corner $cells] shares total nf
         lappend columns $shares
         lappend totals $corner [format "%s, F - 1 = %.2f, NF %.2f dB" $corner $total $nf]
     }
@@ -492,15 +504,7 @@ proc plots::draw {} {
         run "bench s11 at $corner_list, hm_core extracted, $maker"]
     check_image $path
 
-    lassign [noise_rows] rows totals
-    set path [image noise]
-    gnuplot noise [list \
-        data [write_table [file join $data noise.dat] "contribution f1 at $corner_list" $rows] \
-        output $path \
-        title "contributions to F - 1 at 915 MHz, DSB .noise estimate with the quad frozen (lo_p high)" \
-        run "bench noise at $corner_list, hm_core extracted, $maker" \
-        key_tt [dict get $totals tt] key_slow [dict get $totals slow] key_fast [dict get $totals fast]]
-    check_image $path
+    noise_plot $data hm_core "hm_core extracted, $maker"
 
     lassign [wake_marks tt] request ready wake
     set path [image wakeup]
@@ -513,6 +517,37 @@ proc plots::draw {} {
         request [format %.6g [expr {$request * 1e6}]] \
         ready [format %.6g [expr {$ready * 1e6}]]]
     check_image $path
+}
+
+# contributions to F - 1 at each corner, from runs in which every one of $cells
+# is extracted
+proc plots::noise_plot {data cells label} {
+    variable corners
+    set corner_list [join $corners ", "]
+    lassign [noise_rows $cells] rows totals
+    set path [image noise]
+    gnuplot noise [list \
+        data [write_table [file join $data noise.dat] "contribution f1 at $corner_list" $rows] \
+        output $path \
+        title "contributions to F - 1 at 915 MHz, DSB .noise estimate with the quad frozen (lo_p high)" \
+        run "bench noise at $corner_list, $label" \
+        key_tt [dict get $totals tt] key_slow [dict get $totals slow] key_fast [dict get $totals fast]]
+    check_image $path
+}
+
+# the noise plot from the last signoff run of the mixer, all four leaves extracted
+proc plots::draw_noise {} {
+    variable out
+    variable signoff_run
+    variable mixer_run
+    variable leaves
+    set signoff_run $mixer_run
+    try {
+        noise_plot [file join $out data] $leaves \
+            "leaves extracted, last signoff run of hurdle_mixer.toml, plots.tcl noise"
+    } finally {
+        set signoff_run ""
+    }
 }
 
 # both IF outputs of the I/Q bench at tt, from the last signoff run of the mixer
@@ -548,7 +583,7 @@ proc plots::main {arguments} {
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            run - draw - twotone - iq {
+            run - draw - twotone - iq - noise {
                 lappend steps $word
             }
             --model {
@@ -559,7 +594,7 @@ proc plots::main {arguments} {
                 dict set model_runs $corner $folder
             }
             default {
-                error "unknown step \"$word\", expected run, draw, twotone or iq"
+                error "unknown step \"$word\", expected run, draw, twotone, iq or noise"
             }
         }
     }
@@ -573,6 +608,7 @@ proc plots::main {arguments} {
             draw { draw }
             twotone { draw_twotone }
             iq { draw_iq }
+            noise { draw_noise }
         }
     }
 }

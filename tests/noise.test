@@ -39,8 +39,8 @@ proc write_lines {path lines} {
 # Densities in V/rtHz of the devices of noise_cells.spice, named as ngspice's
 # summary names them. The CS halves make 2 cs^2 of F - 1, the three load
 # units 0.75 and the shorted dummy 0.01; the TIA's 2 nV/rtHz at the rf
-# frequency must be left out.
-proc front_lines {source {cs 1.0}} {
+# frequency must be left out. The run prints the source at $temperature K.
+proc front_lines {source {cs 1.0} {temperature 290}} {
     set lines [list \
         "frequency = 9.15e+08" \
         "inoise_spectrum = 1e-9" \
@@ -54,7 +54,8 @@ proc front_lines {source {cs 1.0}} {
         "onoise_r.xdut.xcore.x11.x0.rbody = [expr {0.1 * $source}]" \
         "onoise.m.xdut.xtia.xmip.msky130_fd_pr__pfet_01v8_lvt = [expr {2.0 * $source}]" \
         "onoise_rrf = $source" \
-        "onoise_rrf_thermal = $source"]
+        "onoise_rrf_thermal = $source" \
+        "source_temp_k = $temperature"]
     set total [expr {$source * sqrt(1 + 2 * $cs ** 2 + 0.75 + 0.01 + 4)}]
     lappend lines "onoise_spectrum = $total"
     return $lines
@@ -179,7 +180,7 @@ proc feedback_only_folder {} {
     set source [expr {sqrt($four_kt * 0.85 ** 2 / 50.0) * 10.0}]
     set feedback [expr {sqrt($four_kt / 470.0) * 1000.0}]
     foreach name {noise_rf_915.txt noise_rf_915_nulled.txt noise_rf_433.txt} {
-        write_lines [file join $folder $name] [list "onoise_rrf = $source" "onoise_spectrum = $source"]
+        write_lines [file join $folder $name] [list "source_temp_k = 290" "onoise_rrf = $source" "onoise_spectrum = $source"]
     }
     write_lines [file join $folder noise_if_10.txt] [list \
         "onoise_r.xdut.xtia.xrfp.x0.rbody = $feedback" \
@@ -243,6 +244,44 @@ test noise-433-5 {a 433 MHz run whose parts do not add up fails} -body {
     write_lines [file join $folder noise_rf_433.txt] [lreplace $lines 2 2 "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8 = 3e-9"]
     noise::figures $folder $cells
 } -returnCodes error -match glob -result {*noise_rf_433.txt: the devices add up*}
+
+# A source printed at 580 K makes twice the noise of 290 K, so the front
+# end's F - 1 of 2.76 counts half: (3.76 - 1 + 0.5) / 0.5 = 6.52. At 145 K
+# it is (3.76 - 1 + 2) / 2 = 2.38.
+test noise-source-3 {the source's noise is scaled to 290 K from the temperature that its run prints} -body {
+    set hot [scratch]
+    write_lines [file join $hot noise_rf_915.txt] [front_lines 1e-9 1.0 580]
+    set cold [scratch]
+    write_lines [file join $cold noise_rf_915.txt] [front_lines 1e-9 1.0 145]
+    lassign [noise::front_end [file join $hot noise_rf_915.txt] 10.0 [lindex [noise::device_groups $cells] 0]] \
+        f_hot s_hot source_hot sums_hot
+    lassign [noise::front_end [file join $cold noise_rf_915.txt] 10.0 [lindex [noise::device_groups $cells] 0]] \
+        f_cold s_cold
+    list [format %.4f $f_hot] [format %.4e $s_hot] [format %.4e [dict get $sums_hot source]] \
+        [format %.4f $f_cold] [format %.4e $s_cold]
+} -result {6.5200 5.0000e-21 5.0000e-19 2.3800 2.0000e-20}
+
+test noise-source-4 {a front-end run without the source's temperature fails} -body {
+    set folder [noise_folder]
+    write_lines [file join $folder noise_rf_433.txt] [lsearch -all -inline -not -glob [front_lines 1e-9] source_temp_k*]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*noise_rf_433.txt: no source_temp_k}
+
+test noise-source-5 {a source temperature of zero fails} -body {
+    set folder [noise_folder]
+    write_lines [file join $folder noise_rf_915_nulled.txt] [front_lines 1e-9 1.0 0]
+    noise::figures $folder $cells
+} -returnCodes error -match glob -result {*noise_rf_915_nulled.txt: source temperature 0 K is not positive}
+
+test noise-source-6 {every front-end run of the three decks prints the source's temperature} -body {
+    set decks [list [noise::deck h.spice n.spice "" 0] [noise::deck h.spice n.spice "" 1] [noise::iq_deck h.spice n.spice ""]]
+    set counts {}
+    foreach deck $decks {
+        lappend counts [regexp -all {\nnoise v\(xdut\.bb_q?p, xdut\.bb_q?n\) vrf lin 1 \S+ \S+ 1\nsetplot noise1\nlet source_temp_k = @rrf\[temp\] \+ 273\.15\nprint all > noise_rf_} $deck] \
+            [regexp -all -line {^noise v\(xdut\.bb} $deck]
+    }
+    set counts
+} -result {2 2 1 1 2 2}
 
 test noise-nf-1 {the figure in dB} -body {
     figure [noise::figures [noise_folder] $cells] nf_dsb_915_db
@@ -312,7 +351,7 @@ test noise-iq-3 {R_F alone at 470 ohm gives F - 1 = 0.73 in the I/Q mode} -body 
     set source [expr {sqrt($four_kt * 0.85 ** 2 / 50.0) * 10.0}]
     set feedback [expr {sqrt($four_kt / 470.0) * 1000.0}]
     foreach name {i q} tia {xtia xtia_q} {
-        write_lines [file join $folder noise_rf_915_iq_$name.txt] [list "onoise_rrf = $source" "onoise_spectrum = $source"]
+        write_lines [file join $folder noise_rf_915_iq_$name.txt] [list "source_temp_k = 290" "onoise_rrf = $source" "onoise_spectrum = $source"]
         write_lines [file join $folder noise_if_10_iq_$name.txt] [list \
             "onoise_r.xdut.$tia.xrfp.x0.rbody = $feedback" \
             "onoise_r.xdut.$tia.xrfn.x0.rbody = $feedback" \

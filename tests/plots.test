@@ -128,6 +128,65 @@ test noise-part-missing {a missing contribution fails} -body {
     plots::noise_shares missing
 } -returnCodes error -match glob -result {*no f1_bleed}
 
+# A signoff run holds every corner of the noise bench in one folder. Its
+# shares at tt are those of noise_tt and at slow twice as large.
+proc signoff_noise_run {leaves {schematic ""}} {
+    set folder [file join $::scratch_root signoff_run[incr ::signoff_runs]]
+    file mkdir [file join $folder netlists]
+    foreach cell $leaves {
+        close [open [file join $folder netlists $cell.spice] w]
+    }
+    if {$schematic ne ""} {
+        close [open [file join $folder netlists $schematic.schematic.spice] w]
+    }
+    set channel [open [file join $::cases noise_tt spec noise tt command.log]]
+    set text [read $channel]
+    close $channel
+    foreach corner {tt slow} scale {1.0 2.0} {
+        file mkdir [file join $folder spec noise $corner]
+        set lines {}
+        foreach line [split [string trim $text] \n] {
+            regexp {^(\S+) = (\S+)$} $line -> name value
+            if {[string match f1_* $name] || $name eq "f_minus_1"} {
+                set value [expr {$value * $scale}]
+            }
+            lappend lines "$name = $value"
+        }
+        set channel [open [file join $folder spec noise $corner command.log] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return $folder
+}
+
+test noise-signoff-run {a signoff run's corners are read from its one folder, every leaf extracted} -body {
+    set plots::signoff_run [signoff_noise_run $plots::leaves]
+    list [lrange [plots::noise_shares tt $plots::leaves] 1 2] [lrange [plots::noise_shares slow $plots::leaves] 1 2]
+} -cleanup {
+    set plots::signoff_run ""
+} -result {{1.853 5.0} {3.706 5.0}}
+
+test noise-signoff-run-leaf {a signoff run without hm_tia extracted fails} -body {
+    set plots::signoff_run [signoff_noise_run {hm_core hm_bleed hm_bias}]
+    plots::noise_shares tt $plots::leaves
+} -cleanup {
+    set plots::signoff_run ""
+} -returnCodes error -match glob -result {*no extracted hm_tia in*}
+
+test noise-signoff-run-schematic {a signoff run that simulated hm_bias from its schematic fails} -body {
+    set plots::signoff_run [signoff_noise_run $plots::leaves hm_bias]
+    plots::noise_shares tt $plots::leaves
+} -cleanup {
+    set plots::signoff_run ""
+} -returnCodes error -match glob -result {*hm_bias was simulated from its schematic}
+
+test noise-signoff-run-corner {a corner that the signoff run lacks fails} -body {
+    set plots::signoff_run [signoff_noise_run $plots::leaves]
+    plots::noise_shares fast $plots::leaves
+} -cleanup {
+    set plots::signoff_run ""
+} -returnCodes error -match glob -result {*missing*fast*command.log}
+
 # wake-up
 
 test wake-marks {en_req at 100 ns, ready at 1.05 us, wake_us as printed} -body {
