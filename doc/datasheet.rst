@@ -299,7 +299,7 @@ synchronised mode. A change of mode while bias_en is high is a new wake-up: read
 again so that both amplifiers precharge, and ready rises at most 950 ns after the change.
 
 The rows below are the project's own for this mode, from the signoff runs that `.ci/run` made on a
-clean clone from 23:26 UTC on 2026-12-24, with all four leaves extracted and the routes of the simulation top, except the macro's
+clean clone from 08:35 UTC on 2026-12-25, with all four leaves extracted and the routes of the simulation top, except the macro's
 rows, which simulate the whole macro extracted flat. The gain and phase of both outputs come from
 one transient by DFT over the whole IF periods from 0.3 to 0.7 us, and the image rejection is
 computed from the two, IRR = (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2) with g the amplitude
@@ -325,11 +325,11 @@ S_src), and is labelled so wherever it is quoted.
      - fast
    * - DSB noise-figure estimate of each path at 915 MHz, quad frozen (iq_nf_dsb)
      - <= 7 dB
-     - 6.24 dB
-     - fast (5.56 at tt)
+     - 6.54 dB
+     - fast (5.84 at tt)
    * - TIA's share of F - 1 in that estimate (iq_tia_noise)
      - <= 0.9
-     - 0.658
+     - 0.720
      - fast
    * - I/Q gain imbalance at 915 MHz (iq_gain_imbalance)
      - <= 0.3 dB
@@ -393,10 +393,11 @@ The plot is written by `make plots PLOT_STEPS=iq` from the iq bench of the last 
 Typical curves
 --------------
 
-The curves were last drawn by `make plots` for the leaner IF amplifier, committed at 04:14 UTC on
-2026-12-24, from bench runs with hm_core extracted and the other blocks as schematics, before
-hm_bleed, hm_tia and hm_bias were drawn and the macro assembled. They have not been drawn again
-since, and the tables above give the figures of the drawn macro.
+The gain, S11 and wake-up curves were last drawn by `make plots` for the leaner IF amplifier,
+committed at 04:14 UTC on 2026-12-24, from bench runs with hm_core extracted and the other blocks
+as schematics, before hm_bleed, hm_tia and hm_bias were drawn and the macro assembled. They have
+not been drawn again since, and the tables above give the figures of the drawn macro. The noise
+plot is drawn from the last signoff run, as its section says.
 
 .. image:: gain.png
    :alt: conversion gain against RF frequency at three corners
@@ -416,14 +417,19 @@ current noise S_tia at 10 MHz from hm_tia's devices only. The double-sideband es
 
     F_dsb = F_rf + S_tia / ((8 / pi^2) * S_src)
 
-with the source resistor held at 290 K at every corner. LO harmonic folding is not included, and
-the frozen quad shows the TIA a higher source impedance than the running one, so the amplifier
-term is optimistic.
+with the source's noise at 290 K at every corner: the 50 ohm source sits at the circuit
+temperature, each noise run prints that temperature, and the bench scales the source's noise by
+290 K over it. LO harmonic folding is not included, and the frozen quad shows the TIA a higher
+source impedance than the running one, so the amplifier term is optimistic. The stretch row
+nf_dsb_typical (at most 5.5 dB at tt) is not met: the estimate reads 5.53 dB at tt.
 
 .. include:: noise_table.rst
 
 .. image:: noise.png
    :alt: contributions to F - 1 at 915 MHz
+
+The plot is written by `make plots PLOT_STEPS=noise` from the noise bench of the last signoff run
+at tt, slow and fast, with all four leaves extracted.
 
 Linearity
 ---------
@@ -518,7 +524,7 @@ hm_tia and compares the IF with the frozen quad's current at the same drive. QUA
 same loss with the four 25 % phases and both amplifiers on, against an ideal three-level wave, the
 mean of the two paths (0.94 at tt against QUAD_GAIN's 0.87), and the model uses it on both paths
 while en_q is high. A 0.5 us transient of the transistor mixer in I/Q mode gives the
-model_agreement_iq row, 0.35 to 0.42 dB over the corners. V_CLIP comes from a
+model_agreement_iq row, 0.36 to 0.42 dB over the corners. V_CLIP comes from a
 block run that drives hm_tia, with the frozen quad as its source, by a 10 MHz current rising by
 20 dB over 30 periods. The bench compares the model's conversion gain at 915 MHz and -40 dBm with
 a 1 us transient of the transistor mixer, which gives the model_agreement row. In the signoff run

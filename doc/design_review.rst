@@ -53,8 +53,8 @@ Serious cases
    * - R5
      - R_F = 470 ohm alone adds 0.36 to F - 1, and exact cancellation with R_B present needs
        g_m,CS = 1/R_s + 1/R_B, so the budget did not add up at the fast corner.
-     - R_F is about 1 kohm, the budget is F - 1 <= 2.1 typical and 2.6 fast, and the source
-       resistor is held at 290 K.
+     - R_F is about 1 kohm, the budget is F - 1 <= 2.1 typical and 2.6 fast, and the source's
+       noise is taken at 290 K (N27).
      - noise prints each contribution at every corner. The unit test of the noise-figure formula
        with only R_F noisy returns F - 1 = 0.36 at 470 ohm.
    * - R6
@@ -393,6 +393,11 @@ with the tones far down for the numerical floor.
        the transistor two-tone took 393 to 424 s of CPU a corner and the whole model bench 591 to
        615 s. The README gives the wall time of the last clean-clone run of .ci/run.
      - The model bench's cpu_s and cpu_twotone_s, and the README's CI time.
+   * - N27
+     - ngspice gave the source, written temp=16.85, 317 K of noise at every corner: F - 1 read 0.915
+       of its value.
+     - The source follows the circuit temperature; its noise is scaled to 290 K.
+     - Tests noise-source-1 and -2, through ngspice.
 
 I/Q mode
 --------

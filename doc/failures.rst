@@ -176,6 +176,17 @@ Noise summaries of later runs read from the first
    selecting the summary by its first name printed the 915 MHz figures into the 10 MHz file. Fix:
    every plot is destroyed after its summary is written, so each run's summary is noise1.
 
+Noise source made the noise of 317 K at every corner
+   The source was written rrf rf_src rf_in 50 temp=16.85, meant as 290 K. ngspice 45 gives a
+   resistor written with temp=T the noise of 300.15 K plus T, so the source made the noise of
+   317 K at tt, slow and fast alike, and every estimate, share and EN_RTHZ read F - 1 at 0.915 of
+   its value: 5.26 dB at tt where the same run reads 5.53 dB. The unit tests fed synthetic print
+   files that held 4kT at 290 K for the source, so no test ran the deck's source through ngspice.
+   Fix: the source follows the circuit temperature, each noise run prints it, and the bench scales
+   the source's noise by 290 K over it. Two known-answer tests run the deck's own source and
+   front-end run through ngspice into a 50 ohm load at 27 C and -40 C and require F = 1 + T / 290 K
+   within 0.1 %. The stretch row nf_dsb_typical, at most 5.5 dB at tt, is now missed.
+
 d_cosim library built with no name
    ngspice vlnggen names its library after the first .v argument and, given only .sv sources,
    wrote a file called .so. Fix: the Makefile builds in its own folder and renames the library.

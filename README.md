@@ -45,17 +45,17 @@ typical one (tt, 1.8 V, 27 C).
 | RF input | 400 | | 1000 | MHz |
 | IF | | 10 | | MHz |
 | conversion gain, 433 to 915 MHz | 28.4 | 30.2 | 31.8 | dB |
-| gain flatness, 433 to 915 MHz | | 0.27 | 0.28 | dB |
+| gain flatness, 433 to 915 MHz | | 0.26 | 0.28 | dB |
 | S11, 400 MHz to 1 GHz | | -14.7 | -14.1 | dB |
-| DSB noise-figure estimate at 915 MHz | 4.5 | 5.3 | 5.9 | dB |
-| DSB noise-figure estimate at 433 MHz | 4.9 | 5.6 | 6.2 | dB |
+| DSB noise-figure estimate at 915 MHz | 4.8 | 5.5 | 6.2 | dB |
+| DSB noise-figure estimate at 433 MHz | 5.1 | 5.9 | 6.5 | dB |
 | wake-up from en_req | | 0.95 | 0.95 | us |
-| IIP3, model, two tones near 915 MHz | -3.4 | 1.4 | 1.4 | dBm |
+| IIP3, model, two tones near 915 MHz | -3.5 | 1.4 | 1.4 | dBm |
 | active power, LO running | 11.8 | 13.3 | 14.6 | mW |
 | hm_tia supply current | | 3.98 | | mA |
 | I/Q mode: conversion gain of each path, 433 and 915 MHz | 26.1 | 27.7 | 29.1 | dB |
 | I/Q mode: image rejection at 915 MHz, 5 mismatch samples at tt | 36.4 | | | dB |
-| I/Q mode: DSB noise-figure estimate at 915 MHz, each path | 4.8 | 5.6 | 6.2 | dB |
+| I/Q mode: DSB noise-figure estimate at 915 MHz, each path | 5.0 | 5.8 | 6.5 | dB |
 | I/Q mode: active power, both amplifiers on | | 20.4 | | mW |
 | power-down current | | | 0.02 | uA |
 | bias reference ibias | | 10 | | uA |
@@ -101,7 +101,7 @@ its wake time before ready. A change while asleep only sets the mode.
 ## Results
 
 Every figure below comes from the last `signoff run` on each configuration, the runs that
-`.ci/run` made at once on a clean clone from 23:26 UTC on 2026-12-24: signoff/hurdle_mixer.toml,
+`.ci/run` made at once on a clean clone from 08:35 UTC on 2026-12-25: signoff/hurdle_mixer.toml,
 hm_core.toml, hm_macro.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml, each SIGNOFF PASS, with
 the four planted faults of the mixer's configuration and the one of hm_core's caught. In the mixer's
 configuration all four blocks are simulated from their own flat Magic extractions with
@@ -115,37 +115,41 @@ cubic term comes from one transistor two-tone run that sweeps -36, -33 and -30 d
 a tones-off window, at the level with the lowest implied IIP3 (-30, -30 and -36 dBm at tt, slow
 and fast). The noise figure is a `.noise` estimate, double-sideband, with the quad frozen with
 lo_p high in IF mode and in one quarter state in I/Q mode (lo_p high for I, lo_qp high for Q), and
-is labelled as such. The datasheet, doc/datasheet.rst, holds the same figures in
+is labelled as such. Its 50 ohm source sits at the circuit temperature, and the bench scales the
+source's noise to 290 K from the temperature that each run prints. The datasheet, doc/datasheet.rst, holds the same figures in
 its generated tables, with schematic runs beside the extracted blocks, the model's parameters and
 two-tone response, and the typical curves.
 
 The column "before the I/Q path" gives each row's worst figure in the make test run of 2026-12-24
 17:08 UTC, before the Q quad, the second amplifier and the I/Q rows were added, and "new" marks a
 row that did not exist then. The IF-mode rows run with the Q path attached and powered down.
+That run's noise rows, nf_dsb to tia_noise_share and the model's two, were read with the source
+making the noise of 317 K, which put F - 1 and each share of it at 0.915 of its value (design
+review N27), so those noise figures lie 0.27 to 0.30 dB below what the same circuit reads now.
 
 | row | limit | tt | worst | where | before the I/Q path | source |
 |---|---|---|---|---|---|---|
-| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.36 | 28.67 | fast | 28.80 | extracted |
+| function_typical, function (wake.if_gain_db) | >= 14 dB | 30.35 | 28.67 | fast | 28.80 | extracted |
 | conv_gain (conv.gain_min_db) | >= 14 dB | 30.08 | 28.40 | fast | 28.59 | extracted |
-| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.269 | 0.284 | slow | 0.210 | extracted |
+| gain_flatness (conv.gain_flat_db) | <= 0.5 dB | 0.264 | 0.284 | slow | 0.210 | extracted |
 | s11 (s11.s11_max_db) | <= -10 dB | -14.66 | -14.08 | fast | -14.07 | extracted |
-| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.26 | 5.89 | fast | 5.87 | extracted |
-| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.60 | 6.19 | fast | 6.19 | extracted |
+| nf_dsb (noise.nf_dsb_915_db), estimate | <= 7 dB | 5.53 | 6.18 | fast | 5.87 | extracted |
+| nf_dsb_433 (noise.nf_dsb_433_db), estimate | <= 7 dB | 5.88 | 6.49 | fast | 6.19 | extracted |
 | wakeup (wake.wake_us) | <= 1.5 us | 0.950 | 0.950 | every corner | 0.950 | extracted |
 | ipd (ipd.ipd_ua) | <= 5 uA |  | 0.020 | fast | 0.020 | extracted |
 | power (conv.power_mw) | <= 25 mW | 13.26 |  | tt | 13.58 | extracted |
 | conv_gain_mismatch, 5 samples | >= 14 dB |  | 29.68 | tt | 30.12 | extracted |
-| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB |  | 5.27 | tt | 5.26 | extracted |
+| nf_dsb_mismatch, 20 samples, estimate | <= 7 dB |  | 5.54 | tt | 5.26 | extracted |
 | tia_phase_margin_dm | >= 50 deg | 63.2 | 55.1 | fast | 56.5 | extracted |
 | tia_phase_margin_cm | >= 45 deg | 81.2 | 78.8 | fast | 74.1 | extracted |
 | bias_servo_cs_phase_margin | >= 45 deg | 79.2 | 70.4 | slow | 70.7 | extracted |
 | bias_servo_bleed_phase_margin, lower of pre low and high | >= 45 deg | 64.2 | 60.0 | slow | 61.7 | extracted |
 | tia_startup (startup.settle_us) | <= 0.75 us | 0.400 | 0.412 | slow | 0.408 | extracted |
 | precharge_vcm (preshare.vcm_shift_mv) | <= 20 mV | 1.32 | 1.32 | tt | 1.23 | extracted |
-| iip3 (model.iip3_dbm) | >= -10 dBm | 1.43 | -3.45 | fast | -3.64 | model, parameters from extracted runs |
+| iip3 (model.iip3_dbm) | >= -10 dBm | 1.43 | -3.46 | fast | -3.64 | model, parameters from extracted runs |
 | model_agreement (model.gain_error_db) | <= 1 dB | 0.39 | 0.42 | fast | 0.38 | model against extracted |
-| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 4.98 | 5.62 | fast | 5.60 | model, parameters from extracted runs |
-| model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.28 | 0.28 | slow | 0.28 | model against extracted |
+| model_nf_dsb (modelnoise.nf_dsb_db) | <= 7 dB | 5.26 | 5.91 | fast | 5.60 | model, parameters from extracted runs |
+| model_noise_agreement (modelnoise.nf_error_db) | <= 0.5 dB | 0.27 | 0.28 | slow | 0.28 | model against extracted |
 | sequencer_bench (seq.failures) | 0 | 0 |  | tt | 0 | model with hm_seq RTL |
 | sequencer_reset (seq.unknown_outputs) | 0 | 0 |  | tt | 0 | hm_seq RTL in Icarus |
 | sequencer_setup_slack (flow.setup_slack_ns) | >= 0 ns |  | 38.16 | ss, -40 C, 1.60 V cells | 38.22 | routed hm_seq |
@@ -156,13 +160,13 @@ row that did not exist then. The IF-mode rows run with the Q path attached and p
 | tia_transimpedance (leaves.zt_dbohm), hm_tia.toml, project | 67.5 to 71.5 dBohm | 69.68 | 70.44 | slow | 70.44 | hm_tia extracted |
 | vcm (leaves.vcm_v), hm_bias.toml, project | 0.45 to 0.55 V | 0.502 | 0.528 | fast | 0.528 | hm_bias extracted |
 | tia_supply (headroom.tia_supply_ma), project | <= 5.4 mA | 3.98 |  | tt | 4.15 | hm_tia schematic |
-| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.241 | 0.329 | fast | 0.330 | extracted |
-| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.26 |  | tt | 5.24 | extracted, met |
-| iip3_stretch, stretch | >= -6 dBm | 1.43 | -3.45 | fast | -3.64 | model, met |
+| tia_noise_share (noise.f1_tia), project | <= 0.45 | 0.263 | 0.360 | fast | 0.330 | extracted |
+| nf_dsb_typical, stretch, estimate | <= 5.5 dB | 5.53 |  | tt | 5.24 | extracted, not met |
+| iip3_stretch, stretch | >= -6 dBm | 1.43 | -3.46 | fast | -3.64 | model, met |
 | iq_conv_gain (iq.gain_min_db), project | >= 14 dB | 27.65 | 26.13 | fast | new | extracted |
 | iq_s11 (s11.s11_iq_max_db), project | <= -10 dB | -14.66 | -14.08 | fast | new | extracted |
-| iq_nf_dsb (noise.nf_dsb_iq_915_db), project, estimate, quad frozen in a quarter state | <= 7 dB | 5.56 | 6.24 | fast | new | extracted |
-| iq_tia_noise (noise.f1_tia_iq), project | <= 0.9 | 0.482 | 0.658 | fast | new | extracted |
+| iq_nf_dsb (noise.nf_dsb_iq_915_db), project, estimate, quad frozen in a quarter state | <= 7 dB | 5.84 | 6.54 | fast | new | extracted |
+| iq_tia_noise (noise.f1_tia_iq), project | <= 0.9 | 0.527 | 0.720 | fast | new | extracted |
 | iq_gain_imbalance (iq.imbalance_915_db), project | <= 0.3 dB | 0.062 | 0.062 | tt | new | extracted |
 | iq_gain_imbalance_mismatch, 5 samples, project | <= 0.3 dB |  | 0.259 | tt | new | extracted |
 | iq_phase_error (iq.phase_error_915_deg), project | <= 2 deg | 0.180 | 0.180 | tt | new | extracted |
@@ -211,29 +215,31 @@ switch in series, against 7.56 mA then, and against 4.47 mA before its tail and 
 were drawn in wide fingers (doc/failures.rst). Its CMFB is a two-stage amplifier whose second stage
 is the output sinks, so the outputs stay within a few mV of vcm without the 0.4 mA load replica of
 the amplifier before, and R_F is 1.5 kohm, which with the quieter amplifier takes hm_tia's share of
-F - 1 at the fast corner from 0.61 to 0.33 (design review N24).
+F - 1 at the fast corner to 0.36, 0.54 of its share with the amplifier before (design review N24).
 
 The power-down current is tens of nA per block, most of it in hm_bias. The ipd bench takes the
 largest of three power-down transients, with the LO parked low, parked high and running. With the
 LO running, the quad's gate charge pumps current back into vdd and the total reads -0.07 uA, so the
 parked states set the figure.
 
-At 915 MHz the estimate's F - 1 at tt is 2.34. The CS channel gives 1.65, R_B 0.13, R_L 0.11, the
-bleed sources 0.14, R_G 0.02, the CG residue 0.02, the quad 0.02, R_F 0.09 and the amplifier 0.15.
-At the fast corner F - 1 is 2.87 (CS channel 1.95, R_F 0.13, amplifier 0.20), so hm_tia's share
-is 0.33 against its budget of 0.45, which leaves room for the I/Q mode, where it counts twice. Ccs
+At 915 MHz the estimate's F - 1 at tt is 2.57. The CS channel gives 1.81, R_B 0.14, R_L 0.13, the
+bleed sources 0.16, R_G 0.02, the CG residue 0.03, the quad 0.03, R_F 0.10 and the amplifier 0.16.
+At the fast corner F - 1 is 3.15 (CS channel 2.14, R_F 0.14, amplifier 0.22), so hm_tia's share
+is 0.36 against its budget of 0.45, which leaves room for the I/Q mode, where it counts twice. Ccs
 is three MIM units, which cuts the R_G and CS flicker terms that grow towards 433 MHz. The frozen
 quad shows the TIA a higher source impedance than the running one, so the amplifier term is
 optimistic. With the CS path nulled (the CS gate held at AC ground with R_G still shunted,
-nf_dsb_915_nulled_db) the estimate is 11.6 dB at tt. The null also removes about 7 dB of the
+nf_dsb_915_nulled_db) the estimate is 11.9 dB at tt. The null also removes about 7 dB of the
 signal current, so that figure is the CS path nulled, not the cancellation alone.
 
 Each block's shortest bench was also run at the crossings of the corners by `make crossings`,
 recorded in doc/crossings.rst, and the transistor two-tone sweep by `make twotone`, recorded in
 doc/twotone.rst. Both records were made before hm_bleed, hm_tia and hm_bias were drawn, with only
-hm_core extracted, and neither has been repeated with all four blocks extracted. Every row of the
-specification is built and met, and so are both stretch rows and the project's own.
-signoff/pending, which every run prints, holds no row.
+hm_core extracted, and neither has been repeated with all four blocks extracted. Every binding row
+of the specification is built and met, and so are the project's own rows and the stretch row
+iip3_stretch. The stretch row nf_dsb_typical is not met: 5.53 dB at tt against at most 5.5 dB.
+signoff prints it as a missed stretch row in a note, and it gates nothing, so signoff/pending,
+which every run prints, holds no row: signoff fails a pending row under which nothing fails.
 
 ## Layout
 
@@ -393,23 +399,25 @@ The project needs these tools on PATH, as this machine has them:
 | `make plots` | draws the two-tone plot from the last signoff run, then runs conv, s11, noise and wake at three corners and draws the other PNGs in doc/ |
 | `make plots PLOT_STEPS=twotone` | draws only the two-tone plot, doc/twotone.png, from the last signoff run and the logs of `make twotone` |
 | `make plots PLOT_STEPS=iq` | draws both IF outputs of the I/Q bench at tt, doc/iq.png, from the last signoff run of the mixer |
+| `make plots PLOT_STEPS=noise` | draws the contributions to F - 1 at three corners, doc/noise.png, from the last signoff run of the mixer |
 | `make datasheet` | writes the datasheet's generated tables from the last signoff run and schematic runs of conv, s11 and noise |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/, all at once, each log printed in turn |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`, which runs every
 configuration at once and prints each log in turn. The last run of `.ci/run` on a clean clone,
-from 23:26 UTC on 2026-12-24, took 29.8 minutes of wall time (1785 s) on 8 cores and ended SIGNOFF
+from 08:35 UTC on 2026-12-25, took 24.8 minutes of wall time (1490 s) on 8 cores and ended SIGNOFF
 PASS on every configuration, layout, unit tests and the five planted faults included. That is
-within the 30 minutes that CI is allowed with the I/Q rows, with little room. The run before the
-I/Q path took 17.5 minutes (1052 s), and the first with it 36.6 minutes, when the I/Q wake-up
-rows came last among the mixer's rows, so that their runs started about 1040 s in. They now come
-first among the project's rows. In the last run the mixer's configuration took 1343 s for its
-rows and 285 s for its faults, while the other five configurations ran beside it for their first
-eight minutes. A corner of the model bench took 1057 to 1161 s of CPU, most of it the transistor
-two-tone at a reltol of 1e-5, the I/Q wake deck 769 s of analysis at tt, and the sequencer bench
-292 s. With all benches running at once each takes about twice its time alone (conv at tt 247 s
-of analysis against 112 s alone). The benches simulate each leaf's own extraction with its equal
-fingers joined.
+within the 30 minutes that CI is allowed with the I/Q rows. The run before it, of the same benches
+at 23:26 UTC on 2026-12-24, took 29.8 minutes (1785 s), so the wall time moves by minutes with the
+machine's load. The run before the I/Q path took 17.5 minutes (1052 s), and the first with it
+36.6 minutes, when the I/Q wake-up rows came last among the mixer's rows, so that their runs
+started about 1040 s in. They now come first among the project's rows. In the last run the
+mixer's configuration took 1128 s for its rows and 243 s for its faults, while the other five
+configurations ran beside it for about its first seven minutes. A corner of the model bench took
+890 to 982 s of CPU, most of it the transistor two-tone at a reltol of 1e-5, the I/Q wake deck
+626 s of analysis at tt, and the sequencer bench 240 s. With all benches running at once each
+takes longer than alone (conv at tt 189 s of analysis against 112 s alone). The benches simulate
+each leaf's own extraction with its equal fingers joined.
 
 ## Files
 
