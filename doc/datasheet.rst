@@ -105,7 +105,8 @@ Pins
    * - ibias
      - input
      - bias
-     - 10 uA reference current sunk by the macro, not counted in the vdd current
+     - 10 uA reference current sunk by the macro, not counted in the vdd current; while en is low
+       hm_bias sinks it to vss, so the reference must be switched off with en
    * - en
      - input
      - vdd
@@ -221,7 +222,12 @@ that leaf extracted and the others as schematics. The macro's configuration adds
 whose route capacitances are read from the flat extraction of the whole macro and whose conversion
 gain is simulated on that extraction, routes included. The source column is taken from the
 netlists that each run simulated. The headroom rows read every block's schematic, since a
-capacitance-only extraction leaves the operating point unchanged and renumbers the devices.
+capacitance-only extraction leaves the operating point unchanged and renumbers the devices. The
+phase margins are Tian return ratios with each loop broken where the stability bench breaks it:
+hm_tia's differential and common-mode loops at its outputs if_p and if_n, between the output
+devices with their Miller capacitors and all else on those nets, and each servo of hm_bias at its
+OTA's output, between the devices that drive vb_cs or vb_bleed and the gates, capacitor and
+port that the line feeds.
 
 The benches simulate each leaf's own flat Magic extraction, in which scripts/fingers.tcl joins
 equal parallel fingers into one device with m and mult. The decks of the mixer's configuration,

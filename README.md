@@ -72,7 +72,7 @@ typical one (tt, 1.8 V, 27 C).
 | lo_qp, lo_qn | input | LO | I/Q mode: the 90 and 270 deg phases, 25 % duty cycle; held at 0 in IF mode |
 | if_p, if_n | output | IF | differential IF (I path in I/Q mode) at vcm (about 0.28 vdd), load 10 kohm and 2 pF across the pair |
 | if_qp, if_qn | output | IF | Q path's differential IF at vcm, same load; held at vss while en_q is low |
-| ibias | input | bias | 10 uA reference current sunk by the macro, not counted in the vdd current |
+| ibias | input | bias | 10 uA reference current sunk by the macro, not counted in the vdd current; while en is low hm_bias sinks it to vss, so the reference must be switched off with en |
 | en | input | vdd | bias_en of hm_seq, low is power-down |
 | pre | input | vdd | pre of hm_seq, high holds the TIA inputs at vcm and speeds the bleed servo |
 | en_q | input | vdd | en_q of hm_seq, high enables the Q amplifier and its bias line |
@@ -183,6 +183,12 @@ review N27), so those noise figures lie 0.27 to 0.30 dB below what the same circ
 | iq_phase_error_macro, hm_macro.toml, project | <= 2 deg | 0.001 | 0.010 | slow | new | macro extracted flat |
 | spread_lo (nodecap.spread_lo_ff), hm_macro.toml, project | <= 40 fF | 2.54 |  | tt | new | macro extracted flat |
 
+The phase margins are Tian return ratios with each loop broken where the stability bench breaks
+it: hm_tia's differential and common-mode loops at its outputs if_p and if_n, between the output
+devices with their Miller capacitors and all else on those nets, and each servo of hm_bias at its
+OTA's output, between the devices that drive vb_cs or vb_bleed and the gates, capacitor and
+port that the line feeds.
+
 The project's own rows hold the headroom (schematic, as above) at every corner, in 5 mismatch
 samples at tt, and at ss with 85 C and 1.7 V, the crossing where the bleed current peaks. At slow
 and fast the schematics' multi-finger instances see a slightly different corner shift from the
@@ -217,7 +223,9 @@ is the output sinks, so the outputs stay within a few mV of vcm without the 0.4 
 the amplifier before, and R_F is 1.5 kohm, which with the quieter amplifier takes hm_tia's share of
 F - 1 at the fast corner to 0.36, 0.54 of its share with the amplifier before (design review N24).
 
-The power-down current is tens of nA per block, most of it in hm_bias. The ipd bench takes the
+The power-down current is tens of nA per block, most of it in hm_bias, and is the vdd current
+alone: while en is low hm_bias sinks ibias to vss, so a reference left running keeps its 10 uA
+flowing through the macro, and the reference must be switched off with en. The ipd bench takes the
 largest of three power-down transients, with the LO parked low, parked high and running. With the
 LO running, the quad's gate charge pumps current back into vdd and the total reads -0.07 uA, so the
 parked states set the figure.
