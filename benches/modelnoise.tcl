@@ -93,7 +93,7 @@ proc modelnoise::noise_factor {density gain} {
     if {![hm::is_finite $gain] || $gain <= 0} {
         error "gain '$gain' is not positive"
     }
-    set source [expr {$blocks::boltzmann * $blocks::reference_temperature * $blocks::source_resistance}]
+    set source [expr {$blocks::boltzmann * $noise::reference_temperature * $blocks::source_resistance}]
     return [expr {$density / (2.0 * $gain ** 2 * $source)}]
 }
 

@@ -9,7 +9,6 @@ namespace eval blocks {
     variable low_frequency 100e3
     variable source_resistance 50.0
     variable boltzmann 1.380649e-23
-    variable reference_temperature 290.0
 
     # enabled at the operating point, precharge released at 20 ns
     variable powered_up {"ven en 0 {dvdd}" "vpre pre 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)"}
@@ -98,12 +97,11 @@ proc blocks::pole {phase_low phase frequency} {
 # halved by the match), and scales with the pin factor squared like the signal.
 proc blocks::input_noise {f_minus_1 pin_factor} {
     variable boltzmann
-    variable reference_temperature
     variable source_resistance
     if {$f_minus_1 < 0} {
         error "noise factor below 1 (F - 1 = $f_minus_1)"
     }
-    return [expr {$pin_factor * sqrt($f_minus_1 * $boltzmann * $reference_temperature * $source_resistance)}]
+    return [expr {$pin_factor * sqrt($f_minus_1 * $boltzmann * $noise::reference_temperature * $source_resistance)}]
 }
 
 # The ac values come from files that ngspice printed as 'name = value'.

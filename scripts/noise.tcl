@@ -9,6 +9,7 @@ namespace eval noise {
     # source resistor of the deck, at the circuit temperature, its noise
     # scaled to 290 K by front_end
     variable source_device rrf
+    # T0 of the noise figure, for every bench that refers noise to the source
     variable reference_temperature 290.0
 }
 
@@ -54,6 +55,7 @@ proc noise::device_powers {entries} {
     return $powers
 }
 
+# Returns the total, each device's power and every entry of the file.
 proc noise::spectrum {path} {
     set entries [hm::read_assignments $path]
     if {![dict exists $entries onoise_spectrum]} {
@@ -70,7 +72,7 @@ proc noise::spectrum {path} {
     if {$total <= 0 || abs($sum - $total) > 0.01 * $total} {
         error "$path: the devices add up to $sum V^2/Hz against a total of $total"
     }
-    return [list $total $powers]
+    return [list $total $powers $entries]
 }
 
 proc noise::magnitude {path} {
@@ -254,15 +256,14 @@ proc noise::paths_power {powers paths} {
 # noise of source_temp_k, which the run prints, and is scaled to 290 K.
 proc noise::front_end {path transimpedance groups} {
     variable reference_temperature
-    set entries [hm::read_assignments $path]
+    lassign [spectrum $path] total powers entries
     if {![dict exists $entries source_temp_k]} {
         error "$path: no source_temp_k"
     }
     set temperature [dict get $entries source_temp_k]
-    if {![string is double -strict $temperature] || $temperature <= 0} {
+    if {$temperature <= 0} {
         error "$path: source temperature $temperature K is not positive"
     }
-    lassign [spectrum $path] total powers
     set sums [group_powers $groups $powers]
     set source [power_of $sums source]
     if {$source <= 0} {
