@@ -21,12 +21,6 @@ namespace eval plots {
     # last signoff run
     variable model_runs {}
 
-    # a signoff run whose folder holds every bench and corner, read in place
-    # of the runs of make plots where set
-    variable signoff_run ""
-    variable mixer_run build/signoff/hurdle_mixer
-    variable leaves {hm_core hm_bleed hm_tia hm_bias}
-
     # contributions to F - 1 as the noise bench prints them, front end first
     variable noise_parts {
         f1_cs_channel    "CS channel"
@@ -47,10 +41,6 @@ namespace eval plots {
 
 proc plots::run_folder {bench corner} {
     variable out
-    variable signoff_run
-    if {$signoff_run ne ""} {
-        return $signoff_run
-    }
     return [file join $out ${bench}_$corner]
 }
 
@@ -87,17 +77,15 @@ proc plots::simulate_all {} {
     }
 }
 
-# The labels say which cells are extracted, so a run that simulated one of
-# them from its schematic is refused rather than drawn under that label.
-proc plots::check_extracted {bench corner {cells hm_core}} {
+# The labels say "hm_core extracted", so a run that simulated its schematic
+# is refused rather than drawn under that label.
+proc plots::check_extracted {bench corner} {
     set netlists [file join [run_folder $bench $corner] netlists]
-    foreach cell $cells {
-        if {![file isfile [file join $netlists $cell.spice]]} {
-            error "$bench at $corner: no extracted $cell in $netlists"
-        }
-        if {[file exists [file join $netlists $cell.schematic.spice]]} {
-            error "$bench at $corner: $cell was simulated from its schematic"
-        }
+    if {![file isfile [file join $netlists hm_core.spice]]} {
+        error "$bench at $corner: no extracted hm_core in $netlists"
+    }
+    if {[file exists [file join $netlists hm_core.schematic.spice]]} {
+        error "$bench at $corner: hm_core was simulated from its schematic"
     }
 }
 
@@ -210,11 +198,20 @@ proc plots::s11_rows {} {
     return $rows
 }
 
+# the noise bench's log of each corner of make plots' own runs
+proc plots::run_noise_logs {} {
+    variable corners
+    set logs {}
+    foreach corner $corners {
+        check_extracted noise $corner
+        dict set logs $corner [data_file noise $corner command.log]
+    }
+    return $logs
+}
+
 # The parts must add up to the printed F - 1, or the log was not read right.
-proc plots::noise_shares {corner {cells hm_core}} {
+proc plots::log_shares {path} {
     variable noise_parts
-    check_extracted noise $corner $cells
-    set path [data_file noise $corner command.log]
     set figures [hm::read_assignments $path]
     set shares {}
     set sum 0.0
@@ -238,13 +235,18 @@ proc plots::noise_shares {corner {cells hm_core}} {
     return [list $shares $total [dict get $figures nf_dsb_915_db]]
 }
 
-proc plots::noise_rows {{cells hm_core}} {
+# one row a contribution and one column a corner, from the noise bench's log
+# of each corner in the dict $logs
+proc plots::noise_rows {logs} {
     variable corners
     variable noise_parts
     set columns {}
     set totals {}
     foreach corner $corners {
-        lassign [noise_shares $corner $cells] shares total nf
+        if {![dict exists $logs $corner]} {
+            error "no noise log at $corner"
+        }
+        lassign [log_shares [dict get $logs $corner]] shares total nf
         lappend columns $shares
         lappend totals $corner [format "%s, F - 1 = %.2f, NF %.2f dB" $corner $total $nf]
     }
@@ -504,7 +506,7 @@ proc plots::draw {} {
         run "bench s11 at $corner_list, hm_core extracted, $maker"]
     check_image $path
 
-    noise_plot $data hm_core "hm_core extracted, $maker"
+    noise_plot $data [run_noise_logs] "hm_core extracted, $maker"
 
     lassign [wake_marks tt] request ready wake
     set path [image wakeup]
@@ -519,12 +521,12 @@ proc plots::draw {} {
     check_image $path
 }
 
-# contributions to F - 1 at each corner, from runs in which every one of $cells
-# is extracted
-proc plots::noise_plot {data cells label} {
+# contributions to F - 1 at each corner from the logs of noise_rows, whose
+# netlists $label names
+proc plots::noise_plot {data logs label} {
     variable corners
     set corner_list [join $corners ", "]
-    lassign [noise_rows $cells] rows totals
+    lassign [noise_rows $logs] rows totals
     set path [image noise]
     gnuplot noise [list \
         data [write_table [file join $data noise.dat] "contribution f1 at $corner_list" $rows] \
@@ -535,19 +537,22 @@ proc plots::noise_plot {data cells label} {
     check_image $path
 }
 
-# the noise plot from the last signoff run of the mixer, all four leaves extracted
+# The noise logs of the last signoff run of the mixer, and a label naming
+# its netlists and the run, as the datasheet reads them.
+proc plots::mixer_noise {} {
+    variable corners
+    set run [datasheet::mixer_run]
+    set logs {}
+    foreach corner $corners {
+        dict set logs $corner [datasheet::bench_log $run noise $corner]
+    }
+    return [list $logs "[dict get $run label], [dict get $run run]"]
+}
+
 proc plots::draw_noise {} {
     variable out
-    variable signoff_run
-    variable mixer_run
-    variable leaves
-    set signoff_run $mixer_run
-    try {
-        noise_plot [file join $out data] $leaves \
-            "leaves extracted, last signoff run of hurdle_mixer.toml, plots.tcl noise"
-    } finally {
-        set signoff_run ""
-    }
+    lassign [mixer_noise] logs label
+    noise_plot [file join $out data] $logs "$label, plots.tcl noise"
 }
 
 # both IF outputs of the I/Q bench at tt, from the last signoff run of the mixer

@@ -117,75 +117,84 @@ test s11-no-run {a corner that was not run fails} -body {
 # noise
 
 test noise-shares {contributions in order, with F - 1 and the noise figure} -body {
-    plots::noise_shares tt
+    plots::log_shares [plots::data_file noise tt command.log]
 } -result {{1.0 0.02 0.01 0.1 0.05 0.12 0.15 0.001 0.002 0.1 0.3} 1.853 5.0}
 
 test noise-sum-disagrees {parts that do not add up to F - 1 fail} -body {
-    plots::noise_shares wrong
+    plots::log_shares [plots::data_file noise wrong command.log]
 } -returnCodes error -match glob -result {*add up to 1.853*F - 1 = 2.153}
 
 test noise-part-missing {a missing contribution fails} -body {
-    plots::noise_shares missing
+    plots::log_shares [plots::data_file noise missing command.log]
 } -returnCodes error -match glob -result {*no f1_bleed}
 
-# A signoff run holds every corner of the noise bench in one folder. Its
-# shares at tt are those of noise_tt and at slow twice as large.
-proc signoff_noise_run {leaves {schematic ""}} {
-    set folder [file join $::scratch_root signoff_run[incr ::signoff_runs]]
-    file mkdir [file join $folder netlists]
-    foreach cell $leaves {
-        close [open [file join $folder netlists $cell.spice] w]
+test noise-run-logs {make plots' own run of each corner, hm_core extracted} -body {
+    set plots::corners {tt wrong}
+    set logs [plots::run_noise_logs]
+    list [dict keys $logs] [string match */noise_wrong/spec/noise/wrong/command.log [dict get $logs wrong]]
+} -cleanup {
+    set plots::corners {tt slow fast}
+} -result {{tt wrong} 1}
+
+test noise-run-logs-missing {a corner that was not run fails} -body {
+    set plots::corners {tt nowhere}
+    plots::run_noise_logs
+} -cleanup {
+    set plots::corners {tt slow fast}
+} -returnCodes error -match glob -result {*nowhere*no extracted hm_core*}
+
+# the datasheet's fixture of a signoff run, whose F - 1 is 2.71616 at tt
+set tables_logs {}
+foreach corner {tt slow fast} {
+    dict set tables_logs $corner [file join $root tests cases datasheet_tables spec noise $corner command.log]
+}
+
+test noise-rows-order {one column a corner in the order tt, slow, fast, whatever the order of the logs} -body {
+    set reversed [dict create fast [dict get $tables_logs fast] slow [dict get $tables_logs slow] \
+        tt [dict get $tables_logs tt]]
+    lassign [plots::noise_rows $reversed] rows totals
+    lassign [plots::noise_rows $tables_logs] same
+    list [expr {$rows eq $same}] [lindex $rows 0 0] [lindex $rows 0 1] [dict keys $totals] \
+        [string match "tt, F - 1 = 2.72, NF 5.70 dB" [dict get $totals tt]] \
+        [expr {[lindex $rows 0 2] != [lindex $rows 0 1] && [lindex $rows 0 3] != [lindex $rows 0 1]}]
+} -result {1 {"CS channel"} 1.77810 {tt slow fast} 1 1}
+
+test noise-rows-missing {logs without the fast corner fail} -body {
+    plots::noise_rows [dict remove $tables_logs fast]
+} -returnCodes error -result {no noise log at fast}
+
+# the last signoff run of the mixer as the datasheet reads it
+proc mixer_fixture {{report 1}} {
+    set folder [file join $::scratch_root mixer[incr ::mixer_fixtures]]
+    file copy [file join $::cases .. datasheet_tables] $folder
+    if {$report} {
+        file mtime [file join $folder report.json] [clock scan "2026-12-25 09:00 UTC" -format "%Y-%m-%d %H:%M %Z"]
+    } else {
+        file delete [file join $folder report.json]
     }
-    if {$schematic ne ""} {
-        close [open [file join $folder netlists $schematic.schematic.spice] w]
-    }
-    set channel [open [file join $::cases noise_tt spec noise tt command.log]]
-    set text [read $channel]
-    close $channel
-    foreach corner {tt slow} scale {1.0 2.0} {
-        file mkdir [file join $folder spec noise $corner]
-        set lines {}
-        foreach line [split [string trim $text] \n] {
-            regexp {^(\S+) = (\S+)$} $line -> name value
-            if {[string match f1_* $name] || $name eq "f_minus_1"} {
-                set value [expr {$value * $scale}]
-            }
-            lappend lines "$name = $value"
-        }
-        set channel [open [file join $folder spec noise $corner command.log] w]
-        puts $channel [join $lines \n]
-        close $channel
-    }
+    set datasheet::mixer $folder
+    set datasheet::config tests/cases/datasheet_config.toml
     return $folder
 }
 
-test noise-signoff-run {a signoff run's corners are read from its one folder, every leaf extracted} -body {
-    set plots::signoff_run [signoff_noise_run $plots::leaves]
-    list [lrange [plots::noise_shares tt $plots::leaves] 1 2] [lrange [plots::noise_shares slow $plots::leaves] 1 2]
+test noise-mixer-run {the logs and label of the mixer's signoff run} -body {
+    set folder [mixer_fixture]
+    cd $root
+    lassign [plots::mixer_noise] logs label
+    list [expr {[dict get $logs slow] eq [file join $folder spec noise slow command.log]}] [dict keys $logs] $label
 } -cleanup {
-    set plots::signoff_run ""
-} -result {{1.853 5.0} {3.706 5.0}}
+    set datasheet::mixer build/signoff/hurdle_mixer
+    set datasheet::config signoff/hurdle_mixer.toml
+} -result {1 {tt slow fast} {hm_core extracted, other blocks schematic, signoff run tests/cases/datasheet_config.toml, 2026-12-25 09:00 UTC}}
 
-test noise-signoff-run-leaf {a signoff run without hm_tia extracted fails} -body {
-    set plots::signoff_run [signoff_noise_run {hm_core hm_bleed hm_bias}]
-    plots::noise_shares tt $plots::leaves
+test noise-mixer-no-report {a folder that signoff run did not leave fails} -body {
+    mixer_fixture 0
+    cd $root
+    plots::mixer_noise
 } -cleanup {
-    set plots::signoff_run ""
-} -returnCodes error -match glob -result {*no extracted hm_tia in*}
-
-test noise-signoff-run-schematic {a signoff run that simulated hm_bias from its schematic fails} -body {
-    set plots::signoff_run [signoff_noise_run $plots::leaves hm_bias]
-    plots::noise_shares tt $plots::leaves
-} -cleanup {
-    set plots::signoff_run ""
-} -returnCodes error -match glob -result {*hm_bias was simulated from its schematic}
-
-test noise-signoff-run-corner {a corner that the signoff run lacks fails} -body {
-    set plots::signoff_run [signoff_noise_run $plots::leaves]
-    plots::noise_shares fast $plots::leaves
-} -cleanup {
-    set plots::signoff_run ""
-} -returnCodes error -match glob -result {*missing*fast*command.log}
+    set datasheet::mixer build/signoff/hurdle_mixer
+    set datasheet::config signoff/hurdle_mixer.toml
+} -returnCodes error -match glob -result {*holds no report.json, so it is not a signoff run}
 
 # wake-up
 
