@@ -546,13 +546,13 @@ proc plots::mixer_noise {} {
     foreach corner $corners {
         dict set logs $corner [datasheet::bench_log $run noise $corner]
     }
-    return [list $logs "[dict get $run label], [dict get $run run]"]
+    return [list $logs "[dict get $run label], signoff run of [dict get $run date]"]
 }
 
 proc plots::draw_noise {} {
     variable out
     lassign [mixer_noise] logs label
-    noise_plot [file join $out data] $logs "$label, plots.tcl noise"
+    noise_plot [file join $out data] $logs $label
 }
 
 # both IF outputs of the I/Q bench at tt, from the last signoff run of the mixer

@@ -185,7 +185,7 @@ test noise-mixer-run {the logs and label of the mixer's signoff run} -body {
 } -cleanup {
     set datasheet::mixer build/signoff/hurdle_mixer
     set datasheet::config signoff/hurdle_mixer.toml
-} -result {1 {tt slow fast} {hm_core extracted, other blocks schematic, signoff run tests/cases/datasheet_config.toml, 2026-12-25 09:00 UTC}}
+} -result {1 {tt slow fast} {hm_core extracted, other blocks schematic, signoff run of 2026-12-25 09:00 UTC}}
 
 test noise-mixer-no-report {a folder that signoff run did not leave fails} -body {
     mixer_fixture 0
