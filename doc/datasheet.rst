@@ -434,8 +434,8 @@ nf_dsb_typical (at most 5.5 dB at tt) is not met: the estimate reads 5.53 dB at 
 .. image:: noise.png
    :alt: contributions to F - 1 at 915 MHz
 
-The plot is written by `make plots PLOT_STEPS=noise` from the noise bench of the last signoff run
-at tt, slow and fast, with all four leaves extracted.
+The plot is written by `make plots PLOT_STEPS=noise` from the noise bench at tt, slow and fast in
+the signoff run that its title names, the one of the tables above, with all four leaves extracted.
 
 Linearity
 ---------
