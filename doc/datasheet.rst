@@ -214,9 +214,10 @@ results.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the last `signoff run` on each configuration, and the tables are
-written by `make datasheet`. In the mixer's configuration all four blocks are extracted from their
-layouts with capacitance only. The RF rows also give schematic runs of all four blocks, so the
+Every figure below comes from the `signoff run` on each configuration that each table names, the
+runs that `.ci/run` made on a clean clone of commit 48294bd from 08:35 UTC on 2026-12-25, and the
+tables are written by `make datasheet`. In the mixer's configuration all four blocks are extracted
+from their layouts with capacitance only. The RF rows also give schematic runs of all four blocks, so the
 cost of the layout shows beside each figure. Each leaf's own configuration adds one table, with
 that leaf extracted and the others as schematics. The macro's configuration adds the last table,
 whose route capacitances are read from the flat extraction of the whole macro and whose conversion
@@ -394,7 +395,8 @@ lines of the drawn macro lie within 2.5 fF of each other, pin to gate.
 .. image:: iq.png
    :alt: both IF outputs in I/Q mode at 915 MHz
 
-The plot is written by `make plots PLOT_STEPS=iq` from the iq bench of the last signoff run at tt.
+The plot is written by `make plots PLOT_STEPS=iq` from the iq bench at tt of the signoff run of
+2026-12-25 09:00 UTC, the one of the tables.
 
 Typical curves
 --------------
@@ -403,7 +405,7 @@ The gain, S11 and wake-up curves were last drawn by `make plots` for the leaner 
 committed at 04:14 UTC on 2026-12-24, from bench runs with hm_core extracted and the other blocks
 as schematics, before hm_bleed, hm_tia and hm_bias were drawn and the macro assembled. They have
 not been drawn again since, and the tables above give the figures of the drawn macro. The noise
-plot is drawn from the last signoff run, as its section says.
+plot is drawn from the signoff run of the tables, as its section says.
 
 .. image:: gain.png
    :alt: conversion gain against RF frequency at three corners

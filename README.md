@@ -100,8 +100,8 @@ its wake time before ready. A change while asleep only sets the mode.
 
 ## Results
 
-Every figure below comes from the last `signoff run` on each configuration, the runs that
-`.ci/run` made at once on a clean clone from 08:35 UTC on 2026-12-25: signoff/hurdle_mixer.toml,
+Every figure below comes from the `signoff run` on each configuration that `.ci/run` made at
+once on a clean clone of commit 48294bd from 08:35 UTC on 2026-12-25: signoff/hurdle_mixer.toml,
 hm_core.toml, hm_macro.toml, hm_bleed.toml, hm_tia.toml and hm_bias.toml, each SIGNOFF PASS, with
 the four planted faults of the mixer's configuration and the one of hm_core's caught. In the mixer's
 configuration all four blocks are simulated from their own flat Magic extractions with
