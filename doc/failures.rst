@@ -187,6 +187,11 @@ Noise source made the noise of 317 K at every corner
    front-end run through ngspice into a 50 ohm load at 27 C and -40 C and require F = 1 + T / 290 K
    within 0.1 %. The stretch row nf_dsb_typical, at most 5.5 dB at tt, is now missed.
 
+Noise plot's label ran off the picture
+   The noise plot read from the signoff run was first labelled with the run's configuration path,
+   its date and the script's name, and gnuplot cut the line at both edges. Fix: the label names
+   the netlists and the run by its date only.
+
 d_cosim library built with no name
    ngspice vlnggen names its library after the first .v argument and, given only .sv sources,
    wrote a file called .so. Fix: the Makefile builds in its own folder and renames the library.
@@ -642,6 +647,14 @@ CI took 42 minutes with the I/Q rows
    36.6 minutes, because the I/Q wake deck's runs, the longest after the model bench's, were
    queued behind every other row and started about 1040 s in. The rows of the I/Q wake-up now
    come first among the project's rows, and the next clean-clone run took 29.8 minutes.
+
+CI took 30.2 minutes on a clean clone with the source at 290 K
+   Two clean-clone runs of the same benches, an hour apart, took 1490 s and 1810 s against 30
+   minutes. In the slower one each corner of the model bench took 1041 to 1113 s of CPU against
+   890 to 982 s, and the mixer's rows 1361 s against 1128 s: the machine's load, not the change,
+   which moved no bench's work. Not mended: the budget has no room for such a swing. The levers
+   are splitting the I/Q wake deck into its two cases, which can run in parallel, and shortening
+   the model bench's transistor two-tone.
 
 The model read the I/Q gain more than 1 dB low
    The model's Q output first used QUAD_GAIN, the running quad's loss against a square wave,

@@ -412,20 +412,23 @@ The project needs these tools on PATH, as this machine has them:
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/, all at once, each log printed in turn |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`, which runs every
-configuration at once and prints each log in turn. The last run of `.ci/run` on a clean clone,
-from 08:35 UTC on 2026-12-25, took 24.8 minutes of wall time (1490 s) on 8 cores and ended SIGNOFF
-PASS on every configuration, layout, unit tests and the five planted faults included. That is
-within the 30 minutes that CI is allowed with the I/Q rows. The run before it, of the same benches
-at 23:26 UTC on 2026-12-24, took 29.8 minutes (1785 s), so the wall time moves by minutes with the
-machine's load. The run before the I/Q path took 17.5 minutes (1052 s), and the first with it
-36.6 minutes, when the I/Q wake-up rows came last among the mixer's rows, so that their runs
-started about 1040 s in. They now come first among the project's rows. In the last run the
-mixer's configuration took 1128 s for its rows and 243 s for its faults, while the other five
-configurations ran beside it for about its first seven minutes. A corner of the model bench took
-890 to 982 s of CPU, most of it the transistor two-tone at a reltol of 1e-5, the I/Q wake deck
-626 s of analysis at tt, and the sequencer bench 240 s. With all benches running at once each
-takes longer than alone (conv at tt 189 s of analysis against 112 s alone). The benches simulate
-each leaf's own extraction with its equal fingers joined.
+configuration at once and prints each log in turn. The last run of `.ci/run` on a clean clone, of
+commit 822c975 from 09:23 UTC on 2026-12-25, ended SIGNOFF PASS on every configuration, layout,
+unit tests and the five planted faults included, and took 30.2 minutes of wall time (1810 s) on 8
+cores: 10 s over the 30 minutes that CI is allowed with the I/Q rows, so that budget is not met.
+The run of commit 48294bd from 08:35 UTC, with the same benches and the figures quoted here, took
+24.8 minutes (1490 s), and the one at 23:26 UTC on 2026-12-24 29.8 minutes (1785 s), so the wall
+time moves by minutes with the machine's load: a corner of the model bench took 1041 to 1113 s of
+CPU in the last run against 890 to 982 s at 08:35. The run before the I/Q path took 17.5 minutes
+(1052 s), and the first with it 36.6 minutes, when the I/Q wake-up rows came last among the
+mixer's rows, so that their runs started about 1040 s in. They now come first among the project's
+rows. In the run of 08:35 the mixer's configuration took 1128 s for its rows and 243 s for its
+faults (1361 s and 281 s in the last run), while the other five configurations ran beside it for
+about its first seven minutes. Most of the model bench's time is the transistor two-tone at a
+reltol of 1e-5; in the run of 08:35 the I/Q wake deck took 626 s of analysis at tt, and the
+sequencer bench 240 s. With all benches running at once each takes longer than alone (conv at tt
+189 s of analysis against 112 s alone). The benches simulate each leaf's own extraction with its
+equal fingers joined.
 
 ## Files
 
